@@ -1,0 +1,44 @@
+# ---------------------------------------------------------------------------
+# Makefile   netlists, benches, sign-off and tests of Kitharv
+# ---------------------------------------------------------------------------
+LEAVES   := rectifier rectifier_conv limiter bias por ldo
+CONFIG   := signoff/harvester.toml
+BENCH    ?= rect_eff
+CORNER   ?= tt
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlist schematics sim harvest match test clean
+
+all: netlist
+
+# ---- netlists --------------------------------------------------------------
+# xschem runs one at a time: several started together can exit 1 with no netlist
+# where HOME has no .xschem folder.
+netlist: $(NETLISTS)
+
+schematics:
+	python3 xschem/gen_rectifier.py
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/netlist $< > build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist written for $*"; exit 1; }
+
+# ---- simulation ------------------------------------------------------------
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+harvest: netlist
+	signoff run $(CONFIG)
+
+match: netlist
+	python3 -m kitharv.match
+
+# ---- tests -----------------------------------------------------------------
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build

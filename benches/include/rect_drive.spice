@@ -1,0 +1,35 @@
+* ---------------------------------------------------------------------------
+* rect_drive.spice   port, held storage node and run of the rectifier benches
+* ---------------------------------------------------------------------------
+* The deck that includes this defines rectifier_under_test.
+.param prf_dbm = -10
+.csparam f_rf = {f_rf}
+.csparam rs_port = {rs_port}
+
+* port, match and pad
+xport rfin 0 rf_port prf_dbm={prf_dbm}
+vsense rfin rfrect 0
+
+* device under test: storage node held by the bench
+xrect rfrect vstore 0 n1 n2 n3 n4 n5 n6 n7 n8 n9 rectifier_under_test
+vstore vstore 0 {vdd}
+
+* stage nodes near their steady state
+.ic v(n1)={0.1*vdd} v(n2)={0.2*vdd} v(n3)={0.3*vdd} v(n4)={0.4*vdd} v(n5)={0.5*vdd}
++   v(n6)={0.6*vdd} v(n7)={0.7*vdd} v(n8)={0.8*vdd} v(n9)={0.9*vdd}
+
+.options method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let rs = rs_port
+let f = f_rf
+wrdata port.txt rs f
+save v(rfin) i(vsense) v(vstore) i(vstore) v(xport.open)
+let period = 1 / f_rf
+let tstop = 700 * period
+let tmax = period / 50
+tran $&tmax $&tstop 0 $&tmax
+wrdata rect.txt v(rfin) i(vsense) v(vstore) i(vstore) v(xport.open)
+.endc

@@ -1,0 +1,13 @@
+* rect_conv: source-tied comparison rectifier at -10 dBm into VSTORE held at {vdd}
+* ---------------------------------------------------------------------------
+* rect_conv.sp   efficiency of the conventional diode connection
+* ---------------------------------------------------------------------------
+.include spice/rectifier_wells.spice
+.include benches/include/rf_port.spice
+
+.subckt rectifier_under_test RF VSTORE GND N1 N2 N3 N4 N5 N6 N7 N8 N9
+xwells RF VSTORE GND N1 N2 N3 N4 N5 N6 N7 N8 N9 rectifier_conv_wells
+.ends rectifier_under_test
+
+.include benches/include/rect_drive.spice
+.end

@@ -1,0 +1,177 @@
+# ---------------------------------------------------------------------------
+# harvest_figures.py   figures of the whole-harvester benches
+# ---------------------------------------------------------------------------
+"""Figures from the waveforms that surplus, regulation, startup, cold_start and
+brownout write into their run folders.
+
+Current names follow the bench sources: i(vrect) is the rectifier's output
+current into VSTORE and i(vcore) the current that the power core draws from
+VSTORE, both positive in normal operation.
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+from kitharv import measure
+
+# the specification's VOUT window at -10 dBm and 5 uA
+VOUT_LOW_V = 1.14
+VOUT_HIGH_V = 1.26
+AVERAGE_CYCLES = 100
+
+
+def need(wave, name, path):
+    if name not in wave:
+        raise measure.MeasureError(f"{path}: no column {name}")
+    return wave[name]
+
+
+def in_window(vout):
+    return (vout >= VOUT_LOW_V) & (vout <= VOUT_HIGH_V)
+
+
+# ---- surplus ---------------------------------------------------------------
+
+def surplus(time, i_rect, i_core, vout, enable, vstore, period_s, cycles=AVERAGE_CYCLES):
+    """Rectifier current minus the core's draw, in uA, with the figures it rests on.
+
+    The surplus is NaN unless VOUT stays inside its window and EN stays high
+    (above 90% of VSTORE) over the whole averaging window, so that a core
+    that does not regulate, or is held in reset, cannot pass.
+    """
+    start, _ = measure.cycle_window(time, period_s, cycles)
+    inside = time >= start
+    i_rect_ua = 1e6 * measure.average(time, i_rect, period_s, cycles)
+    i_core_ua = 1e6 * measure.average(time, i_core, period_s, cycles)
+    vout_low, vout_high = measure.lowest_and_highest(vout[inside])
+    enable_ratio = float(np.min(enable[inside] / vstore[inside]))
+    regulating = VOUT_LOW_V <= vout_low and vout_high <= VOUT_HIGH_V and enable_ratio >= 0.9
+    return {
+        "surplus_ua": i_rect_ua - i_core_ua if regulating else math.nan,
+        "irect_ua": i_rect_ua,
+        "idraw_ua": i_core_ua,
+        "vout_v": vout_low,
+        "vout_high_v": vout_high,
+        "en_ratio": enable_ratio,
+    }
+
+
+def surplus_run(run_dir, period_s):
+    path = Path(run_dir) / "surplus.txt"
+    wave = measure.read_wrdata(path)
+    return surplus(wave["time"], need(wave, "i(vrect)", path), need(wave, "i(vcore)", path),
+                   need(wave, "v(vout)", path), need(wave, "v(en)", path),
+                   need(wave, "v(vstore)", path), period_s)
+
+
+# ---- holding the window ----------------------------------------------------
+
+def entry_time(time, vout, hold_s):
+    """First time from which VOUT stays inside its window for at least hold_s; NaN if never."""
+    inside = in_window(vout)
+    outside_times = time[~inside]
+    for index in np.flatnonzero(inside):
+        start = time[index]
+        later_exits = outside_times[outside_times > start]
+        leaves = later_exits[0] if later_exits.size else math.inf
+        if leaves - start >= hold_s and time[-1] - start >= hold_s:
+            return float(start)
+    return math.nan
+
+
+def rising_edges(time, signal, threshold):
+    above = signal > threshold
+    return time[1:][above[1:] & ~above[:-1]]
+
+
+def falling_edges(time, signal, threshold):
+    above = signal > threshold
+    return time[1:][~above[1:] & above[:-1]]
+
+
+# ---- brownout --------------------------------------------------------------
+
+def ready_ok(vout, ready, vstore):
+    """1 when READY is low (below half VSTORE) at every sample where VOUT is out of its window."""
+    out = ~in_window(vout)
+    ready_high = ready > 0.5 * vstore
+    return 0.0 if np.any(out & ready_high) else 1.0
+
+
+# ---- regulation ------------------------------------------------------------
+
+def regulation_run(run_dir):
+    """Lowest and highest VOUT over the whole run, which starts settled at t = 0."""
+    path = Path(run_dir) / "regulation.txt"
+    wave = measure.read_wrdata(path)
+    vout_low, vout_high = measure.lowest_and_highest(need(wave, "v(vout)", path))
+    vstore = need(wave, "v(vstore)", path)
+    return [("vout_v", vout_low), ("vout_v", vout_high),
+            ("vstore_end_v", float(vstore[-1])), ("vstore_low_v", float(vstore.min()))]
+
+
+# ---- start from below release ----------------------------------------------
+
+HOLD_S = 20e-6
+
+
+def startup(time, vout, vstore, enable, hold_s=HOLD_S):
+    """Release, LDO start and the VOUT figures over the first hold_s that VOUT holds its window."""
+    releases = rising_edges(time, enable / vstore, 0.5)
+    t_release = float(releases[0]) if releases.size else math.nan
+    t_entry = entry_time(time, vout, hold_s)
+    if math.isnan(t_entry) or math.isnan(t_release):
+        held = np.zeros_like(time, dtype=bool)
+    else:
+        held = (time >= t_entry) & (time <= t_entry + hold_s)
+    after = time >= t_release if not math.isnan(t_release) else np.zeros_like(time, dtype=bool)
+    if held.any():
+        vout_low, vout_high = measure.lowest_and_highest(vout[held])
+    else:
+        vout_low = vout_high = math.nan
+    v_at_release = float(np.interp(t_release, time, vstore)) if after.any() else math.nan
+    return [
+        ("vout_v", vout_low), ("vout_v", vout_high),
+        ("t_release_us", 1e6 * t_release),
+        ("t_ldo_us", 1e6 * (t_entry - t_release)),
+        ("v_sag_v", v_at_release - float(vstore[after].min()) if after.any() else math.nan),
+        ("en_drops", float(falling_edges(time[after], (enable / vstore)[after], 0.5).size)
+         if after.any() else math.nan),
+    ]
+
+
+def startup_run(run_dir, name="startup.txt"):
+    path = Path(run_dir) / name
+    wave = measure.read_wrdata(path)
+    enable = wave["v(xh.en)"] if "v(xh.en)" in wave else need(wave, "v(en)", path)
+    return startup(wave["time"], need(wave, "v(vout)", path), need(wave, "v(vstore)", path), enable)
+
+
+def brownout_run(run_dir):
+    path = Path(run_dir) / "brownout.txt"
+    wave = measure.read_wrdata(path)
+    return [("ready_ok", ready_ok(need(wave, "v(vout)", path), need(wave, "v(ready)", path),
+                                  need(wave, "v(vstore)", path)))]
+
+
+# ---- clamp -----------------------------------------------------------------
+
+def largest_diode_voltage(time, nodes, start):
+    """Largest |V| across any of the ten diodes after start; nodes run GND, N1..N9, VSTORE."""
+    inside = time >= start
+    return max(float(np.max(np.abs(high[inside] - low[inside])))
+               for low, high in zip(nodes[:-1], nodes[1:]))
+
+
+def clamp_run(run_dir, period_s):
+    path = Path(run_dir) / "clamp.txt"
+    wave = measure.read_wrdata(path)
+    time = wave["time"]
+    i_rect_ua = 1e6 * measure.average(time, need(wave, "i(vrect)", path), period_s, AVERAGE_CYCLES)
+    i_lim_ua = 1e6 * measure.average(time, need(wave, "i(vlim)", path), period_s, AVERAGE_CYCLES)
+    nodes = [np.zeros_like(time)] + [need(wave, f"v(n{k})", path) for k in range(1, 10)]
+    nodes.append(need(wave, "v(vstore)", path))
+    start, _ = measure.cycle_window(time, period_s, AVERAGE_CYCLES)
+    return [("excess_ua", i_lim_ua - i_rect_ua), ("ilim_ua", i_lim_ua), ("irect_ua", i_rect_ua),
+            ("vstress_v", largest_diode_voltage(time, nodes, start))]

@@ -1,0 +1,252 @@
+# ---------------------------------------------------------------------------
+# match.py   off-chip L-match from the rectifier's large-signal input
+# ---------------------------------------------------------------------------
+"""Designs the board's L-match and writes benches/include/rf_port.spice.
+
+The rectifier's large-signal input impedance (fundamental of V and I over
+whole cycles) at -10 dBm into 1.6 V is taken at tt and at ss_cold, and the
+match is designed for the mean of the two admittances, because one board is
+not retuned per corner. The first pass drives RFIN directly (rect_zin) at the
+amplitude that takes in the power the match is expected to pass on; later
+passes run rect_eff through the match in the include and move the design
+halfway to what they measure. Each element has a Q of 40, as a series
+resistance.
+
+    python3 -m kitharv.match            design, write the include, print |Gamma|
+    python3 -m kitharv.match --report   only print |Gamma| and losses at each corner
+"""
+import argparse
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+from scipy.optimize import minimize
+
+from kitharv import measure
+from kitharv.rectifier_figures import AVERAGE_CYCLES, column, port_constants
+
+F_RF_HZ = 915e6
+SOURCE_OHM = 50.0
+ELEMENT_Q = 40.0
+PAD_F = 100e-15
+DESIGN_CORNERS = ("tt", "ss_cold")
+REPORT_CORNERS = ("tt", "ss_cold", "ff_hot")
+PASSES = 3
+FIRST_GUESS_TO_RECTIFIER = 0.74
+AVAILABLE_W = 1e-4
+
+ROOT = Path(__file__).resolve().parent.parent
+INCLUDE = ROOT / "benches" / "include" / "rf_port.spice"
+CONFIG = "signoff/harvester.toml"
+RUNS = ROOT / "build" / "signoff"
+
+OMEGA = 2 * math.pi * F_RF_HZ
+
+
+# ---- network ---------------------------------------------------------------
+
+def media():
+    frequency = skrf.Frequency(F_RF_HZ, F_RF_HZ, 1, unit="hz")
+    return skrf.media.DefinedGammaZ0(frequency=frequency, z0=SOURCE_OHM)
+
+
+def one_port(line, z_ohm):
+    return line.load((z_ohm - SOURCE_OHM) / (z_ohm + SOURCE_OHM))
+
+
+def shunt_impedance(shunt_siemens):
+    """A shunt capacitor (positive susceptance) or inductor, with its Q-40 loss."""
+    if shunt_siemens >= 0:
+        capacitance = max(shunt_siemens, 1e-18) / OMEGA
+        return 1 / (1j * OMEGA * capacitance) + 1 / (OMEGA * capacitance * ELEMENT_Q)
+    inductance = 1 / (OMEGA * -shunt_siemens)
+    return 1j * OMEGA * inductance + OMEGA * inductance / ELEMENT_Q
+
+
+def two_port(series_h, shunt_siemens):
+    """Series inductor from the source, shunt element at RFIN."""
+    line = media()
+    series = line.inductor(series_h) ** line.resistor(OMEGA * series_h / ELEMENT_Q)
+    shunt = line.shunt(one_port(line, shunt_impedance(shunt_siemens)))
+    return series ** shunt
+
+
+def load_impedance(z_rect_ohm):
+    """Rectifier input in parallel with the 100 fF pad."""
+    return 1 / (1 / z_rect_ohm + 1j * OMEGA * PAD_F)
+
+
+def port_figures(series_h, shunt_siemens, z_rect_ohm):
+    """|Gamma| at the 50-ohm port, mismatch loss and transducer gain into the rectifier."""
+    network = two_port(series_h, shunt_siemens)
+    z_load = load_impedance(z_rect_ohm)
+    gamma_load = (z_load - SOURCE_OHM) / (z_load + SOURCE_OHM)
+    s11, s12 = network.s[0, 0, 0], network.s[0, 0, 1]
+    s21, s22 = network.s[0, 1, 0], network.s[0, 1, 1]
+    gamma_in = s11 + s12 * s21 * gamma_load / (1 - s22 * gamma_load)
+    gain = abs(s21) ** 2 * (1 - abs(gamma_load) ** 2) / abs(1 - s22 * gamma_load) ** 2
+    return {
+        "gamma": abs(gamma_in),
+        "mismatch_loss_db": -10 * math.log10(1 - abs(gamma_in) ** 2),
+        "to_rectifier_pct": 100 * gain,
+    }
+
+
+def design(z_rect_ohm):
+    """Element values that minimise |Gamma| for one rectifier impedance."""
+    z_load = load_impedance(z_rect_ohm)
+    admittance = 1 / z_load
+    r_parallel = 1 / admittance.real
+    q_circuit = math.sqrt(max(r_parallel / SOURCE_OHM - 1, 0.1))
+    series_start = q_circuit * SOURCE_OHM / OMEGA
+    shunt_start = q_circuit / r_parallel - admittance.imag
+
+    def cost(x):
+        return port_figures(math.exp(x[0]), x[1] * 1e-3, z_rect_ohm)["gamma"]
+
+    best = minimize(cost, [math.log(series_start), shunt_start * 1e3], method="Nelder-Mead",
+                    options={"xatol": 1e-6, "fatol": 1e-7, "maxiter": 4000})
+    return math.exp(best.x[0]), best.x[1] * 1e-3
+
+
+# ---- include ---------------------------------------------------------------
+
+def include_text(series_h, shunt_siemens, z_design_ohm, how):
+    if shunt_siemens >= 0:
+        value = shunt_siemens / OMEGA
+        shunt = (f"cshunt RFIN shunt {value:.4e}\n"
+                 f"rshunt shunt GND {1 / (OMEGA * value * ELEMENT_Q):.4g}")
+        kind = f"shunt C {value * 1e12:.3f} pF"
+    else:
+        value = 1 / (OMEGA * -shunt_siemens)
+        shunt = (f"lshunt RFIN shunt {value:.4e}\n"
+                 f"rshunt shunt GND {OMEGA * value / ELEMENT_Q:.4g}")
+        kind = f"shunt L {value * 1e9:.3f} nH"
+    return f"""* ---------------------------------------------------------------------------
+* rf_port.spice   50-ohm source, off-chip L-match and pad
+* ---------------------------------------------------------------------------
+* Generated by `python3 -m kitharv.match` ({how}); do not edit by hand.
+* Designed for Zrect = {z_design_ohm.real:.1f} {z_design_ohm.imag:+.1f}j ohm, the mean admittance of
+* rect_eff at {' and '.join(DESIGN_CORNERS)}: series L {series_h * 1e9:.3f} nH, {kind}, each with Q = {ELEMENT_Q:.0f}.
+
+.param f_rf = {F_RF_HZ:.6g}
+.param rs_port = {SOURCE_OHM:g}
+
+.subckt rf_port RFIN GND params: prf_dbm=-10
+.param vpk_open = {{sqrt(8 * rs_port * 1e-3 * pwr(10, prf_dbm / 10))}}
+
+* source: open-circuit sine, ten-cycle ramp
+bsource open GND v = {{vpk_open}} * min(time * {{f_rf}} / 10, 1) * sin(2 * pi * {{f_rf}} * time)
+rsource open series {{rs_port}}
+
+* series inductor and its loss
+lseries series loss {series_h:.4e}
+rseries loss RFIN {OMEGA * series_h / ELEMENT_Q:.4g}
+
+* shunt element and its loss
+{shunt}
+
+* pad
+cpad RFIN GND {PAD_F:.3g}
+.ends rf_port
+"""
+
+
+def write_include(series_h, shunt_siemens, z_design_ohm, how):
+    INCLUDE.write_text(include_text(series_h, shunt_siemens, z_design_ohm, how))
+
+
+# ---- measured impedance ----------------------------------------------------
+
+def bench_input(bench, corner, extra=()):
+    """Run one bench at one corner through signoff; Zin and power into RFIN from its waveforms."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *extra]
+    # signoff sim exits non-zero when a row misses, so success is judged by the waveforms
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    runs = sorted((RUNS / f"harvester.sim.{bench}" / "spec" / bench).glob(f"{corner}*"))
+    if len(runs) != 1 or not (runs[0] / "rect.txt").is_file():
+        raise RuntimeError(f"{' '.join(command)} failed:\n{result.stdout}\n{result.stderr}")
+    run_dir = runs[0]
+    _, f_rf_hz = port_constants(run_dir)
+    wave = measure.read_wrdata(run_dir / "rect.txt")
+    time, v_rfin, i_rfin = wave["time"], column(wave, "v(rfin)", run_dir), column(wave, "i(vsense)", run_dir)
+    period_s = 1 / f_rf_hz
+    return (measure.input_impedance(time, v_rfin, i_rfin, period_s, AVERAGE_CYCLES),
+            measure.average_power(time, v_rfin, i_rfin, period_s, AVERAGE_CYCLES))
+
+
+def rectifier_impedance(corner):
+    """Zin through the present match (rect_eff)."""
+    return bench_input("rect_eff", corner)[0]
+
+
+def driven_impedance(corner, target_w):
+    """Zin with RFIN driven at the amplitude that takes in target_w (secant on log power)."""
+    amplitudes = [0.74, 0.80]
+    results = [bench_input("rect_zin", corner, ["--at", f"vrf_pk={a}"]) for a in amplitudes]
+    for _ in range(5):
+        (a0, (_, p0)), (a1, (_, p1)) = zip(amplitudes[-2:], results[-2:])
+        if p0 <= 0 or p1 <= 0 or p0 == p1:
+            raise RuntimeError(f"rect_zin at {corner}: no usable input power ({p0}, {p1} W)")
+        slope = (math.log(p1) - math.log(p0)) / (a1 - a0)
+        amplitude = a1 + (math.log(target_w) - math.log(p1)) / slope
+        amplitudes.append(amplitude)
+        results.append(bench_input("rect_zin", corner, ["--at", f"vrf_pk={amplitude:.5f}"]))
+        if abs(results[-1][1] / target_w - 1) < 0.01:
+            break
+    print(f"  {corner}: {amplitudes[-1]:.4f} V peak at RFIN takes in {results[-1][1] * 1e6:.1f} uW")
+    return results[-1][0]
+
+
+def mean_admittance_impedance(impedances):
+    return 1 / np.mean([1 / z for z in impedances])
+
+
+def current_elements():
+    """Series L and shunt susceptance as the include has them now."""
+    values = {}
+    for line in INCLUDE.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("lseries", "cshunt", "lshunt"):
+            values[fields[0]] = float(fields[3])
+    if "cshunt" in values:
+        return values["lseries"], OMEGA * values["cshunt"]
+    return values["lseries"], -1 / (OMEGA * values["lshunt"])
+
+
+def report():
+    series_h, shunt_siemens = current_elements()
+    print(f"{'corner':8} {'Zrect (ohm)':>22} {'|Gamma|':>8} {'mismatch dB':>12} {'to rectifier %':>15}")
+    for corner in REPORT_CORNERS:
+        z = rectifier_impedance(corner)
+        figures = port_figures(series_h, shunt_siemens, z)
+        print(f"{corner:8} {z.real:10.1f} {z.imag:+10.1f}j {figures['gamma']:8.3f} "
+              f"{figures['mismatch_loss_db']:12.3f} {figures['to_rectifier_pct']:15.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--report", action="store_true", help="only report the present match")
+    args = parser.parse_args(argv)
+
+    if not args.report:
+        target_w = FIRST_GUESS_TO_RECTIFIER * AVAILABLE_W
+        z_design = mean_admittance_impedance([driven_impedance(c, target_w) for c in DESIGN_CORNERS])
+        for number in range(1, PASSES + 1):
+            series_h, shunt_siemens = design(z_design)
+            write_include(series_h, shunt_siemens, z_design, f"pass {number} of {PASSES}")
+            print(f"pass {number}: Zrect {z_design:.1f} ohm, series {series_h * 1e9:.3f} nH, "
+                  f"shunt {shunt_siemens * 1e3:+.4f} mS")
+            if number < PASSES:
+                measured = mean_admittance_impedance([rectifier_impedance(c) for c in DESIGN_CORNERS])
+                z_design = mean_admittance_impedance([z_design, measured])
+        write_include(series_h, shunt_siemens, z_design, f"{PASSES} passes")
+    report()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,81 @@
+# ---------------------------------------------------------------------------
+# test_harvest_figures.py   surplus, window and READY figures
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from kitharv import harvest_figures as hf
+
+PERIOD_S = 1 / 915e6
+TIME = np.linspace(0, 200 * PERIOD_S, 20001)
+
+
+def flat(value):
+    return np.full_like(TIME, value)
+
+
+def test_surplus_is_rectifier_minus_core():
+    figures = hf.surplus(TIME, flat(12e-6), flat(8e-6), flat(1.2), flat(1.5), flat(1.5), PERIOD_S)
+    assert figures["surplus_ua"] == pytest.approx(4.0)
+    assert figures["irect_ua"] == pytest.approx(12.0)
+    assert figures["idraw_ua"] == pytest.approx(8.0)
+
+
+def test_surplus_keeps_its_sign_when_the_core_draws_more():
+    figures = hf.surplus(TIME, flat(8e-6), flat(12e-6), flat(1.2), flat(1.5), flat(1.5), PERIOD_S)
+    assert figures["surplus_ua"] == pytest.approx(-4.0)
+
+
+def test_surplus_is_nan_with_enable_low():
+    figures = hf.surplus(TIME, flat(12e-6), flat(1e-6), flat(1.2), flat(0.0), flat(1.5), PERIOD_S)
+    assert math.isnan(figures["surplus_ua"])
+
+
+@pytest.mark.parametrize("vout", [1.0, 1.3])
+def test_surplus_is_nan_with_vout_out_of_window(vout):
+    figures = hf.surplus(TIME, flat(12e-6), flat(8e-6), flat(vout), flat(1.5), flat(1.5), PERIOD_S)
+    assert math.isnan(figures["surplus_ua"])
+
+
+def test_surplus_sees_a_dip_inside_the_window_only():
+    vout = flat(1.2)
+    vout[TIME > TIME[-1] - 50 * PERIOD_S] = 1.1
+    figures = hf.surplus(TIME, flat(12e-6), flat(8e-6), vout, flat(1.5), flat(1.5), PERIOD_S)
+    assert math.isnan(figures["surplus_ua"])
+    assert figures["vout_v"] == pytest.approx(1.1)
+
+
+def test_entry_time_needs_the_whole_hold():
+    time = np.linspace(0, 100e-6, 10001)
+    vout = np.where(time < 30e-6, 0.5, 1.2)
+    vout[(time > 40e-6) & (time < 41e-6)] = 1.0
+    assert hf.entry_time(time, vout, 20e-6) == pytest.approx(41e-6, abs=0.02e-6)
+    assert math.isnan(hf.entry_time(time, vout, 70e-6))
+
+
+def test_startup_release_and_sag():
+    time = np.linspace(0, 100e-6, 10001)
+    enable = np.where(time >= 10e-6, 1.4, 0.0)
+    vstore = np.where(time < 10e-6, 1.38, 1.38 - 0.05 * (1 - np.exp(-(time - 10e-6) / 5e-6)))
+    vout = np.where(time < 30e-6, 0.3, 1.2)
+    figures = dict(hf.startup(time, vout, vstore, enable))
+    assert figures["t_release_us"] == pytest.approx(10.0, abs=0.02)
+    assert figures["t_ldo_us"] == pytest.approx(20.0, abs=0.02)
+    assert figures["v_sag_v"] == pytest.approx(0.05, abs=1e-3)
+    assert figures["en_drops"] == 0
+
+
+def test_ready_ok_fails_on_ready_high_with_vout_low():
+    vout = np.array([1.2, 1.2, 1.0, 1.0])
+    vstore = np.full(4, 1.3)
+    assert hf.ready_ok(vout, np.array([1.3, 1.3, 0.0, 0.0]), vstore) == 1.0
+    assert hf.ready_ok(vout, np.array([1.3, 1.3, 1.3, 0.0]), vstore) == 0.0
+
+
+def test_largest_diode_voltage_in_either_order():
+    time = np.linspace(0, 1, 5)
+    low, high = np.zeros(5), np.array([0.1, 0.5, 2.1, 0.2, 0.0])
+    assert hf.largest_diode_voltage(time, [low, high, low], 0) == pytest.approx(2.1)
+    assert hf.largest_diode_voltage(time, [high, low, high], 0) == pytest.approx(2.1)
