@@ -42,3 +42,16 @@ test:
 
 clean:
 	rm -rf build
+
+# ---- the whole check, as CI runs it -----------------------------------------
+# Netlists, the pytest suite, then signoff run on every configuration. signoff
+# exits non-zero on SIGNOFF FAIL; the pending list is printed either way.
+.PHONY: check
+check: netlist test
+	@status=0; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; \
+	exit $$status

@@ -80,14 +80,23 @@ def entry_time(time, vout, hold_s):
     return math.nan
 
 
-def rising_edges(time, signal, threshold):
-    above = signal > threshold
-    return time[1:][above[1:] & ~above[:-1]]
+def enable_edges(time, enable, vstore, floor_v=0.5):
+    """Rising and falling edges of EN, with hysteresis.
 
-
-def falling_edges(time, signal, threshold):
-    above = signal > threshold
-    return time[1:][~above[1:] & above[:-1]]
+    EN counts as high above 70% of VSTORE and as low below 30%; with VSTORE
+    under floor_v it counts as low, because the ratio means nothing there.
+    """
+    high = (enable > 0.7 * vstore) & (vstore > floor_v)
+    low = (enable < 0.3 * vstore) | (vstore <= floor_v)
+    state, rises, falls = False, [], []
+    for index in range(time.size):
+        if not state and high[index]:
+            state = True
+            rises.append(time[index])
+        elif state and low[index]:
+            state = False
+            falls.append(time[index])
+    return np.array(rises), np.array(falls)
 
 
 # ---- brownout --------------------------------------------------------------
@@ -118,7 +127,7 @@ HOLD_S = 20e-6
 
 def startup(time, vout, vstore, enable, hold_s=HOLD_S):
     """Release, LDO start and the VOUT figures over the first hold_s that VOUT holds its window."""
-    releases = rising_edges(time, enable / vstore, 0.5)
+    releases, falls = enable_edges(time, enable, vstore)
     t_release = float(releases[0]) if releases.size else math.nan
     t_entry = entry_time(time, vout, hold_s)
     if math.isnan(t_entry) or math.isnan(t_release):
@@ -136,8 +145,7 @@ def startup(time, vout, vstore, enable, hold_s=HOLD_S):
         ("t_release_us", 1e6 * t_release),
         ("t_ldo_us", 1e6 * (t_entry - t_release)),
         ("v_sag_v", v_at_release - float(vstore[after].min()) if after.any() else math.nan),
-        ("en_drops", float(falling_edges(time[after], (enable / vstore)[after], 0.5).size)
-         if after.any() else math.nan),
+        ("en_drops", float(falls.size) if releases.size else math.nan),
     ]
 
 

@@ -79,3 +79,12 @@ def test_largest_diode_voltage_in_either_order():
     low, high = np.zeros(5), np.array([0.1, 0.5, 2.1, 0.2, 0.0])
     assert hf.largest_diode_voltage(time, [low, high, low], 0) == pytest.approx(2.1)
     assert hf.largest_diode_voltage(time, [high, low, high], 0) == pytest.approx(2.1)
+
+
+def test_enable_edges_ignore_a_ratio_at_zero_volts():
+    time = np.linspace(0, 10, 11)
+    vstore = np.array([0, 0.01, 0.02, 0.3, 0.8, 1.2, 1.4, 1.4, 1.35, 1.3, 1.3])
+    enable = np.array([0, 0.01, 0.0, 0.2, 0.0, 0.0, 1.4, 0.2, 1.35, 1.3, 0.0])
+    rises, falls = hf.enable_edges(time, enable, vstore)
+    assert list(rises) == [6, 8]
+    assert list(falls) == [7, 10]

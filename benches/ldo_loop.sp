@@ -1,0 +1,53 @@
+LDO loop gain
+*------------------------------------------------------------
+* ldo_loop.sp  LDO loop gain, crossover and phase margin
+*------------------------------------------------------------
+
+.param iload = 0
+.param lbreak = 1e9
+
+* supply, reference, enable, bias
+vstore  VSTORE 0     {vdd}
+vref    vref_src 0   {vref}
+rref    vref_src VREF 10k
+ven     en_src 0     {vdd}
+ren     en_src EN    10k
+xbias   VSTORE IB VSTORE VSTORE 0 bias
+
+* device under test and its loads
+xldo    VSTORE VREF IB EN VOUT FB FBDIV READY 0 ldo
+iext    VOUT 0       {iload}
+cready  READY 0      20f
+
+* loop break
+* The divider tap is a 200 kohm source, so the break inductor must stay far above
+* 200 kohm at the crossover: 1 GH is a short for the operating point only.
+lbreak  FBDIV FB     {lbreak}
+cbreak  FB inject    1
+vinject inject 0     dc 0 ac 1
+
+.control
+set num_threads=1
+op
+echo vout_dc_v = $&v(vout)
+echo gate_dc_v = $&v(xldo.gate)
+ac dec 40 1 100meg
+
+* loop gain sign
+* FB drives the gate up and VOUT down, so FBDIV/FB is negative at low frequency;
+* the loop gain is its negative, near 0 deg there, and PM = 180 + its phase at 0 dB.
+let loop  = -v(fbdiv)/v(fb)
+let gain  = db(loop)
+let phase = 180/pi*cph(loop)
+meas ac dc_gain_db find gain at=1
+meas ac phase_low_deg find phase at=1
+meas ac ugf_hz when gain=0 fall=1
+meas ac phase_ugf find phase at=ugf_hz
+let pm = 180 + phase_ugf - 360*floor((phase_low_deg + 180)/360)
+let ugf_khz = ugf_hz/1e3
+echo dc_gain_db = $&dc_gain_db
+echo phase_low_deg = $&phase_low_deg
+echo ugf_khz = $&ugf_khz
+echo pm_deg = $&pm
+.endc
+.end

@@ -1,0 +1,37 @@
+* quiescent: current drawn from VSTORE held at {vdd}, RF port terminated, no external load
+* ---------------------------------------------------------------------------
+* quiescent.sp   idle current of the whole harvester from a transient
+* ---------------------------------------------------------------------------
+* Taken from a transient, not the operating point, because a failed operating
+* point falls back to a transient one and can leave the POR latch undecided.
+.include spice/rectifier_wells.spice
+.include spice/power_core.spice
+.include spice/harvester.spice
+.include benches/include/rf_port.spice
+
+* port with its source switched off: 50 ohm and the match terminate RFIN
+xport rfin 0 rf_port prf_dbm=-300
+xh rfin vstore vref vout ready 0 harvester
+cready ready 0 50f
+vhold vstore 0 {vdd}
+vrefsrc vrefin 0 {vref}
+rref vrefin vref 10k
+
+
+
+* guess for the LDO output: res_xhigh_po can otherwise lead the operating point to a false solution of hundreds of volts
+.nodeset v(vout)=1.2
+
+.control
+set num_threads=1
+save i(vhold) v(vout) v(xh.en)
+tran 10n 40u 0 20n
+meas tran idraw avg i(vhold) from=20u to=40u
+meas tran vout_end find v(vout) at=40u
+meas tran en_end find v(xh.en) at=40u
+let iq_ua = -idraw * 1e6
+echo iq_ua = $&iq_ua
+echo vout_end_v = $&vout_end
+echo en_end_v = $&en_end
+.endc
+.end

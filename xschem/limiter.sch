@@ -1,0 +1,173 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {==================================================================} -200 -300 0 0 0.3 0.3 {}
+T {limiter.sch  shunt limiter for the storage node} -200 -270 0 0 0.3 0.3 {}
+T {==================================================================} -200 -240 0 0 0.3 0.3 {}
+T {Knee set by MSENSE1 + MSENSE2 only: the x16 sense copy meets the 8 x IB reference at COMPARE.
+The excess above the reference is mirrored x10, then about x400 into MSHUNT.
+MGATING has its gate on IB, so with the bias off nothing drives GATE and RPULLDOWN holds it low.} -200 -200 0 0 0.2 0.2 {}
+
+T {sense} -40 -80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MSENSE1 L=8 W=4.62 nf=11 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VSTORE}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=MID}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=MID}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSTORE}
+T {W=4.62 (11 x 0.42) L=8
+50 nA at the knee, Vsg 0.87 V
+narrow long fingers: least
+knee spread over 0..70 C} 60 -40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MSENSE2 L=8 W=4.62 nf=11 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=MID}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=GND}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=SENSE}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=MID}
+T {same as MSENSE1, own well
+gate at GND: Vsg = MID, so the
+drain may sit on SENSE} 60 160 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 200 0 0 {name=CFEEDFORWARD model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 170 0 0 {name=l9 lab=SENSE}
+C {devices/lab_pin.sym} -200 230 0 0 {name=l10 lab=VSTORE}
+T {5.5 x 5.5  60 fF
+lead across the L=8 sense
+stack; wakes the loop on a
+fast VSTORE rise} -420 160 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSENSEDIODE L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l11 lab=SENSE}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l12 lab=SENSE}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l13 lab=GND}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l14 lab=GND}
+T {W=1 L=0.5  1:16 to the mirror
+its Vgs is not in the knee} 60 440 0 0 0.2 0.2 {}
+
+T {compare} 260 -80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MBIAS L=4 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l15 lab=VSTORE}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l16 lab=IB}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l17 lab=IB}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l18 lab=VSTORE}
+T {W=0.42 L=4  IB 100 nA
+Vsg 1.05 V: headroom
+for MGATING} 360 -40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MREFERENCE L=4 W=3.36 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l19 lab=VSTORE}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l20 lab=IB}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l21 lab=COMPARE}
+C {devices/lab_pin.sym} 320 200 0 0 {name=l22 lab=VSTORE}
+T {8 x MBIAS fingers
+0.8 uA reference; draws
+only the sense copy below
+the knee} 360 160 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MSENSEMIRROR L=0.5 W=16 nf=16 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 370 0 0 {name=l23 lab=COMPARE}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l24 lab=SENSE}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l25 lab=GND}
+C {devices/lab_pin.sym} 320 400 0 0 {name=l26 lab=GND}
+T {16 x 1 um fingers
+x16 sense copy; equal
+finger W keeps the ratio} 360 440 0 0 0.2 0.2 {}
+
+T {gain} 560 -80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MEXCESS L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l27 lab=VSTORE}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l28 lab=COMPARE}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l29 lab=COMPARE}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l30 lab=VSTORE}
+T {W=0.5 L=0.15  takes
+the excess, 0..1 uA
+least gate charge: COMPARE
+swings 0.85 V on waking} 660 -40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MEXCESSMIRROR L=0.15 W=5 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l31 lab=VSTORE}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l32 lab=COMPARE}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l33 lab=CASCODE}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l34 lab=VSTORE}
+T {10 x MEXCESS fingers
+x10; more puts the
+COMPARE pole near
+the loop crossover} 960 -40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MGATING L=0.15 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l35 lab=CASCODE}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l36 lab=IB}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l37 lab=GATE}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l38 lab=CASCODE}
+T {W=10 L=0.15  own well
+gate on IB: off until the
+bias sinks; not lvt, which
+leaks 10s of nA at ff 70 C} 960 160 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MGATEDIODE L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 370 0 0 {name=l39 lab=GATE}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l40 lab=GATE}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l41 lab=GND}
+C {devices/lab_pin.sym} 920 400 0 0 {name=l42 lab=GND}
+T {W=1 L=0.15  5 uA at 2 mA
+1:200 drawn, about 1:400
+with the shunt's DIBL} 960 440 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 400 0 0 {name=RPULLDOWN L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 370 0 0 {name=l43 lab=GATE}
+C {devices/lab_pin.sym} 600 430 0 0 {name=l44 lab=GND}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l45 lab=GND}
+T {0.35 x 175  1.3 Mohm
+holds GATE low against
+leakage while the bias is
+off; 0.6 uA at 2 mA} 620 440 0 0 0.2 0.2 {}
+
+T {shunt} 1160 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MSHUNT L=0.15 W=200 nf=200 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l46 lab=VSTORE}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l47 lab=GATE}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l48 lab=GND}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l49 lab=GND}
+T {200 x 1 um fingers, L=0.15
+2 mA at GATE 0.8 V (ss 0 C)
+min L: least gate load} 1260 440 0 0 0.2 0.2 {}
+
+C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=VSTORE}
+C {devices/iopin.sym} -400 -80 0 0 {name=p2 lab=IB}
+C {devices/iopin.sym} -400 -60 0 0 {name=p3 lab=GND}

@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+T {==========================================} -60 -120 0 0 0.15 0.15 {}
+T {limiter.sym  shunt limiter symbol} -60 -105 0 0 0.15 0.15 {}
+T {==========================================} -60 -90 0 0 0.15 0.15 {}
+B 4 -60 -60 60 60 {}
+T {@symname} -40 -80 0 0 0.2 0.2 {}
+T {@name} -40 65 0 0 0.2 0.2 {}
+L 4 -80 -40 -60 -40 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=VSTORE dir=inout}
+T {VSTORE} -55 -45 0 0 0.15 0.15 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=IB dir=inout}
+T {IB} -55 -5 0 0 0.15 0.15 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=GND dir=inout}
+T {GND} -55 35 0 0 0.15 0.15 {}
