@@ -17,8 +17,10 @@ all: netlist
 # where HOME has no .xschem folder.
 netlist: $(NETLISTS)
 
+# The sheets are typed out from device tables by xschem/gen_*.py; the
+# generated .sch files are committed beside their generators.
 schematics:
-	python3 xschem/gen_rectifier.py
+	for generator in xschem/gen_*.py; do python3 $$generator || exit 1; done
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

@@ -3,7 +3,7 @@ LDO line step
 * ldo_line.sp  VOUT dip for a 300 mV VSTORE fall
 *------------------------------------------------------------
 
-.param vhigh = 1.9
+.param vhigh = {vdd}
 .param vfall = 0.3
 .param tfall = 1u
 .param ten   = 5u

@@ -13,7 +13,7 @@
 
 .param prf_dbm = -10
 .param vbegin = 1.32
-.param run_us = 75
+.param run_us = 60
 .csparam f_rf = {f_rf}
 .csparam run_us = {run_us}
 

@@ -8,16 +8,19 @@
 * each p-well 12 x 5 um around a 2 x 10 um device and its tap, the deep
 * n-well 90 x 16 um under all ten.
 *
-* The p-well junctions use well_junction below: the kit's pw2dn diode with its
-* series resistance set to zero and every other parameter as the kit has it,
-* including the corner parameters sw_pw_dnw_cj and sw_func_pw_dnw_cj. The
-* kit's own model stops ngspice's transient (timestep too small) as soon as a
-* well near the output is forward biased by an RF peak: its 0.9 nohm series
-* resistance, divided by the area, leaves the matrix badly conditioned. Both
-* give 26.3 fF for 60 um2 and 34 um at 1 V reverse (build/dev/wells/t3.sp run).
+* The p-well junctions use well_junction below: the kit's pw2dn diode with two
+* changes, for ngspice's sake. Its 0.9 nohm series resistance is set to zero:
+* divided by the area it leaves the matrix badly conditioned, and a single
+* forward-biased pw2dn driven through 1 kohm stops the transient (timestep too
+* small). The forward-bias capacitance is linearised from 0.3 of the built-in
+* potential (fc, fcs) instead of the default 0.5: with the default, the surplus
+* bench stopped at ss_cold and in most mismatch samples whenever a well near the
+* output was forward biased by an RF peak, and with the junction replaced by
+* plain capacitors it ran. Reverse-biased capacitance is unchanged: 26.3 fF for
+* 60 um2 and 34 um at 1 V reverse, as the kit's model gives.
 
 .model well_junction d level=3 tlevc=1 area=1e12
-+ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758 fc=0.3 fcs=0.3
 + cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
 + cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
 + js=1.4693e-017 jsw=7.41e-018 n=1.0791 rs=0 ik={2.08e-009/1e-12}

@@ -4,24 +4,24 @@ K {}
 V {}
 S {}
 E {}
-T {rectifier_conv: the same array with source-tied bodies, for comparison only  (typed out by xschem/gen_rectifier.py)} -200 -520 0 0 0.3 0.3 {}
-T {Five-stage Dickson, ten diode-connected nfet_01v8, body to gate-drain in its own p-well over one DNW at VSTORE} -200 -460 0 0 0.18 0.18 {}
-T {D1..D10  W=20 (2 x 10) L=0.15  sizing runs at tt, 0.72..0.8 V peak: W 4..40 moved efficiency under 2 points,} -200 -435 0 0 0.18 0.18 {}
-T {         wider gives more current at the same drive; minimum L for the lowest threshold and least gate charge} -200 -410 0 0 0.18 0.18 {}
-T {Cc, Ch   32 x 32 um MIM, about 2.1 pF  over 10x a diode's own capacitance; in the sizing runs 1 pF gave 42% less} -200 -385 0 0 0.18 0.18 {}
-T {         current than 2.5 pF at 0.8 V peak} -200 -360 0 0 0.18 0.18 {}
-C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=RF}
-C {devices/iopin.sym} -200 -280 0 0 {name=p2 lab=VSTORE}
-C {devices/iopin.sym} -200 -260 0 0 {name=p3 lab=GND}
-C {devices/iopin.sym} -200 -240 0 0 {name=p4 lab=N1}
-C {devices/iopin.sym} -200 -220 0 0 {name=p5 lab=N2}
-C {devices/iopin.sym} -200 -200 0 0 {name=p6 lab=N3}
-C {devices/iopin.sym} -200 -180 0 0 {name=p7 lab=N4}
-C {devices/iopin.sym} -200 -160 0 0 {name=p8 lab=N5}
-C {devices/iopin.sym} -200 -140 0 0 {name=p9 lab=N6}
-C {devices/iopin.sym} -200 -120 0 0 {name=p10 lab=N7}
-C {devices/iopin.sym} -200 -100 0 0 {name=p11 lab=N8}
-C {devices/iopin.sym} -200 -80 0 0 {name=p12 lab=N9}
+T {rectifier_conv.sch  the same array with source-tied bodies, for comparison only  (typed out by xschem/gen_rectifier.py)} -400 -1000 0 0 0.3 0.3 {}
+T {Five-stage Dickson, ten diode-connected nfet_01v8, body to gate-drain in its own p-well over one DNW at VSTORE} -400 -940 0 0 0.18 0.18 {}
+T {D1..D10  W=20 (2 x 10) L=0.15  sizing runs at tt, 0.72..0.8 V peak: W 4..40 moved efficiency under 2 points,} -400 -915 0 0 0.18 0.18 {}
+T {         wider gives more current at the same drive; minimum L for the lowest threshold and least gate charge} -400 -890 0 0 0.18 0.18 {}
+T {Cc, Ch   32 x 32 um MIM, about 2.1 pF  over 10x a diode's own capacitance; in the sizing runs 1 pF gave 42% less} -400 -865 0 0 0.18 0.18 {}
+T {         current than 2.5 pF at 0.8 V peak} -400 -840 0 0 0.18 0.18 {}
+C {devices/iopin.sym} -400 -780 0 0 {name=p_RF lab=RF}
+C {devices/iopin.sym} -400 -760 0 0 {name=p_VSTORE lab=VSTORE}
+C {devices/iopin.sym} -400 -740 0 0 {name=p_GND lab=GND}
+C {devices/iopin.sym} -400 -720 0 0 {name=p_N1 lab=N1}
+C {devices/iopin.sym} -400 -700 0 0 {name=p_N2 lab=N2}
+C {devices/iopin.sym} -400 -680 0 0 {name=p_N3 lab=N3}
+C {devices/iopin.sym} -400 -660 0 0 {name=p_N4 lab=N4}
+C {devices/iopin.sym} -400 -640 0 0 {name=p_N5 lab=N5}
+C {devices/iopin.sym} -400 -620 0 0 {name=p_N6 lab=N6}
+C {devices/iopin.sym} -400 -600 0 0 {name=p_N7 lab=N7}
+C {devices/iopin.sym} -400 -580 0 0 {name=p_N8 lab=N8}
+C {devices/iopin.sym} -400 -560 0 0 {name=p_N9 lab=N9}
 C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=MD1 L=0.15 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -6,6 +6,8 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 
 **Transient stops at the first RF peaks (rect_eff, tt).** ngspice stopped with "timestep too small" at 12 ns, and again at 396 ns once the output well was taken out. Cause: the kit's pw2dn model divides its 0.9 nohm series resistance by the area, and the resulting 1e11 S conductance leaves the matrix badly conditioned; a single forward-biased pw2dn diode driven through 1 kohm fails the same way (build/dev/wells/t.sp). The p-wells near the output are forward biased by about 0.5 V at each RF peak. Fix: spice/rectifier_wells.spice models each p-well junction with the kit's parameters and zero series resistance (well_junction); its capacitance equals the kit model's (26.3 fF for 60 um2 and 34 um at 1 V reverse).
 
+**The surplus bench stopped at ss_cold, and in 3 of 16 mismatch samples at tt, with "timestep too small".** Cause: the forward-bias capacitance of the well junctions with the default linearisation point (fc = 0.5); with the junctions replaced by plain capacitors, or with no conduction but the same capacitance model, the result separated the two, and only the capacitance mattered. Fix: well_junction linearises its forward capacitance from 0.3 of the built-in potential (fc, fcs); reverse-bias capacitance is unchanged.
+
 **Transient stops at 1.3 ps with the stage nodes preset by `uic`.** Cause: with `uic` every other node starts at 0 V and the preset stage capacitors step against the match inductors. Fix: the benches take an operating point with the stage nodes held by `.ic` and release them at t = 0.
 
 **No power reaches the rectifier through the first match.** With the match designed for a guessed 3 kohm in parallel with 0.7 pF, only 0.3 uW reached RFIN and the rectifier never conducted. Cause: the real input is about 0.47 pF; a Q of 8 network detuned by 40% passes almost nothing, and the small-signal input then points the design further off. Fix: `kitharv.match` first drives RFIN directly (rect_zin) at the amplitude that takes in the expected power, then refines the design with rect_eff through the match.
@@ -27,3 +29,43 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 **DC gain fell from 56 to 42 dB at ss_cold with the feed-forward.** Cause: the cascode's source sat at the pass-gate level and loaded the gate in triode. Fix: an lvt regulating device brings that node down, and the pass device was widened to 40 um.
 
 **The feed-forward raised VOUT by up to 17 mV.** Cause: its standing current through the cascode pulls on the pass gate. Fix: a matched PMOS returns that current to the gate, leaving +-1 mV.
+
+**VOUT followed VSTORE during a cold start and VSTORE stalled near 1.08 V (cold_start, tt).** With EN low the pass device conducted and the 240 kohm load drew the feed current, so VSTORE never reached release. Cause: X and XS are held low while EN is low, and through M2X and M2S the OTA's tail node followed them to ground; the VREF-side input devices then pulled the pass gate down with about 270 nA, more than the PMOS that should hold it at VSTORE. Fix: NMOS switches (MXE, MXSE) between M2X, M2S and the detector nodes, open while EN is low.
+
+**Two fixes of that stall that did not hold.** An lvt PMOS holding the pass gate leaked enough at ff_hot with EN high to pull VOUT to 1.17 V and turn the loop's phase margin negative; made 4 um long it no longer held the gate at tt. Pulling the tail node to VSTORE instead drew 8 uA at ff_hot through M2X and M2S, which conduct backwards into the held X and XS nodes.
+
+## Limiter
+
+**The knee spread about 300..350 mV from ss_cold to ff_hot.** Cause: at |Vgs| of 0.85 V the pfet_01v8 is in weak inversion, far below its zero-TC point, so the two-PMOS knee moves about -3.3 mV/K and with process. Fix: narrow long fingers (0.42 x 8 um) bring the spread to about 240 mV, which closes the window between 1.5 V at ff_hot and 1.95 V at ss_cold.
+
+**Mirror ratios off by 2..4x, the knee 90 mV off.** Cause: the narrow-width effect, so one wide device did not match N narrow ones. Fix: every ratioed pair drawn with equal finger widths.
+
+**A 230 mV limit cycle at ss_cold in the first cut.** Cause: the slow sense node (the 8 um channel and its drain capacitance) and a slow compare node gave -35 degrees of phase margin at 0.3 mA. Fix: 60 fF feed-forward from VSTORE to the sense node, an 8 x IB reference and a short excess mirror; at least 47 degrees in the small-signal runs.
+
+**Shunt on at ff_hot with the bias off (22 uA with an lvt gating PMOS).** Cause: the lvt device leaks at Vsg near 0 at 70 C. Fix: a regular PMOS, with the IB diode made narrow and long so that its 1.05 V leaves headroom; 9 nA now.
+
+**Netlist aborts ("could not find a valid modelname", negative Vsat) for a 0.42 um pfet finger at L = 0.15 um** when ngspice runs without the kit's compatibility mode. Fix: 0.5 um fingers at that length.
+
+**About 90 mV of overshoot on a 1 V/us rise.** Cause: the compare node swings about 0.85 V before the shunt wakes. Fix: the same feed-forward capacitor, 60 fF rather than 40 fF; the ss_cold peak fell from 1.944 V to 1.871 V.
+
+## Bias and POR
+
+**The start latch powered up "running" with the core off (start_ratio near 0 at ss_cold).** Cause: the pull-up's gate capacitance coupled RUNNING up with VSTORE while the sense mirror held START down. Fix: an lvt pull-up against a regular inverter PMOS, and two gate capacitors that set the latch's power-up state (START follows VSTORE, RUNNING stays low).
+
+**Start stuck half-injecting: 1.4..4.7x the forced current at crossing corners.** Cause: the NMOS injector gated by START fed the mirror that senses START, so it settled where it balanced the pull-up. Fix: a PMOS injector gated by RUNNING, which stops as soon as the latch flips.
+
+**The core could not run from 0.9 V with pfet_01v8 mirrors.** Cause: |Vth| near 1 V at long L. Fix: pfet_01v8_lvt in the core mirror (Vsg 0.41 V at tt, 0.54 V at ss_cold).
+
+**A 9 uA spike and a false start at t = 0 in a `uic` transient.** Cause: the 0.6 V load sources step while every node is forced to 0 V. Fix: the transient starts from the operating point at VSTORE = 0.
+
+**fall_v read 0 V.** Cause: EN and half of VSTORE are both 0 at t = 0, which counts as a falling crossing. Fix: the fall is measured after the release.
+
+**pfet at L = 20 um gave no current at ss ("Pclm is not positive").** Cause: that length is outside the ss model's range. Fix: pfet lengths up to 8 um.
+
+## Whole harvester
+
+**False operating point: VOUT at -245 V in one mismatch sample of surplus.** Cause: the res_xhigh_po divider of the LDO, whose voltage-dependent model admits such solutions. Fix: `.nodeset v(vout)=1.2` in the decks that hold the whole power core; the result is checked by the window on VOUT.
+
+**Surplus regulated at VOUT = 1.166 V and falling when VOUT was preset by `.ic`.** Cause: holding VOUT during the operating point left the LDO's internal nodes away from their regulating state, and the 100 pF output fed the load for the whole window. Fix: the decks let the operating point find VOUT (guided by `.nodeset`), and the surplus figure is refused unless VOUT stays in its window.
+
+**One mismatch sample of surplus is void at ss_cold.** In sample 5 the direct operating point fails, and during gmin stepping ngspice prints an overflow ("out of range for ^") inside res_xhigh_po's voltage-coefficient expression; signoff voids any run with an ngspice error, although the run finishes at 1.76 uA. A 1 Tohm shunt on every node (`rshunt`) removed the message but led two samples to false operating points (VOUT at 2.0 and 2.5 V with VSTORE at 1.5 V), so it was taken out again; holding the divider nodes with `.ic` left the LDO out of regulation. Open, on the pending list.
