@@ -13,33 +13,42 @@ Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wirele
 
 ## Results
 
-The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. Every figure is from a schematic simulation (junction areas from the kit's symbols, estimated wire loads, the rectifier's well junctions with estimated areas); nothing is drawn or extracted yet, and the Python model does not exist yet. The figures come from the whole `signoff run signoff/harvester.toml` of 2026-12-24 (run R2, 33 minutes on 8 cores) except where a row names another run.
+The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. Every figure is from a schematic simulation (junction areas from the kit's symbols, estimated wire loads, the rectifier's well junctions with estimated areas); nothing is drawn or extracted yet, and the Python model does not exist yet. All figures come from one run, R3: `.ci/run` on a clean clone of commit ecd7f5c on 2026-12-24, whose `signoff run signoff/harvester.toml` ended SIGNOFF OPEN in 41 minutes on 8 cores.
 
-| row | limit | worst figure | at | from | run |
-|---|---|---|---|---|---|
-| efficiency | >= 15 % | 13.6 % (16.6 at tt, 14.1 at ss_cold) | ff_hot | schematic | R2; missed, pending |
-| surplus | > 0 uA | 0.44 uA (3.05 at tt, 1.83 at ss_cold) | ff_hot | schematic | R2 |
-| surplus_mismatch | > 0 uA | 1.74 uA in 15 of 16 samples | ss_cold | schematic | R2 (sample 5 void, since mended) |
-| regulation | 1.14..1.26 V | 1.174..1.221 V | ff_hot, from 1.9 V | schematic | R2 |
-| clamp | > 0 uA | 5184 uA | ss_cold | schematic | R2 |
-| phase_margin | >= 45 deg | 72.2 deg | ff_hot, 0 uA | schematic | R2 |
-| quiescent | <= 5 uA | 2.79 uA | tt | schematic | R2 |
-| harvest_typical | 1.14..1.26 V | see below | tt | schematic | R3 |
-| bias_startup | 0.9..1.1 | 0.9997 | ss_cold | schematic | R2 |
-| settling, model_agreement, sensitivity | | not built (model) | | | pending |
-| output_noise (stretch) | <= 150 uVrms | 143.3 uVrms, see section Noise | ff_hot | schematic, .noise estimate | R2 |
-| conventional_diode (comparison) | none | -18.0 % | tt | schematic | R2 |
-| limiter_onset | >= 1.5 V | 1.587 V | ff_hot | schematic | R2 |
-| limiter_travel | <= 60 mV | 146 mV (75 at ss_cold) | ff_hot | schematic | R2; missed, pending |
-| limiter_peak, limiter_ripple | <= 1.95 V, <= 10 mV | 1.846 V, 1.5 mV at tt | tt | schematic | single-bench run, tt |
-| ldo_line | >= 1.14 V | 1.183 V | tt | schematic | single-bench runs, all corners |
-| ready_brownout | 1 | 1 | all | schematic | R2 |
-| cold_start | 1.14..1.26 V | 1.141..1.260 V | tt, ss_cold | schematic | single-bench runs, all corners |
-| cold_start_restarts | 0 | 0 | all | schematic | single-bench runs, all corners |
-| por_release, por_release_mismatch | <= 1.45 V | 1.387 V; 1.404 V in 16 samples | tt; ss_cold | schematic | single-bench run; R2 |
-| por_gap | >= 60 mV | 107 mV | ff_hot | schematic | helper's bench runs of por_ramp |
+| row | limit | worst figure | at | from |
+|---|---|---|---|---|
+| efficiency | >= 15 % | 13.6 % (16.6 at tt, 14.1 at ss_cold); missed, pending | ff_hot | schematic |
+| surplus | > 0 uA | 0.44 uA (3.05 at tt, 1.83 at ss_cold) | ff_hot | schematic |
+| surplus_mismatch | > 0 uA | 1.74 uA in 15 of 16 samples; sample 5 void, pending | ss_cold | schematic |
+| regulation | 1.14..1.26 V | 1.174..1.221 V | ff_hot, from 1.9 V | schematic |
+| clamp | > 0 uA | 5184 uA | ss_cold | schematic |
+| phase_margin | >= 45 deg | 72.2 deg | ff_hot, 0 uA | schematic |
+| quiescent | <= 5 uA | 2.79 uA | tt | schematic |
+| harvest_typical | 1.14..1.26 V | 1.140..1.228 V | tt | schematic |
+| bias_startup | 0.9..1.1 | 0.9997 | ss_cold | schematic |
+| settling, model_agreement, sensitivity | | model not built; pending | | |
+| output_noise (stretch) | <= 150 uVrms | 143.3 uVrms (see Noise) | ff_hot | schematic, .noise estimate |
+| conventional_diode (comparison) | none | -18.0 % | tt | schematic |
+| limiter_onset | >= 1.5 V | 1.587 V | ff_hot | schematic |
+| limiter_travel | <= 60 mV | 146 mV (75 at ss_cold); missed, pending | ff_hot | schematic |
+| limiter_peak | <= 1.95 V | 1.901 V | ss_cold | schematic |
+| limiter_ripple | <= 10 mV | 3.2 mV | ss_cold | schematic |
+| ldo_line | >= 1.14 V | 1.183 V | tt | schematic |
+| ready_brownout | 1 | 1 | every corner | schematic |
+| cold_start | 1.14..1.26 V | 1.141..1.260 V | tt, ss_cold | schematic |
+| cold_start_restarts | 0 | 0 | every corner | schematic |
+| por_release | <= 1.45 V | 1.387 V | tt | schematic |
+| por_release_mismatch | <= 1.45 V | 1.404 V over 16 samples | ss_cold | schematic |
+| por_gap | >= 60 mV | 106.8 mV | ff_hot | schematic |
+| ldo_start | <= 30 us | 24.9 us | tt | schematic |
 
-Rows marked as single-bench runs were judged by `signoff sim` on one bench after a change to their configuration; the next whole run replaces them. The bulk-to-gate-drain connection gives 16.6 % end to end at tt where the same array with source-tied bodies gives -18.0 %: with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE (rect_eff and rect_conv at tt, R2). That comparison is reported and is no pass mark.
+Both planted faults were caught in R3: the Miller capacitor moved to ground fails phase_margin (0.25 degrees at ff_hot), and the POR's outputs swapped leave the surplus row without a figure.
+
+The bulk-to-gate-drain connection gives 16.6 % end to end at tt where the same array with source-tied bodies gives -18.0 % (R3): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
+
+## Main function
+
+The startup bench runs the whole harvester on transistors at tt, -10 dBm and 5 uA, from VSTORE = 1.32 V with the stage nodes preset and the POR in reset. In R3 the POR released at 8.1 us, VOUT entered 1.14..1.26 V 24.9 us later, and over the following 20 us it stayed within 1.140..1.228 V; the lowest figure is the entry itself. VSTORE sagged 6 mV after release and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: release at 145..149 us, LDO in its window 26..40 us later. At ss_cold and ff_hot VOUT overshoots to 1.260 V at the end of the start, at the edge of its window; the row is met with almost no margin.
 
 ## Use
 
@@ -54,19 +63,31 @@ make test           # the pytest suite of the measurement, match and figure code
 
 The project needs `signoff`, the sign-off command installed on these machines, with ngspice, xschem and the sky130A kit under PDK_ROOT. The last line that `signoff run` prints is its verdict; only SIGNOFF PASS is signed off. Rows not met yet and parts not built yet are listed, with their reasons, in signoff/pending.
 
+## Match
+
+The off-chip L-match (series 68.6 nH from the port, shunt 193 nH at RFIN, each element with a Q of 40) was designed by `python3 -m kitharv.match` from the rectifier's large-signal input impedance at -10 dBm into 1.6 V, centred between tt and ss_cold. `python3 -m kitharv.match --report` on the schematic gives the table below; "to rectifier" is the share of the available power that reaches RFIN, after mismatch and the elements' loss.
+
+| corner | Zrect (ohm) | abs(Gamma) | mismatch loss (dB) | to rectifier (%) |
+|---|---|---|---|---|
+| tt | 33.4 - 364.9j | 0.180 | 0.14 | 73.3 |
+| ss_cold | 23.7 - 337.4j | 0.188 | 0.16 | 67.0 |
+| ff_hot | 35.4 - 403.2j | 0.528 | 1.42 | 54.9 |
+
+The ff_hot corner, with low capacitance and a faster rectifier, sits well off the match; that, more than the rectifier itself (24% of the power at RFIN reaches VSTORE there), is why efficiency misses at ff_hot.
+
 ## Bench run times
 
-Each run is one ngspice thread. The times below are the wall time of each run in R2, from its run folder's command and log files, with up to eight runs side by side on eight cores, so they are close to CPU time.
+Each run is one ngspice thread. The times below are the wall time of each run in R3, from its run folder's command and log files, with up to eight runs side by side on eight cores, so they are close to CPU time.
 
 | bench | time of one run |
 |---|---|
-| regulation | 272..290 s for each corner and start voltage |
-| surplus | 40..44 s; 39..46 s for each mismatch sample |
-| clamp | 12..14 s |
-| brownout | 7..8 s |
-| rect_eff, rect_conv, quiescent, limiter_dc | 2..3 s |
-| ldo_loop, ldo_noise, bias_start, por_ramp | 2 s or less |
-| startup | over 30 minutes for 75 us of simulated time (time-out in R2); see the section on the main function |
+| startup | 2220 s (60 us of simulated time at a T/30 step); over its 6 minute budget, pending |
+| regulation | about 330 s for each corner and start voltage |
+| surplus | about 48 s, and about as long for each mismatch sample |
+| clamp, cold_start, ldo_line | about 15 s |
+| brownout | about 9 s |
+| rect_eff, rect_conv, quiescent | 3..4 s |
+| limiter_step, por_ramp, ldo_loop, ldo_noise, bias_start, limiter_dc | 3 s or less |
 
 ## Noise
 
