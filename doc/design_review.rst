@@ -16,7 +16,7 @@ The cases below came from a second reading of the plan and the specification, wi
      - cold_start at every corner (rows cold_start, cold_start_restarts).
    * - 2. The limiter is a fast loop on slow stages and no bench closes it.
      - Oscillation at +3 dBm.
-     - Feed-forward capacitor across the sense stack and a short excess mirror; small-signal phase margin at least 47 degrees on 1 nF at ss_cold.
+     - Feed-forward capacitor across the sense stack and a short excess mirror; a small-signal run of the loop on 1 nF outside CI gave at least 47 degrees at ss_cold.
      - limiter_step at every corner (rows limiter_peak, limiter_ripple).
    * - 3. The pass-gate capacitor cannot keep VOUT in its window when VSTORE falls 300 mV in 1 us.
      - VOUT leaves its window.

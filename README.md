@@ -13,7 +13,7 @@ Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wirele
 
 ## Results
 
-The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. Every figure is from a schematic simulation (junction areas from the kit's symbols, estimated wire loads, the rectifier's well junctions with estimated areas); nothing is drawn or extracted yet, and the Python model does not exist yet. All figures come from one run, R3: `.ci/run` on a clean clone of commit ecd7f5c on 2026-12-24, whose `signoff run signoff/harvester.toml` ended SIGNOFF OPEN in 41 minutes on 8 cores.
+The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. Every figure is from a schematic simulation (junction areas from the kit's symbols, estimated wire loads, the rectifier's well junctions with estimated areas); nothing is drawn or extracted yet, and the Python model does not exist yet. All figures come from one run, run CI-1: `.ci/run` on a clean clone of commit ecd7f5c on 2026-12-24, whose `signoff run signoff/harvester.toml` ended SIGNOFF OPEN in 41 minutes on 8 cores.
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
@@ -42,13 +42,13 @@ The table below gives each row of the specification and of the project's own con
 | por_gap | >= 60 mV | 106.8 mV | ff_hot | schematic |
 | ldo_start | <= 30 us | 24.9 us | tt | schematic |
 
-Both planted faults were caught in R3: the Miller capacitor moved to ground fails phase_margin (0.25 degrees at ff_hot), and the POR's outputs swapped leave the surplus row without a figure.
+Both planted faults were caught in run CI-1: the Miller capacitor moved to ground fails phase_margin (0.25 degrees at ff_hot), and the POR's outputs swapped leave the surplus row without a figure.
 
-The bulk-to-gate-drain connection gives 16.6 % end to end at tt where the same array with source-tied bodies gives -18.0 % (R3): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
+The bulk-to-gate-drain connection gives 16.6 % end to end at tt where the same array with source-tied bodies gives -18.0 % (run CI-1): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
 
 ## Main function
 
-The startup bench runs the whole harvester on transistors at tt, -10 dBm and 5 uA, from VSTORE = 1.32 V with the stage nodes preset and the POR in reset. In R3 the POR released at 8.1 us, VOUT entered 1.14..1.26 V 24.9 us later, and over the following 20 us it stayed within 1.140..1.228 V; the lowest figure is the entry itself. VSTORE sagged 6 mV after release and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: release at 145..149 us, LDO in its window 26..40 us later. At ss_cold and ff_hot VOUT overshoots to 1.260 V at the end of the start, at the edge of its window; the row is met with almost no margin.
+The startup bench runs the whole harvester on transistors at tt, -10 dBm and 5 uA, from VSTORE = 1.32 V with the stage nodes preset and the POR in reset. In run CI-1 the POR released at 8.1 us, VOUT entered 1.14..1.26 V 24.9 us later, and over the following 20 us it stayed within 1.140..1.228 V; the lowest figure is the entry itself. VSTORE sagged 6 mV after release and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: release at 145..149 us, LDO in its window 26..40 us later. At ss_cold and ff_hot VOUT overshoots to 1.260 V at the end of the start, at the edge of its window; the row is met with almost no margin.
 
 ## Use
 
@@ -77,7 +77,7 @@ The ff_hot corner, with low capacitance and a faster rectifier, sits well off th
 
 ## Bench run times
 
-Each run is one ngspice thread. The times below are the wall time of each run in R3, from its run folder's command and log files, with up to eight runs side by side on eight cores, so they are close to CPU time.
+Each run is one ngspice thread. The times below are the wall time of each run in run CI-1, from its run folder's command and log files, with up to eight runs side by side on eight cores, so they are close to CPU time.
 
 | bench | time of one run |
 |---|---|
