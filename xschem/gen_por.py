@@ -43,7 +43,7 @@ s.mos(300, 440, 'MINREF', 'pfet_01v8_lvt', 8, 2, 'MIRROR', 'VREF', 'TAIL', 'VSTO
 s.mos(40, 600, 'MLOADTAP', 'nfet_01v8', 2, 8, 'STAGE1', 'MIRROR', 'GND', 'GND',
       'W=2 L=8  low gm load, small share of offset')
 s.mos(300, 600, 'MLOADREF', 'nfet_01v8', 2, 8, 'MIRROR', 'MIRROR', 'GND', 'GND',
-      'diode side on VREF')
+      'W=2 L=8  diode side on VREF')
 
 # second stage
 s.mos(560, 600, 'MGAIN', 'nfet_01v8_lvt', 1, 1, 'STAGE2', 'STAGE1', 'GND', 'GND',
@@ -54,9 +54,11 @@ s.mos(820, 600, 'MDEFAULT', 'nfet_01v8_lvt', 0.42, 1, 'STAGE2', 'GND', 'GND', 'G
 # inverters
 s.text(1100, 0, 'output inverters  rail to rail')
 s.mos(1140, 120, 'MINV1P', 'pfet_01v8', 0.84, 0.5, 'ENB', 'STAGE2', 'VSTORE', 'VSTORE',
-      'regular Vth: low leakage')
-s.mos(1140, 280, 'MINV1N', 'nfet_01v8', 0.42, 0.5, 'ENB', 'STAGE2', 'GND', 'GND')
+      'W=0.84 L=0.5  regular Vth: low leakage')
+s.mos(1140, 280, 'MINV1N', 'nfet_01v8', 0.42, 0.5, 'ENB', 'STAGE2', 'GND', 'GND',
+      'W=0.42 L=0.5  minimum width, regular Vth: low leakage')
 s.mos(1500, 120, 'MINV2P', 'pfet_01v8', 0.84, 0.5, 'EN', 'ENB', 'VSTORE', 'VSTORE',
-      'drives the LDO enable')
-s.mos(1500, 280, 'MINV2N', 'nfet_01v8', 0.42, 0.5, 'EN', 'ENB', 'GND', 'GND')
+      'W=0.84 L=0.5  drives the LDO enable')
+s.mos(1500, 280, 'MINV2N', 'nfet_01v8', 0.42, 0.5, 'EN', 'ENB', 'GND', 'GND',
+      'W=0.42 L=0.5  half the PMOS width: EN pulls up as hard as it pulls down')
 s.write(Path(__file__).resolve().parent / 'por.sch')

@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 320 570 0 0 {name=l38 lab=MIRROR}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l39 lab=MIRROR}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l40 lab=GND}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l41 lab=GND}
-T {diode side on VREF} 345 580 0 0 0.2 0.2 {}
+T {W=2 L=8  diode side on VREF} 345 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 600 0 0 {name=MGAIN L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 1160 150 0 0 {name=l50 lab=ENB}
 C {devices/lab_pin.sym} 1120 120 0 0 {name=l51 lab=STAGE2}
 C {devices/lab_pin.sym} 1160 90 0 0 {name=l52 lab=VSTORE}
 C {devices/lab_pin.sym} 1160 120 0 0 {name=l53 lab=VSTORE}
-T {regular Vth: low leakage} 1185 100 0 0 0.2 0.2 {}
+T {W=0.84 L=0.5  regular Vth: low leakage} 1185 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 280 0 0 {name=MINV1N L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -138,6 +138,7 @@ C {devices/lab_pin.sym} 1160 250 0 0 {name=l54 lab=ENB}
 C {devices/lab_pin.sym} 1120 280 0 0 {name=l55 lab=STAGE2}
 C {devices/lab_pin.sym} 1160 310 0 0 {name=l56 lab=GND}
 C {devices/lab_pin.sym} 1160 280 0 0 {name=l57 lab=GND}
+T {W=0.42 L=0.5  minimum width, regular Vth: low leakage} 1185 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 120 0 0 {name=MINV2P L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -146,7 +147,7 @@ C {devices/lab_pin.sym} 1520 150 0 0 {name=l58 lab=EN}
 C {devices/lab_pin.sym} 1480 120 0 0 {name=l59 lab=ENB}
 C {devices/lab_pin.sym} 1520 90 0 0 {name=l60 lab=VSTORE}
 C {devices/lab_pin.sym} 1520 120 0 0 {name=l61 lab=VSTORE}
-T {drives the LDO enable} 1545 100 0 0 0.2 0.2 {}
+T {W=0.84 L=0.5  drives the LDO enable} 1545 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 280 0 0 {name=MINV2N L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -155,3 +156,4 @@ C {devices/lab_pin.sym} 1520 250 0 0 {name=l62 lab=EN}
 C {devices/lab_pin.sym} 1480 280 0 0 {name=l63 lab=ENB}
 C {devices/lab_pin.sym} 1520 310 0 0 {name=l64 lab=GND}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=l65 lab=GND}
+T {W=0.42 L=0.5  half the PMOS width: EN pulls up as hard as it pulls down} 1545 260 0 0 0.2 0.2 {}
