@@ -60,5 +60,5 @@ s.mos(1140, 280, 'MINV1N', 'nfet_01v8', 0.42, 0.5, 'ENB', 'STAGE2', 'GND', 'GND'
 s.mos(1500, 120, 'MINV2P', 'pfet_01v8', 0.84, 0.5, 'EN', 'ENB', 'VSTORE', 'VSTORE',
       'W=0.84 L=0.5  drives the LDO enable')
 s.mos(1500, 280, 'MINV2N', 'nfet_01v8', 0.42, 0.5, 'EN', 'ENB', 'GND', 'GND',
-      'W=0.42 L=0.5  half the PMOS width: EN pulls up as hard as it pulls down')
+      'W=0.42 L=0.5  half the PMOS width, so EN pulls up about as hard as it pulls down')
 s.write(Path(__file__).resolve().parent / 'por.sch')

@@ -156,4 +156,4 @@ C {devices/lab_pin.sym} 1520 250 0 0 {name=l62 lab=EN}
 C {devices/lab_pin.sym} 1480 280 0 0 {name=l63 lab=ENB}
 C {devices/lab_pin.sym} 1520 310 0 0 {name=l64 lab=GND}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=l65 lab=GND}
-T {W=0.42 L=0.5  half the PMOS width: EN pulls up as hard as it pulls down} 1545 260 0 0 0.2 0.2 {}
+T {W=0.42 L=0.5  half the PMOS width, so EN pulls up about as hard as it pulls down} 1545 260 0 0 0.2 0.2 {}
