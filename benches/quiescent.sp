@@ -24,13 +24,21 @@ rref vrefin vref 10k
 
 .control
 set num_threads=1
-save i(vhold) v(vout) v(xh.en)
+save i(vhold) v(vout) v(xh.en) v(vstore)
 tran 10n 40u 0 20n
 meas tran idraw avg i(vhold) from=20u to=40u
 meas tran vout_end find v(vout) at=40u
 meas tran en_end find v(xh.en) at=40u
+meas tran vstore_end find v(vstore) at=40u
 let iq_ua = -idraw * 1e6
-echo iq_ua = $&iq_ua
+
+* no figure unless the LDO runs and regulates: a core held off draws less
+let running = (vout_end ge 1.14) and (vout_end le 1.26) and (en_end ge 0.9 * vstore_end)
+if running
+  echo iq_ua = $&iq_ua
+else
+  echo iq_ua = nan
+end
 echo vout_end_v = $&vout_end
 echo en_end_v = $&en_end
 .endc

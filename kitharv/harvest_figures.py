@@ -102,9 +102,15 @@ def enable_edges(time, enable, vstore, floor_v=0.5):
 # ---- brownout --------------------------------------------------------------
 
 def ready_ok(vout, ready, vstore):
-    """1 when READY is low (below half VSTORE) at every sample where VOUT is out of its window."""
+    """1 when READY is low (below half VSTORE) at every sample where VOUT is out of its window.
+
+    READY must also be high somewhere while VOUT is in its window, so that a
+    READY stuck low cannot pass.
+    """
     out = ~in_window(vout)
     ready_high = ready > 0.5 * vstore
+    if not np.any(ready_high & ~out):
+        return 0.0
     return 0.0 if np.any(out & ready_high) else 1.0
 
 

@@ -74,6 +74,11 @@ def test_ready_ok_fails_on_ready_high_with_vout_low():
     assert hf.ready_ok(vout, np.array([1.3, 1.3, 1.3, 0.0]), vstore) == 0.0
 
 
+def test_ready_ok_fails_on_ready_stuck_low():
+    vout = np.array([1.2, 1.2, 1.0, 1.0])
+    assert hf.ready_ok(vout, np.zeros(4), np.full(4, 1.3)) == 0.0
+
+
 def test_largest_diode_voltage_in_either_order():
     time = np.linspace(0, 1, 5)
     low, high = np.zeros(5), np.array([0.1, 0.5, 2.1, 0.2, 0.0])

@@ -5,9 +5,9 @@ Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wirele
 ```
  50-ohm port -- L-match (off-chip, Q 40) -- RFIN --> rectifier ------+--> VSTORE -- 1 nF off-chip
                                                      5 stages,        |
-                                                     body to gate-    +--> limiter  (shunt, knee ~1.74 V)
-                                                     drain, own       +--> bias     (beta multiplier, 3 x 100 nA)
-                                                     p-well           +--> por      (release 1.39 V, fall 1.28 V) --> EN
+                                                     body to gate-    +--> limiter  (shunt across VSTORE)
+                                                     drain, own       +--> bias     (beta multiplier, three sinks)
+                                                     p-well           +--> por      (hysteretic comparator) --> EN
                         VREF 0.6 V (off-chip) ------------------------+--> ldo      (PMOS pass, 5T OTA, Miller) --> VOUT, READY
 ```
 
@@ -91,7 +91,7 @@ Each run is one ngspice thread. The times below are the wall time of each run in
 
 ## Noise
 
-The output noise is a .noise estimate. ngspice's res_xhigh_po model is almost silent (1.5 nV/rtHz where 4kTR gives 57.6 nV/rtHz for 200 kohm at 27 C), so the figure leaves out the divider's thermal noise; worked out by hand it adds about 14 uVrms in quadrature, which takes ff_hot to about 144 uVrms.
+The output noise is a .noise estimate. ngspice's res_xhigh_po model is almost silent: a one-resistor .noise run at 27 C, made outside CI while the LDO was sized and not committed, gave 1.5 nV/rtHz for 200 kohm where 4kTR gives 57.6 nV/rtHz, so the figure leaves out the divider's thermal noise; worked out by hand (115 nV/rtHz at VOUT over a closed-loop band of about 14 kHz) it adds about 14 uVrms in quadrature, which takes the ff_hot figure of run CI-1 to about 144 uVrms.
 
 ## Documents
 
