@@ -5,8 +5,8 @@
 * so the kit's junction diodes stay here after layout too (about 30% more
 * well capacitance than drawn, on the safe side). Areas in um2 and perimeters
 * in um are estimates from the planned floorplan until the rectifier is drawn:
-* each p-well 12 x 5 um around a 2 x 10 um device and its tap, the deep
-* n-well 90 x 16 um under all ten.
+* each p-well about 11.5 x 1.75 um around a one-finger 10 um device and its
+* tap, the deep n-well 90 x 16 um under all ten.
 *
 * The p-well junctions use well_junction below: the kit's pw2dn diode with two
 * changes, for ngspice's sake. Its 0.9 nohm series resistance is set to zero:
@@ -30,22 +30,22 @@
 xcore RF VSTORE GND N1 N2 N3 N4 N5 N6 N7 N8 N9 rectifier
 
 * isolated p-wells to the deep n-well (anode: each device's gate-drain node)
-dpw1  GND VSTORE well_junction area=60 pj=34
-dpw2  N1  VSTORE well_junction area=60 pj=34
-dpw3  N2  VSTORE well_junction area=60 pj=34
-dpw4  N3  VSTORE well_junction area=60 pj=34
-dpw5  N4  VSTORE well_junction area=60 pj=34
-dpw6  N5  VSTORE well_junction area=60 pj=34
-dpw7  N6  VSTORE well_junction area=60 pj=34
-dpw8  N7  VSTORE well_junction area=60 pj=34
-dpw9  N8  VSTORE well_junction area=60 pj=34
-dpw10 N9  VSTORE well_junction area=60 pj=34
+dpw1  GND VSTORE well_junction area=20 pj=22
+dpw2  N1  VSTORE well_junction area=20 pj=22
+dpw3  N2  VSTORE well_junction area=20 pj=22
+dpw4  N3  VSTORE well_junction area=20 pj=22
+dpw5  N4  VSTORE well_junction area=20 pj=22
+dpw6  N5  VSTORE well_junction area=20 pj=22
+dpw7  N6  VSTORE well_junction area=20 pj=22
+dpw8  N7  VSTORE well_junction area=20 pj=22
+dpw9  N8  VSTORE well_junction area=20 pj=22
+dpw10 N9  VSTORE well_junction area=20 pj=22
 
 * deep n-well to substrate
 xdnw  GND VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=1440 perim=212
 
 * wire loads until drawn: RF bus to five plates, MIM bottom plates and straps
-crf   RF GND 60f
+crf   RF GND 40f
 cn1   N1 GND 20f
 cn2   N2 GND 20f
 cn3   N3 GND 20f
@@ -61,18 +61,18 @@ cn9   N9 GND 20f
 .subckt rectifier_conv_wells RF VSTORE GND N1 N2 N3 N4 N5 N6 N7 N8 N9
 xcore RF VSTORE GND N1 N2 N3 N4 N5 N6 N7 N8 N9 rectifier_conv
 
-dpw1  N1  VSTORE well_junction area=60 pj=34
-dpw2  N2  VSTORE well_junction area=60 pj=34
-dpw3  N3  VSTORE well_junction area=60 pj=34
-dpw4  N4  VSTORE well_junction area=60 pj=34
-dpw5  N5  VSTORE well_junction area=60 pj=34
-dpw6  N6  VSTORE well_junction area=60 pj=34
-dpw7  N7  VSTORE well_junction area=60 pj=34
-dpw8  N8  VSTORE well_junction area=60 pj=34
-dpw9  N9  VSTORE well_junction area=60 pj=34
+dpw1  N1  VSTORE well_junction area=20 pj=22
+dpw2  N2  VSTORE well_junction area=20 pj=22
+dpw3  N3  VSTORE well_junction area=20 pj=22
+dpw4  N4  VSTORE well_junction area=20 pj=22
+dpw5  N5  VSTORE well_junction area=20 pj=22
+dpw6  N6  VSTORE well_junction area=20 pj=22
+dpw7  N7  VSTORE well_junction area=20 pj=22
+dpw8  N8  VSTORE well_junction area=20 pj=22
+dpw9  N9  VSTORE well_junction area=20 pj=22
 xdnw  GND VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=1440 perim=212
 
-crf   RF GND 60f
+crf   RF GND 40f
 cn1   N1 GND 20f
 cn2   N2 GND 20f
 cn3   N3 GND 20f

@@ -11,10 +11,11 @@ from pathlib import Path
 from schgen import HEADER, Sheet
 
 # ---- sizes ----------------------------------------------------------------
-DIODE_W_UM = 20
+DIODE_W_UM = 10
 DIODE_L_UM = 0.15
-DIODE_NF = 2
-STAGE_CAP_SIDE_UM = 32     # 32 x 32 um MIM, about 2.1 pF
+DIODE_NF = 1
+COUPLING_CAP_SIDE_UM = 28  # 28 x 28 um MIM, about 1.6 pF
+HOLD_CAP_SIDE_UM = 40      # 40 x 40 um MIM, about 3.2 pF
 
 STAGES = 5
 PITCH = 240
@@ -22,12 +23,15 @@ PORTS = ["RF", "VSTORE", "GND"] + [f"N{k}" for k in range(1, 2 * STAGES)]
 
 NOTES = [
     "Five-stage Dickson, ten diode-connected nfet_01v8, body to gate-drain in its own p-well over one DNW at VSTORE",
-    "D1..D10  W=20 (2 x 10) L=0.15  sizing runs at tt, 0.72..0.8 V peak: W 4..40 moved efficiency under 2 points,",
-    "         wider gives more current at the same drive; minimum L for the lowest threshold and least gate charge",
-    "Cc, Ch   32 x 32 um MIM, about 2.1 pF  over 10x a diode's own capacitance; in the sizing runs 1 pF gave 42% less",
-    "         current than 2.5 pF at 0.8 V peak",
+    "D1..D10  W=10 (one finger) L=0.15  the input capacitance, not the conversion, sets the efficiency through the",
+    "         Q-40 match: at 70 uW into RFIN, W=20 in two fingers gave 19.8% conversion at ss_cold at 2.96 mS input",
+    "         susceptance, W=10 in one finger 19.3% at 1.80 mS, and the best fixed match rose from 14.2% to 15.3% at",
+    "         the worst corner; one wide finger converts 0.7 points more than two narrow ones; L=0.18 lost 0.2 points",
+    "Cc       28 x 28 um MIM, about 1.6 pF  over 20x the odd node's capacitance; bottom plate (metal3) on RF so",
+    "         that its substrate capacitance loads the port, not the node that Cc drives",
+    "Ch       40 x 40 um MIM, about 3.2 pF  bottom plate on GND; larger hold capacitors cut ripple on the even nodes",
+    "         and add no load at RF (Cc 24 / Ch 32 gave 15.2% at the worst corner, Cc 32 / Ch 40 15.3%)",
 ]
-
 
 def node(index):
     """Dickson node index: 0 is GND, 10 is VSTORE."""
@@ -54,9 +58,9 @@ def rectifier(body_to_anode):
 
     for stage in range(1, STAGES + 1):
         odd, even = 2 * stage - 1, 2 * stage
-        sheet.cap(PITCH * odd, 200, f"CC{stage}", STAGE_CAP_SIDE_UM, STAGE_CAP_SIDE_UM, "RF", node(odd))
+        sheet.cap(PITCH * odd, 200, f"CC{stage}", COUPLING_CAP_SIDE_UM, COUPLING_CAP_SIDE_UM, node(odd), "RF")
         if even < 2 * STAGES:
-            sheet.cap(PITCH * even, 200, f"CH{stage}", STAGE_CAP_SIDE_UM, STAGE_CAP_SIDE_UM, node(even), "GND")
+            sheet.cap(PITCH * even, 200, f"CH{stage}", HOLD_CAP_SIDE_UM, HOLD_CAP_SIDE_UM, node(even), "GND")
     return sheet
 
 
