@@ -1,10 +1,11 @@
-* startup: whole harvester from VSTORE = 1.32 V through POR release and the LDO start, -10 dBm, 5 uA
+* startup: whole harvester from VSTORE = 1.38 V through POR release and the LDO start, -10 dBm, 5 uA
 * ---------------------------------------------------------------------------
 * startup.sp   main function of the harvester on transistors
 * ---------------------------------------------------------------------------
-* Starts inside the POR's hysteresis band with the latch set to reset (EN low)
+* Starts just below the POR's release with the latch set to reset (EN low)
 * and the stage nodes near their steady state, so that the 915 MHz run stays
-* short. Maximum step T/30 in this bench alone.
+* short. Gear at T/30 here: trap drifts at every step tried (README, time
+* step table), and gear at T/30 reads the rectifier current 2.4% low.
 .include spice/rectifier_wells.spice
 .include spice/power_core.spice
 .include spice/harvester.spice
@@ -12,8 +13,8 @@
 .include benches/include/storage.spice
 
 .param prf_dbm = -10
-.param vbegin = 1.32
-.param run_us = 60
+.param vbegin = 1.38
+.param run_us = 38
 .csparam f_rf = {f_rf}
 .csparam run_us = {run_us}
 

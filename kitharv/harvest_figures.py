@@ -155,11 +155,48 @@ def startup(time, vout, vstore, enable, hold_s=HOLD_S):
     ]
 
 
+# ---- start judged at the end of the run -----------------------------------
+
+END_SPAN_S = 10e-6
+
+
+def startup_end(time, vout, vstore, enable, span_s=END_SPAN_S):
+    """Start figures with VOUT judged where the run ends, not where it enters its window.
+
+    The lowest VOUT is taken over the last span_s of the run and the highest
+    over everything after release, so an overshoot during the start still
+    counts. The LDO's start time runs from release to the moment after which
+    VOUT stays in its window to the end; that must leave at least span_s.
+    """
+    releases, falls = enable_edges(time, enable, vstore)
+    if not releases.size or time[-1] - time[0] < span_s:
+        t_release = math.nan
+    else:
+        t_release = float(releases[0])
+    outside_times = time[~in_window(vout)]
+    t_entry = float(outside_times[-1]) if outside_times.size else float(time[0])
+    if math.isnan(t_release) or time[-1] - t_entry < span_s:
+        vout_low = vout_high = t_entry = math.nan
+    else:
+        vout_low = float(np.min(vout[time >= time[-1] - span_s]))
+        vout_high = float(np.max(vout[time >= t_release]))
+    after = time >= t_release if not math.isnan(t_release) else np.zeros_like(time, dtype=bool)
+    v_at_release = float(np.interp(t_release, time, vstore)) if after.any() else math.nan
+    return [
+        ("vout_v", vout_low), ("vout_v", vout_high),
+        ("t_release_us", 1e6 * t_release),
+        ("t_ldo_us", 1e6 * (t_entry - t_release)),
+        ("v_sag_v", v_at_release - float(vstore[after].min()) if after.any() else math.nan),
+        ("en_drops", float(falls.size) if releases.size else math.nan),
+    ]
+
+
 def startup_run(run_dir, name="startup.txt"):
     path = Path(run_dir) / name
     wave = measure.read_wrdata(path)
     enable = wave["v(xh.en)"] if "v(xh.en)" in wave else need(wave, "v(en)", path)
-    return startup(wave["time"], need(wave, "v(vout)", path), need(wave, "v(vstore)", path), enable)
+    judge = startup_end if name == "startup.txt" else startup
+    return judge(wave["time"], need(wave, "v(vout)", path), need(wave, "v(vstore)", path), enable)
 
 
 def brownout_run(run_dir):

@@ -93,3 +93,37 @@ def test_enable_edges_ignore_a_ratio_at_zero_volts():
     rises, falls = hf.enable_edges(time, enable, vstore)
     assert list(rises) == [6, 8]
     assert list(falls) == [7, 10]
+
+
+def test_startup_end_judges_the_last_span():
+    time = np.linspace(0, 50e-6, 5001)
+    enable = np.where(time >= 2e-6, 1.4, 0.0)
+    vstore = np.full_like(time, 1.39)
+    vout = np.where(time < 25e-6, 0.3, 1.20)
+    vout[time >= 45e-6] = 1.15
+    figures = hf.startup_end(time, vout, vstore, enable)
+    low, high = [value for name, value in figures if name == "vout_v"]
+    assert low == pytest.approx(1.15)
+    assert high == pytest.approx(1.20)
+    assert dict(figures)["t_ldo_us"] == pytest.approx(23.0, abs=0.02)
+
+
+def test_startup_end_counts_an_overshoot_before_the_span():
+    time = np.linspace(0, 50e-6, 5001)
+    enable = np.where(time >= 2e-6, 1.4, 0.0)
+    vstore = np.full_like(time, 1.39)
+    vout = np.where(time < 25e-6, 0.3, 1.20)
+    vout[(time > 26e-6) & (time < 27e-6)] = 1.31
+    low, high = [value for name, value in hf.startup_end(time, vout, vstore, enable) if name == "vout_v"]
+    assert low == pytest.approx(1.20)
+    assert high == pytest.approx(1.31)
+
+
+def test_startup_end_is_nan_when_the_window_is_entered_too_late():
+    time = np.linspace(0, 50e-6, 5001)
+    enable = np.where(time >= 2e-6, 1.4, 0.0)
+    vstore = np.full_like(time, 1.39)
+    vout = np.where(time < 45e-6, 0.3, 1.20)
+    figures = dict(hf.startup_end(time, vout, vstore, enable))
+    assert math.isnan(figures["vout_v"])
+    assert math.isnan(figures["t_ldo_us"])
