@@ -25,15 +25,27 @@ vhold vstore 0 {vdd}
 vrefsrc vrefin 0 {vref}
 rref vrefin vref 10k
 
-* guess for the LDO output: res_xhigh_po can otherwise lead the operating point to a false solution of hundreds of volts
-.nodeset v(vout)=1.2
-
-.ic v(n1)={0.1*vdd} v(n2)={0.2*vdd} v(n3)={0.3*vdd} v(n4)={0.4*vdd} v(n5)={0.5*vdd}
-+   v(n6)={0.6*vdd} v(n7)={0.7*vdd} v(n8)={0.8*vdd} v(n9)={0.9*vdd}
+* stage presets: the operating point is a pseudo-transient one (optran below),
+* which ignores .ic, so each stage node is held at its share of VSTORE while
+* time is zero and released at the first step, as .ic would do
+bpre1 n1 0 i = (time <= 0) ? (v(n1) - 0.1 * v(vstore)) : 0
+bpre2 n2 0 i = (time <= 0) ? (v(n2) - 0.2 * v(vstore)) : 0
+bpre3 n3 0 i = (time <= 0) ? (v(n3) - 0.3 * v(vstore)) : 0
+bpre4 n4 0 i = (time <= 0) ? (v(n4) - 0.4 * v(vstore)) : 0
+bpre5 n5 0 i = (time <= 0) ? (v(n5) - 0.5 * v(vstore)) : 0
+bpre6 n6 0 i = (time <= 0) ? (v(n6) - 0.6 * v(vstore)) : 0
+bpre7 n7 0 i = (time <= 0) ? (v(n7) - 0.7 * v(vstore)) : 0
+bpre8 n8 0 i = (time <= 0) ? (v(n8) - 0.8 * v(vstore)) : 0
+bpre9 n9 0 i = (time <= 0) ? (v(n9) - 0.9 * v(vstore)) : 0
 
 .options method=gear
 .control
 set num_threads=1
+
+* operating point by pseudo-transient only: the supplies ramp up over 40 us and
+* the core starts as it would on the chip; direct and gmin-stepped solutions
+* land on false states of res_xhigh_po in mismatch samples
+optran 0 0 0 10n 150u 40u
 set wr_singlescale
 set wr_vecnames
 let f = f_rf
