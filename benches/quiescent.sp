@@ -17,13 +17,13 @@ vhold vstore 0 {vdd}
 vrefsrc vrefin 0 {vref}
 rref vrefin vref 10k
 
-
-
-* guess for the LDO output: res_xhigh_po can otherwise lead the operating point to a false solution of hundreds of volts
-.nodeset v(vout)=1.2
-
 .control
 set num_threads=1
+
+* operating point by pseudo-transient only: the supplies ramp up over 40 us and
+* the core starts as it would on the chip; direct and gmin-stepped solutions
+* land on false states of res_xhigh_po
+optran 0 0 0 10n 150u 40u
 save i(vhold) v(vout) v(xh.en) v(vstore)
 tran 10n 40u 0 20n
 meas tran idraw avg i(vhold) from=20u to=40u

@@ -69,3 +69,5 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 **Surplus regulated at VOUT = 1.166 V and falling when VOUT was preset by `.ic`.** Cause: holding VOUT during the operating point left the LDO's internal nodes away from their regulating state, and the 100 pF output fed the load for the whole window. Fix: the decks let the operating point find VOUT (guided by `.nodeset`), and the surplus figure is refused unless VOUT stays in its window.
 
 **One mismatch sample of surplus is void at ss_cold.** In sample 5 the direct operating point fails, and during gmin stepping ngspice prints an overflow ("out of range for ^") inside res_xhigh_po's voltage-coefficient expression; signoff voids any run with an ngspice error, although the run finishes at 1.76 uA. A 1 Tohm shunt on every node (`rshunt`) removed the message but led two samples to false operating points (VOUT at 2.0 and 2.5 V with VSTORE at 1.5 V), so it was taken out again; holding the divider nodes with `.ic` left the LDO out of regulation. Open, on the pending list.
+
+**False operating points in 6 of 16 mismatch samples of surplus at tt.** VOUT settled at -44.5, 2.38 and 2.69 V with VSTORE held at 1.5 V in three samples, and in three more ngspice overflowed ("out of range for ^") inside res_xhigh_po during gmin stepping. Cause: direct and gmin-stepped solutions pass through states that the circuit never reaches, where res_xhigh_po's voltage-coefficient expression admits false solutions. Fix: surplus and quiescent take a pseudo-transient operating point only (`optran 0 0 0 10n 150u 40u`: the supplies ramp up over 40 us and the core starts as on the chip). optran ignores `.ic`, so surplus holds each stage node at its share of VSTORE with a bench current source that acts only while time is zero; the rectifier current equals the direct solution's (10.634 uA at tt). All 16 samples at tt give a figure (surplus, schematic, least 2.95 uA). This replaces the open entry above on sample 5 at ss_cold.
