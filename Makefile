@@ -8,7 +8,7 @@ CORNER   ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics sim harvest match test clean
+.PHONY: all netlist schematics sim crossings harvest match test clean
 
 all: netlist
 
@@ -31,6 +31,13 @@ build/netlist/%.spice: xschem/%.sch
 # ---- simulation ------------------------------------------------------------
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# one bench at every crossing corner, outside CI
+CROSSINGS := ss_cold_1v9 ff_hot_1v45 ss_hot ff_cold ss_rc_low ff_rc_high
+crossings: netlist
+	for corner in $(CROSSINGS); do \
+		signoff sim signoff/crossings/crossings.toml $(BENCH) --corner $$corner; \
+	done
 
 harvest: netlist
 	signoff run $(CONFIG)

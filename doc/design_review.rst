@@ -1,7 +1,61 @@
-Design review: second round
-===========================
+Design review
+=============
 
-The cases below came from a second reading of the plan and the specification, without simulation. Each was run on the shortest bench that shows it, on the schematic, and is kept as a row of the project's own configuration. The first round (R1..R9) is in docs/review.md.
+Every finding of every review round is listed below with the test or run that covers it. Figures are from schematic simulations; nothing is drawn yet.
+
+1. Review of the plan
+---------------------
+
+The plan was read against the specification before any circuit existed, by reading only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. The limiter's knee cannot fit its window between 1.5 V (surplus at ff_hot) and 1.95 V (clamp at ss_cold).
+     - Surplus or clamp lost at one corner.
+     - Two long PMOS set the knee against a bias-current sink, with a gain stage driving the shunt.
+     - limiter_dc at every corner (rows limiter_onset, limiter_travel); rows clamp and surplus. Window closed in run CI-1; travel 75..146 mV misses its 60 mV budget (pending).
+   * - R2. The LDO's start is slew-limited, and the startup bench ended too early.
+     - Settling row lost.
+     - A shaped start boost on the pass gate; the startup bench runs through the start to regulation.
+     - startup (rows harvest_typical, ldo_start); cold_start at every corner.
+   * - R3. A fast VSTORE fall from 1.9 V drops VOUT.
+     - VOUT leaves its window.
+     - Feed-forward from VSTORE into a regulated cascode on the pass gate.
+     - ldo_line at every corner (row ldo_line); regulation from 1.9 V.
+   * - R4. The extracted rectifier would lose its well junctions.
+     - Efficiency reads high after layout.
+     - spice/rectifier_wells.spice keeps one junction per p-well and one for the deep n-well; superseded by R15.
+     - Open with the layout (pending row rectifier_layout).
+   * - R5. The surplus bench could pass with the LDO not regulating.
+     - False pass.
+     - surplus_ua is given only while VOUT stays in 1.14..1.26 V and EN stays high.
+     - Planted fault por_stuck_low, which must fail the surplus row in every signoff run.
+   * - R6. READY and the POR's fall point ignore the LDO's drop-out.
+     - READY high with VOUT out of its window.
+     - Fall point 1.28 V; READY from regulation, falling with EN.
+     - brownout at every corner (row ready_brownout); por_ramp.
+   * - R7. One match tuned at tt costs efficiency at ss_cold.
+     - Efficiency row lost at ss_cold.
+     - Match centred between tt and ss_cold, with its loss printed at every corner; redone after each rectifier change.
+     - python3 -m kitharv.match; row efficiency.
+   * - R8. The startup bench would overrun its run-time budget.
+     - CI time.
+     - Start near release with the stage nodes preset; see R13.
+     - Run times in the README.
+   * - R9. The LDO's error budget left out the divider.
+     - Untrimmed error over 60 mV.
+     - Divider legs 1.41 um wide.
+     - In the circuit; the sampled run and the model's untrimmed error come with the model (pending row model).
+
+2. Second review of the plan
+----------------------------
+
+The cases below came from a second reading of the plan and the specification, without simulation. Each was run on the shortest bench that shows it, on the schematic, and is kept as a row of the project's own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -30,3 +84,52 @@ The cases below came from a second reading of the plan and the specification, wi
      - Part stays in reset.
      - None needed in the circuit; the rows were missing.
      - por_ramp at every corner and in 16 fixed-seed samples at ss_cold (rows por_release, por_release_mismatch).
+
+3. Review of the first whole harvester
+--------------------------------------
+
+Held on the design as built, from its netlists and short runs of single benches outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10. False operating points in mismatch samples: 6 of 16 surplus samples at tt gave no figure (VOUT at -44.5, 2.38, 2.69 V; overflow inside res_xhigh_po).
+     - Row surplus_mismatch void.
+     - surplus and quiescent take a pseudo-transient operating point only (optran with a 40 us supply ramp); the stage nodes are held at their share of VSTORE while time is zero.
+     - surplus with 16 samples at tt and ss_cold (row surplus_mismatch).
+   * - R11. harvest_typical read its own window entry as its lowest VOUT.
+     - Lowest figure meaningless.
+     - The lowest VOUT is taken over the last 10 us of the run and the highest over everything after release.
+     - startup (row harvest_typical); tests test_startup_end_*.
+   * - R12. Gear at coarse steps loses rectifier current.
+     - Efficiency and surplus read low.
+     - Method and step chosen from the table in the README: trap drifts at every step tried, so gear stays; T/50 where a current is the figure, T/30 where VOUT is.
+     - The time step table in the README (runs of that table at tt and ss_cold).
+   * - R13. CI over its aim; the startup bench alone took 2220..3574 s.
+     - CI does not land on a slower or 2-core machine.
+     - Startup from 1.38 V for 38 us instead of 1.32 V for 60 us; regulation at gear T/30. The core's cost was profiled at 1.13 ms a step, 73% of it device evaluation at 2.95 Newton iterations a step, so it cannot be cut without removing devices.
+     - Run times in the README; startup_cpu stays pending while startup is over 15 minutes.
+   * - R14. No fixed match serves the corners: the input susceptance spread 2.46..2.95 mS, 2.3 times the conductance.
+     - Efficiency below 15% at ss_cold and ff_hot.
+     - Diodes cut to one 10 um finger, 1.6 pF coupling and 3.2 pF hold capacitors with the coupling capacitors' bottom plates on RF: susceptance 1.54..1.80 mS, a spread of 1.2 times the conductance.
+     - Row efficiency at every corner; the crossing probes in the README.
+   * - R15. Well capacitance counted twice after extraction.
+     - Match designed on about 34 fF too much.
+     - Not done: the rectifier is not drawn yet.
+     - Open with the layout (pending row rectifier_layout).
+   * - R16. The model's command bench has no mismatch, so the LDO offset reads zero.
+     - Untrimmed error understated.
+     - Not done: comes with the model.
+     - Open (pending row model).
+   * - R17. A fault that kills the rectifier is no catch for the model.
+     - Model fault not caught.
+     - Not done: comes with the model.
+     - Open (pending row fault_model).
+   * - R18. Schematics of the power core are device grids joined by net labels.
+     - Sheets unreadable.
+     - Not done.
+     - Open (pending row schematics_wired).

@@ -67,19 +67,6 @@ def surplus_run(run_dir, period_s):
 
 # ---- holding the window ----------------------------------------------------
 
-def entry_time(time, vout, hold_s):
-    """First time from which VOUT stays inside its window for at least hold_s; NaN if never."""
-    inside = in_window(vout)
-    outside_times = time[~inside]
-    for index in np.flatnonzero(inside):
-        start = time[index]
-        later_exits = outside_times[outside_times > start]
-        leaves = later_exits[0] if later_exits.size else math.inf
-        if leaves - start >= hold_s and time[-1] - start >= hold_s:
-            return float(start)
-    return math.nan
-
-
 def enable_edges(time, enable, vstore, floor_v=0.5):
     """Rising and falling edges of EN, with hysteresis.
 
@@ -126,35 +113,6 @@ def regulation_run(run_dir):
             ("vstore_end_v", float(vstore[-1])), ("vstore_low_v", float(vstore.min()))]
 
 
-# ---- start from below release ----------------------------------------------
-
-HOLD_S = 20e-6
-
-
-def startup(time, vout, vstore, enable, hold_s=HOLD_S):
-    """Release, LDO start and the VOUT figures over the first hold_s that VOUT holds its window."""
-    releases, falls = enable_edges(time, enable, vstore)
-    t_release = float(releases[0]) if releases.size else math.nan
-    t_entry = entry_time(time, vout, hold_s)
-    if math.isnan(t_entry) or math.isnan(t_release):
-        held = np.zeros_like(time, dtype=bool)
-    else:
-        held = (time >= t_entry) & (time <= t_entry + hold_s)
-    after = time >= t_release if not math.isnan(t_release) else np.zeros_like(time, dtype=bool)
-    if held.any():
-        vout_low, vout_high = measure.lowest_and_highest(vout[held])
-    else:
-        vout_low = vout_high = math.nan
-    v_at_release = float(np.interp(t_release, time, vstore)) if after.any() else math.nan
-    return [
-        ("vout_v", vout_low), ("vout_v", vout_high),
-        ("t_release_us", 1e6 * t_release),
-        ("t_ldo_us", 1e6 * (t_entry - t_release)),
-        ("v_sag_v", v_at_release - float(vstore[after].min()) if after.any() else math.nan),
-        ("en_drops", float(falls.size) if releases.size else math.nan),
-    ]
-
-
 # ---- start judged at the end of the run -----------------------------------
 
 END_SPAN_S = 10e-6
@@ -195,8 +153,7 @@ def startup_run(run_dir, name="startup.txt"):
     path = Path(run_dir) / name
     wave = measure.read_wrdata(path)
     enable = wave["v(xh.en)"] if "v(xh.en)" in wave else need(wave, "v(en)", path)
-    judge = startup_end if name == "startup.txt" else startup
-    return judge(wave["time"], need(wave, "v(vout)", path), need(wave, "v(vstore)", path), enable)
+    return startup_end(wave["time"], need(wave, "v(vout)", path), need(wave, "v(vstore)", path), enable)
 
 
 def brownout_run(run_dir):

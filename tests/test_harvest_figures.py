@@ -47,20 +47,12 @@ def test_surplus_sees_a_dip_inside_the_window_only():
     assert figures["vout_v"] == pytest.approx(1.1)
 
 
-def test_entry_time_needs_the_whole_hold():
-    time = np.linspace(0, 100e-6, 10001)
-    vout = np.where(time < 30e-6, 0.5, 1.2)
-    vout[(time > 40e-6) & (time < 41e-6)] = 1.0
-    assert hf.entry_time(time, vout, 20e-6) == pytest.approx(41e-6, abs=0.02e-6)
-    assert math.isnan(hf.entry_time(time, vout, 70e-6))
-
-
 def test_startup_release_and_sag():
     time = np.linspace(0, 100e-6, 10001)
     enable = np.where(time >= 10e-6, 1.4, 0.0)
     vstore = np.where(time < 10e-6, 1.38, 1.38 - 0.05 * (1 - np.exp(-(time - 10e-6) / 5e-6)))
     vout = np.where(time < 30e-6, 0.3, 1.2)
-    figures = dict(hf.startup(time, vout, vstore, enable))
+    figures = dict(hf.startup_end(time, vout, vstore, enable))
     assert figures["t_release_us"] == pytest.approx(10.0, abs=0.02)
     assert figures["t_ldo_us"] == pytest.approx(20.0, abs=0.02)
     assert figures["v_sag_v"] == pytest.approx(0.05, abs=1e-3)
