@@ -14,7 +14,7 @@
 
 .param prf_dbm = -10
 .param vbegin = 1.38
-.param run_us = 38
+.param run_us = 42
 .csparam f_rf = {f_rf}
 .csparam run_us = {run_us}
 

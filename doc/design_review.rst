@@ -111,7 +111,7 @@ Held on the design as built, from its netlists and short runs of single benches 
      - The time step table in the README (runs of that table at tt and ss_cold).
    * - R13. CI over its aim; the startup bench alone took 2220..3574 s.
      - CI does not land on a slower or 2-core machine.
-     - Startup from 1.38 V for 38 us instead of 1.32 V for 60 us; regulation at gear T/30. The core's cost was profiled at 1.13 ms a step, 73% of it device evaluation at 2.95 Newton iterations a step, so it cannot be cut without removing devices.
+     - Startup from 1.38 V for 42 us instead of 1.32 V for 60 us; regulation at gear T/30. The core's cost was profiled at 1.13 ms a step, 73% of it device evaluation at 2.95 Newton iterations a step, so it cannot be cut without removing devices.
      - Run times in the README; startup_cpu stays pending while startup is over 15 minutes.
    * - R14. No fixed match serves the corners: the input susceptance spread 2.46..2.95 mS, 2.3 times the conductance.
      - Efficiency below 15% at ss_cold and ff_hot.

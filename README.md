@@ -59,21 +59,36 @@ make harvest        # netlists, then signoff run on signoff/harvester.toml
 make test           # the pytest suite of the measurement, match and figure code
 ```
 
-`make check` is the project's test command: netlists, the pytest suite, then `signoff run` on every configuration in signoff/, and it prints signoff/pending. `.ci/run` installs the Python packages of requirements.txt and runs it. `make sim BENCH=rect_eff CORNER=tt` runs one bench at one corner, and `make match` redesigns the off-chip match (it writes benches/include/rf_port.spice).
+`make check` is the project's test command: netlists, the pytest suite, then `signoff run` on every configuration in signoff/, and it prints signoff/pending. `.ci/run` installs the Python packages of requirements.txt and runs it. `make sim BENCH=rect_eff CORNER=tt` runs one bench at one corner, and `make match` redesigns the off-chip match (it writes benches/include/rf_port.spice). `make crossings BENCH=rect_eff` runs one bench at each crossing corner of signoff/crossings/crossings.toml, outside CI.
 
 The project needs `signoff`, the sign-off command installed on these machines, with ngspice, xschem and the sky130A kit under PDK_ROOT. The last line that `signoff run` prints is its verdict; only SIGNOFF PASS is signed off. Rows not met yet and parts not built yet are listed, with their reasons, in signoff/pending.
 
 ## Match
 
-The off-chip L-match (series 68.6 nH from the port, shunt 193 nH at RFIN, each element with a Q of 40) was designed by `python3 -m kitharv.match` from the rectifier's large-signal input impedance at -10 dBm into 1.6 V, centred between tt and ss_cold. `python3 -m kitharv.match --report` on the schematic gives the table below; "to rectifier" is the share of the available power that reaches RFIN, after mismatch and the elements' loss.
+The off-chip L-match (series 70.5 nH from the port, shunt 0.022 pF at RFIN, each element with a Q of 40) was designed by `python3 -m kitharv.match` from the rectifier's large-signal input impedance at -10 dBm into 1.6 V, centred between tt and ss_cold. Its report on the schematic, run on commit c9581ae outside CI, gives the table below; "to rectifier" is the share of the available power that reaches RFIN, after mismatch and the elements' loss.
 
 | corner | Zrect (ohm) | abs(Gamma) | mismatch loss (dB) | to rectifier (%) |
 |---|---|---|---|---|
-| tt | 33.4 - 364.9j | 0.180 | 0.14 | 73.3 |
-| ss_cold | 23.7 - 337.4j | 0.188 | 0.16 | 67.0 |
-| ff_hot | 35.4 - 403.2j | 0.528 | 1.42 | 54.9 |
+| tt | 86.3 - 578.3j | 0.085 | 0.03 | 79.7 |
+| ss_cold | 67.6 - 546.7j | 0.103 | 0.05 | 76.0 |
+| ff_hot | 104.8 - 617.8j | 0.264 | 0.31 | 76.8 |
 
-The ff_hot corner, with low capacitance and a faster rectifier, sits well off the match; that, more than the rectifier itself (24% of the power at RFIN reaches VSTORE there), is why efficiency misses at ff_hot.
+The rectifier was resized for this (R14 in the design review). Its input susceptance now spans 1.54..1.80 mS over the corners against about 0.22 mS of conductance, where it spanned 2.42..2.96 mS before, so one match passes at least 76% at every corner and needs almost no shunt element. On the same commit, `signoff sim` of rect_eff on the schematic gave 17.3% at tt, 15.7% at ss_cold and 17.6% at ff_hot, and at the crossings of signoff/crossings/crossings.toml 16.2% at ss and 70 C and 16.1% at ff and 0 C (13.9% and 9.7% before). The match still maximises no worst case over the corners and crossings, and it is not yet designed from an extracted rectifier (pending).
+
+## Time step and method
+
+At 915 MHz the integration method matters as much as the step. The table below was run with `signoff sim` on copies of the benches that differ only in method and maximum step, on commit 2c6796b (schematic, before the rectifier was resized), outside CI.
+
+| bench, corner | gear T/200 | gear T/50 | gear T/30 | trap T/50 | trap T/30 | trap T/20 | trap T/15 |
+|---|---|---|---|---|---|---|---|
+| rect_eff, tt: eff_pct | 16.51 | 16.58 | 16.11 | 17.59 | 15.16 | 16.52 | 17.05 |
+| rect_eff, tt: drift between two 100-cycle windows (%) | 0.01 | 0.01 | 0.01 | 6.6 | -12.0 | -2.8 | 0.02 |
+| surplus, tt: irect_ua | 10.317 | 10.364 | | | 9.474 | 10.323 | |
+| surplus, tt: run time (s) | 178 | 47 | | | 31 | 22 | |
+
+Trap drifts and scatters by up to 8% at every step tried, so every 915 MHz bench stays on gear. rect_eff, rect_conv, rect_zin, surplus and clamp take T/50, where the rectifier current is the figure. regulation and startup take T/30, where VOUT is the figure and a rectifier current 2.4% low is on the safe side. The clamp bench's table at ss_cold was run at the corner's 1.45 V instead of the row's 1.95 V and is not used.
+
+The power core sets the cost of a step. A 100-cycle run of the surplus deck at tt took 1.13 ms a step, at 2.95 Newton iterations a step, and 73% of it was device evaluation, so the startup bench's cost follows from its length. It now starts at 1.38 V, just below release, and runs 42 us: release, at most the 30 us that the ldo_start row allows, and the 10 us over which VOUT is judged.
 
 ## Bench run times
 
@@ -95,4 +110,4 @@ The output noise is a .noise estimate. ngspice's res_xhigh_po model is almost si
 
 ## Documents
 
-docs/review.md and doc/design_review.rst hold the two design reviews' findings with the test or run that covers each; docs/failures.md holds each design failure with its cause and fix.
+doc/design_review.rst holds every design review's findings with the test or run that covers each; doc/failures.md holds each design failure with its cause and fix.

@@ -71,3 +71,13 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 **One mismatch sample of surplus is void at ss_cold.** In sample 5 the direct operating point fails, and during gmin stepping ngspice prints an overflow ("out of range for ^") inside res_xhigh_po's voltage-coefficient expression; signoff voids any run with an ngspice error, although the run finishes at 1.76 uA. A 1 Tohm shunt on every node (`rshunt`) removed the message but led two samples to false operating points (VOUT at 2.0 and 2.5 V with VSTORE at 1.5 V), so it was taken out again; holding the divider nodes with `.ic` left the LDO out of regulation. Open, on the pending list.
 
 **False operating points in 6 of 16 mismatch samples of surplus at tt.** VOUT settled at -44.5, 2.38 and 2.69 V with VSTORE held at 1.5 V in three samples, and in three more ngspice overflowed ("out of range for ^") inside res_xhigh_po during gmin stepping. Cause: direct and gmin-stepped solutions pass through states that the circuit never reaches, where res_xhigh_po's voltage-coefficient expression admits false solutions. Fix: surplus and quiescent take a pseudo-transient operating point only (`optran 0 0 0 10n 150u 40u`: the supplies ramp up over 40 us and the core starts as on the chip). optran ignores `.ic`, so surplus holds each stage node at its share of VSTORE with a bench current source that acts only while time is zero; the rectifier current equals the direct solution's (10.634 uA at tt). All 16 samples at tt give a figure (surplus, schematic, least 2.95 uA). This replaces the open entry above on sample 5 at ss_cold.
+
+## Rectifier and match, corners
+
+**Efficiency missed 15% at ss_cold (14.1%) and ff_hot (13.6%) through the fixed match.** The rectifier's input susceptance moved from 2.42 to 2.96 mS over the corners against a conductance of about 0.24 mS, so one match could not serve both ends (the best single match gave 14.2% at the worst corner in the sizing runs). Cause: the ten diodes pin the RFIN amplitude, so the input resistance is set by the power and not by the width, while the width and the wells set the capacitance. Fix: one 10 um finger instead of two, smaller wells, 1.6 pF coupling and 3.2 pF hold capacitors; the susceptance now spans 1.54..1.80 mS and the match needs almost no shunt element. Sizing runs (`signoff sim` of rect_zin at 70 uW into RFIN, tt, ss_cold, ff_hot, on the schematic): two 5 um fingers converted 0.7 points less than one 10 um finger at ss_cold, L = 0.18 um 0.2 points less, and W = 20 um lost more in the match than it gained in conversion.
+
+**Trap gave no usable rectifier current at any step.** rect_eff at tt, efficiency against the maximum step: trap T/50 17.59%, T/30 15.16%, T/20 16.52%, T/15 17.05%, against gear T/200 16.51%; the figure's drift between two 100-cycle windows was 6.6%, 12.0% and 2.8% for the first three. Cause: trap rings on the stage nodes and never settles to one average. Fix: gear everywhere, T/50 where a current is the figure.
+
+## LDO, corners
+
+**cold_start passed with VOUT above its window.** VOUT peaked at 1.2628 V at ss_cold and 1.3037 V at ff_hot after release, but the row read 1.25998 V. Cause: the figure was taken over the 20 us after VOUT last entered its window, so an overshoot that left the window and came back was never seen. Fix of the figure: the highest VOUT is now taken over everything after release, and the lowest over the last 10 us of the run; the overshoot itself is not fixed yet (the start boost's detector trips late, so the boost carries VOUT past its window) and the row is on the pending list.
