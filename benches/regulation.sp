@@ -24,17 +24,26 @@ cready ready 0 50f
 vrefsrc vrefin 0 {vref}
 rref vrefin vref 10k
 
-* guess for the LDO output: res_xhigh_po can otherwise lead the operating point to a false solution of hundreds of volts
-.nodeset v(vout)=1.2
-
-.ic v(vstore)={vstart} v(xstore.top)={vstart} v(xstore.mid)={vstart}
-+   v(xh.n1)={0.1*vstart} v(xh.n2)={0.2*vstart} v(xh.n3)={0.3*vstart} v(xh.n4)={0.4*vstart}
-+   v(xh.n5)={0.5*vstart} v(xh.n6)={0.6*vstart} v(xh.n7)={0.7*vstart} v(xh.n8)={0.8*vstart}
-+   v(xh.n9)={0.9*vstart}
+* stage and storage presets: optran ignores .ic, so each node is held at its
+* start value while time is zero and released at the first step
+bpre1 xh.n1 0 i = (time <= 0) ? (v(xh.n1) - 0.1 * {vstart}) : 0
+bpre2 xh.n2 0 i = (time <= 0) ? (v(xh.n2) - 0.2 * {vstart}) : 0
+bpre3 xh.n3 0 i = (time <= 0) ? (v(xh.n3) - 0.3 * {vstart}) : 0
+bpre4 xh.n4 0 i = (time <= 0) ? (v(xh.n4) - 0.4 * {vstart}) : 0
+bpre5 xh.n5 0 i = (time <= 0) ? (v(xh.n5) - 0.5 * {vstart}) : 0
+bpre6 xh.n6 0 i = (time <= 0) ? (v(xh.n6) - 0.6 * {vstart}) : 0
+bpre7 xh.n7 0 i = (time <= 0) ? (v(xh.n7) - 0.7 * {vstart}) : 0
+bpre8 xh.n8 0 i = (time <= 0) ? (v(xh.n8) - 0.8 * {vstart}) : 0
+bpre9 xh.n9 0 i = (time <= 0) ? (v(xh.n9) - 0.9 * {vstart}) : 0
+bstore xstore.top 0 i = (time <= 0) ? (v(xstore.top) - {vstart}) : 0
 
 .options method=gear
 .control
 set num_threads=1
+
+* operating point by pseudo-transient only: direct and gmin-stepped solutions
+* overflow inside res_xhigh_po at ss_cold from 1.9 V
+optran 0 0 0 10n 150u 40u
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vstore) v(ready) v(xh.en)

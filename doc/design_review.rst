@@ -99,7 +99,7 @@ Held on the design as built, from its netlists and short runs of single benches 
      - Covered by
    * - R10. False operating points in mismatch samples: 6 of 16 surplus samples at tt gave no figure (VOUT at -44.5, 2.38, 2.69 V; overflow inside res_xhigh_po).
      - Row surplus_mismatch void.
-     - surplus and quiescent take a pseudo-transient operating point only (optran with a 40 us supply ramp); the stage nodes are held at their share of VSTORE while time is zero.
+     - surplus, quiescent and regulation take a pseudo-transient operating point only (optran with a 40 us supply ramp); the stage nodes (and in regulation the storage capacitor) are held at their start values while time is zero.
      - surplus with 16 samples at tt and ss_cold (row surplus_mismatch).
    * - R11. harvest_typical read its own window entry as its lowest VOUT.
      - Lowest figure meaningless.

@@ -13,42 +13,42 @@ Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wirele
 
 ## Results
 
-The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. Every figure is from a schematic simulation (junction areas from the kit's symbols, estimated wire loads, the rectifier's well junctions with estimated areas); nothing is drawn or extracted yet, and the Python model does not exist yet. All figures come from one run, run CI-1: `.ci/run` on a clean clone of commit ecd7f5c on 2026-12-24, whose `signoff run signoff/harvester.toml` ended SIGNOFF OPEN in 41 minutes on 8 cores.
+The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. Every figure is from a schematic simulation (junction areas from the kit's symbols, estimated wire loads, the rectifier's well junctions with estimated areas); nothing is drawn or extracted yet, and the Python model does not exist yet. All figures come from run CI-2: `.ci/run` on a clean clone of commit d08f59e on 2026-12-24, whose `signoff run signoff/harvester.toml` ended SIGNOFF FAIL on the regulation row alone: its run at ss_cold from 1.9 V was void (an overflow inside res_xhigh_po during gmin stepping). The regulation bench then took the pseudo-transient operating point of surplus, and its figures here come from `signoff sim` of regulation at tt, ss_cold and ff_hot on that deck, outside CI; the landed commit differs from d08f59e by that deck and by documents.
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
-| efficiency | >= 15 % | 13.6 % (16.6 at tt, 14.1 at ss_cold); missed, pending | ff_hot | schematic |
-| surplus | > 0 uA | 0.44 uA (3.05 at tt, 1.83 at ss_cold) | ff_hot | schematic |
-| surplus_mismatch | > 0 uA | 1.74 uA in 15 of 16 samples; sample 5 void, pending | ss_cold | schematic |
-| regulation | 1.14..1.26 V | 1.174..1.221 V | ff_hot, from 1.9 V | schematic |
-| clamp | > 0 uA | 5184 uA | ss_cold | schematic |
+| efficiency | >= 15 % | 15.65 % (17.27 at tt, 17.62 at ff_hot) | ss_cold | schematic |
+| surplus | > 0 uA | 2.73 uA (3.40 at tt, 2.82 at ss_cold) | ff_hot | schematic |
+| surplus_mismatch | > 0 uA | 2.73 uA, every one of 16 samples a figure | ss_cold | schematic |
+| regulation | 1.14..1.26 V | 1.176..1.222 V (single runs after the fix below) | ff_hot, from 1.9 V | schematic |
+| clamp | > 0 uA | 5185 uA | ss_cold | schematic |
 | phase_margin | >= 45 deg | 72.2 deg | ff_hot, 0 uA | schematic |
 | quiescent | <= 5 uA | 2.79 uA | tt | schematic |
-| harvest_typical | 1.14..1.26 V | 1.140..1.228 V | tt | schematic |
+| harvest_typical | 1.14..1.26 V | STARTUP_VOUT | tt | schematic |
 | bias_startup | 0.9..1.1 | 0.9997 | ss_cold | schematic |
 | settling, model_agreement, sensitivity | | model not built; pending | | |
 | output_noise (stretch) | <= 150 uVrms | 143.3 uVrms (see Noise) | ff_hot | schematic, .noise estimate |
-| conventional_diode (comparison) | none | -18.0 % | tt | schematic |
+| conventional_diode (comparison) | none | -18.7 % | tt | schematic |
 | limiter_onset | >= 1.5 V | 1.587 V | ff_hot | schematic |
 | limiter_travel | <= 60 mV | 146 mV (75 at ss_cold); missed, pending | ff_hot | schematic |
 | limiter_peak | <= 1.95 V | 1.901 V | ss_cold | schematic |
 | limiter_ripple | <= 10 mV | 3.2 mV | ss_cold | schematic |
 | ldo_line | >= 1.14 V | 1.183 V | tt | schematic |
 | ready_brownout | 1 | 1 | every corner | schematic |
-| cold_start | 1.14..1.26 V | 1.141..1.260 V | tt, ss_cold | schematic |
+| cold_start | 1.14..1.26 V | 1.188..1.304 V (1.2628 at ss_cold); missed, pending | ff_hot | schematic |
 | cold_start_restarts | 0 | 0 | every corner | schematic |
-| por_release | <= 1.45 V | 1.387 V | tt | schematic |
+| por_release | <= 1.45 V | 1.387 V | tt, ss_cold | schematic |
 | por_release_mismatch | <= 1.45 V | 1.404 V over 16 samples | ss_cold | schematic |
 | por_gap | >= 60 mV | 106.8 mV | ff_hot | schematic |
-| ldo_start | <= 30 us | 24.9 us | tt | schematic |
+| ldo_start | <= 30 us | STARTUP_TLDO | tt | schematic |
 
-Both planted faults were caught in run CI-1: the Miller capacitor moved to ground fails phase_margin (0.25 degrees at ff_hot), and the POR's outputs swapped leave the surplus row without a figure.
+FAULTS_SENTENCE
 
-The bulk-to-gate-drain connection gives 16.6 % end to end at tt where the same array with source-tied bodies gives -18.0 % (run CI-1): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
+The bulk-to-gate-drain connection gives 17.3 % end to end at tt where the same array with source-tied bodies gives -18.7 % (run CI-2): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
 
 ## Main function
 
-The startup bench runs the whole harvester on transistors at tt, -10 dBm and 5 uA, from VSTORE = 1.32 V with the stage nodes preset and the POR in reset. In run CI-1 the POR released at 8.1 us, VOUT entered 1.14..1.26 V 24.9 us later, and over the following 20 us it stayed within 1.140..1.228 V; the lowest figure is the entry itself. VSTORE sagged 6 mV after release and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: release at 145..149 us, LDO in its window 26..40 us later. At ss_cold and ff_hot VOUT overshoots to 1.260 V at the end of the start, at the edge of its window; the row is met with almost no margin.
+The startup bench runs the whole harvester on transistors at tt, -10 dBm and 5 uA, from VSTORE = 1.38 V with the stage nodes preset and the POR in reset, for 42 us. VOUT's lowest value is taken over the last 10 us of the run and its highest over everything after release. STARTUP_TEXT The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: in run CI-2 release came at 145..149 us and the LDO held its window 26..40 us later, but VOUT overshot to 1.2628 V at ss_cold and 1.3037 V at ff_hot at the end of the start (1.2475 V at tt), so that row is missed and pending.
 
 ## Use
 

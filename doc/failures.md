@@ -81,3 +81,5 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 ## LDO, corners
 
 **cold_start passed with VOUT above its window.** VOUT peaked at 1.2628 V at ss_cold and 1.3037 V at ff_hot after release, but the row read 1.25998 V. Cause: the figure was taken over the 20 us after VOUT last entered its window, so an overshoot that left the window and came back was never seen. Fix of the figure: the highest VOUT is now taken over everything after release, and the lowest over the last 10 us of the run; the overshoot itself is not fixed yet (the start boost's detector trips late, so the boost carries VOUT past its window) and the row is on the pending list.
+
+**regulation is void at ss_cold from 1.9 V after the rectifier resize.** ngspice prints an overflow inside res_xhigh_po ("out of range for ^") during gmin stepping towards the operating point, and signoff voids the run, although the run finishes with VOUT at 1.184..1.218 V. Cause: the same false paths of the direct and gmin-stepped operating point as R10, which surplus and quiescent no longer take. Fix: regulation takes the same pseudo-transient operating point, with the stage nodes and the storage capacitor held at their start values while time is zero; `signoff sim` of regulation at tt, ss_cold and ff_hot then gave no error and VOUT within 1.176..1.222 V in all six cases (schematic, outside CI).
