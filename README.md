@@ -24,7 +24,7 @@ The table below gives each row of the specification and of the project's own con
 | clamp | > 0 uA | 5185 uA | ss_cold | schematic |
 | phase_margin | >= 45 deg | 72.2 deg | ff_hot, 0 uA | schematic |
 | quiescent | <= 5 uA | 2.79 uA | tt | schematic |
-| harvest_typical | 1.14..1.26 V | STARTUP_VOUT | tt | schematic |
+| harvest_typical | 1.14..1.26 V | 1.218..1.229 V | tt | schematic |
 | bias_startup | 0.9..1.1 | 0.9997 | ss_cold | schematic |
 | settling, model_agreement, sensitivity | | model not built; pending | | |
 | output_noise (stretch) | <= 150 uVrms | 143.3 uVrms (see Noise) | ff_hot | schematic, .noise estimate |
@@ -40,15 +40,15 @@ The table below gives each row of the specification and of the project's own con
 | por_release | <= 1.45 V | 1.387 V | tt, ss_cold | schematic |
 | por_release_mismatch | <= 1.45 V | 1.404 V over 16 samples | ss_cold | schematic |
 | por_gap | >= 60 mV | 106.8 mV | ff_hot | schematic |
-| ldo_start | <= 30 us | STARTUP_TLDO | tt | schematic |
+| ldo_start | <= 30 us | 25.1 us | tt | schematic |
 
-FAULTS_SENTENCE
+Both planted faults were caught in run CI-2: the Miller capacitor moved to ground fails phase_margin, and the POR's outputs swapped leave the surplus row without a figure.
 
 The bulk-to-gate-drain connection gives 17.3 % end to end at tt where the same array with source-tied bodies gives -18.7 % (run CI-2): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
 
 ## Main function
 
-The startup bench runs the whole harvester on transistors at tt, -10 dBm and 5 uA, from VSTORE = 1.38 V with the stage nodes preset and the POR in reset, for 42 us. VOUT's lowest value is taken over the last 10 us of the run and its highest over everything after release. STARTUP_TEXT The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: in run CI-2 release came at 145..149 us and the LDO held its window 26..40 us later, but VOUT overshot to 1.2628 V at ss_cold and 1.3037 V at ff_hot at the end of the start (1.2475 V at tt), so that row is missed and pending.
+The startup bench runs the whole harvester on transistors at tt, -10 dBm and 5 uA, from VSTORE = 1.38 V with the stage nodes preset and the POR in reset, for 42 us. VOUT's lowest value is taken over the last 10 us of the run and its highest over everything after release. In run CI-2 the POR released at 1.4 us, VOUT held its window from 25.1 us later, it stayed within 1.218..1.229 V over the last 10 us, its highest value after release was 1.229 V, VSTORE sagged 2 mV after release, and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: in run CI-2 release came at 145..149 us and the LDO held its window 26..40 us later, but VOUT overshot to 1.2628 V at ss_cold and 1.3037 V at ff_hot at the end of the start (1.2475 V at tt), so that row is missed and pending.
 
 ## Use
 
@@ -92,17 +92,18 @@ The power core sets the cost of a step. A 100-cycle run of the surplus deck at t
 
 ## Bench run times
 
-Each run is one ngspice thread. The times below are the wall time of each run in run CI-1, from its run folder's command and log files, with up to eight runs side by side on eight cores, so they are close to CPU time.
+Each run is one ngspice thread. The times below are the wall time of each run in run CI-2, from its run folder's files, with up to eight runs side by side on eight cores, so they are close to CPU time.
 
 | bench | time of one run |
 |---|---|
-| startup | 2220 s (60 us of simulated time at a T/30 step); over its 6 minute budget, pending |
-| regulation | about 330 s for each corner and start voltage |
-| surplus | about 48 s, and about as long for each mismatch sample |
-| clamp, cold_start, ldo_line | about 15 s |
-| brownout | about 9 s |
-| rect_eff, rect_conv, quiescent | 3..4 s |
-| limiter_step, por_ramp, ldo_loop, ldo_noise, bias_start, limiter_dc | 3 s or less |
+| startup | 1754 s (42 us of simulated time at a T/30 step); over its 15 minute budget, pending |
+| regulation | 194..229 s for each corner and start voltage (before its operating point became a pseudo-transient one) |
+| surplus | 54..62 s, for the nominal run and each mismatch sample |
+| quiescent | 20 s |
+| clamp, cold_start, ldo_line | 10..17 s |
+| brownout | 7..9 s |
+| rect_eff, rect_conv | 3 s |
+| limiter_step, por_ramp, ldo_loop, ldo_noise, bias_start, limiter_dc | 4 s or less |
 
 ## Noise
 
