@@ -107,7 +107,7 @@ Each run is one ngspice thread. The times below are the wall time of each run in
 
 ## Noise
 
-The output noise is a .noise estimate. ngspice's res_xhigh_po model is almost silent: a one-resistor .noise run at 27 C, made outside CI while the LDO was sized and not committed, gave 1.5 nV/rtHz for 200 kohm where 4kTR gives 57.6 nV/rtHz, so the figure leaves out the divider's thermal noise; worked out by hand (115 nV/rtHz at VOUT over a closed-loop band of about 14 kHz) it adds about 14 uVrms in quadrature, which takes the ff_hot figure of run CI-1 to about 144 uVrms.
+The output noise is a .noise estimate. ngspice's res_xhigh_po model is almost silent: a one-resistor .noise run at 27 C, made outside CI while the LDO was sized and not committed, gave 1.5 nV/rtHz for 200 kohm where 4kTR gives 57.6 nV/rtHz, so the figure leaves out the divider's thermal noise; worked out by hand (115 nV/rtHz at VOUT over a closed-loop band of about 14 kHz) it adds about 14 uVrms in quadrature, which takes the ff_hot figure of run CI-2 to about 144 uVrms.
 
 ## Documents
 
