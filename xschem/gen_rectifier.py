@@ -25,7 +25,7 @@ NOTES = [
     "Five-stage Dickson, ten diode-connected nfet_01v8, body to gate-drain in its own p-well over one DNW at VSTORE",
     "D1..D10  W=10 (one finger) L=0.15  the input capacitance, not the conversion, sets the efficiency through the",
     "         Q-40 match: at 70 uW into RFIN, W=20 in two fingers gave 19.8% conversion at ss_cold at 2.96 mS input",
-    "         susceptance, W=10 in one finger 19.3% at 1.80 mS, and the best fixed match rose from 14.2% to 15.3% at",
+    "         susceptance, W=10 in one finger 19.3% at 1.80 mS, and the best fixed match rose from 14.2% to 15.3% (with Cc 32, Ch 40) at",
     "         the worst corner; one wide finger converts 0.7 points more than two narrow ones; L=0.18 lost 0.2 points",
     "Cc       28 x 28 um MIM, about 1.6 pF  over 20x the odd node's capacitance; bottom plate (metal3) on RF so",
     "         that its substrate capacitance loads the port, not the node that Cc drives",

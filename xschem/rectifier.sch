@@ -8,7 +8,7 @@ T {rectifier.sch  bulk-to-gate-drain Dickson  (typed out by xschem/gen_rectifier
 T {Five-stage Dickson, ten diode-connected nfet_01v8, body to gate-drain in its own p-well over one DNW at VSTORE} -400 -940 0 0 0.18 0.18 {}
 T {D1..D10  W=10 (one finger) L=0.15  the input capacitance, not the conversion, sets the efficiency through the} -400 -915 0 0 0.18 0.18 {}
 T {         Q-40 match: at 70 uW into RFIN, W=20 in two fingers gave 19.8% conversion at ss_cold at 2.96 mS input} -400 -890 0 0 0.18 0.18 {}
-T {         susceptance, W=10 in one finger 19.3% at 1.80 mS, and the best fixed match rose from 14.2% to 15.3% at} -400 -865 0 0 0.18 0.18 {}
+T {         susceptance, W=10 in one finger 19.3% at 1.80 mS, and the best fixed match rose from 14.2% to 15.3% (with Cc 32, Ch 40) at} -400 -865 0 0 0.18 0.18 {}
 T {         the worst corner; one wide finger converts 0.7 points more than two narrow ones; L=0.18 lost 0.2 points} -400 -840 0 0 0.18 0.18 {}
 T {Cc       28 x 28 um MIM, about 1.6 pF  over 20x the odd node's capacitance; bottom plate (metal3) on RF so} -400 -815 0 0 0.18 0.18 {}
 T {         that its substrate capacitance loads the port, not the node that Cc drives} -400 -790 0 0 0.18 0.18 {}

@@ -73,7 +73,7 @@ The off-chip L-match (series 70.5 nH from the port, shunt 0.022 pF at RFIN, each
 | ss_cold | 67.6 - 546.7j | 0.103 | 0.05 | 76.0 |
 | ff_hot | 104.8 - 617.8j | 0.264 | 0.31 | 76.8 |
 
-The rectifier was resized for this (R14 in the design review). Its input susceptance now spans 1.54..1.80 mS over the corners against about 0.22 mS of conductance, where it spanned 2.42..2.96 mS before, so one match passes at least 76% at every corner and needs almost no shunt element. On the same commit, `signoff sim` of rect_eff on the schematic gave 17.3% at tt, 15.7% at ss_cold and 17.6% at ff_hot, and at the crossings of signoff/crossings/crossings.toml 16.2% at ss and 70 C and 16.1% at ff and 0 C (13.9% and 9.7% before). The match still maximises no worst case over the corners and crossings, and it is not yet designed from an extracted rectifier (pending).
+The rectifier was resized for this (R14 in the design review), from sizing runs of rect_zin through `signoff sim` whose script was not committed; the figures beside the devices come from those runs. Its input susceptance now spans 1.54..1.80 mS over the corners against about 0.22 mS of conductance, where it spanned 2.42..2.96 mS before, so one match passes at least 76% at every corner and needs almost no shunt element. On the same commit, `signoff sim` of rect_eff on the schematic gave 17.3% at tt, 15.7% at ss_cold and 17.6% at ff_hot, and at the crossings of signoff/crossings/crossings.toml 16.2% at ss and 70 C and 16.1% at ff and 0 C (13.9% and 9.7% before). The match still maximises no worst case over the corners and crossings, and it is not yet designed from an extracted rectifier (pending).
 
 ## Time step and method
 
