@@ -35,9 +35,10 @@ sim: netlist
 # one bench at every crossing corner, outside CI
 CROSSINGS := ss_cold_1v9 ff_hot_1v45 ss_hot ff_cold ss_rc_low ff_rc_high
 crossings: netlist
-	for corner in $(CROSSINGS); do \
-		signoff sim signoff/crossings/crossings.toml $(BENCH) --corner $$corner; \
-	done
+	@status=0; for corner in $(CROSSINGS); do \
+		signoff sim signoff/crossings/crossings.toml $(BENCH) --corner $$corner --samples 0 \
+			--out build/crossings/$(BENCH)/$$corner -j 1 || status=1; \
+	done; exit $$status
 
 harvest: netlist
 	signoff run $(CONFIG)

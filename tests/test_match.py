@@ -42,7 +42,19 @@ def test_mean_admittance_of_equal_loads_is_the_load():
 
 def test_include_names_its_generator():
     z = rectifier_like(3e3, 0.47e-12)
-    text = match.include_text(*match.design(z), z, "test")
+    text = match.include_text(*match.design(z), "test")
     assert "python3 -m kitharv.match" in text
     assert ".subckt rf_port RFIN GND" in text
     assert math.isfinite(float(text.split("lseries series loss ")[1].split()[0]))
+
+
+def test_worst_case_match_lifts_the_lowest_corner():
+    # two corners of one rectifier, the second with more capacitance and a lower conversion
+    corners = [(rectifier_like(3e3, 0.47e-12), 0.22), (rectifier_like(3e3, 0.55e-12), 0.20)]
+    series_h, shunt_siemens = match.design_worst_case(corners)
+    worst = match.worst_efficiency(series_h, shunt_siemens, corners)
+    for z, _ in corners:
+        assert worst >= match.worst_efficiency(*match.design(z), corners) - 1e-9
+    # and it is no better than the better corner matched alone
+    assert worst <= max(c * match.port_figures(*match.design(z), z)["to_rectifier_pct"] / 100
+                        for z, c in corners)
