@@ -26,10 +26,22 @@ lbreak  FBDIV FB     {lbreak}
 cbreak  FB inject    1
 vinject inject 0     dc 0 ac 1
 
+* operating point: at ff, 70 C and 1.45 V the direct Newton iteration gave up
+* after its default 100 steps and dynamic gmin stepping then landed on a false
+* state (VOUT 2.38 V above a 1.45 V supply, gate at 0 V; crossing table). The
+* direct iteration starts from the regulating state and may take 400 steps.
+.nodeset v(VOUT)=1.2 v(FB)={vref} v(FBDIV)={vref}
+.option itl1=400
+
 .control
 set num_threads=1
 op
 echo vout_dc_v = $&v(vout)
+* a margin is only the LDO's where the operating point regulates
+set regulates = 0
+if (v(vout) > 1.14) & (v(vout) < 1.26)
+  set regulates = 1
+end
 echo gate_dc_v = $&v(xldo.gate)
 ac dec 40 1 100meg
 
@@ -48,6 +60,10 @@ let ugf_khz = ugf_hz/1e3
 echo dc_gain_db = $&dc_gain_db
 echo phase_low_deg = $&phase_low_deg
 echo ugf_khz = $&ugf_khz
-echo pm_deg = $&pm
+if $regulates
+  echo pm_deg = $&pm
+else
+  echo pm_deg = nan
+end
 .endc
 .end

@@ -39,6 +39,8 @@ DESIGN_CORNERS = (("tt", CONFIG), ("ss_cold", CONFIG), ("ff_hot", CONFIG),
                   ("ss_hot", CROSSINGS), ("ff_cold", CROSSINGS))
 PASSES = 2
 AVAILABLE_W = 1e-4
+# a shunt element below a 1 fF capacitor's susceptance is left off the board
+SMALLEST_SHUNT_S = 2 * math.pi * 915e6 * 1e-15
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = ROOT / "benches" / "include" / "rf_port.spice"
@@ -138,7 +140,10 @@ def design_worst_case(corners):
 # ---- include ---------------------------------------------------------------
 
 def include_text(series_h, shunt_siemens, how):
-    if shunt_siemens >= 0:
+    if abs(shunt_siemens) < SMALLEST_SHUNT_S:
+        shunt = "* none: the design asks for less than a 1 fF capacitor's susceptance"
+        kind = "no shunt element"
+    elif shunt_siemens >= 0:
         value = shunt_siemens / OMEGA
         shunt = (f"cshunt RFIN shunt {value:.4e}\n"
                  f"rshunt shunt GND {1 / (OMEGA * value * ELEMENT_Q):.4g}")
@@ -214,7 +219,9 @@ def current_elements():
             values[fields[0]] = float(fields[3])
     if "cshunt" in values:
         return values["lseries"], OMEGA * values["cshunt"]
-    return values["lseries"], -1 / (OMEGA * values["lshunt"])
+    if "lshunt" in values:
+        return values["lseries"], -1 / (OMEGA * values["lshunt"])
+    return values["lseries"], 0.0
 
 
 def report():

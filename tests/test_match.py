@@ -58,3 +58,9 @@ def test_worst_case_match_lifts_the_lowest_corner():
     # and it is no better than the better corner matched alone
     assert worst <= max(c * match.port_figures(*match.design(z), z)["to_rectifier_pct"] / 100
                         for z, c in corners)
+
+
+def test_negligible_shunt_is_left_off():
+    text = match.include_text(70e-9, 1e-9, "test")
+    assert "cshunt" not in text and "lshunt" not in text
+    assert "no shunt element" in text
