@@ -8,7 +8,7 @@ CORNER   ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics sim crossings harvest match test clean
+.PHONY: all netlist schematics layout sim crossings harvest match test clean
 
 all: netlist
 
@@ -27,6 +27,21 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist written for $*"; exit 1; }
+
+# ---- layout ------------------------------------------------------------------
+# layout/rectifier.tcl draws the rectifier with the kit's device generators and
+# writes build/layout/rectifier.mag (subcells beside it), rectifier.gds and
+# wells.txt. Magic exits 0 even when the script stops, so the target checks
+# that the script reached its end.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/rectifier.gds
+
+build/layout/rectifier.gds: layout/rectifier.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier.tcl < /dev/null > build/layout.log 2>&1
+	@grep -q "^rectifier: Magic DRC errors" build/layout.log && test -s $@ \
+		|| { tail -20 build/layout.log; echo "layout/rectifier.tcl did not finish"; rm -f $@; exit 1; }
 
 # ---- simulation ------------------------------------------------------------
 sim: netlist
@@ -53,10 +68,10 @@ clean:
 	rm -rf build
 
 # ---- the whole check, as CI runs it -----------------------------------------
-# Netlists, the pytest suite, then signoff run on every configuration. signoff
+# Netlists, the layout, the pytest suite, then signoff run on every configuration. signoff
 # exits non-zero on SIGNOFF FAIL; the pending list is printed either way.
 .PHONY: check
-check: netlist test
+check: netlist layout test
 	@status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
