@@ -35,13 +35,13 @@ build/netlist/%.spice: xschem/%.sch
 # that the script reached its end.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/rectifier.gds
-
-build/layout/rectifier.gds: layout/rectifier.tcl
+# It takes two seconds, so it always runs: a patched copy of the script is
+# redrawn whatever the files' times say.
+layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier.tcl < /dev/null > build/layout.log 2>&1
-	@grep -q "^rectifier: Magic DRC errors" build/layout.log && test -s $@ \
-		|| { tail -20 build/layout.log; echo "layout/rectifier.tcl did not finish"; rm -f $@; exit 1; }
+	@grep -q "^rectifier: Magic DRC errors" build/layout.log && test -s build/layout/rectifier.gds \
+		|| { tail -20 build/layout.log; echo "layout/rectifier.tcl did not finish"; rm -f build/layout/rectifier.gds; exit 1; }
 
 # ---- simulation ------------------------------------------------------------
 sim: netlist

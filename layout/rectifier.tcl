@@ -9,8 +9,8 @@
 #
 # Floorplan (um, origin at the left end of the diode row's centre line):
 #
-#   y  44  substrate ring (p+ tap, GND)
-#   y  40  RF trunk (metal3), one 2 x 2 um stub down to each coupling MIM
+#   y  41  substrate ring (p+ tap, GND)
+#   y  24  RF trunk (metal5) across the coupling MIMs, one via4 to each bottom plate
 #   y  10  CC1..CC5  28 x 28 um MIMs, bottom plate (metal3) on RF, top plate (metal4) on N1 N3 N5 N7 N9
 #   y   0  MD1..MD10 in ten isolated p-wells over one deep n-well, 22 um apart
 #   y -10  CH1..CH4  40 x 40 um MIMs, bottom plate on GND, top plate on N2 N4 N6 N8
@@ -174,8 +174,8 @@ rect metal1 [expr {[diode_x $diodes] + 0.105}] -0.6 [lindex $tap 2] 0.6
 
 # ---- substrate ring to GND -------------------------------------------------------
 # p+ tap ring 1.2 um wide round the whole: clear of the n-well by more than
-# 2 um and of the MIMs' metal3 by about 1.6 um.
-set sub [list 3.8 -53.2 216.2 44.2]
+# 2 um and of the MIMs' metal3 by 1.4 um or more.
+set sub [list 3.8 -53.2 216.2 41.0]
 ring psubdiff {*}$sub 1.2
 inset_ring psubdiffcont {*}$sub 0.15 0.35
 ring locali {*}$sub 1.2
@@ -223,20 +223,28 @@ for {set s 1} {$s < $stages} {incr s} {
     rect metal4 [expr {$x - 0.5}] [expr {$ch_top - 3.0}] [expr {$x + 0.5}] 0.4
 }
 
-# ---- RF bus -------------------------------------------------------------------------
-# A metal3 trunk 1 um wide, 2 um above the coupling MIMs, and one 2 x 2 um
-# stub to each bottom plate: every stage gets the same stub, and the port sits
-# at the trunk's middle (over CC3), so stages 1 and 5, and 2 and 4, see the
-# same trunk length. 1 um keeps the trunk's substrate capacitance at about
-# 17 fF; its 8 ohm are nothing beside RFIN's kilohms.
-set cc_top [lindex [lindex $cc_boxes 0] 3]
+# ---- RF bus ---------------------------------------------------------------------
+# A metal5 trunk 1.6 um wide (met5.1) across the middle of the coupling MIMs:
+# over their top plates, which shield it from the substrate, it couples only
+# to the odd nodes, in parallel with the MIMs themselves. At each MIM one
+# 1.18 um via4 (via4.1 with its metal4 enclosure) lands on the generator's
+# bottom-plate strip (metal4 at the MIM's right edge, on metal3 through
+# via3), 0.65 um from the top plate (met4 spacing 0.3 um). Every stage gets
+# the same via at the same place, and the port sits at the trunk's middle
+# (CC3's via), so stages 1 and 5, and 2 and 4, see the same trunk length.
+# Over the substrate the trunk crosses only the four 14 um gaps: about 6 fF
+# there, against 17 fF for a 1 um metal3 trunk beside the MIMs.
+set rf_vias {}
 foreach bbox $cc_boxes {
-    set x [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
-    rect metal3 [expr {$x - 1.0}] $cc_top [expr {$x + 1.0}] [expr {$cc_top + 2.0}]
+    set x2 [expr {[lindex $bbox 2] - 0.02}]
+    set y [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
+    rect via4 [expr {$x2 - 1.18}] [expr {$y - 0.59}] $x2 [expr {$y + 0.59}]
+    lappend rf_vias [expr {$x2 - 0.59}]
 }
-set rf_x1 [expr {[node_x 1] - 1.0}]
-set rf_x2 [expr {[node_x 9] + 1.0}]
-rect metal3 $rf_x1 [expr {$cc_top + 2.0}] $rf_x2 [expr {$cc_top + 3.0}]
+set rf_y [expr {([lindex [lindex $cc_boxes 0] 1] + [lindex [lindex $cc_boxes 0] 3]) / 2.0}]
+set rf_x1 [expr {[lindex $rf_vias 0] - 0.71}]
+set rf_x2 [expr {[lindex $rf_vias end] + 0.71}]
+rect metal5 $rf_x1 [expr {$rf_y - 0.8}] $rf_x2 [expr {$rf_y + 0.8}]
 
 # ---- GND strip under the hold MIMs ---------------------------------------------------
 # The hold MIMs' bottom plates join one metal3 strip that lies over the
@@ -254,8 +262,8 @@ for {set s 1} {$s < $stages} {incr s} {
 }
 
 # ---- ports, in the schematic's order ---------------------------------------------------
-set rf_mid [expr {([node_x 5])}]
-add_port RF metal3 [expr {$rf_mid - 0.5}] [expr {$cc_top + 2.2}] [expr {$rf_mid + 0.5}] [expr {$cc_top + 2.8}] 1
+set rf_mid [lindex $rf_vias 2]
+add_port RF metal5 [expr {$rf_mid - 0.5}] [expr {$rf_y - 0.5}] [expr {$rf_mid + 0.5}] [expr {$rf_y + 0.5}] 1
 add_port VSTORE metal1 211.0 -0.3 211.4 0.3 2
 add_port GND metal1 [expr {[lindex $sub 0] + 0.2}] 10.0 [expr {[lindex $sub 0] + 1.0}] 11.0 3
 for {set k 1} {$k < $diodes} {incr k} {
