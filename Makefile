@@ -8,7 +8,7 @@ CORNER   ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics layout sim crossings harvest match test clean
+.PHONY: all netlist schematics layout layout-png sim crossings harvest match test clean
 
 all: netlist
 
@@ -42,6 +42,11 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier.tcl < /dev/null > build/layout.log 2>&1
 	@grep -q "^rectifier: Magic DRC errors" build/layout.log && test -s build/layout/rectifier.gds \
 		|| { tail -20 build/layout.log; echo "layout/rectifier.tcl did not finish"; rm -f build/layout/rectifier.gds; exit 1; }
+
+# doc/rectifier_layout.png, committed, from a Python with the klayout module
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 # ---- simulation ------------------------------------------------------------
 sim: netlist

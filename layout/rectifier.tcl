@@ -27,6 +27,8 @@
 # The p-well of each device is the hole that the n-well leaves over the deep
 # n-well; it is exactly the kit generator's p-well around the device and its
 # body tap.
+#
+# Cell: 212.65 x 94.45 um (20085 um2), the substrate ring with its implant.
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -36,6 +38,7 @@ foreach old [glob -nocomplain *.mag *.gds *.ext wells.txt] { file delete $old }
 drc off
 cellname create rectifier
 load rectifier
+cellname delete (UNNAMED)   ;# Magic's empty start-up cell, which writeall cannot name
 units microns
 snap internal
 
@@ -66,8 +69,9 @@ proc inset_ring {layer x1 y1 x2 y2 inset width} {
         [expr {$x2 - $inset}] [expr {$y2 - $inset}] $width
 }
 
-# stacked vias from metal1 up to metal4 at (x, y): 0.6 um cuts in 0.8 um pads,
-# enough for several cuts at each level and the pads' enclosure rules
+# stacked vias from metal1 up to metal4 at (x, y): 0.6 um via areas (Magic
+# draws the cuts inside them) in 0.8 um pads, over each via's least size and
+# its metals' enclosure
 proc via_stack_m1_m4 {x y} {
     foreach layer {metal1 metal2 metal3 metal4} {
         rect $layer [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
@@ -111,7 +115,7 @@ proc node_x {k} { return [expr {$::pitch * $k}] }
 
 # ---- the ten diodes -----------------------------------------------------------
 # nfet_01v8 W=10 L=0.15 nf=1 as the schematic; the generator's guard ring (p+
-# tap on li, 0.35 um from the diffusion) is the body tap. The left diffusion is
+# tap on li, 0.34 um from the diffusion) is the body tap. The left diffusion is
 # the gate-drain side, the right one the source.
 set mos [sky130::sky130_fd_pr__nfet_01v8_defaults]
 dict set mos w 10
@@ -141,9 +145,9 @@ for {set k 1} {$k <= $diodes} {incr k} {
 }
 
 # ---- deep n-well, n-well and its tie to VSTORE -----------------------------------
-# Deep n-well 1.9 um beyond the p-wells in y and 2.4 um in x (rule: 1.03 um
-# of n-well inside the deep n-well's edge), 16 um tall: the least that holds
-# the n+ tap ring inside it.
+# Deep n-well 1.95 um beyond the p-wells in y and 2.45 um in x (rule: 1.03 um
+# of n-well inside the deep n-well's edge), 16 um tall, so that the n+ tap
+# ring lies inside it.
 set dnw [list 7.5 -8.0 212.5 8.0]
 rect dnwell {*}$dnw
 # n-well over the deep n-well and 0.4 um beyond its edge (nwell.5a), with a
@@ -152,7 +156,7 @@ rect nwell 7.1 -8.4 212.9 8.4
 foreach bbox $wells {
     unrect nwell {*}$bbox
 }
-# n+ tap ring to VSTORE, 0.8 um wide, 0.55 um from the p-wells (n-well over
+# n+ tap ring to VSTORE, 0.8 um wide, 0.55 um or more from the p-wells (n-well over
 # n+ tap 0.18 um): licon in its outer part (0.13 um inside the tap, over the
 # 0.12 um of licon.7) and mcon in its inner part, li and metal1 over all.
 set tap [list 8.4 -7.4 211.6 7.4]
@@ -192,7 +196,8 @@ rect via1 [expr {[lindex $sub 0] + 0.3}] -0.3 [expr {[lindex $sub 0] + 0.9}] 0.3
 
 # ---- the MIMs ----------------------------------------------------------------------
 # The kit's generator stops at 30 um; the hold MIMs keep the schematic's 40 um
-# by raising its limits (no DRC rule sets a largest MIM).
+# by raising its limits (neither KLayout's deck nor Magic's rules limit a
+# MIM's size).
 set cap [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set cap wmax 40
 dict set cap lmax 40
@@ -232,8 +237,10 @@ for {set s 1} {$s < $stages} {incr s} {
 # via3), 0.65 um from the top plate (met4 spacing 0.3 um). Every stage gets
 # the same via at the same place, and the port sits at the trunk's middle
 # (CC3's via), so stages 1 and 5, and 2 and 4, see the same trunk length.
-# Over the substrate the trunk crosses only the four 14 um gaps: about 6 fF
-# there, against 17 fF for a 1 um metal3 trunk beside the MIMs.
+# The trunk starts at CC1's left edge, so that it lies over every top plate
+# alike. Over the substrate it crosses only the four 14 um gaps: the
+# extracted RF to GND capacitance fell from 92.7 to 88.4 fF against a 1 um
+# metal3 trunk 2 um above the MIMs with 2 x 2 um stubs (signoff extract).
 set rf_vias {}
 foreach bbox $cc_boxes {
     set x2 [expr {[lindex $bbox 2] - 0.02}]
@@ -242,13 +249,14 @@ foreach bbox $cc_boxes {
     lappend rf_vias [expr {$x2 - 0.59}]
 }
 set rf_y [expr {([lindex [lindex $cc_boxes 0] 1] + [lindex [lindex $cc_boxes 0] 3]) / 2.0}]
-set rf_x1 [expr {[lindex $rf_vias 0] - 0.71}]
+set rf_x1 [lindex [lindex $cc_boxes 0] 0]
 set rf_x2 [expr {[lindex $rf_vias end] + 0.71}]
 rect metal5 $rf_x1 [expr {$rf_y - 0.8}] $rf_x2 [expr {$rf_y + 0.8}]
 
 # ---- GND strip under the hold MIMs ---------------------------------------------------
 # The hold MIMs' bottom plates join one metal3 strip that lies over the
-# substrate ring's bottom side, with a via stack down to it at each MIM.
+# substrate ring's bottom side, with via2 and via1 down to the ring's metal1
+# at each MIM.
 set ch_bottom [lindex [lindex $ch_boxes 0] 1]
 set gnd_x1 [lindex [lindex $ch_boxes 0] 0]
 set gnd_x2 [lindex [lindex $ch_boxes end] 2]
