@@ -83,3 +83,13 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 **cold_start passed with VOUT above its window.** VOUT peaked at 1.2628 V at ss_cold and 1.3037 V at ff_hot after release, but the row read 1.25998 V. Cause: the figure was taken over the 20 us after VOUT last entered its window, so an overshoot that left the window and came back was never seen. Fix of the figure: the highest VOUT is now taken over everything after release, and the lowest over the last 10 us of the run; the overshoot itself is not fixed yet (the start boost's detector trips late, so the boost carries VOUT past its window) and the row is on the pending list.
 
 **regulation is void at ss_cold from 1.9 V after the rectifier resize.** ngspice prints an overflow inside res_xhigh_po ("out of range for ^") during gmin stepping towards the operating point, and signoff voids the run, although the run finishes with VOUT at 1.184..1.218 V. Cause: the same false paths of the direct and gmin-stepped operating point as R10, which surplus and quiescent no longer take. Fix: regulation takes the same pseudo-transient operating point, with the stage nodes and the storage capacitor held at their start values while time is zero; `signoff sim` of regulation at tt, ss_cold and ff_hot then gave no error and VOUT within 1.176..1.222 V in all six cases (schematic, outside CI).
+
+## Rectifier layout
+
+Runs here: `make layout` and `signoff run signoff/rectifier.toml` (run RL-1: commit 8fdb43b on branch helper-layout, 2026-12-24, two cores); figures from the extracted layout unless said otherwise.
+
+**Magic found 68 errors in the first drawing.** 60 were met1.6 (metal1 under 0.083 um2): the generator puts 0.29 x 0.23 um of metal1 on each gate contact, and here the gate is joined on li, so that metal1 went nowhere. The other 8 were licon.7 at the corners of the n+ tap ring, whose contacts sat 0.1 um inside the tap. Fix: the metal1 on each gate contact grown to 0.4 x 0.39 um, away from the source, and the ring's contacts 0.13 um inside the tap. In run RL-1, Magic's full rules and KLayout's deck find nothing.
+
+**The efficiency row reads 0.0 % on the extracted rectifier at every corner (run RL-1: -0.003 % at tt, -0.003 % at ss_cold, 0.12 % at ff_hot).** Only 0.22 uW of the 100 uW available reaches RFIN at tt (0.20 uW at ss_cold, 0.64 uW at ff_hot). The rectifier's input then reads 0.27 - 382j ohm at tt: it is not conducting. Cause: the board's match is still the one designed on the schematic's input, a Q-40 L-match with a 22 fF shunt capacitor. The extraction adds 88 fF from RF to GND on top of the well wrapper's 40 fF estimate. About 76 fF of that is the coupling MIMs' bottom plates over the substrate (by the extraction's area and edge coefficients), and most of the rest is the RF trunk. That moves the match's resonance far from 915 MHz. The layout takes off what it can: the RF trunk moved from metal3 beside the MIMs to metal5 over their top plates, which cut RF to GND from 92.7 to 88.4 fF (signoff extract). Not fixed in this branch. Two things are needed: a match redesigned on the extracted rectifier, and a well wrapper that drops its estimated wire loads and carries only what the extraction leaves out (R15). On the pending list.
+
+**Cutting the deep n-well's tie to VSTORE in metal is caught by no check.** In a scratch copy, MD10's source strap stopped short of the n+ tap ring and the VSTORE label moved onto the strap, so the ring, the n-well and the deep n-well floated. LVS matched and DRC passed (KLayout and Magic). Cause: Magic extracts the p-well to deep n-well and deep n-well to substrate junctions only as capacitance (here to a floating net). No device sits on the well's net, so netgen has nothing to compare. Fix (of the planted fault, not of the layout): the layout's faults are two slips that the checks do see. The deep n-well is drawn one device short, which puts MD10's p-well on the substrate, and LVS finds N9 shorted to GND. The n+ taps of the n-well are left out, and Magic's nwell.4 fails. The tie cut in metal alone remains unchecked.
