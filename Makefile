@@ -8,7 +8,7 @@ CORNER   ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics sim crossings harvest match test clean
+.PHONY: all netlist schematics layout layout-png sim crossings harvest match test clean
 
 all: netlist
 
@@ -27,6 +27,26 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist written for $*"; exit 1; }
+
+# ---- layout ------------------------------------------------------------------
+# layout/rectifier.tcl draws the rectifier with the kit's device generators and
+# writes build/layout/rectifier.mag (subcells beside it), rectifier.gds and
+# wells.txt. Magic exits 0 even when the script stops, so the target checks
+# that the script reached its end.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# It takes two seconds, so it always runs: a patched copy of the script is
+# redrawn whatever the files' times say.
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier.tcl < /dev/null > build/layout.log 2>&1
+	@grep -q "^rectifier: Magic DRC errors" build/layout.log && test -s build/layout/rectifier.gds \
+		|| { tail -20 build/layout.log; echo "layout/rectifier.tcl did not finish"; rm -f build/layout/rectifier.gds; exit 1; }
+
+# doc/rectifier_layout.png, committed, from a Python with the klayout module
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 # ---- simulation ------------------------------------------------------------
 sim: netlist
@@ -54,10 +74,10 @@ clean:
 	rm -rf build
 
 # ---- the whole check, as CI runs it -----------------------------------------
-# Netlists, the pytest suite, then signoff run on every configuration. signoff
+# Netlists, the layout, the pytest suite, then signoff run on every configuration. signoff
 # exits non-zero on SIGNOFF FAIL; the pending list is printed either way.
 .PHONY: check
-check: netlist test
+check: netlist layout test
 	@status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
