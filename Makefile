@@ -8,7 +8,7 @@ CORNER   ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics layout layout-png sim crossings harvest match test clean
+.PHONY: all netlist schematics layout extract layout-png sim crossings harvest match test clean
 
 all: netlist
 
@@ -43,27 +43,32 @@ layout:
 	@grep -q "^rectifier: Magic DRC errors" build/layout.log && test -s build/layout/rectifier.gds \
 		|| { tail -20 build/layout.log; echo "layout/rectifier.tcl did not finish"; rm -f build/layout/rectifier.gds; exit 1; }
 
+# build/extracted/rectifier.spice: signoff's extraction of the drawn rectifier,
+# which the well wrapper's tests read
+extract: layout netlist
+	signoff extract signoff/rectifier.toml
+
 # doc/rectifier_layout.png, committed, from a Python with the klayout module
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py
 
 # ---- simulation ------------------------------------------------------------
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one bench at every crossing corner, outside CI
 CROSSINGS := ss_cold_1v9 ff_hot_1v45 ss_hot ff_cold ss_rc_low ff_rc_high
-crossings: netlist
+crossings: netlist layout
 	@status=0; for corner in $(CROSSINGS); do \
 		signoff sim signoff/crossings/crossings.toml $(BENCH) --corner $$corner --samples 0 \
 			--out build/crossings/$(BENCH)/$$corner -j 1 || status=1; \
 	done; exit $$status
 
-harvest: netlist
+harvest: netlist layout
 	signoff run $(CONFIG)
 
-match: netlist
+match: netlist layout
 	python3 -m kitharv.match
 
 # ---- tests -----------------------------------------------------------------
@@ -74,10 +79,11 @@ clean:
 	rm -rf build
 
 # ---- the whole check, as CI runs it -----------------------------------------
-# Netlists, the layout, the pytest suite, then signoff run on every configuration. signoff
-# exits non-zero on SIGNOFF FAIL; the pending list is printed either way.
+# Netlists, the layout and its extraction, the pytest suite, then signoff run
+# on every configuration. signoff exits non-zero on SIGNOFF FAIL; the pending
+# list is printed either way.
 .PHONY: check
-check: netlist layout test
+check: netlist layout extract test
 	@status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \

@@ -39,8 +39,9 @@ DESIGN_CORNERS = (("tt", CONFIG), ("ss_cold", CONFIG), ("ff_hot", CONFIG),
                   ("ss_hot", CROSSINGS), ("ff_cold", CROSSINGS))
 PASSES = 2
 AVAILABLE_W = 1e-4
-# a shunt element below a 1 fF capacitor's susceptance is left off the board
-SMALLEST_SHUNT_S = 2 * math.pi * 915e6 * 1e-15
+# a shunt element under 0.1 mS (a 17 fF capacitor or a 1.7 uH inductor at
+# 915 MHz) is no board part: the design is then redone with none
+SMALLEST_SHUNT_S = 1e-4
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = ROOT / "benches" / "include" / "rf_port.spice"
@@ -134,14 +135,18 @@ def design_worst_case(corners):
 
     best = minimize(cost, [math.log(series_start), shunt_start * 1e3], method="Nelder-Mead",
                     options={"xatol": 1e-6, "fatol": 1e-9, "maxiter": 4000})
-    return math.exp(best.x[0]), best.x[1] * 1e-3
+    if abs(best.x[1] * 1e-3) >= SMALLEST_SHUNT_S:
+        return math.exp(best.x[0]), best.x[1] * 1e-3
+    series_only = minimize(lambda x: cost([x[0], 0.0]), [best.x[0]], method="Nelder-Mead",
+                           options={"xatol": 1e-6, "fatol": 1e-9, "maxiter": 4000})
+    return math.exp(series_only.x[0]), 0.0
 
 
 # ---- include ---------------------------------------------------------------
 
 def include_text(series_h, shunt_siemens, how):
     if abs(shunt_siemens) < SMALLEST_SHUNT_S:
-        shunt = "* none: the design asks for less than a 1 fF capacitor's susceptance"
+        shunt = "* none: the design asks for less than 0.1 mS, which no board part gives"
         kind = "no shunt element"
     elif shunt_siemens >= 0:
         value = shunt_siemens / OMEGA
