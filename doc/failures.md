@@ -90,6 +90,6 @@ Runs here: `make layout` and `signoff run signoff/rectifier.toml` (run RL-1: com
 
 **Magic found 68 errors in the first drawing.** 60 were met1.6 (metal1 under 0.083 um2): the generator puts 0.29 x 0.23 um of metal1 on each gate contact, and here the gate is joined on li, so that metal1 went nowhere. The other 8 were licon.7 at the corners of the n+ tap ring, whose contacts sat 0.1 um inside the tap. Fix: the metal1 on each gate contact grown to 0.4 x 0.39 um, away from the source, and the ring's contacts 0.13 um inside the tap. In run RL-1, Magic's full rules and KLayout's deck find nothing.
 
-**The efficiency row reads 0.0 % on the extracted rectifier at every corner (run RL-1: -0.003 % at tt, -0.003 % at ss_cold, 0.12 % at ff_hot).** Only 0.22 uW of the 100 uW available reaches RFIN at tt (0.20 uW at ss_cold, 0.64 uW at ff_hot). The rectifier's input then reads 0.27 - 382j ohm at tt: it is not conducting. Cause: the board's match is still the one designed on the schematic's input, a Q-40 L-match with a 22 fF shunt capacitor. The extraction adds 88 fF from RF to GND on top of the well wrapper's 40 fF estimate. About 76 fF of that is the coupling MIMs' bottom plates over the substrate (by the extraction's area and edge coefficients), and most of the rest is the RF trunk. That moves the match's resonance far from 915 MHz. The layout takes off what it can: the RF trunk moved from metal3 beside the MIMs to metal5 over their top plates, which cut RF to GND from 92.7 to 88.4 fF (signoff extract). Not fixed in this branch. Two things are needed: a match redesigned on the extracted rectifier, and a well wrapper that drops its estimated wire loads and carries only what the extraction leaves out (R15). On the pending list.
+**The efficiency row reads 0.0 % on the extracted rectifier at every corner (run RL-1: -0.003 % at tt, -0.003 % at ss_cold, 0.12 % at ff_hot).** Only 0.22 uW of the 100 uW available reaches RFIN at tt (0.20 uW at ss_cold, 0.64 uW at ff_hot). The rectifier's input then reads 0.27 - 382j ohm at tt: it is not conducting. Cause: the board's match is still the one designed on the schematic's input, a Q-40 L-match with a 22 fF shunt capacitor. The extraction adds 88 fF from RF to GND on top of the well wrapper's 40 fF estimate. About 76 fF of that is the coupling MIMs' bottom plates over the substrate (by the extraction's area and edge coefficients), and most of the rest is the RF trunk. That moves the match's resonance far from 915 MHz. The layout takes off what it can: the RF trunk moved from metal3 beside the MIMs to metal5 over their top plates, which cut RF to GND from 92.7 to 88.4 fF (signoff extract). Fix: the well wrapper lost its estimated wire loads and now counts each well once (R15), and `python3 -m kitharv.match` redesigned the match on the extracted rectifier for the largest lowest efficiency over tt, ss_cold, ff_hot and the two temperature crossings: series 67.6 nH and no shunt part. Its report (extracted, commit b0cc957, outside CI) gives 17.38% at tt, 15.53% at ss_cold, 17.59% at ff_hot, 15.98% at ss and 70 C and 15.90% at ff and 0 C; `signoff run signoff/rectifier.toml` then passed its efficiency row at every corner.
 
-**Cutting the deep n-well's tie to VSTORE in metal is caught by no check.** In a scratch copy, MD10's source strap stopped short of the n+ tap ring and the VSTORE label moved onto the strap, so the ring, the n-well and the deep n-well floated. LVS matched and DRC passed (KLayout and Magic). Cause: Magic extracts the p-well to deep n-well and deep n-well to substrate junctions only as capacitance (here to a floating net). No device sits on the well's net, so netgen has nothing to compare. Fix (of the planted fault, not of the layout): the layout's faults are two slips that the checks do see. The deep n-well is drawn one device short, which puts MD10's p-well on the substrate, and LVS finds N9 shorted to GND. The n+ taps of the n-well are left out, and Magic's nwell.4 fails. The tie cut in metal alone remains unchecked.
+**Cutting the deep n-well's tie to VSTORE in metal is caught by no check.** In a scratch copy, MD10's source strap stopped short of the n+ tap ring and the VSTORE label moved onto the strap, so the ring, the n-well and the deep n-well floated. LVS matched and DRC passed (KLayout and Magic). Cause: Magic extracts the p-well to deep n-well and deep n-well to substrate junctions only as capacitance (here to a floating net). No device sits on the well's net, so netgen has nothing to compare. Fix (of the planted fault, not of the layout): the layout's faults are two slips that the checks do see. The deep n-well is drawn one device short, which puts MD10's p-well on the substrate, and LVS finds N9 shorted to GND. The n+ taps of the n-well are left out, and Magic's nwell.4 fails. The tie cut in metal alone remains unchecked. Then the smallest own check was added for the cut itself: the well wrapper's test requires the extraction's N1-to-VSTORE capacitance to hold at least the p-well's overlap, which goes to the floating well when the tie is cut. The cut is now a third planted fault (dnwell_tie_cut) that runs that test on the patched copy's extraction, and signoff/pending keeps a 'tool:' row saying that DRC and LVS cannot see it.
