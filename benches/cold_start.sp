@@ -5,6 +5,8 @@
 * The rectifier is replaced by a DC current of about its output at 1.5 V and
 * ss_cold, ramped in over 1 us, and every node starts at 0 V. This runs every
 * corner in seconds where the 915 MHz run through release would be too long.
+* Maximum step 10 ns, as in the line and start benches: at 20 ns the READY
+* latch could land high at release (ff_hot), which is not the circuit's state.
 .include spice/power_core.spice
 .include benches/include/storage.spice
 
@@ -23,7 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vstore) v(en) v(ready)
-tran 10n 300u 0 20n uic
+tran 10n 300u 0 10n uic
 wrdata cold_start.txt v(vout) v(vstore) v(en) v(ready)
 .endc
 .end

@@ -47,6 +47,8 @@ GROUPS = [
   ("MP", "pfet", 40, 0.35, dict(S="VSTORE", G="GATE", D="VOUT"), "W=40 L=0.35  pass; 20 uA at 150 mV drop-out, ss_cold; wide keeps the gate above Y"),
   ("CC", "cap", 50, 50, dict(c0="GATE", c1="VOUT"), "W=50 L=50  Miller 5 pF; UGF gm1/2Cc below gm2/Cout"),
   ("COUT", "cap", 224, 224, dict(c0="VOUT", c1="GND"), "W=224 L=224  output 100 pF"),
+  ("MDK", "nfet", 0.42, 8, dict(D="D1", G="NB", S="DK"), "W=0.42 L=8  keeps the mirror diode D1 near its working level during the start: about 9 nA (7..10 over corners), under a third of M2S, so XS and X do not trip on it"),
+  ("MDKS", "nfet", 0.42, 0.5, dict(D="DK", G="RDYB", S="GND"), "W=0.42 L=0.5  keep-alive off once READY: no offset in regulation"),
  ]),
  ("Divider 2:1, 4 x 200 kohm", [
   ("R1", "res", 1.41, 135.5, dict(P="VOUT", M="DA"), "L=135.5  200 kohm unit; 1.41 um for ratio match"),
