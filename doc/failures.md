@@ -82,4 +82,6 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 
 **cold_start passed with VOUT above its window.** VOUT peaked at 1.2628 V at ss_cold and 1.3037 V at ff_hot after release, but the row read 1.25998 V. Cause: the figure was taken over the 20 us after VOUT last entered its window, so an overshoot that left the window and came back was never seen. Fix of the figure: the highest VOUT is now taken over everything after release, and the lowest over the last 10 us of the run; the overshoot itself is not fixed yet (the start boost's detector trips late, so the boost carries VOUT past its window) and the row is on the pending list.
 
+**VOUT overshot to 1.2628 V at ss_cold and 1.3037 V at ff_hot at the end of the start (cold_start, 1.2475 V at tt; run CI-2).** Reruns of the cold_start deck with the LDO's inner nodes saved (schematic, outside CI) showed two causes. At ff_hot the READY latch landed high 10 ns after release at the bench's 20 ns maximum step; at 10, 5 and 2 ns it stays low and the peak is 1.2303 V each time. READY high turned the pass replica off, so the strong pull-down MN9B stayed on through the start, VOUT rose at 0.32 V/us and ran into drop-out at VSTORE: the latch failure recorded above, in a bench that had kept 20 ns. At every corner the start detector XS also tripped 1.4..3.3 us after FB passed its threshold (VREF - 36 mV, VOUT 1.128 V), while the boost kept sinking 195..255 nA and VOUT rose at 40..70 mV/us: to 1.21 V at tt and 1.24 V at ss_cold before XS tripped. Cause: XS and the OTA's pull-up on the pass gate both come from the PMOS mirror, whose diode D1 sits at VSTORE while FB is far below VREF, since the FB side of the input pair then carries almost nothing; D1 has to fall about 0.85 V before the mirror conducts, and the current that pulls it down grows only as FB nears VREF. A sink on NPS gated by XS would have changed nothing, since XS itself is late. Fix: MDK keeps about 9 nA (7..10 over corners) in D1 from release until READY (MDKS), so D1 waits near its working level; it is under a third of M2S, so neither detector trips on it, and it is off in regulation. cold_start runs at 10 ns. `signoff sim` of cold_start at commit 2bfdae6 (run folder build/sim/fix1, schematic): VOUT 1.1958..1.1995 V at tt, 1.1867..1.2001 V at ss_cold, 1.1997..1.2118 V at ff_hot; LDO start 26.3, 32.7 and 19.3 us after release. Until READY the keep-alive holds VOUT up to 40 mV low (1.163 V at ff_hot), inside the window. On the same commit, schematic: regulation 1.1755..1.2219 V over the three corners from 1.45 and 1.9 V (build/sim/regulation); startup at tt 1.1917..1.2001 V, LDO start 25.9 us (build/sim/startup_tt); ldo_loop, ldo_line, brownout, quiescent and ldo_noise within 1 mV, 0.01 degree and 0.01 uVrms of their figures before the change (build/sim/fix1 against build/sim/base).
+
 **regulation is void at ss_cold from 1.9 V after the rectifier resize.** ngspice prints an overflow inside res_xhigh_po ("out of range for ^") during gmin stepping towards the operating point, and signoff voids the run, although the run finishes with VOUT at 1.184..1.218 V. Cause: the same false paths of the direct and gmin-stepped operating point as R10, which surplus and quiescent no longer take. Fix: regulation takes the same pseudo-transient operating point, with the stage nodes and the storage capacitor held at their start values while time is zero; `signoff sim` of regulation at tt, ss_cold and ff_hot then gave no error and VOUT within 1.176..1.222 V in all six cases (schematic, outside CI).
