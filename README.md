@@ -24,7 +24,7 @@ The table below gives each row of the specification and of the project's own con
 | clamp | > 0 uA | 5185 uA | ss_cold | schematic |
 | phase_margin | >= 45 deg | 72.2 deg | ff_hot, 0 uA | schematic |
 | quiescent | <= 5 uA | 2.79 uA | tt | schematic |
-| harvest_typical | 1.14..1.26 V | 1.192..1.200 V (signoff sim outside CI, after the start fix; 1.218..1.229 V in run CI-2) | tt | schematic |
+| harvest_typical | 1.14..1.26 V | 1.192..1.200 V (signoff sim of commit 2bfdae6 outside CI, after the start fix; 1.218..1.229 V in run CI-2) | tt | schematic |
 | bias_startup | 0.9..1.1 | 0.9997 | ss_cold | schematic |
 | settling, model_agreement, sensitivity | | model not built; pending | | |
 | output_noise (stretch) | <= 150 uVrms | 143.3 uVrms (see Noise) | ff_hot | schematic, .noise estimate |
@@ -35,12 +35,12 @@ The table below gives each row of the specification and of the project's own con
 | limiter_ripple | <= 10 mV | 3.2 mV | ss_cold | schematic |
 | ldo_line | >= 1.14 V | 1.183 V | tt | schematic |
 | ready_brownout | 1 | 1 | every corner | schematic |
-| cold_start | 1.14..1.26 V | 1.187..1.212 V (signoff sim outside CI, after the start fix under Design failures, LDO, corners; 1.188..1.304 V in run CI-2) | ss_cold, ff_hot | schematic |
+| cold_start | 1.14..1.26 V | 1.187..1.212 V (signoff sim of commit 2bfdae6 outside CI, after the start fix under Design failures, LDO, corners; 1.188..1.304 V in run CI-2) | ss_cold, ff_hot | schematic |
 | cold_start_restarts | 0 | 0 | every corner | schematic |
 | por_release | <= 1.45 V | 1.387 V | tt, ss_cold | schematic |
 | por_release_mismatch | <= 1.45 V | 1.404 V over 16 samples | ss_cold | schematic |
 | por_gap | >= 60 mV | 106.8 mV | ff_hot | schematic |
-| ldo_start | <= 30 us | 25.9 us (signoff sim outside CI, after the start fix; 25.1 us in run CI-2) | tt | schematic |
+| ldo_start | <= 30 us | 25.9 us (signoff sim of commit 2bfdae6 outside CI, after the start fix; 25.1 us in run CI-2) | tt | schematic |
 
 Both planted faults were caught in run CI-2: the Miller capacitor moved to ground fails phase_margin, and the POR's outputs swapped leave the surplus row without a figure.
 
@@ -48,7 +48,7 @@ The bulk-to-gate-drain connection gives 17.3 % end to end at tt where the same a
 
 ## Main function
 
-The startup bench runs the whole harvester on transistors at tt, -10 dBm and 5 uA, from VSTORE = 1.38 V with the stage nodes preset and the POR in reset, for 42 us. VOUT's lowest value is taken over the last 10 us of the run and its highest over everything after release. In run CI-2 the POR released at 1.4 us, VOUT held its window from 25.1 us later, it stayed within 1.218..1.229 V over the last 10 us, its highest value after release was 1.229 V, VSTORE sagged 2 mV after release, and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: in run CI-2 release came at 145..149 us and the LDO held its window 26..40 us later, but VOUT overshot to 1.2628 V at ss_cold and 1.3037 V at ff_hot at the end of the start (1.2475 V at tt). After the fix recorded under Design failures, LDO, corners (a keep-alive current in the OTA's mirror diode during the start, and 10 ns steps in the bench), `signoff sim` of cold_start outside CI gave 1.187..1.212 V, the LDO holding its window 19..33 us after release.
+The startup bench runs the whole harvester on transistors at tt, -10 dBm and 5 uA, from VSTORE = 1.38 V with the stage nodes preset and the POR in reset, for 42 us. VOUT's lowest value is taken over the last 10 us of the run and its highest over everything after release. In run CI-2 the POR released at 1.4 us, VOUT held its window from 25.1 us later, it stayed within 1.218..1.229 V over the last 10 us, its highest value after release was 1.229 V, VSTORE sagged 2 mV after release, and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: in run CI-2 release came at 145..149 us and the LDO held its window 26..40 us later, but VOUT overshot to 1.2628 V at ss_cold and 1.3037 V at ff_hot at the end of the start (1.2475 V at tt). After the fix recorded under Design failures, LDO, corners (a keep-alive current in the OTA's mirror diode during the start, and 10 ns steps in the bench), `signoff sim` of cold_start on commit 2bfdae6 outside CI gave 1.187..1.212 V, the LDO holding its window 19..33 us after release.
 
 ## Use
 
