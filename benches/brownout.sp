@@ -22,7 +22,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vstore) v(en) v(ready)
-tran 10n 150u 0 20n
+* 10 ns at most, as in every bench where the READY latch switches: at 20 ns
+* ngspice can land it in its other state (failure log, LDO)
+tran 10n 150u 0 10n
 wrdata brownout.txt v(vout) v(vstore) v(en) v(ready)
 .endc
 .end
