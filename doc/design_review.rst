@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of every review round is listed below with the test or run that covers it. Figures are from schematic simulations; nothing is drawn yet.
+Every finding of every review round is listed below with the test or run that covers it. Each figure says whether it comes from a schematic simulation or from the extracted rectifier; only the rectifier is drawn.
 
 1. Review of the plan
 ---------------------
@@ -115,12 +115,12 @@ Held on the design as built, from its netlists and short runs of single benches 
      - Run times in the README; startup_cpu stays pending while startup is over 15 minutes.
    * - R14. No fixed match serves the corners: the input susceptance spread 2.46..2.95 mS, 2.3 times the conductance.
      - Efficiency below 15% at ss_cold and ff_hot.
-     - Diodes cut to one 10 um finger, 1.6 pF coupling and 3.2 pF hold capacitors with the coupling capacitors' bottom plates on RF: susceptance 1.54..1.80 mS, a spread of 1.2 times the conductance.
-     - Row efficiency at every corner; the crossing probes in the README.
+     - Diodes cut to one 10 um finger, 1.6 pF coupling and 3.2 pF hold capacitors with the coupling capacitors' bottom plates on RF: susceptance 1.54..1.80 mS on the schematic, a spread of 1.2 times the conductance. The match (kitharv.match) maximises the lowest efficiency over tt, ss_cold, ff_hot and the ss/70 C and ff/0 C crossings, designed on the extracted rectifier: series 67.6 nH, no shunt part. The 17% aim at ss_cold is not reached (15.5% extracted).
+     - Row efficiency at every corner on the extracted rectifier (signoff/rectifier.toml and signoff/harvester.toml); the crossing table (doc/crossings.md); tests test_worst_case_match_lifts_the_lowest_corner and test_negligible_shunt_is_left_off.
    * - R15. Well capacitance counted twice after extraction.
      - Match designed on about 34 fF too much.
-     - Not done: the rectifier is not drawn yet.
-     - Open with the layout (pending row rectifier_layout).
+     - The rectifier is drawn (layout/rectifier.tcl) and every bench simulates its extraction. The wrapper keeps the kit's p-well and deep n-well junctions with the drawn areas and perimeters, loses its wire-load estimates, and takes Magic's linear p-well overlap and deep n-well area capacitance (0.12 fF/um2 each) out again with equal negative capacitors, so each well is counted once with the kit's voltage dependence.
+     - tests test_wrapper_areas_are_the_drawn_wells (wrapper against the drawn GDS), test_magic_linear_terms_are_taken_out_once and test_well_capacitance_at_n1_is_the_kit_junction (within 5% at the efficiency row's bias); the planted fault dnwell_tie_cut of signoff/rectifier.toml, which that last test catches. Closed.
    * - R16. The model's command bench has no mismatch, so the LDO offset reads zero.
      - Untrimmed error understated.
      - Not done: comes with the model.
