@@ -12,13 +12,16 @@ cready ready 0 50f
 vrefsrc vrefin 0 {vref}
 rref vrefin vref 10k
 
-* guess for the LDO output: res_xhigh_po can otherwise lead the operating point to a false solution of hundreds of volts
-.nodeset v(vout)=1.2
-
-.ic v(vstore)={vdd} v(xstore.top)={vdd} v(xstore.mid)={vdd}
+* storage preset: optran ignores .ic, so the capacitor is held at {vdd} while
+* time is zero and released at the first step
+bstore xstore.top 0 i = (time <= 0) ? (v(xstore.top) - {vdd}) : 0
 
 .control
 set num_threads=1
+
+* operating point by pseudo-transient only, as surplus and regulation: at ss and
+* 70 C gmin stepping overflowed inside res_xhigh_po (crossing table)
+optran 0 0 0 10n 150u 40u
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vstore) v(en) v(ready)
