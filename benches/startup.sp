@@ -4,8 +4,10 @@
 * ---------------------------------------------------------------------------
 * Starts just below the POR's release with the latch set to reset (EN low)
 * and the stage nodes near their steady state, so that the 915 MHz run stays
-* short. Gear at T/30 here: trap drifts at every step tried (README, time
-* step table), and gear at T/30 reads the rectifier current 2.4% low.
+* short. Gear at T/20 here (README, time step table): trap at T/20 gave the
+* same VOUT but took 2340 s against 1258 s, and gear at T/30 took 1754 s.
+* Gear's damping at T/20 reads the rectifier current about 17% low, which
+* only makes the start harder: VOUT and the LDO's start time are the LDO's.
 .include spice/rectifier_wells.spice
 .include spice/power_core.spice
 .include spice/harvester.spice
@@ -39,7 +41,7 @@ set wr_vecnames
 save v(vout) v(vstore) v(xh.en) v(ready)
 let period = 1 / f_rf
 let tstop = run_us * 1e-6
-let tmax = period / 30
+let tmax = period / 20
 tran $&tmax $&tstop 0 $&tmax
 wrdata startup.txt v(vout) v(vstore) v(xh.en) v(ready)
 .endc
