@@ -17,6 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "crossings"
 CONFIGS = (ROOT / "signoff" / "harvester.toml", ROOT / "signoff" / "harvester.limits.toml")
 CORNERS = ("ss_cold_1v9", "ff_hot_1v45", "ss_hot", "ff_cold", "ss_rc_low", "ff_rc_high")
+# rows that reach the crossings from ff_hot by their own store voltage and
+# temperature: at a crossing corner they would cross again, so they are left out
+AT_FF_HOT_ONLY = ("phase_margin_crossings",)
 
 
 def row_names():
@@ -58,7 +61,10 @@ def table(benches):
             if not path.is_file():
                 continue
             for about, limit, worst, unit, status in read_table(path):
-                key = (bench, names.get(about, about), limit, unit)
+                row = names.get(about, about)
+                if row in AT_FF_HOT_ONLY:
+                    continue
+                key = (bench, row, limit, unit)
                 if key not in figures:
                     figures[key] = {}
                     order.append(key)

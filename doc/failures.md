@@ -95,3 +95,21 @@ Runs here: `make layout` and `signoff run signoff/rectifier.toml` (run RL-1: com
 **The efficiency row reads 0.0 % on the extracted rectifier at every corner (run RL-1: -0.003 % at tt, -0.003 % at ss_cold, 0.12 % at ff_hot).** Only 0.22 uW of the 100 uW available reaches RFIN at tt (0.20 uW at ss_cold, 0.64 uW at ff_hot). The rectifier's input then reads 0.27 - 382j ohm at tt: it is not conducting. Cause: the board's match is still the one designed on the schematic's input, a Q-40 L-match with a 22 fF shunt capacitor. The extraction adds 88 fF from RF to GND on top of the well wrapper's 40 fF estimate. About 76 fF of that is the coupling MIMs' bottom plates over the substrate (by the extraction's area and edge coefficients), and most of the rest is the RF trunk. That moves the match's resonance far from 915 MHz. The layout takes off what it can: the RF trunk moved from metal3 beside the MIMs to metal5 over their top plates, which cut RF to GND from 92.7 to 88.4 fF (signoff extract). Fix: the well wrapper lost its estimated wire loads and now counts each well once (R15), and `python3 -m kitharv.match` redesigned the match on the extracted rectifier for the largest lowest efficiency over tt, ss_cold, ff_hot and the two temperature crossings: series 67.6 nH and no shunt part. Its report (extracted, commit b0cc957, outside CI) gives 17.38% at tt, 15.53% at ss_cold, 17.59% at ff_hot, 15.98% at ss and 70 C and 15.90% at ff and 0 C; `signoff run signoff/rectifier.toml` then passed its efficiency row at every corner.
 
 **Cutting the deep n-well's tie to VSTORE in metal is caught by no check.** In a scratch copy, MD10's source strap stopped short of the n+ tap ring and the VSTORE label moved onto the strap, so the ring, the n-well and the deep n-well floated. LVS matched and DRC passed (KLayout and Magic). Cause: Magic extracts the p-well to deep n-well and deep n-well to substrate junctions only as capacitance (here to a floating net). No device sits on the well's net, so netgen has nothing to compare. Fix (of the planted fault, not of the layout): the layout's faults are two slips that the checks do see. The deep n-well is drawn one device short, which puts MD10's p-well on the substrate, and LVS finds N9 shorted to GND. The n+ taps of the n-well are left out, and Magic's nwell.4 fails. The tie cut in metal alone remains unchecked. Then the smallest own check was added for the cut itself: the well wrapper's test requires the extraction's N1-to-VSTORE capacitance to hold at least the p-well's overlap, which goes to the floating well when the tie is cut. The cut is now a third planted fault (dnwell_tie_cut) that runs that test on the patched copy's extraction, and signoff/pending keeps a 'tool:' row saying that DRC and LVS cannot see it.
+
+## Crossing corners
+
+Runs here: `make crossings BENCH=...` on the commits named in doc/crossings.md, outside CI.
+
+**ldo_loop gave no phase margin at ff, 70 C with the store at 1.45 V: its operating point had VOUT at 2.38 V above a 1.45 V supply and the pass gate at 0.6 mV.** At ff and 0 C with 20 uA of load the same bench stopped on an overflow inside res_xhigh_po ("out of range for ^") during gmin stepping. Cause: the direct Newton iteration gave up after its default 100 steps, and dynamic gmin stepping then landed on a false state of the divider's res_xhigh_po. A hand run of the same deck without signoff's ngspice settings (ngbehavior=hsa) found the right state, so such a check must run with them. Fix: the direct iteration starts from the regulating state (.nodeset of VOUT, FB and FBDIV) and may take 400 steps; the bench prints no margin unless VOUT at the operating point lies in 1.14..1.26 V. The case is kept as the project row phase_margin_crossings (fast, 0 and 70 C, 1.45 and 1.9 V): 72.2 deg at worst.
+
+**brownout stopped at ss and 70 C on an overflow inside res_xhigh_po during gmin stepping.** Cause: the same false operating points as R10, in a bench that still took the direct one. Fix: brownout takes the pseudo-transient operating point of surplus and regulation, with the storage capacitor held at its start voltage while time is zero; ready_brownout is met at every corner and crossing.
+
+**rect_eff stopped at ss, 0 C with res and cap low ("timestep too small" at 4.9 ns, node xport.loss),** on the schematic wrapper of commit 44d7ef4 (estimated wire loads and well areas) with the match of that commit. A tighter reltol (1e-4) ran through, and so did a copy without the ten p-well junctions; the cause was not isolated further. After the rectifier was drawn, with the wrapper of R15 and the match redesigned on the extracted rectifier, the same corner runs (15.57%). Listed, not mended: if it comes back, the p-well junctions' forward-bias region is the first suspect.
+
+## Run time
+
+**The startup bench stays over its 15 minute budget after three attempts (startup_cpu).** The power core costs about 1.1..1.5 ms a step whatever the method, and a 915 MHz run through release, the LDO's start (25 us at tt) and a 10 us judging span needs about 40 us, so the budget asks for fewer steps than the rectifier's current can stand. The attempts, each one run of the startup bench at tt outside CI with other runs beside it:
+1. Start just below release (1.38 V) and run 42 us at gear T/30, instead of 60 us from 1.32 V: 1754 s in run CI-2 (was 2220 s in run CI-1). VOUT 1.218..1.229 V, LDO start 25.1 us.
+2. Trap at T/20, which the time step table at tt had shown close to gear T/200 for the rectifier current (16.52% against 16.51%): 2340 s, slower than gear at T/30, with the same figures (VOUT 1.2179..1.229 V, start 24.9 us; build/dev run on commit 44d7ef4). Trap rejects and shortens steps at the RF edges.
+3. Gear at T/20: 1258 s with the same figures (VOUT 1.2171..1.2266 V, start 25.3 us; commit b0cc957, extracted rectifier, LDO before the cold_start fix). Gear's damping reads the rectifier current about 17% low at this step, which only makes the start harder. Kept: the bench now runs at gear T/20, but 1258 s is still over 900 s.
+What is left would cut the circuit, not the bench: the LDO's start (25 us) is most of the run, and it cannot be hurried without sagging the store past the POR's gap (design review R13).
