@@ -1,0 +1,45 @@
+# Crossing corners
+
+The specification's corners put slow with cold and fast with hot. Its ranges also allow the crossings below, each defined in signoff/crossings/crossings.toml; every block's shortest bench was run once at each of them, outside CI, with `signoff sim` and no mismatch samples:
+
+```
+make crossings BENCH=bias_start    # and por_ramp, limiter_dc, ldo_loop, ldo_line, cold_start, brownout, rect_eff
+python3 -m kitharv.crossing_table bias_start por_ramp limiter_dc ldo_loop ldo_line cold_start brownout rect_eff
+```
+
+| crossing | process | temperature | store | res, cap |
+|---|---|---|---|---|
+| ss_cold_1v9 | ss | 0 C | 1.9 V | high |
+| ff_hot_1v45 | ff | 70 C | 1.45 V | low |
+| ss_hot | ss | 70 C | 1.45 V | high |
+| ff_cold | ff | 0 C | 1.9 V | low |
+| ss_rc_low | ss | 0 C | 1.45 V | low |
+| ff_rc_high | ff | 70 C | 1.9 V | high |
+
+The rectifier's efficiency is from its extracted netlist at 1.6 V; every other bench runs the power core's schematics. The store voltage is the one the bench holds or starts from where its row takes the corner's (bias_start, ldo_loop, ldo_line, brownout); the others fix their own.
+
+## Table
+
+Each cell is the row's worst figure at that crossing and signoff's verdict on it. Runs (2026-12-24, one run folder a bench and corner under build/crossings/): bias_start, por_ramp and limiter_dc on commit ba157cd; ldo_loop, ldo_line and cold_start on commit 0dcb95f (the LDO with its cold-start fix); brownout on commit 77be1d6; rect_eff on commit b0cc957 (extracted rectifier, the match designed on it).
+
+| bench | row | limit | unit | ss_cold_1v9 | ff_hot_1v45 | ss_hot | ff_cold | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|---|
+| bias_start | bias_startup | at least 0.9, at most 1.1 |  | 1 met | 0.99995 met | 0.99999 met | 0.99987 met | 0.99999 met | 0.99973 met |
+| por_ramp | por_release | at most 1.45 | V | 1.3868 met | 1.3858 met | 1.3868 met | 1.3858 met | 1.3858 met | 1.3878 met |
+| por_ramp | por_gap | at least 60 | mV | 109.78 met | 106.78 met | 109.78 met | 106.78 met | 107.78 met | 109.78 met |
+| limiter_dc | limiter_onset | at least 1.5 | V | 1.7849 met | 1.5867 met | 1.6116 met | 1.8387 met | 1.791 met | 1.5871 met |
+| limiter_dc | limiter_travel | at most 60 | mV | 75.382 MISSED | 145.72 MISSED | 84.288 MISSED | 119.42 MISSED | 89.592 MISSED | 124.86 MISSED |
+| ldo_loop | phase_margin | at least 45 | deg | 75.063 met | 74.255 met | 75.249 met | 74.293 met | 77.336 met | 72.342 met |
+| ldo_line | ldo_line | at least 1.14 | V | 1.1841 met | 1.1833 met | 1.1842 met | 1.1836 met | 1.1832 met | 1.1832 met |
+| cold_start | cold_start | at least 1.14, at most 1.26 | V | 1.1867 met | 1.2118 met | 1.2571 met | 1.202 met | 1.1992 met | 1.2441 met |
+| cold_start | cold_start_restarts | at most 0 |  | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
+| brownout | ready_brownout | at least 1 |  | 1 met | 1 met | 1 met | 1 met | 1 met | 1 met |
+| rect_eff | efficiency | at least 15 | % | 15.532 met | 17.594 met | 15.976 met | 15.897 met | 15.569 met | 17.753 met |
+
+## What the crossings found
+
+- **ldo_loop** gave no margin at ff_hot_1v45 (a false operating point with VOUT at 2.38 V) and stopped at ff_cold with 20 uA (an overflow inside res_xhigh_po). The bench was mended (failure log, Crossing corners) and the case is kept as the project row phase_margin_crossings, run in CI at fast with 1.45 and 1.9 V and 0 and 70 C.
+- **brownout** stopped at ss_hot on the same overflow; it now takes the pseudo-transient operating point, and every crossing meets ready_brownout.
+- **rect_eff** stopped at ss_rc_low on the schematic wrapper before the rectifier was drawn; on the extracted rectifier it runs (failure log). The four probes of the review of the first whole harvester, at 1.6 V and now extracted: ss at 0 C with res and cap low 15.57%, ff at 70 C with res and cap high 17.75%, ss at 70 C 15.98%, ff at 0 C 15.90% (before: 14.4, 14.4, 13.9 and 9.7% on the schematic).
+- **cold_start** holds its window at every crossing, but with 3 mV to spare at ss_hot (1.2571 V) and 16 mV at ff_rc_high (1.2441 V). Cause, from the cold_start deck with the LDO's inner nodes saved: about 115 us after release the limiter stops the store rising, the loop's offset that the rising store had held reverses, FB dips below the undershoot detector's threshold and its 2 uA pull-down on the pass gate lifts VOUT. Listed, not mended.
+- **limiter_dc** misses limiter_travel at every crossing, as at the specification's corners (pending row harvester:spec:limiter_travel). At ff_cold its 2 mA point lies at 1.958 V, above the 1.95 V clamp voltage; the clamp row still holds there, since the rectifier delivers about 0.1 mA at +3 dBm.
