@@ -107,12 +107,12 @@ Held on the design as built, from its netlists and short runs of single benches 
      - startup (row harvest_typical); tests test_startup_end_*.
    * - R12. Gear at coarse steps loses rectifier current.
      - Efficiency and surplus read low.
-     - Method and step chosen from the table in the README: trap drifts at every step tried, so gear stays; T/50 where a current is the figure, T/30 where VOUT is.
+     - Method and step chosen from the tables in the README: trap drifts at every step tried on the rectifier, so gear stays; T/50 where a current is the figure, T/30 for regulation, T/20 for startup (trap at T/20 gave the same figures there in 2340 s against 1258 s).
      - The time step table in the README (runs of that table at tt and ss_cold).
    * - R13. CI over its aim; the startup bench alone took 2220..3574 s.
      - CI does not land on a slower or 2-core machine.
-     - Startup from 1.38 V for 42 us instead of 1.32 V for 60 us; regulation at gear T/30. The core's cost was profiled at 1.13 ms a step, 73% of it device evaluation at 2.95 Newton iterations a step, so it cannot be cut without removing devices.
-     - Run times in the README; startup_cpu stays pending while startup is over 15 minutes.
+     - Startup from 1.38 V for 42 us instead of 1.32 V for 60 us, at gear T/20; regulation at gear T/30. The core's cost was profiled at 1.13 ms a step, 73% of it device evaluation at 2.95 Newton iterations a step, so it cannot be cut without removing devices.
+     - Run times in the README from run CI-3: 1684 s of wall time on 8 cores and 4276 s of CPU in all (budgets 30 and 90 minutes); startup 1264 s, over its 15 minutes after three recorded attempts (pending row startup_cpu).
    * - R14. No fixed match serves the corners: the input susceptance spread 2.46..2.95 mS, 2.3 times the conductance.
      - Efficiency below 15% at ss_cold and ff_hot.
      - Diodes cut to one 10 um finger, 1.6 pF coupling and 3.2 pF hold capacitors with the coupling capacitors' bottom plates on RF: susceptance 1.54..1.80 mS on the schematic, a spread of 1.2 times the conductance. The match (kitharv.match) maximises the lowest efficiency over tt, ss_cold, ff_hot and the ss/70 C and ff/0 C crossings, designed on the extracted rectifier: series 67.6 nH, no shunt part. The 17% aim at ss_cold is not reached (15.5% extracted).

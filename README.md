@@ -13,42 +13,53 @@ Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wirele
 
 ## Results
 
-The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. Every figure is from a schematic simulation (junction areas from the kit's symbols, estimated wire loads, the rectifier's well junctions with estimated areas); nothing is drawn or extracted yet, and the Python model does not exist yet. All figures come from run CI-2: `.ci/run` on a clean clone of commit d08f59e on 2026-12-24, whose `signoff run signoff/harvester.toml` ended SIGNOFF FAIL on the regulation row alone: its run at ss_cold from 1.9 V was void (an overflow inside res_xhigh_po during gmin stepping). The regulation bench then took the pseudo-transient operating point of surplus, and its figures here come from `signoff sim` of regulation at tt, ss_cold and ff_hot on that deck, outside CI; the landed commit differs from d08f59e by that deck and by documents.
+The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-3: `.ci/run` on a clean clone of commit f4a8304 on 2026-12-24, which ended SIGNOFF OPEN for signoff/harvester.toml (every miss on the pending list) and SIGNOFF PASS for signoff/rectifier.toml, and exited 0. The rectifier is drawn: every bench that holds it simulates its extraction (Magic, capacitance only) inside the well wrapper of R15. The limiter, bias, POR and LDO are schematics. The Python model does not exist yet.
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
-| efficiency | >= 15 % | 15.65 % (17.27 at tt, 17.62 at ff_hot) | ss_cold | schematic |
-| surplus | > 0 uA | 2.73 uA (3.40 at tt, 2.82 at ss_cold) | ff_hot | schematic |
-| surplus_mismatch | > 0 uA | 2.73 uA, every one of 16 samples a figure | ss_cold | schematic |
-| regulation | 1.14..1.26 V | 1.176..1.222 V (single runs after the fix below) | ff_hot, from 1.9 V | schematic |
-| clamp | > 0 uA | 5185 uA | ss_cold | schematic |
+| efficiency | >= 15 % | 15.53 % (17.38 at tt, 17.59 at ff_hot) | ss_cold | extracted rectifier |
+| surplus | > 0 uA | 2.73 uA (3.48 at tt, 2.74 at ss_cold) | ff_hot | extracted rectifier, schematic core |
+| surplus_mismatch | > 0 uA | 2.63 uA, every one of 16 samples a figure | ss_cold, sample 8 | extracted rectifier, schematic core |
+| regulation | 1.14..1.26 V | 1.1755..1.2220 V | ff_hot, from 1.9 V | extracted rectifier, schematic core |
+| clamp | > 0 uA | 5182 uA | ss_cold | extracted rectifier, schematic core |
 | phase_margin | >= 45 deg | 72.2 deg | ff_hot, 0 uA | schematic |
 | quiescent | <= 5 uA | 2.79 uA | tt | schematic |
-| harvest_typical | 1.14..1.26 V | 1.192..1.200 V (signoff sim of commit 2bfdae6 outside CI, after the start fix; 1.218..1.229 V in run CI-2) | tt | schematic |
+| harvest_typical | 1.14..1.26 V | 1.1901..1.1989 V | tt | extracted rectifier, schematic core |
 | bias_startup | 0.9..1.1 | 0.9997 | ss_cold | schematic |
 | settling, model_agreement, sensitivity | | model not built; pending | | |
 | output_noise (stretch) | <= 150 uVrms | 143.3 uVrms (see Noise) | ff_hot | schematic, .noise estimate |
-| conventional_diode (comparison) | none | -18.7 % | tt | schematic |
+| conventional_diode (comparison) | none | -21.6 % | tt | schematic, with the drawn rectifier's well areas and wire loads |
 | limiter_onset | >= 1.5 V | 1.587 V | ff_hot | schematic |
 | limiter_travel | <= 60 mV | 146 mV (75 at ss_cold); missed, pending | ff_hot | schematic |
 | limiter_peak | <= 1.95 V | 1.901 V | ss_cold | schematic |
 | limiter_ripple | <= 10 mV | 3.2 mV | ss_cold | schematic |
 | ldo_line | >= 1.14 V | 1.183 V | tt | schematic |
 | ready_brownout | 1 | 1 | every corner | schematic |
-| cold_start | 1.14..1.26 V | 1.187..1.212 V (signoff sim of commit 2bfdae6 outside CI, after the start fix under Design failures, LDO, corners; 1.188..1.304 V in run CI-2) | ss_cold, ff_hot | schematic |
+| cold_start | 1.14..1.26 V | 1.1867..1.2118 V | ss_cold, ff_hot | schematic |
 | cold_start_restarts | 0 | 0 | every corner | schematic |
-| por_release | <= 1.45 V | 1.387 V | tt, ss_cold | schematic |
-| por_release_mismatch | <= 1.45 V | 1.404 V over 16 samples | ss_cold | schematic |
+| por_release | <= 1.45 V | 1.387 V | tt | schematic |
+| por_release_mismatch | <= 1.45 V | 1.404 V over 16 samples | ss_cold, sample 15 | schematic |
 | por_gap | >= 60 mV | 106.8 mV | ff_hot | schematic |
-| ldo_start | <= 30 us | 25.9 us (signoff sim of commit 2bfdae6 outside CI, after the start fix; 25.1 us in run CI-2) | tt | schematic |
+| ldo_start | <= 30 us | 26.1 us | tt | extracted rectifier, schematic core |
+| phase_margin_crossings | >= 45 deg | 72.2 deg | ff, 70 C, 1.9 V, 0 uA | schematic |
 
-Both planted faults were caught in run CI-2: the Miller capacitor moved to ground fails phase_margin, and the POR's outputs swapped leave the surplus row without a figure.
+The drawn rectifier's own configuration, signoff/rectifier.toml, passed in run CI-3: KLayout's and Magic's DRC with no error, LVS matched by netgen, capacitance extracted, and its efficiency row on the extracted netlist at every corner (the same figures as the first row).
 
-The bulk-to-gate-drain connection gives 17.3 % end to end at tt where the same array with source-tied bodies gives -18.7 % (run CI-2): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
+All five planted faults were caught in run CI-3. In signoff/harvester.toml: the Miller capacitor moved to ground fails phase_margin, and the POR's outputs swapped leave the surplus row without a figure. In signoff/rectifier.toml: the deep n-well drawn one device short fails LVS, the n-well's taps left out fail Magic's DRC, and the deep n-well's tie to VSTORE cut in metal, which DRC and LVS cannot see (pending row dnwell_tie), fails the well wrapper's test.
+
+The bulk-to-gate-drain connection gives 17.4 % end to end at tt where the same array with source-tied bodies gives -21.6 % (run CI-3; that array exists only as a schematic, with the drawn rectifier's well areas and extracted wire loads): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
 
 ## Main function
 
-The startup bench runs the whole harvester on transistors at tt, -10 dBm and 5 uA, from VSTORE = 1.38 V with the stage nodes preset and the POR in reset, for 42 us. VOUT's lowest value is taken over the last 10 us of the run and its highest over everything after release. In run CI-2 the POR released at 1.4 us, VOUT held its window from 25.1 us later, it stayed within 1.218..1.229 V over the last 10 us, its highest value after release was 1.229 V, VSTORE sagged 2 mV after release, and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: in run CI-2 release came at 145..149 us and the LDO held its window 26..40 us later, but VOUT overshot to 1.2628 V at ss_cold and 1.3037 V at ff_hot at the end of the start (1.2475 V at tt). After the fix recorded under Design failures, LDO, corners (a keep-alive current in the OTA's mirror diode during the start, and 10 ns steps in the bench), `signoff sim` of cold_start on commit 2bfdae6 outside CI gave 1.187..1.212 V, the LDO holding its window 19..33 us after release.
+The startup bench runs the whole harvester at tt, -10 dBm and 5 uA, with the rectifier extracted and the power core on transistors, from VSTORE = 1.38 V with the stage nodes preset and the POR in reset, for 42 us. VOUT's lowest value is taken over the last 10 us of the run and its highest over everything after release. In run CI-3 the POR released at 1.5 us, VOUT held its window from 26.1 us later, it stayed within 1.190..1.199 V over the last 10 us, its highest value after release was 1.199 V, VSTORE sagged 7 mV after release, and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: in run CI-3 VOUT stayed within 1.1867..1.2118 V after release at every corner, and EN never fell again.
+
+## Layout
+
+The rectifier is drawn by layout/rectifier.tcl (Magic, the kit's device generators; `make layout`): ten nfet_01v8 in their own isolated p-wells (2.11 x 12.10 um each, body tap on the gate-drain node) over one 205 x 16 um deep n-well tied to VSTORE through an n+ tap ring, the five 28 x 28 um coupling MIMs above on an RF trunk of metal5 with one via for each stage, the four 40 x 40 um hold MIMs below, and a substrate ring to GND; 212.65 x 94.45 um in all. doc/rectifier_layout.png shows it (`make layout-png`).
+
+![rectifier layout](doc/rectifier_layout.png)
+
+Magic's extraction (`make extract`, signoff extract) gives 88.5 fF from RF to GND, most of it the coupling MIMs' bottom plates over the substrate, and 7.8 fF from N1 to VSTORE. It also counts the metal3 to metal4 overlap inside each MIM (about 76 fF on a coupling MIM and 144 fF on a hold MIM) on top of the MIM's model; taking those entries out moved the efficiency by 0.02 points or less in a scratch run made while the layout was drawn, so they stay. Magic gives the wells only linear capacitance (0.12 fF/um2 of p-well to the deep n-well, and of deep n-well to the substrate) and no junction diodes. spice/rectifier_wells.spice therefore adds the kit's junctions with the drawn areas and perimeters and takes Magic's linear terms out again with equal negative capacitors, so each well is counted once with the kit's voltage dependence (design review R15); tests/test_rectifier_wells.py checks the wrapper against the drawn GDS and the total well capacitance at N1 against the kit's junction.
 
 ## Use
 
@@ -59,21 +70,23 @@ make harvest        # netlists, then signoff run on signoff/harvester.toml
 make test           # the pytest suite of the measurement, match and figure code
 ```
 
-`make check` is the project's test command: netlists, the pytest suite, then `signoff run` on every configuration in signoff/, and it prints signoff/pending. `.ci/run` installs the Python packages of requirements.txt and runs it. `make sim BENCH=rect_eff CORNER=tt` runs one bench at one corner, and `make match` redesigns the off-chip match (it writes benches/include/rf_port.spice). `make crossings BENCH=rect_eff` runs one bench at each crossing corner of signoff/crossings/crossings.toml, outside CI.
+`make check` is the project's test command: netlists, the rectifier's layout and extraction, the pytest suite, then `signoff run` on every configuration in signoff/ (the harvester and the drawn rectifier), and it prints signoff/pending. `.ci/run` installs the Python packages of requirements.txt and runs it. `make sim BENCH=rect_eff CORNER=tt` runs one bench at one corner, and `make match` redesigns the off-chip match (it writes benches/include/rf_port.spice). `make crossings BENCH=rect_eff` runs one bench at each crossing corner of signoff/crossings/crossings.toml, outside CI; doc/crossings.md holds the table of every block's shortest bench there.
 
-The project needs `signoff`, the sign-off command installed on these machines, with ngspice, xschem and the sky130A kit under PDK_ROOT. The last line that `signoff run` prints is its verdict; only SIGNOFF PASS is signed off. Rows not met yet and parts not built yet are listed, with their reasons, in signoff/pending.
+The project needs `signoff`, the sign-off command installed on these machines, with ngspice, xschem, Magic, netgen, KLayout's Python module and the sky130A kit under PDK_ROOT. The last line that `signoff run` prints is its verdict; only SIGNOFF PASS is signed off. Rows not met yet and parts not built yet are listed, with their reasons, in signoff/pending.
 
 ## Match
 
-The off-chip L-match (series 70.5 nH from the port, shunt 0.022 pF at RFIN, each element with a Q of 40) was designed by `python3 -m kitharv.match` from the rectifier's large-signal input impedance at -10 dBm into 1.6 V, centred between tt and ss_cold. Its report on the schematic, run on commit c9581ae outside CI, gives the table below; "to rectifier" is the share of the available power that reaches RFIN, after mismatch and the elements' loss.
+The off-chip L-match is a series 67.6 nH inductor from the port with no shunt part at RFIN (the 0.1 pF pad stays), each part with a Q of 40. `python3 -m kitharv.match` designed it on the extracted rectifier: each pass runs rect_eff through the present match at tt, ss_cold, ff_hot and the temperature crossings ss at 70 C and ff at 0 C, takes the rectifier's large-signal input impedance and conversion at each, and chooses the parts that maximise the lowest end-to-end efficiency; a shunt part under 0.1 mS (17 fF or 1.7 uH) is left off. Its report (extracted rectifier, commit b0cc957, outside CI) gives the table below; "to rectifier" is the share of the available power that reaches RFIN, after mismatch and the parts' loss, and "conversion" is the rectifier's DC output over what reaches it.
 
-| corner | Zrect (ohm) | abs(Gamma) | mismatch loss (dB) | to rectifier (%) |
-|---|---|---|---|---|
-| tt | 86.3 - 578.3j | 0.085 | 0.03 | 79.7 |
-| ss_cold | 67.6 - 546.7j | 0.103 | 0.05 | 76.0 |
-| ff_hot | 104.8 - 617.8j | 0.264 | 0.31 | 76.8 |
+| corner | Zrect (ohm) | abs(Gamma) | mismatch loss (dB) | to rectifier (%) | conversion (%) | efficiency (%) |
+|---|---|---|---|---|---|---|
+| tt | 68.2 - 512.4j | 0.084 | 0.03 | 80.1 | 21.7 | 17.38 |
+| ss_cold | 52.5 - 483.1j | 0.138 | 0.08 | 75.3 | 20.9 | 15.53 |
+| ff_hot | 82.8 - 549.3j | 0.282 | 0.36 | 76.5 | 22.8 | 17.59 |
+| ss, 70 C | 53.4 - 473.2j | 0.185 | 0.15 | 74.6 | 21.7 | 15.98 |
+| ff, 0 C | 75.4 - 561.5j | 0.342 | 0.54 | 72.1 | 21.8 | 15.90 |
 
-The rectifier was resized for this (R14 in the design review), from sizing runs of rect_zin through `signoff sim` whose script was not committed; the figures beside the devices come from those runs. Its input susceptance now spans 1.54..1.80 mS over the corners against about 0.22 mS of conductance, where it spanned 2.42..2.96 mS before, so one match passes at least 76% at every corner and needs almost no shunt element. On the same commit, `signoff sim` of rect_eff on the schematic gave 17.3% at tt, 15.7% at ss_cold and 17.6% at ff_hot, and at the crossings of signoff/crossings/crossings.toml 16.2% at ss and 70 C and 16.1% at ff and 0 C (13.9% and 9.7% before). The match still maximises no worst case over the corners and crossings, and it is not yet designed from an extracted rectifier (pending).
+The rectifier was resized for one match (R14 in the design review), from sizing runs of rect_zin through `signoff sim` whose script was not committed; the figures beside the devices come from those runs. The lowest efficiency, 15.5% at ss_cold, meets the row but not the 17% that the review aimed at: ss_cold's conversion (20.9%) is the lowest of the corners, and the match cannot add to it.
 
 ## Time step and method
 
@@ -86,29 +99,42 @@ At 915 MHz the integration method matters as much as the step. The table below w
 | surplus, tt: irect_ua | 10.317 | 10.364 | | | 9.474 | 10.323 | |
 | surplus, tt: run time (s) | 178 | 47 | | | 31 | 22 | |
 
-Trap drifts and scatters by up to 8% at every step tried, so every 915 MHz bench stays on gear. rect_eff, rect_conv, rect_zin, surplus and clamp take T/50, where the rectifier current is the figure. regulation and startup take T/30, where VOUT is the figure and a rectifier current 2.4% low is on the safe side. The clamp bench's table at ss_cold was run at the corner's 1.45 V instead of the row's 1.95 V and is not used.
+Trap drifts and scatters by up to 8% at every step tried, so every 915 MHz bench stays on gear. rect_eff, rect_conv, rect_zin, surplus and clamp take T/50, where the rectifier current is the figure. regulation takes T/30, where VOUT is the figure and a rectifier current 2.4% low is on the safe side. The clamp bench's table at ss_cold was run at the corner's 1.45 V instead of the row's 1.95 V and is not used.
 
-The power core sets the cost of a step. A 100-cycle run of the surplus deck at tt took 1.13 ms a step, at 2.95 Newton iterations a step, and 73% of it was device evaluation, so the startup bench's cost follows from its length. It now starts at 1.38 V, just below release, and runs 42 us: release, at most the 30 us that the ldo_start row allows, and the 10 us over which VOUT is judged.
+The power core sets the cost of a step. A 100-cycle run of the surplus deck at tt took 1.13 ms a step, at 2.95 Newton iterations a step, and 73% of it was device evaluation, so the startup bench's cost follows from its length and step. It starts at 1.38 V, just below release, and runs 42 us: release, at most the 30 us that the ldo_start row allows, and the 10 us over which VOUT is judged. Its method and step were chosen from three single runs at tt, outside CI, with other runs beside them:
+
+| startup, tt | gear T/30 | trap T/20 | gear T/20 |
+|---|---|---|---|
+| run | CI-2 (commit d08f59e, schematic) | commit 44d7ef4, schematic | commit b0cc957, extracted rectifier |
+| VOUT over the last 10 us (V) | 1.218..1.229 | 1.2179..1.2290 | 1.2171..1.2266 |
+| LDO start after release (us) | 25.1 | 24.9 | 25.3 |
+| run time (s) | 1754 | 2340 | 1258 |
+
+Trap at T/20 gives the same figures but is slower, so the bench runs at gear T/20. Gear's damping reads the rectifier current about 17% low at that step, which only makes the start harder: VOUT and the start time are the LDO's. At 1264 s in run CI-3 it is still over its 15 minute budget (pending row startup_cpu, three attempts in the failure log).
 
 ## Bench run times
 
-Each run is one ngspice thread. The times below are the wall time of each run in run CI-2, from its run folder's files, with up to eight runs side by side on eight cores, so they are close to CPU time.
+Each run is one ngspice thread. The times below are the wall time of each run in run CI-3, from its run folders' files, with up to eight runs side by side on eight cores (and three runs of a helper's work beside them), so they are close to CPU time or above it. Run CI-3 took 1684 s of wall time in all, and its processes added up to 4276 s of CPU (user and system, from /usr/bin/time around `.ci/run`): 71 minutes, against the 90 minute budget that lets CI land on two cores.
 
 | bench | time of one run |
 |---|---|
-| startup | 1754 s (42 us of simulated time at a T/30 step); over its 15 minute budget, pending |
-| regulation | 194..229 s for each corner and start voltage (before its operating point became a pseudo-transient one) |
-| surplus | 54..62 s, for the nominal run and each mismatch sample |
+| startup | 1264 s (42 us of simulated time at gear T/20); over its 15 minute budget, pending |
+| regulation | 208..232 s for each corner and start voltage |
+| surplus | 86..126 s, for the nominal run and each mismatch sample |
+| brownout | 30..31 s |
+| cold_start | 24..25 s |
 | quiescent | 20 s |
-| clamp, cold_start, ldo_line | 10..17 s |
-| brownout | 7..9 s |
-| rect_eff, rect_conv | 3 s |
-| limiter_step, por_ramp, ldo_loop, ldo_noise, bias_start, limiter_dc | 4 s or less |
+| clamp | 13..14 s |
+| ldo_line | 9..11 s |
+| rect_eff, rect_conv | 3..7 s |
+| limiter_dc, por_ramp, limiter_step, ldo_loop, ldo_noise, bias_start | 3 s or less |
+
+signoff/rectifier.toml (DRC, LVS, extraction, its efficiency row and three layout faults) took under a minute, and the fault reruns of signoff/harvester.toml 64 s.
 
 ## Noise
 
-The output noise is a .noise estimate. ngspice's res_xhigh_po model is almost silent: a one-resistor .noise run at 27 C, made outside CI while the LDO was sized and not committed, gave 1.5 nV/rtHz for 200 kohm where 4kTR gives 57.6 nV/rtHz, so the figure leaves out the divider's thermal noise; worked out by hand (115 nV/rtHz at VOUT over a closed-loop band of about 14 kHz) it adds about 14 uVrms in quadrature, which takes the ff_hot figure of run CI-2 to about 144 uVrms.
+The output noise is a .noise estimate. ngspice's res_xhigh_po model is almost silent: a one-resistor .noise run at 27 C, made outside CI while the LDO was sized and not committed, gave 1.5 nV/rtHz for 200 kohm where 4kTR gives 57.6 nV/rtHz, so the figure leaves out the divider's thermal noise; worked out by hand (115 nV/rtHz at VOUT over a closed-loop band of about 14 kHz) it adds about 14 uVrms in quadrature, which takes the ff_hot figure of run CI-3 (143.3 uVrms) to about 144 uVrms.
 
 ## Documents
 
-doc/design_review.rst holds every design review's findings with the test or run that covers each; doc/failures.md holds each design failure with its cause and fix.
+doc/design_review.rst holds every design review's findings with the test or run that covers each; doc/failures.md holds each design failure with its cause and fix; doc/crossings.md holds the crossing table.
