@@ -7,8 +7,9 @@ E {}
 T {==================================================================} -200 -300 0 0 0.3 0.3 {}
 T {limiter.sch  shunt limiter for the storage node} -200 -270 0 0 0.3 0.3 {}
 T {==================================================================} -200 -240 0 0 0.3 0.3 {}
-T {Knee set by MSENSE1 + MSENSE2 only: the x16 sense copy meets the 8 x IB reference at COMPARE.
-The excess above the reference is mirrored x10, then about x400 into MSHUNT.
+T {Knee set by MSENSE1 + MSENSE2 only: the x8 sense copy meets the 4 x IB reference at COMPARE.
+The excess above the reference is mirrored x25, then about x300 into MSHUNT; RDEGEN raises
+that last ratio at high current only, where the loop has phase to spare.
 MGATING has its gate on IB, so with the bias off nothing drives GATE and RPULLDOWN holds it low.} -200 -200 0 0 0.2 0.2 {}
 
 T {sense} -40 -80 0 0 0.25 0.25 {}
@@ -69,7 +70,7 @@ T {W=0.42 L=4  IB 100 nA
 Vsg 1.05 V: headroom
 for MGATING} 360 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MREFERENCE L=4 W=3.36 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MREFERENCE L=4 W=1.68 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -77,12 +78,12 @@ C {devices/lab_pin.sym} 320 170 0 0 {name=l19 lab=VSTORE}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l20 lab=IB}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l21 lab=COMPARE}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l22 lab=VSTORE}
-T {8 x MBIAS fingers
-0.8 uA reference; draws
-only the sense copy below
-the knee} 360 160 0 0 0.2 0.2 {}
+T {4 x MBIAS fingers
+0.4 uA reference: the limiter
+stays under 1 uA up to the
+trip at ff 70 C} 360 160 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MSENSEMIRROR L=0.5 W=16 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MSENSEMIRROR L=0.5 W=8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -90,12 +91,12 @@ C {devices/lab_pin.sym} 320 370 0 0 {name=l23 lab=COMPARE}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l24 lab=SENSE}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l25 lab=GND}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l26 lab=GND}
-T {16 x 1 um fingers
-x16 sense copy; equal
+T {8 x 1 um fingers
+x8 sense copy; equal
 finger W keeps the ratio} 360 440 0 0 0.2 0.2 {}
 
 T {gain} 560 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MEXCESS L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MEXCESS L=0.3 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -103,12 +104,12 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l27 lab=VSTORE}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l28 lab=COMPARE}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l29 lab=COMPARE}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l30 lab=VSTORE}
-T {W=0.5 L=0.15  takes
-the excess, 0..1 uA
-least gate charge: COMPARE
-swings 0.85 V on waking} 660 -40 0 0 0.2 0.2 {}
+T {W=0.5 L=0.3  takes
+the excess, 0..0.3 uA
+L=0.3: the x25 copy leaks
+0.1 uA at ff 70 C at L=0.15} 660 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MEXCESSMIRROR L=0.15 W=5 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MEXCESSMIRROR L=0.3 W=12.5 nf=25 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -116,12 +117,12 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l31 lab=VSTORE}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l32 lab=COMPARE}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l33 lab=CASCODE}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l34 lab=VSTORE}
-T {10 x MEXCESS fingers
-x10; more puts the
-COMPARE pole near
+T {25 x MEXCESS fingers
+x25; more puts the
+COMPARE pole below
 the loop crossover} 960 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MGATING L=0.15 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MGATING L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -129,10 +130,12 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=l35 lab=CASCODE}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l36 lab=IB}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l37 lab=GATE}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l38 lab=CASCODE}
-T {W=10 L=0.15  own well
+T {W=2 L=0.15  own well
 gate on IB: off until the
 bias sinks; not lvt, which
-leaks 10s of nA at ff 70 C} 960 160 0 0 0.2 0.2 {}
+leaks 10s of nA at ff 70 C.
+Narrow: its Cgs couples CASCODE
+into IB and peaks the loop} 960 160 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MGATEDIODE L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -140,23 +143,34 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 370 0 0 {name=l39 lab=GATE}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l40 lab=GATE}
-C {devices/lab_pin.sym} 920 430 0 0 {name=l41 lab=GND}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l41 lab=DEGEN}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l42 lab=GND}
-T {W=1 L=0.15  5 uA at 2 mA
-1:200 drawn, about 1:400
-with the shunt's DIBL} 960 440 0 0 0.2 0.2 {}
+T {W=1 L=0.15  3 uA at 2 mA
+1:150 drawn, about 1:300
+with the shunt's DIBL,
+about 1:700 with RDEGEN} 960 440 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 400 0 0 {name=RPULLDOWN L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 600 0 0 {name=RDEGEN L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 570 0 0 {name=l50 lab=DEGEN}
+C {devices/lab_pin.sym} 900 630 0 0 {name=l51 lab=GND}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l52 lab=GND}
+T {0.35 x 20  21 kohm
+adds gm(MSHUNT) x R to the
+mirror ratio: doubles it at
+2 mA, nothing below 0.1 mA} 920 640 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 400 0 0 {name=RPULLDOWN L=80 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l43 lab=GATE}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l44 lab=GND}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l45 lab=GND}
-T {0.35 x 175  1.3 Mohm
+T {0.35 x 80  0.6 Mohm
 holds GATE low against
 leakage while the bias is
-off; 0.6 uA at 2 mA} 620 440 0 0 0.2 0.2 {}
+off; speeds GATE at low
+current; 1.2 uA at 2 mA} 620 440 0 0 0.2 0.2 {}
 
 T {shunt} 1160 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MSHUNT L=0.15 W=200 nf=200 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MSHUNT L=0.15 W=150 nf=150 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -164,9 +178,10 @@ C {devices/lab_pin.sym} 1220 370 0 0 {name=l46 lab=VSTORE}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l47 lab=GATE}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l48 lab=GND}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l49 lab=GND}
-T {200 x 1 um fingers, L=0.15
-2 mA at GATE 0.8 V (ss 0 C)
-min L: least gate load} 1260 440 0 0 0.2 0.2 {}
+T {150 x 1 um fingers, L=0.15
+2 mA at GATE 0.82 V (ss 0 C)
+min L; narrower than 200 um
+for a faster GATE pole} 1260 440 0 0 0.2 0.2 {}
 
 C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=VSTORE}
 C {devices/iopin.sym} -400 -80 0 0 {name=p2 lab=IB}

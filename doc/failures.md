@@ -48,6 +48,14 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 
 **About 90 mV of overshoot on a 1 V/us rise.** Cause: the compare node swings about 0.85 V before the shunt wakes. Fix: the same feed-forward capacitor, 60 fF rather than 40 fF; the ss_cold peak fell from 1.944 V to 1.871 V.
 
+**Travel of 75..146 mV against the 60 mV budget (limiter_dc).** The shunt went from 1 uA to 2 mA over 99 mV at tt, 75 mV at ss_cold and 146 mV at ff_hot. Cause: the excess above the reference reached the shunt with a current gain of only about 2400, so at 2 mA the sense current had to rise 1.6 to 2 times above its knee value. At ff_hot the 0.8 uA reference and the bias took the limiter past 1 uA about 50 mV before the shunt woke at all. Fix: see the three entries below; the last is the design now on the sheet.
+
+**More excess-mirror gain alone rang at 10 uA..1 mA.** A x40 excess mirror with the reference halved (x8 sense copy, 4 x IB) gave travel of 51 mV at tt, 43 mV at ss_cold and 77 mV at ff_hot, but the loop gain on 1 nF fell to between -39 and +6 degrees of phase margin from 10 uA to 300 uA at ss_cold (hand-run AC sweep of the limiter, bias and storage impedance, schematic). Cause: the loop's crossover rises with the product of chain gain and reference, while the COMPARE and GATE poles fall with the excess current that the larger gain leaves them; the 10 um MGATING also coupled CASCODE into IB and peaked the response near 4 MHz. At ff_hot the L = 0.15 x40 mirror leaked 0.1 uA into GATE below the knee.
+
+**A smaller gate pull-down traded travel for phase.** With RPULLDOWN at 0.23 Mohm and 2 pF from IB to VSTORE the least phase margin rose to 22 degrees (ss_cold, 100 uA) at 63, 53 and 78 mV of travel (tt, ss_cold, ff_hot); at 0.1 Mohm the margin was at least 40 degrees but travel was 90, 78 and 105 mV. Cause: the resistor sets both the GATE pole and the chain's gain at low current, and the high-current end, which holds most of the travel, was not helped.
+
+**A standing current in MEXCESS was stable but slow to wake.** A 33..66 nA sink at COMPARE kept MEXCESS conducting, with an offset sink at CASCODE to cancel its mirrored copy; the margin was at least 55 degrees at every current and corner, but travel was 98..131 mV at tt, 86..102 mV at ss_cold and 105..131 mV at ff_hot. Cause: the excess must first climb through the standing current and the offset sink before GATE moves, which adds its own 20..30 mV at the knee. Fix, now on the sheet: no standing current; a x25 excess mirror at L = 0.3 (no leakage into GATE at ff_hot), 21 kohm under the gate diode so that the gate ratio rises from about 1:300 to about 1:700 only at high current, a 150 um shunt and a 2 um MGATING for a faster GATE and no IB peaking, and a 0.6 Mohm pull-down. The loop keeps at least 32 degrees up to 0.3 mA, 28 at 1 mA and 19 at 4 mA (ss_cold); the clamp bench draws only 0.1 mA from the rectifier at +3 dBm, so the low-margin end is reached only with VSTORE held by a source.
+
 ## Bias and POR
 
 **The start latch powered up "running" with the core off (start_ratio near 0 at ss_cold).** Cause: the pull-up's gate capacitance coupled RUNNING up with VSTORE while the sense mirror held START down. Fix: an lvt pull-up against a regular inverter PMOS, and two gate capacitors that set the latch's power-up state (START follows VSTORE, RUNNING stays low).
