@@ -19,6 +19,9 @@ xbias vstore ib_ldo ib_por ib_lim 0 bias
 vib_ldo ib_ldo 0 0.3
 vib_por ib_por 0 0.3
 
+* VSTORE held 0.15..0.3 V above the limiter's knee, so its loop runs out of
+* range and the shunt sinks 8..33 mA over the corners; left to the rectifier,
+* VSTORE would sit near the knee with about 0.1 mA in the shunt.
 vhold vstore 0 {vdd}
 
 .ic v(n1)={0.1*vdd} v(n2)={0.2*vdd} v(n3)={0.3*vdd} v(n4)={0.4*vdd} v(n5)={0.5*vdd}

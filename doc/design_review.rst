@@ -18,7 +18,7 @@ The plan was read against the specification before any circuit existed, by readi
    * - R1. The limiter's knee cannot fit its window between 1.5 V (surplus at ff_hot) and 1.95 V (clamp at ss_cold).
      - Surplus or clamp lost at one corner.
      - Two long PMOS set the knee against a bias-current sink, with a gain stage driving the shunt.
-     - limiter_dc at every corner (rows limiter_onset, limiter_travel); rows clamp and surplus. Window closed in run CI-1; travel 75..146 mV misses its 60 mV budget (pending).
+     - limiter_dc at every corner (rows limiter_onset, limiter_travel); rows clamp and surplus. Window closed in run CI-1. Travel of 75..146 mV in run CI-2 is now 41.0..53.4 mV (limiter_dc at tt, ss_cold and ff_hot with ``signoff sim``, outside CI).
    * - R2. The LDO's start is slew-limited, and the startup bench ended too early.
      - Settling row lost.
      - A shaped start boost on the pass gate; the startup bench runs through the start to regulation.
@@ -70,8 +70,8 @@ The cases below came from a second reading of the plan and the specification, wi
      - cold_start at every corner (rows cold_start, cold_start_restarts).
    * - 2. The limiter is a fast loop on slow stages and no bench closes it.
      - Oscillation at +3 dBm.
-     - Feed-forward capacitor across the sense stack and a short excess mirror; a small-signal run of the loop on 1 nF outside CI gave at least 47 degrees at ss_cold.
-     - limiter_step at every corner (rows limiter_peak, limiter_ripple).
+     - Feed-forward capacitor across the sense stack and a short excess mirror. Once the travel was met, the gate diode's degeneration is bypassed by 10 pF to VSTORE, the diode made 2 um wide and the gating device 0.5 um: at least 56.9 degrees from 1 uA to 2 mA at ss_cold, 62.4 at tt and 64.1 at ff_hot (limiter_loop with ``signoff sim``, outside CI).
+     - limiter_step at every corner (rows limiter_peak, limiter_ripple); limiter_loop at every corner (row limiter_loop).
    * - 3. The pass-gate capacitor cannot keep VOUT in its window when VSTORE falls 300 mV in 1 us.
      - VOUT leaves its window.
      - A feed-forward capacitor equal to Cc from VSTORE removes the Miller charge from the pass gate through a regulated cascode; an FB-undershoot pull-down stays in and is in the stability runs. The regulation window starts at t = 0 with VOUT settled.

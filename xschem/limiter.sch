@@ -8,8 +8,9 @@ T {==================================================================} -200 -300
 T {limiter.sch  shunt limiter for the storage node} -200 -270 0 0 0.3 0.3 {}
 T {==================================================================} -200 -240 0 0 0.3 0.3 {}
 T {Knee set by MSENSE1 + MSENSE2 only: the x8 sense copy meets the 4 x IB reference at COMPARE.
-The excess above the reference is mirrored x25, then about x300 into MSHUNT; RDEGEN raises
-that last ratio at high current only, where the loop has phase to spare.
+The excess above the reference is mirrored x25, then x270 (0.1 mA) to x800 (2 mA) into MSHUNT; RDEGEN raises
+that last ratio at high current only, and CDEGEN bypasses it above about 0.45 MHz, so the
+loop crosses over on the undegenerated ratio with at least 45 degrees on 1 nF.
 MGATING has its gate on IB, so with the bias off nothing drives GATE and RPULLDOWN holds it low.} -200 -200 0 0 0.2 0.2 {}
 
 T {sense} -40 -80 0 0 0.25 0.25 {}
@@ -122,7 +123,7 @@ x25; more puts the
 COMPARE pole below
 the loop crossover} 960 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MGATING L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MGATING L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -130,14 +131,19 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=l35 lab=CASCODE}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l36 lab=IB}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l37 lab=GATE}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l38 lab=CASCODE}
-T {W=2 L=0.15  own well
+T {W=0.5 L=0.15  own well
 gate on IB: off until the
 bias sinks; not lvt, which
 leaks 10s of nA at ff 70 C.
-Narrow: its Cgs couples CASCODE
-into IB and peaks the loop} 960 160 0 0 0.2 0.2 {}
+0.5 um caps the GATE drive at
+6..17 uA (2 mA needs 3.5..4.4),
+so a shunt held on at 1.9 V lets
+go fast: at 2 um a 1.9 V start
+fell 0.24 V further (ff 70 C).
+Narrow also keeps its Cgs from
+coupling CASCODE into IB} 960 160 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MGATEDIODE L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MGATEDIODE L=0.15 W=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -145,19 +151,33 @@ C {devices/lab_pin.sym} 920 370 0 0 {name=l39 lab=GATE}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l40 lab=GATE}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l41 lab=DEGEN}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l42 lab=GND}
-T {W=1 L=0.15  3 uA at 2 mA
-1:150 drawn, about 1:300
-with the shunt's DIBL,
-about 1:700 with RDEGEN} 960 440 0 0 0.2 0.2 {}
+T {2 x 1 um fingers, L=0.15
+1:75 drawn; 0.37 uA at 0.1 mA,
+2.3..2.9 uA at 2 mA with RDEGEN
+2 um, not 1: lower and faster
+GATE, 45 degrees from 30 uA up} 960 440 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 600 0 0 {name=RDEGEN L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 600 0 0 {name=RDEGEN L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l50 lab=DEGEN}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l51 lab=GND}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l52 lab=GND}
-T {0.35 x 20  21 kohm
-adds gm(MSHUNT) x R to the
-mirror ratio: doubles it at
-2 mA, nothing below 0.1 mA} 920 640 0 0 0.2 0.2 {}
+T {0.35 x 35  36 kohm (32..39)
+89..95 mV at 2 mA: the ratio
+rises with current, little below
+0.1 mA; 21 kohm gave 63 mV of
+travel at ff 70 C} 920 640 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 700 0 0 {name=CDEGEN model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 670 0 0 {name=l53 lab=DEGEN}
+C {devices/lab_pin.sym} 1200 730 0 0 {name=l54 lab=VSTORE}
+T {70 x 70  10 pF
+shorts RDEGEN above about
+0.45 MHz, so its DC gain stays
+out of the 1..10 MHz crossover.
+To VSTORE, not GND: a falling
+VSTORE pulls DEGEN and GATE
+down with it; to GND a 1.9 V
+start fell to 0.78 V (ff 70 C)} 1240 680 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 400 0 0 {name=RPULLDOWN L=80 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l43 lab=GATE}
@@ -181,7 +201,12 @@ C {devices/lab_pin.sym} 1220 400 0 0 {name=l49 lab=GND}
 T {150 x 1 um fingers, L=0.15
 2 mA at GATE 0.82 V (ss 0 C)
 min L; narrower than 200 um
-for a faster GATE pole} 1260 440 0 0 0.2 0.2 {}
+for a faster GATE pole
+VSTORE held at 1.95 V: 8.5..33 mA,
+GATE 0.98..1.23 V, 57..219 uA
+a finger; no terminal beyond
+VSTORE, the 1.95 V to which the
+kit rates nfet_01v8} 1260 440 0 0 0.2 0.2 {}
 
 C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=VSTORE}
 C {devices/iopin.sym} -400 -80 0 0 {name=p2 lab=IB}

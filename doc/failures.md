@@ -54,7 +54,18 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 
 **A smaller gate pull-down traded travel for phase.** With RPULLDOWN at 0.23 Mohm and 2 pF from IB to VSTORE the least phase margin rose to 22 degrees (ss_cold, 100 uA) at 63, 53 and 78 mV of travel (tt, ss_cold, ff_hot); at 0.1 Mohm the margin was at least 40 degrees but travel was 90, 78 and 105 mV. Cause: the resistor sets both the GATE pole and the chain's gain at low current, and the high-current end, which holds most of the travel, was not helped.
 
-**A standing current in MEXCESS was stable but slow to wake.** A 33..66 nA sink at COMPARE kept MEXCESS conducting, with an offset sink at CASCODE to cancel its mirrored copy; the margin was at least 55 degrees at every current and corner, but travel was 98..131 mV at tt, 86..102 mV at ss_cold and 105..131 mV at ff_hot. Cause: the excess must first climb through the standing current and the offset sink before GATE moves, which adds its own 20..30 mV at the knee. Fix, now on the sheet: no standing current; a x25 excess mirror at L = 0.3 (no leakage into GATE at ff_hot), 21 kohm under the gate diode so that the gate ratio rises from about 1:300 to about 1:700 only at high current, a 150 um shunt and a 2 um MGATING for a faster GATE and no IB peaking, and a 0.6 Mohm pull-down. The loop keeps at least 32 degrees up to 0.3 mA, 28 at 1 mA and 19 at 4 mA (ss_cold); the clamp bench draws only 0.1 mA from the rectifier at +3 dBm, so the low-margin end is reached only with VSTORE held by a source.
+**A standing current in MEXCESS was stable but slow to wake.** A 33..66 nA sink at COMPARE kept MEXCESS conducting, with an offset sink at CASCODE to cancel its mirrored copy; the margin was at least 55 degrees at every current and corner, but travel was 98..131 mV at tt, 86..102 mV at ss_cold and 105..131 mV at ff_hot. Cause: the excess must first climb through the standing current and the offset sink before GATE moves, which adds its own 20..30 mV at the knee. The next cut, which met the travel: no standing current; a x25 excess mirror at L = 0.3 (no leakage into GATE at ff_hot), 21 kohm under a 1 um gate diode so that the gate ratio rises from about 1:300 to about 1:700 only at high current, a 150 um shunt and a 2 um MGATING for a faster GATE and no IB peaking, and a 0.6 Mohm pull-down. Its loop is the subject of the next entry.
+
+**Travel met, but 19..38 degrees of phase margin on 1 nF (limiter_loop).** That cut gave travel of 45.3, 38.2 and 54.2 mV (tt, ss_cold, ff_hot), but its least phase margin from 1 uA to 2 mA was 30.2 degrees at tt, 19.2 at ss_cold and 38.5 at ff_hot, each at 2 mA; at ss_cold it stayed below 33 degrees from 30 uA up (29.2 at 0.1 mA, 25.0 at 1 mA). Cause: at high current RDEGEN raised the gain at every frequency, so at 2 mA the loop crossed over at 14 MHz (ss_cold), above the GATE pole near 10 MHz; from 30 uA to 0.3 mA the GATE node, set by the 0.6 Mohm pull-down and a 1 um diode carrying 0.1..1 uA, had its pole near 3 MHz against a 2.5..6 MHz crossover. Three changes were tried before the fix:
+- A 10 pF MIM across RDEGEN alone kept the travel (45.3, 38.2, 54.2 mV) and lifted the 2 mA margin to 49..62 degrees, but ss_cold kept 32.9 degrees at 30 uA and 30.9 at 0.1 mA.
+- With it, the pull-down halved to 0.3 Mohm gave at least 46.3 degrees at every corner, but travel rose to 58.2, 51.6 and 67.6 mV: at ff_hot the first 2 uA above the 1 uA point alone took 15 mV, because the pull-down now draws about 1 uA at the gate voltage where the shunt wakes.
+- With both, RDEGEN doubled to 42 kohm brought travel back to 49.9, 43.0 and 58.2 mV but the margin fell to 40 degrees at 1..2 mA at ss_cold: a larger ratio leaves less current in the gate diode, so the bypassed GATE is slower.
+
+A fourth cut met both rows on the small-signal benches and was taken back. A 2 um gate diode (1:75 drawn) lowered the GATE node's impedance, which lowers the crossover and raises the GATE pole together, RDEGEN went to 36 kohm to win the DC ratio back, and the 10 pF sat from DEGEN to GND: at least 53.7 degrees and 38.0..51.2 mV of travel. But the brownout row failed at ff_hot. Cause: with VSTORE started at 1.9 V the shunt begins saturated, DEGEN charged to 0.8 V, and the capacitor held it there while the gate diode could not pull GATE below DEGEN plus a threshold, so the shunt kept sinking tens of mA and VSTORE fell to 0.82 V (brownout) and 0.78 V in a hand-run deck of the limiter, bias and store alone started at 1.9 V (not committed). The cut before it fell only to 1.53 V.
+
+Fix, now on the sheet: the 2 um gate diode and 36 kohm, with the 10 pF CDEGEN from DEGEN to VSTORE, so a falling VSTORE drags DEGEN and GATE down with it, and MGATING cut from 2 um to 0.5 um, which caps the drive into GATE at 6..17 uA (2 mA needs 3.5..4.4 uA) and keeps DEGEN within 0.19..0.46 V when the shunt is held on. From 1.9 V that deck now falls to 1.716 V at tt and 1.578 V at ff_hot (1.565 and 1.335 V with the 2 um MGATING, 1.690 and 1.529 V for the cut before the fourth). Least phase margin 62.4, 56.9 and 64.1 degrees, travel 45.8, 41.0 and 53.4 mV (tt, ss_cold, ff_hot), from limiter_loop and limiter_dc. All figures in this entry are schematic runs with `signoff sim` outside CI.
+
+**The loop bench read false operating points.** A plain operating point at a held VSTORE found the bias switched off in one trial (0.8 uA at 1.82 V, ss_cold, where the sweep gives 0.3 mA), and a pseudo-transient one read 14..23 uA at the 1 uA point though every node voltage matched the sweep's. Fix: the bench takes the plain operating point and refuses a point whose current is more than 10% off the sweep's, so a false state fails the run instead of giving a margin.
 
 ## Bias and POR
 
