@@ -202,30 +202,31 @@ set cap [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set cap wmax 40
 dict set cap lmax 40
 
-set cc_boxes {}
-for {set s 1} {$s <= $stages} {incr s} {
-    set node [expr {2 * $s - 1}]
-    set x [node_x $node]
+# one stage MIM at node k: the generator's cell placed with its given edge at
+# y, and the node's metal4 riser from the chain (y 0) into its top plate
+proc stage_mim {name k side y edge riser_y1 riser_y2} {
+    set x [node_x $k]
     box values 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCC$s \
-        {*}[dict merge $cap [list w $cc_side l $cc_side]]
-    lappend cc_boxes [place XCC$s $x $cc_bottom bottom]
-    # the odd node rises on metal4 straight into the top plate
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name \
+        {*}[dict merge $::cap [list w $side l $side]]
+    set placed [place $name $x $y $edge]
     via_stack_m1_m4 $x 0
-    rect metal4 [expr {$x - 0.5}] -0.4 [expr {$x + 0.5}] [expr {$cc_bottom + 3.0}]
+    rect metal4 [expr {$x - 0.5}] $riser_y1 [expr {$x + 0.5}] $riser_y2
+    return $placed
 }
 
+# the odd nodes rise on metal4 straight into the coupling MIMs' top plates
+set cc_boxes {}
+for {set s 1} {$s <= $stages} {incr s} {
+    lappend cc_boxes [stage_mim XCC$s [expr {2 * $s - 1}] $cc_side $cc_bottom bottom \
+        -0.4 [expr {$cc_bottom + 3.0}]]
+}
+
+# the even nodes fall on metal4 straight into the hold MIMs' top plates
 set ch_boxes {}
 for {set s 1} {$s < $stages} {incr s} {
-    set node [expr {2 * $s}]
-    set x [node_x $node]
-    box values 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCH$s \
-        {*}[dict merge $cap [list w $ch_side l $ch_side]]
-    lappend ch_boxes [place XCH$s $x $ch_top top]
-    # the even node falls on metal4 straight into the top plate
-    via_stack_m1_m4 $x 0
-    rect metal4 [expr {$x - 0.5}] [expr {$ch_top - 3.0}] [expr {$x + 0.5}] 0.4
+    lappend ch_boxes [stage_mim XCH$s [expr {2 * $s}] $ch_side $ch_top top \
+        [expr {$ch_top - 3.0}] 0.4]
 }
 
 # ---- RF bus ---------------------------------------------------------------------
