@@ -29,8 +29,8 @@ The plan was read against the specification before any circuit existed, by readi
      - ldo_line at every corner (row ldo_line); regulation from 1.9 V.
    * - R4. The extracted rectifier would lose its well junctions.
      - Efficiency reads high after layout.
-     - spice/rectifier_wells.spice keeps one junction per p-well and one for the deep n-well; superseded by R15.
-     - Open with the layout (pending row rectifier_layout).
+     - spice/rectifier_wells.spice keeps one junction per p-well and one for the deep n-well with the drawn areas; the over-count is gone with R15.
+     - test_wrapper_areas_are_the_drawn_wells (wrapper against the drawn GDS); rows efficiency, surplus, regulation, clamp and harvest_typical on the extracted rectifier. Closed with R15.
    * - R5. The surplus bench could pass with the LDO not regulating.
      - False pass.
      - surplus_ua is given only while VOUT stays in 1.14..1.26 V and EN stays high.
