@@ -13,33 +13,49 @@ vsense  VSTORE limin    0
 xlimiter limin IB 0 limiter
 xbias   VSTORE VSTORE VSTORE IB 0 bias
 
+* a second copy on a slow ramp gives the hold voltage of each shunt current
+* (as in limiter_dc): a DC sweep lands at some points on the bias latch's
+* unstable third state, where the limiter stays off
+vramp   RAMP 0          pwl(0 1.2 4m 2.0)
+vrsense RAMP rampin     0
+xrlimiter rampin RIB 0 limiter
+xrbias  RAMP RAMP RAMP RIB 0 bias
+
 * the store alone, driven by a unit current for its impedance; 1 Gohm gives
 * the node a DC path
 idrive  0 STORE         dc 0 ac 1
 xstore  STORE 0 storage
 rdc     STORE 0         1g
 
+* both biases start from their running state (as bias_start does): the
+* operating point then takes the state the ramp is in. A pseudo-transient
+* operating point was tried and left the point at 1 uA sinking 3.5..20 uA
+* after 60..600 us, still settling.
+.nodeset v(xbias.VN)=0.45 v(xbias.VP)={vdd-0.5} v(xbias.SOURCE)=0.05 v(xbias.START)=0 v(xbias.RUNNING)={vdd}
+.nodeset v(xrbias.VN)=0.45 v(xrbias.VP)=0.7 v(xrbias.SOURCE)=0.05 v(xrbias.START)=0 v(xrbias.RUNNING)=1.2
+
 .control
 set num_threads=1
 
-* one fine sweep gives the hold voltage of each shunt current
-dc vhold 1.2 2.0 0.2m
-let ilimit = i(vsense)
+* the ramp: 0.2 mV/us, about 2 nA of capacitive current
+save RAMP vrsense#branch vsense#branch vhold#branch STORE VSTORE
+tran 1u 4m
+let ilimit = i(vrsense)
+let vramp_v = v(RAMP)
 set pm_least = 999
 
 * loop gain at each point, phase margin at every 0 dB crossing
 foreach target 1e-6 3e-6 1e-5 3e-5 1e-4 3e-4 1e-3 2e-3
-  setplot dc1
+  setplot tran1
   if vecmax(ilimit) lt $target
     echo limiter_loop: the shunt never reaches $target A
     quit 1
   end
-  meas dc vat find v(VSTORE) when ilimit=$target
+  meas tran vat find vramp_v when ilimit=$target
   set vat_v = "$&vat"
   alter vhold dc = $&vat
 
-* A fresh operating point can land on the bias switched off; the check below
-* refuses a point that does not sink the current of the sweep.
+* The check below refuses a point that does not sink the current of the ramp.
   op
   let idc = i(vsense)
   set idc_a = "$&idc"

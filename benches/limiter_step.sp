@@ -21,6 +21,10 @@ xbias   VSTORE VSTORE VSTORE IB 0 bias
 xlimiter VSTORE IB 0 limiter
 
 .ic v(VSTORE)={vstart}
+* the bias starts running: without these its start-up latch can take its
+* unstable third state at t = 0 (RUNNING half way, injector half on) and still
+* be leaving it at the step, and the limiter then trips late
+.ic v(xbias.RUNNING)={vstart} v(xbias.START)=0
 .tran 1n {tstop}
 
 .control
