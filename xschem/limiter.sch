@@ -14,7 +14,7 @@ loop crosses over on the undegenerated ratio with at least 45 degrees on 1 nF.
 MGATING has its gate on IB, so with the bias off nothing drives GATE and RPULLDOWN holds it low.} -200 -200 0 0 0.2 0.2 {}
 
 T {sense} -40 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MSENSE1 L=8 W=4.62 nf=11 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MSENSE1 L=8 W=7.98 nf=19 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -22,12 +22,18 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VSTORE}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=MID}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=MID}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSTORE}
-T {W=4.62 (11 x 0.42) L=8
-50 nA at the knee, Vsg 0.87 V
-narrow long fingers: least
-knee spread over 0..70 C} 60 -40 0 0 0.2 0.2 {}
+T {W=7.98 (19 x 0.42) L=8
+50 nA at the knee; narrow long
+fingers: least knee spread over
+0..70 C. 19, not 11: the knee
+sits 60 mV lower, so the 1 mA
+step peaks at 1.937 V at ff 0 C
+(11: 1.979 V) and the onset
+stays 1.537 V at ff 70 C res
+high (17: peak 1.945 V; 22:
+onset 1.518 V)} 60 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MSENSE2 L=8 W=4.62 nf=11 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MSENSE2 L=8 W=7.98 nf=19 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
