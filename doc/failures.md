@@ -123,7 +123,7 @@ Runs here: `make crossings BENCH=...` on the commits named in doc/crossings.md, 
 
 **brownout stopped at ss and 70 C on an overflow inside res_xhigh_po during gmin stepping.** Cause: the same false operating points as R10, in a bench that still took the direct one. Fix: brownout takes the pseudo-transient operating point of surplus and regulation, with the storage capacitor held at its start voltage while time is zero; ready_brownout is met at every corner and crossing.
 
-**The limiter missed limiter_peak (2.0165 V) and limiter_travel (70.9 mV, onset 1.849 V) at fast, 0 C, res and cap low (crossing ff_cold), and limiter_loop gave no figure there (its point at 1.8406 V sank 0.60 uA, not 1 uA) nor at ss, 0 C, res and cap low (crossing ss_rc_low: 0.96 uA at 1.84575 V, not 300 uA).** Schematic, `signoff sim` on commit 238c84d (run folders build/sim/base_dc_ffc, base_step_ffc, base_loop_ffc, base_loop_ssrc). Seen, from the signoff-written decks of those runs run again by hand with more nodes saved (ngspice, ngbehavior=hsa): a 0.2 mV DC sweep at ff_cold alternated, point by point, between two solutions. In one the bias runs (RUNNING at VSTORE, START at 0); in the other its start-up latch sits half way (RUNNING 0.80 V, START 0.46 V), its injector is half on, IB is 1.7 times larger and the limiter stays off up to 2.0 V. At ss_rc_low the sweep also met a state with the bias's resistor node SOURCE at 5e8 V. Started from the half-way state, a transient leaves it within microseconds for the running one, and a ramp from 0 V reaches the running one, so it is the latch's unstable third equilibrium: a false operating point of the benches, not hysteresis of the limiter. limiter_dc's onset had been read on such a point, and limiter_step's operating point at t = 0 had RUNNING at 0.61 V, still leaving it at the step. Cause: DC sweeps and plain operating points of a bias with a start-up latch. Fix of the benches (commit 10b2c78): limiter_dc takes a pseudo-transient operating point at 1.2 V and ramps its source to 2.0 V over 4 ms (a ramp over 8 ms gave the same onset within 0.01 mV and travel within 0.02 mV); limiter_loop finds the voltage of each current on a second copy on that ramp and takes each operating point from the bias's running state (`.nodeset`, as bias_start does; a pseudo-transient operating point left the 1 uA point at 3.5..20 uA after 60..600 us, still settling), and its 10% check now holds at every point; limiter_step starts the latch running (`.ic` on RUNNING and START). With the old limiter (run folders build/sim/fix1/BENCH/CORNER): travel 41.0..53.4 mV and onset 1.6098..1.8704 V over the three corners and six crossings, loop 57.0..66.3 deg, but the peak still 1.9789 V at ff_cold (1.9333 V at ss_rc_low). The dynamic part of that peak is real: the knee falls about 3 mV/K, so fast and cold sit highest. Fix of the limiter: MSENSE1 and MSENSE2 of 19 fingers instead of 11 (W = 7.98 um, L = 8 um): the knee sits about 60 mV lower at every corner. Sizing runs (the same decks with the limiter edited, build/dev/trial): 15 fingers peak 1.9542 V at ff_cold; 17 fingers 1.9449 V with the lowest onset 1.5517 V (ff_rc_high); 22 fingers 1.927 V but onset 1.5175 V; 19 fingers 1.937 V and 1.5369 V; 20 and 21 fingers (W/nf = 0.42 um by the expression) stop on a model-bin error (Pclm not positive), so 19 was taken. After (commit below, schematic, run folders build/sim/fix2/BENCH/CORNER): limiter_peak 1.937 V at ff_cold, 1.6395..1.8979 V elsewhere; limiter_travel 40.9..52.8 mV; limiter_onset 1.5369 V (ff_rc_high) .. 1.8101 V (ff_cold); limiter_ripple 0.044..1.58 mV; limiter_loop 45.73 deg at ss_rc_low (thin: the wider sense pair adds capacitance on MID and SENSE; 57.0 deg before) and 54.5..63.8 deg elsewhere. The case is kept as project rows limiter_peak_crossings and limiter_travel_crossings (ff_hot at 0 and 70 C). At the three corners (schematic, build/sim/fix2main/BENCH/CORNER) clamp, ready_brownout, surplus (2.75..3.50 uA) and cold_start hold, but cold_start's highest VOUT at ss_cold rose from 1.2004 V (old limiter, build/sim/base_cold/ss_cold) to 1.2508 V, 9 mV inside its window: the lower knee stops the store's rise earlier, the effect listed in doc/crossings.md for cold_start. At the ss_hot crossing it went from 1.2616 V, missed, to 1.2576 V (build/sim/base_cold/ss_hot, build/sim/fix2/cold_start/ss_hot). Not mended here.
+**The limiter missed limiter_peak (2.0165 V) and limiter_travel (70.9 mV, onset 1.849 V) at fast, 0 C, res and cap low (crossing ff_cold), and limiter_loop gave no figure there (its point at 1.8406 V sank 0.60 uA, not 1 uA) nor at ss, 0 C, res and cap low (crossing ss_rc_low: 0.96 uA at 1.84575 V, not 300 uA).** Schematic, `signoff sim` on commit 238c84d (run folders build/sim/base_dc_ffc, base_step_ffc, base_loop_ffc, base_loop_ssrc). Seen, from the signoff-written decks of those runs run again by hand with more nodes saved (ngspice, ngbehavior=hsa): a 0.2 mV DC sweep at ff_cold alternated, point by point, between two solutions. In one the bias runs (RUNNING at VSTORE, START at 0); in the other its start-up latch sits half way (RUNNING 0.80 V, START 0.46 V), its injector is half on, IB is 1.7 times larger and the limiter stays off up to 2.0 V. At ss_rc_low the sweep also met a state with the bias's resistor node SOURCE at 5e8 V. Started from the half-way state, a transient leaves it within microseconds for the running one, and a ramp from 0 V reaches the running one, so it is the latch's unstable third equilibrium: a false operating point of the benches, not hysteresis of the limiter. limiter_dc's onset had been read on such a point, and limiter_step's operating point at t = 0 had RUNNING at 0.61 V, still leaving it at the step. Cause: DC sweeps and plain operating points of a bias with a start-up latch. Fix of the benches (commit 10b2c78): limiter_dc takes a pseudo-transient operating point at 1.2 V and ramps its source to 2.0 V over 4 ms (a ramp over 8 ms gave the same onset within 0.01 mV and travel within 0.02 mV); limiter_loop finds the voltage of each current on a second copy on that ramp and takes each operating point from the bias's running state (`.nodeset`, as bias_start does; a pseudo-transient operating point left the 1 uA point at 3.5..20 uA after 60..600 us, still settling), and its 10% check now holds at every point; limiter_step starts the latch running (`.ic` on RUNNING and START). With the old limiter (run folders build/sim/fix1/BENCH/CORNER): travel 41.0..53.4 mV and onset 1.6098..1.8704 V over the three corners and six crossings, loop 57.0..66.3 deg, but the peak still 1.9789 V at ff_cold (1.9333 V at ss_rc_low). The dynamic part of that peak is real: the knee falls about 3 mV/K, so fast and cold sit highest. Fix of the limiter: MSENSE1 and MSENSE2 of 19 fingers instead of 11 (W = 7.98 um, L = 8 um): the knee sits about 60 mV lower at every corner. Sizing runs (the same decks with the limiter edited, build/dev/trial): 15 fingers peak 1.9542 V at ff_cold; 17 fingers 1.9449 V with the lowest onset 1.5517 V (ff_rc_high); 22 fingers 1.927 V but onset 1.5175 V; 19 fingers 1.937 V and 1.5369 V; 20 and 21 fingers (W/nf = 0.42 um by the expression) stop on a model-bin error (Pclm not positive), so 19 was taken. After (the commit of this entry, 79c8401, schematic, run folders build/sim/fix2/BENCH/CORNER): limiter_peak 1.937 V at ff_cold, 1.6395..1.8979 V elsewhere; limiter_travel 40.9..52.8 mV; limiter_onset 1.5369 V (ff_rc_high) .. 1.8101 V (ff_cold); limiter_ripple 0.044..1.58 mV; limiter_loop 45.73 deg at ss_rc_low (thin: the wider sense pair adds capacitance on MID and SENSE; 57.0 deg before) and 54.5..63.8 deg elsewhere. The case is kept as project rows limiter_peak_crossings and limiter_travel_crossings (ff_hot at 0 and 70 C). At the three corners (schematic, build/sim/fix2main/BENCH/CORNER) clamp, ready_brownout, surplus (2.75..3.50 uA) and cold_start hold, but cold_start's highest VOUT at ss_cold rose from 1.2004 V (old limiter, build/sim/base_cold/ss_cold) to 1.2508 V, 9 mV inside its window: the lower knee stops the store's rise earlier, the effect listed in doc/crossings.md for cold_start. At the ss_hot crossing it went from 1.2616 V, missed, to 1.2576 V (build/sim/base_cold/ss_hot, build/sim/fix2/cold_start/ss_hot). Not mended here.
 
 **rect_eff stopped at ss, 0 C with res and cap low ("timestep too small" at 4.9 ns, node xport.loss),** on the schematic wrapper of commit 44d7ef4 (estimated wire loads and well areas) with the match of that commit. A tighter reltol (1e-4) ran through, and so did a copy without the ten p-well junctions; the cause was not isolated further. After the rectifier was drawn, with the wrapper of R15 and the match redesigned on the extracted rectifier, the same corner runs (15.57%). Listed, not mended: if it comes back, the p-well junctions' forward-bias region is the first suspect.
 
