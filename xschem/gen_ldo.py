@@ -49,6 +49,8 @@ GROUPS = [
   ("COUT", "cap", 224, 224, dict(c0="VOUT", c1="GND"), "W=224 L=224  output 100 pF"),
   ("MDK", "nfet", 0.42, 8, dict(D="D1", G="NB", S="DK"), "W=0.42 L=8  keeps the mirror diode D1 near its working level during the start: about 9 nA (7..10 over corners), under a third of M2S, so XS and X do not trip on it"),
   ("MDKS", "nfet", 0.42, 0.5, dict(D="DK", G="RDYB", S="GND"), "W=0.42 L=0.5  keep-alive off once READY: no offset in regulation"),
+  ("MYO", "nfet", 0.42, 0.5, dict(D="Y", G="ENB", S="GND"), "W=0.42 L=0.5  Y low with EN low: the store's rise before release would charge Y through CFF past its working level, and MFF would stay off until MYS had drained it"),
+  ("MFO", "nfet", 0.42, 0.5, dict(D="FFG", G="ENB", S="GND"), "W=0.42 L=0.5  MFF off with EN low, or it would pull the pass gate to the held Y against MUP"),
  ]),
  ("Divider 2:1, 4 x 200 kohm", [
   ("R1", "res", 1.41, 135.5, dict(P="VOUT", M="DA"), "L=135.5  200 kohm unit; 1.41 um for ratio match"),
