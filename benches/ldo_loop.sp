@@ -29,9 +29,11 @@ vinject inject 0     dc 0 ac 1
 * operating point: at ff, 70 C and 1.45 V the direct Newton iteration gave up
 * after its default 100 steps and dynamic gmin stepping then landed on a false
 * state (VOUT 2.38 V above a 1.45 V supply, gate at 0 V; crossing table). The
-* direct iteration starts from the regulating state and may take 400 steps.
+* direct iteration starts from the regulating state and may take 1000 steps:
+* with the feed-forward's EN-low switches (MYO, MFO) in the LDO, 400 steps ran
+* out at ff, 70 C, 1.9 V and 20 uA, and gmin stepping found VOUT at -240 V.
 .nodeset v(VOUT)=1.2 v(FB)={vref} v(FBDIV)={vref}
-.option itl1=400
+.option itl1=1000
 
 .control
 set num_threads=1

@@ -41,5 +41,5 @@ Each cell is the row's worst figure at that crossing and signoff's verdict on it
 - **ldo_loop** gave no margin at ff_hot_1v45 (a false operating point with VOUT at 2.38 V) and stopped at ff_cold with 20 uA (an overflow inside res_xhigh_po). The bench was mended (failure log, Crossing corners) and the case is kept as the project row phase_margin_crossings, run in CI at fast with 1.45 and 1.9 V and 0 and 70 C.
 - **brownout** stopped at ss_hot on the same overflow; it now takes the pseudo-transient operating point, and every crossing meets ready_brownout.
 - **rect_eff** stopped at ss_rc_low on the schematic wrapper before the rectifier was drawn; on the extracted rectifier it runs (failure log). The four probes of the review of the first whole harvester, at 1.6 V and now extracted: ss at 0 C with res and cap low 15.57%, ff at 70 C with res and cap high 17.75%, ss at 70 C 15.98%, ff at 0 C 15.90% (before: 14.4, 14.4, 13.9 and 9.7% on the schematic).
-- **cold_start** holds its window at every crossing, but with 3 mV to spare at ss_hot (1.2571 V) and 16 mV at ff_rc_high (1.2441 V). Cause, from the cold_start deck with the LDO's inner nodes saved: about 115 us after release the limiter stops the store rising, the loop's offset that the rising store had held reverses, FB dips below the undershoot detector's threshold and its 2 uA pull-down on the pass gate lifts VOUT. Listed, not mended.
+- **cold_start** holds its window at every crossing, but with 3 mV to spare at ss_hot (1.2571 V) and 16 mV at ff_rc_high (1.2441 V). Cause, from the cold_start deck with the LDO's inner nodes saved: about 115 us after release the limiter stops the store rising, the loop's offset that the rising store had held reverses, FB dips below the undershoot detector's threshold and its 2 uA pull-down on the pass gate lifts VOUT. After the limiter's loop fix (commit e3108c5) it missed at ss_hot (1.2616 V on commit 238c84d). Waveforms showed that the offset came from the LDO's feed-forward node, left charged from before release; mended in the LDO (failure log, Crossing corners), with 1.2034 V at ss_hot and at most 1.2188 V (ss_rc_low) at the crossings on commit 2d7a2e3, and kept as the project row cold_start_crossings.
 - **limiter_dc** misses limiter_travel at every crossing, as at the specification's corners (pending row harvester:spec:limiter_travel). At ff_cold its 2 mA point lies at 1.958 V, above the 1.95 V clamp voltage; the clamp row still holds there, since the rectifier delivers about 0.1 mA at +3 dBm.
