@@ -125,7 +125,7 @@ Runs here: `make crossings BENCH=...` on the commits named in doc/crossings.md, 
 
 **rect_eff stopped at ss, 0 C with res and cap low ("timestep too small" at 4.9 ns, node xport.loss),** on the schematic wrapper of commit 44d7ef4 (estimated wire loads and well areas) with the match of that commit. A tighter reltol (1e-4) ran through, and so did a copy without the ten p-well junctions; the cause was not isolated further. After the rectifier was drawn, with the wrapper of R15 and the match redesigned on the extracted rectifier, the same corner runs (15.57%). Listed, not mended: if it comes back, the p-well junctions' forward-bias region is the first suspect.
 
-**cold_start missed at ss_hot: VOUT reached 1.2616 V, 122 us after release (schematic, commit 238c84d, run build/sim/base_sshot; 1.2496 V at ff_rc_high).** The cold_start deck with the LDO's inner nodes and device currents saved (schematic, outside CI, not committed) corrects the reading in the crossing table. Before release the store rises at about 10 mV/us, so CFF drives about 50 nA into the feed-forward node Y, more than its standing sink MYS (22 nA at ss_hot): Y rose to 0.67 V on its clamp MY, far above its working level (0.25 V), MA held MFF's gate FFG at ground, and MFF was cut off. After release the store rose at only 2.4 mV/us, so Y drained at the difference of MYS and the CFF current (about 10 nA into 5 pF) and reached its working level only near 285 us. Until then MPC2's 22.8 nA, which MFF should return, pulled the pass gate up unopposed. The rising store took about 12 nA of it (Cc times its slope) and the OTA sank the rest with FB 12.5 mV below VREF (VOUT 1.175 V), next to detector X's threshold (VREF - 13 mV). At the limiter's knee (258 us) the store stopped, so that 12 nA was gone too: FB fell further, X tripped at 263 us, and MN9B's 2 uA pulled the gate down within 1 us, lifting VOUT from 1.157 to 1.2613 V. The OTA's pull-up of about 20 nA into Cc then brought it down at 4 mV/us. At tt the run ends before the knee with FB at the same offset; at ss_cold Y stayed high too, but FB was only 1..2 mV low. Cause: nothing brings Y back to its working level once the store's fast rise before release has charged it. Fix: MYO holds Y, and MFO holds FFG, at ground while EN is low. At release the feed-forward starts below its working level, MA brings Y up to it within about 30 us at ss_hot, and MFF carries the standing current from then on. Both switches are off once EN is high. MYO alone did not do: with EN low FFG floated high, MFF pulled the pass gate towards the held Y against MUP with 1.5..5 uA, and at ss_cold the store stalled at 1.146 V without release (same deck, run build/sim/fixA_ss_cold). At ss_cold the store's rise after release still drives about as much into Y as MYS sinks, so there Y reaches its working level only near 275 us; FB stays within 2 mV of VREF. `signoff sim` of cold_start on commit 2d7a2e3 (schematic, outside CI): VOUT 1.2000..1.2012 V at tt, 1.1984..1.2006 V at ss_cold, 1.1997..1.2013 V at ff_hot (build/sim/after_cold_tt, after_cold_ss_cold, after_cold_ff_hot); at the crossings (`make crossings BENCH=cold_start`, build/crossings/cold_start/): ss_cold_1v9 1.1984..1.2006, ff_hot_1v45 1.1997..1.2013, ss_hot 1.1993..1.2034, ff_cold 1.1996..1.2001, ss_rc_low 1.1995..1.2188, ff_rc_high 1.1992..1.2009 V; EN never fell again. Before the fix, on commit 238c84d (same benches; build/dev run of that commit): 1.1713..1.1865 V at tt, 1.1905..1.2004 V at ss_cold, 1.1998..1.2098 V at ff_hot, 1.1992..1.1995 V at ss_rc_low, 1.1984..1.2496 V at ff_rc_high. At ss_rc_low the highest VOUT is now the end of the LDO's start (1.2188 V, 24 us after release, as READY rises): at release MFF now takes the charge that lifts Y to its working level from the pass gate, which probably hastens the start (not isolated in the time); 41 mV remain. LDO start in that bench 24.9 us at tt, 31.4 us at ss_cold, 17.9 us at ff_hot, and 27.1 us at ss_hot (123.0 us before the fix, VOUT having sat low while Y drained). The case is kept as the project row cold_start_crossings (slow, 0 and 70 C). The switches changed the direct operating point of the loop bench: at ff_hot, 70 C, 1.9 V and 20 uA its 400 steps ran out, and gmin stepping found VOUT at -240 V. The bench now allows 1000 steps, which finds the regulating state with the margin it had before (86.9 deg, build/dev run of the deck at 1000 steps; 86.9 deg on commit 238c84d). One point moved: at ff_hot, 0 C, 1.45 V and no load the margin is 68.9 deg (unity gain at 20.5 kHz) against 76.6 deg (12.3 kHz) on commit 238c84d (build/sim/after2_ldo_loop_ff_hot against a run of that commit). The operating point there differs slightly (D1 0.467 against 0.499 V, Y 0.308 against 0.291 V, VOUT 1.2008 against 1.1999 V, READY high in both), and with only one of the two switches the old point and margin come back. Whether this is a second state of the LDO or the solver's path was not found in the time; the row holds with 23.9 deg to spare.
+**cold_start missed at ss_hot: VOUT reached 1.2616 V, 122 us after release (schematic, commit 238c84d, run build/sim/base_sshot; 1.2496 V at ff_rc_high).** The cold_start deck with the LDO's inner nodes and device currents saved (schematic, outside CI, not committed) corrects the reading in the crossing table. Before release the store rises at about 10 mV/us, so CFF drives about 50 nA into the feed-forward node Y, more than its standing sink MYS (22 nA at ss_hot): Y rose to 0.67 V on its clamp MY, far above its working level (0.25 V), MA held MFF's gate FFG at ground, and MFF was cut off. After release the store rose at only 2.4 mV/us, so Y drained at the difference of MYS and the CFF current (about 10 nA into 5 pF) and reached its working level only near 285 us. Until then MPC2's 22.8 nA, which MFF should return, pulled the pass gate up unopposed. The rising store took about 12 nA of it (Cc times its slope) and the OTA sank the rest with FB 12.5 mV below VREF (VOUT 1.175 V), next to detector X's threshold (VREF - 13 mV). At the limiter's knee (258 us) the store stopped, so that 12 nA was gone too: FB fell further, X tripped at 263 us, and MN9B's 2 uA pulled the gate down within 1 us, lifting VOUT from 1.157 to 1.2613 V. The OTA's pull-up of about 20 nA into Cc then brought it down at 4 mV/us. At tt the run ends before the knee with FB at the same offset; at ss_cold Y stayed high too, but FB was only 1..2 mV low. Cause: nothing brings Y back to its working level once the store's fast rise before release has charged it. Fix: MYO holds Y, and MFO holds FFG, at ground while EN is low. At release the feed-forward starts below its working level, MA brings Y up to it within about 30 us at ss_hot, and MFF carries the standing current from then on. Both switches are off once EN is high. MYO alone did not do: with EN low FFG floated high, MFF pulled the pass gate towards the held Y against MUP with 1.5..5 uA, and at ss_cold the store stalled at 1.146 V without release (same deck, run build/sim/fixA_ss_cold). At ss_cold the store's rise after release still drives about as much into Y as MYS sinks, so there Y reaches its working level only near 275 us; FB stays within 2 mV of VREF. `signoff sim` of cold_start on commit 2d7a2e3 (schematic, outside CI): VOUT 1.2000..1.2012 V at tt, 1.1984..1.2006 V at ss_cold, 1.1997..1.2013 V at ff_hot (build/sim/after_cold_tt, after_cold_ss_cold, after_cold_ff_hot); at the crossings (`make crossings BENCH=cold_start`, build/crossings/cold_start/): ss_cold_1v9 1.1984..1.2006, ff_hot_1v45 1.1997..1.2013, ss_hot 1.1993..1.2034, ff_cold 1.1996..1.2001, ss_rc_low 1.1995..1.2188, ff_rc_high 1.1992..1.2009 V; EN never fell again. Before the fix, on commit 238c84d (same benches; build/dev run of that commit): 1.1713..1.1865 V at tt, 1.1905..1.2004 V at ss_cold, 1.1998..1.2098 V at ff_hot, 1.1992..1.1995 V at ss_rc_low, 1.1984..1.2496 V at ff_rc_high. At ss_rc_low the highest VOUT is now the end of the LDO's start (1.2188 V, 24 us after release, as READY rises): at release MFF now takes the charge that lifts Y to its working level from the pass gate, which probably hastens the start (not isolated in the time); 41 mV remain. LDO start in that bench 24.9 us at tt, 31.4 us at ss_cold, 17.9 us at ff_hot, and 27.1 us at ss_hot (123.0 us before the fix, VOUT having sat low while Y drained). The case is kept as the project row cold_start_crossings (slow, 0 and 70 C). The switches changed the direct operating point of the loop bench: at ff_hot, 70 C, 1.9 V and 20 uA its 400 steps ran out, and gmin stepping found VOUT at -240 V. The bench now allows 1000 steps, which finds the regulating state with the margin it had before (86.9 deg, build/dev run of the deck at 1000 steps; 86.9 deg on commit 238c84d). One point moved: at ff_hot, 0 C, 1.45 V and no load the margin is 68.9 deg (unity gain at 20.5 kHz) against 76.6 deg (12.3 kHz) on commit 238c84d (build/sim/after2_ldo_loop_ff_hot against a run of that commit). The operating point there differs slightly (D1 0.467 against 0.499 V, Y 0.308 against 0.291 V, VOUT 1.2008 against 1.1999 V, READY high in both), and with only one of the two switches the old point and margin come back. Whether this is a second state of the LDO or the solver's path was not found in the time; the row holds with 23.9 deg to spare. On commit 2d7a2e3 with the loop bench of commit 825cfa6 (schematic core, outside CI): the startup bench at tt gives an LDO start of 25.7 us and VOUT 1.1913..1.199 V (build/sim/after_startup_tt). Regulation gives 1.1729..1.2219 V at ff_hot, 1.1844..1.2176 V at ss_cold and 1.1805..1.2214 V at tt (build/sim/after_regulation_*). ldo_line gives 1.1831, 1.1841 and 1.1833 V, output_noise 137.5, 134.3 and 143.3 uVrms (tt, ss_cold, ff_hot), quiescent 2.656 uA at tt, and ready_brownout is met at all three corners.
 
 ## Run time
 
