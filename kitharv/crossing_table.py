@@ -17,9 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "crossings"
 CONFIGS = (ROOT / "signoff" / "harvester.toml", ROOT / "signoff" / "harvester.limits.toml")
 CORNERS = ("ss_cold_1v9", "ff_hot_1v45", "ss_hot", "ff_cold", "ss_rc_low", "ff_rc_high")
-# rows that reach the crossings from ff_hot by their own store voltage and
-# temperature: at a crossing corner they would cross again, so they are left out
-AT_FF_HOT_ONLY = ("phase_margin_crossings",)
+# rows that reach the crossings from a corner of the specification by their own
+# temperature and store voltage: at a crossing corner they would cross again,
+# so they are left out
+OWN_CROSSINGS = ("phase_margin_crossings", "limiter_travel_crossings",
+                 "limiter_peak_crossings", "cold_start_crossings")
 
 
 def row_names():
@@ -62,7 +64,7 @@ def table(benches):
                 continue
             for about, limit, worst, unit, status in read_table(path):
                 row = names.get(about, about)
-                if row in AT_FF_HOT_ONLY:
+                if row in OWN_CROSSINGS:
                     continue
                 key = (bench, row, limit, unit)
                 if key not in figures:

@@ -27,11 +27,14 @@ Each cell is the row's worst figure at that crossing and signoff's verdict on it
 | bias_start | bias_startup | at least 0.9, at most 1.1 |  | 1 met | 0.99995 met | 0.99999 met | 0.99987 met | 0.99999 met | 0.99973 met |
 | por_ramp | por_release | at most 1.45 | V | 1.3868 met | 1.3858 met | 1.3868 met | 1.3858 met | 1.3858 met | 1.3878 met |
 | por_ramp | por_gap | at least 60 | mV | 109.78 met | 106.78 met | 109.78 met | 106.78 met | 107.78 met | 109.78 met |
-| limiter_dc | limiter_onset | at least 1.5 | V | 1.7849 met | 1.5867 met | 1.6116 met | 1.8387 met | 1.791 met | 1.5871 met |
-| limiter_dc | limiter_travel | at most 60 | mV | 75.382 MISSED | 145.72 MISSED | 84.288 MISSED | 119.42 MISSED | 89.592 MISSED | 124.86 MISSED |
-| ldo_loop | phase_margin | at least 45 | deg | 75.063 met | 74.255 met | 75.249 met | 74.293 met | 77.336 met | 72.342 met |
-| ldo_line | ldo_line | at least 1.14 | V | 1.1841 met | 1.1833 met | 1.1842 met | 1.1836 met | 1.1832 met | 1.1832 met |
-| cold_start | cold_start | at least 1.14, at most 1.26 | V | 1.1867 met | 1.2118 met | 1.2571 met | 1.202 met | 1.1992 met | 1.2441 met |
+| limiter_dc | limiter_onset | at least 1.5 | V | 1.7339 met | 1.5735 met | 1.5573 met | 1.8101 met | 1.7626 met | 1.5369 met |
+| limiter_dc | limiter_travel | at most 60 | mV | 40.893 met | 52.79 met | 42.634 met | 48.121 met | 43.036 met | 52.187 met |
+| limiter_step | limiter_peak | at most 1.95 | V | 1.8486 met | 1.6422 met | 1.6395 met | 1.937 met | 1.8979 met | 1.6406 met |
+| limiter_step | limiter_ripple | at most 10 | mV | 1.578 met | 0.126 met | 0.044 met | 1.575 met | 1.421 met | 0.095 met |
+| limiter_loop | limiter_loop | at least 45 | deg | 56.239 met | 56.459 met | 54.506 met | 56.709 met | 45.728 met | 63.765 met |
+| ldo_loop | phase_margin | at least 45 | deg | 75.063 met | 74.256 met | 75.249 met | 74.293 met | 77.34 met | 72.345 met |
+| ldo_line | ldo_line | at least 1.14 | V | 1.1841 met | 1.1833 met | 1.1842 met | 1.1835 met | 1.1832 met | 1.1833 met |
+| cold_start | cold_start | at least 1.14, at most 1.26 | V | 1.1982 met | 1.2013 met | 1.2034 met | 1.1996 met | 1.2188 met | 1.199 met |
 | cold_start | cold_start_restarts | at most 0 |  | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
 | brownout | ready_brownout | at least 1 |  | 1 met | 1 met | 1 met | 1 met | 1 met | 1 met |
 | rect_eff | efficiency | at least 15 | % | 15.532 met | 17.594 met | 15.976 met | 15.897 met | 15.569 met | 17.753 met |
