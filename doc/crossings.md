@@ -3,8 +3,8 @@
 The specification's corners put slow with cold and fast with hot. Its ranges also allow the crossings below, each defined in signoff/crossings/crossings.toml; every block's shortest bench was run once at each of them, outside CI, with `signoff sim` and no mismatch samples:
 
 ```
-make crossings BENCH=bias_start    # and por_ramp, limiter_dc, ldo_loop, ldo_line, cold_start, brownout, rect_eff
-python3 -m kitharv.crossing_table bias_start por_ramp limiter_dc ldo_loop ldo_line cold_start brownout rect_eff
+make crossings BENCH=bias_start    # and por_ramp, limiter_dc, limiter_step, limiter_loop, ldo_loop, ldo_line, cold_start, brownout, rect_eff
+python3 -m kitharv.crossing_table bias_start por_ramp limiter_dc limiter_step limiter_loop ldo_loop ldo_line cold_start brownout rect_eff
 ```
 
 | crossing | process | temperature | store | res, cap |
@@ -20,7 +20,7 @@ The rectifier's efficiency is from its extracted netlist at 1.6 V; every other b
 
 ## Table
 
-Each cell is the row's worst figure at that crossing and signoff's verdict on it. Runs (2026-12-24, one run folder a bench and corner under build/crossings/): bias_start, por_ramp and limiter_dc on commit ba157cd; ldo_loop, ldo_line and cold_start on commit 0dcb95f (the LDO with its cold-start fix); brownout on commit 77be1d6; rect_eff on commit b0cc957 (extracted rectifier, the match designed on it).
+Each cell is the row's worst figure at that crossing and signoff's verdict on it. Runs: every bench on commit d9e0c78 (2026-12-24; the limiter with its lowered knee, the LDO with its feed-forward node held at release), one run folder a bench and corner under build/crossings/; rect_eff on the extracted rectifier and the match designed on it. The project rows that reach a crossing by their own temperature and store voltage (phase_margin_crossings, limiter_travel_crossings, limiter_peak_crossings, cold_start_crossings) are left out of the table: they run in CI.
 
 | bench | row | limit | unit | ss_cold_1v9 | ff_hot_1v45 | ss_hot | ff_cold | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|---|
@@ -41,8 +41,10 @@ Each cell is the row's worst figure at that crossing and signoff's verdict on it
 
 ## What the crossings found
 
-- **ldo_loop** gave no margin at ff_hot_1v45 (a false operating point with VOUT at 2.38 V) and stopped at ff_cold with 20 uA (an overflow inside res_xhigh_po). The bench was mended (failure log, Crossing corners) and the case is kept as the project row phase_margin_crossings, run in CI at fast with 1.45 and 1.9 V and 0 and 70 C.
-- **brownout** stopped at ss_hot on the same overflow; it now takes the pseudo-transient operating point, and every crossing meets ready_brownout.
-- **rect_eff** stopped at ss_rc_low on the schematic wrapper before the rectifier was drawn; on the extracted rectifier it runs (failure log). The four probes of the review of the first whole harvester, at 1.6 V and now extracted: ss at 0 C with res and cap low 15.57%, ff at 70 C with res and cap high 17.75%, ss at 70 C 15.98%, ff at 0 C 15.90% (before: 14.4, 14.4, 13.9 and 9.7% on the schematic).
-- **cold_start** holds its window at every crossing, but with 3 mV to spare at ss_hot (1.2571 V) and 16 mV at ff_rc_high (1.2441 V). Cause, from the cold_start deck with the LDO's inner nodes saved: about 115 us after release the limiter stops the store rising, the loop's offset that the rising store had held reverses, FB dips below the undershoot detector's threshold and its 2 uA pull-down on the pass gate lifts VOUT. After the limiter's loop fix (commit e3108c5) it missed at ss_hot (1.2616 V on commit 238c84d). Waveforms showed that the offset came from the LDO's feed-forward node, left charged from before release; mended in the LDO (failure log, Crossing corners), with 1.2034 V at ss_hot and at most 1.2188 V (ss_rc_low) at the crossings on commit 2d7a2e3, and kept as the project row cold_start_crossings.
-- **limiter_dc** misses limiter_travel at every crossing, as at the specification's corners (pending row harvester:spec:limiter_travel). At ff_cold its 2 mA point lies at 1.958 V, above the 1.95 V clamp voltage; the clamp row still holds there, since the rectifier delivers about 0.1 mA at +3 dBm.
+Every row holds at every crossing on the final design. On the way there the crossings found the following; each is in the failure log (section Crossing corners) with its cause and fix.
+
+- **ldo_loop** gave no margin at ff_hot_1v45 (a false operating point with VOUT at 2.38 V) and stopped at ff_cold with 20 uA (an overflow inside res_xhigh_po). The bench was mended and the case is kept as the project row phase_margin_crossings (fast, 1.45 and 1.9 V, 0 and 70 C).
+- **brownout** stopped at ss_hot on the same overflow; it now takes the pseudo-transient operating point.
+- **rect_eff** stopped at ss_rc_low on the schematic wrapper before the rectifier was drawn; on the extracted rectifier it runs. The four probes of the review of the first whole harvester, at 1.6 V and now extracted: ss at 0 C with res and cap low 15.57%, ff at 70 C with res and cap high 17.75%, ss at 70 C 15.98%, ff at 0 C 15.90% (before: 14.4, 14.4, 13.9 and 9.7% on the schematic).
+- **limiter_step** missed limiter_peak at ff_cold (2.0165 V, and 2.0099 V with the limiter before), and limiter_dc and limiter_loop read false states of the bias's start latch there and at ss_rc_low. The limiter benches now start the bias running, and the limiter's knee sits about 60 mV lower (wider sense pair): 1.937 V peak and 48.1 mV travel at ff_cold. Kept as the project rows limiter_peak_crossings and limiter_travel_crossings (fast at 0 and 70 C). limiter_loop is least at ss_rc_low: 45.7 deg, met with little to spare.
+- **cold_start** missed at ss_hot (1.2616 V): charge left on the LDO's feed-forward node before release held an offset that the limiter's knee released late in the start. That node and its cascode gate are now held low while EN is low: 1.2034 V at ss_hot. Kept as the project row cold_start_crossings (slow at 0 and 70 C). The highest figure is now 1.2188 V at ss_rc_low, at the end of the LDO's start; its cause was not isolated.
