@@ -18,7 +18,7 @@ The plan was read against the specification before any circuit existed, by readi
    * - R1. The limiter's knee cannot fit its window between 1.5 V (surplus at ff_hot) and 1.95 V (clamp at ss_cold).
      - Surplus or clamp lost at one corner.
      - Two long PMOS set the knee against a bias-current sink, with a gain stage driving the shunt.
-     - limiter_dc at every corner (rows limiter_onset, limiter_travel); rows clamp and surplus. Window closed in run CI-1. Travel of 75..146 mV in run CI-2 is now 41.0..53.4 mV (limiter_dc at tt, ss_cold and ff_hot with ``signoff sim``, outside CI).
+     - limiter_dc at every corner (rows limiter_onset, limiter_travel); rows clamp and surplus. Window closed in run CI-1. Travel of 75..146 mV in run CI-2 is 40.9..52.8 mV in run CI-5; the crossing table (doc/crossings.md) lowered the knee by about 60 mV so that the peak holds at fast and 0 C (rows limiter_peak_crossings, limiter_travel_crossings).
    * - R2. The LDO's start is slew-limited, and the startup bench ended too early.
      - Settling row lost.
      - A shaped start boost on the pass gate; the startup bench runs through the start to regulation.
@@ -112,7 +112,7 @@ Held on the design as built, from its netlists and short runs of single benches 
    * - R13. CI over its aim; the startup bench alone took 2220..3574 s.
      - CI does not land on a slower or 2-core machine.
      - Startup from 1.38 V for 42 us instead of 1.32 V for 60 us, at gear T/20; regulation at gear T/30. The core's cost was profiled at 1.13 ms a step, 73% of it device evaluation at 2.95 Newton iterations a step, so it cannot be cut without removing devices.
-     - Run times in the README from run CI-3: 1684 s of wall time on 8 cores and 4276 s of CPU in all (budgets 30 and 90 minutes); startup 1264 s, over its 15 minutes after three recorded attempts (pending row startup_cpu).
+     - Run times in the README from run CI-5: 1620 s of wall time on 8 cores and 4462 s of CPU in all (budgets 30 and 90 minutes); startup 1294 s, over its 15 minutes after three recorded attempts (pending row startup_cpu).
    * - R14. No fixed match serves the corners: the input susceptance spread 2.46..2.95 mS, 2.3 times the conductance.
      - Efficiency below 15% at ss_cold and ff_hot.
      - Diodes cut to one 10 um finger, 1.6 pF coupling and 3.2 pF hold capacitors with the coupling capacitors' bottom plates on RF: susceptance 1.54..1.80 mS on the schematic, a spread of 1.2 times the conductance. The match (kitharv.match) maximises the lowest efficiency over tt, ss_cold, ff_hot and the ss/70 C and ff/0 C crossings, designed on the extracted rectifier: series 67.6 nH, no shunt part. The 17% aim at ss_cold is not reached (15.5% extracted).

@@ -13,45 +13,49 @@ Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wirele
 
 ## Results
 
-The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-3: `.ci/run` on a clean clone of commit f4a8304 on 2026-12-24, which ended SIGNOFF OPEN for signoff/harvester.toml (every miss on the pending list) and SIGNOFF PASS for signoff/rectifier.toml, and exited 0. The rectifier is drawn: every bench that holds it simulates its extraction (Magic, capacitance only) inside the well wrapper of R15. The limiter, bias, POR and LDO are schematics. The Python model does not exist yet.
+The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-5: `.ci/run` on a clean clone of commit 3bc2953 on 2026-12-24, which ended SIGNOFF OPEN for signoff/harvester.toml (every miss on the pending list) and SIGNOFF PASS for signoff/rectifier.toml, and exited 0. The rectifier is drawn: every bench that holds it simulates its extraction (Magic, capacitance only) inside the well wrapper of R15. The limiter, bias, POR and LDO are schematics. The Python model does not exist yet.
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
 | efficiency | >= 15 % | 15.53 % (17.38 at tt, 17.59 at ff_hot) | ss_cold | extracted rectifier |
-| surplus | > 0 uA | 2.73 uA (3.48 at tt, 2.74 at ss_cold) | ff_hot | extracted rectifier, schematic core |
-| surplus_mismatch | > 0 uA | 2.63 uA, every one of 16 samples a figure | ss_cold, sample 8 | extracted rectifier, schematic core |
-| regulation | 1.14..1.26 V | 1.1755..1.2220 V | ff_hot, from 1.9 V | extracted rectifier, schematic core |
-| clamp | > 0 uA | 5182 uA | ss_cold | extracted rectifier, schematic core |
+| surplus | > 0 uA | 2.76 uA (3.50 at tt) | ss_cold | extracted rectifier, schematic core |
+| surplus_mismatch | > 0 uA | 2.69 uA, every one of 16 samples a figure | ss_cold, sample 5 | extracted rectifier, schematic core |
+| regulation | 1.14..1.26 V | 1.1666..1.2211 V | ff_hot, from 1.9 V | extracted rectifier, schematic core |
+| clamp | > 0 uA | 9305 uA | ss_cold | extracted rectifier, schematic core |
 | phase_margin | >= 45 deg | 72.2 deg | ff_hot, 0 uA | schematic |
-| quiescent | <= 5 uA | 2.79 uA | tt | schematic |
-| harvest_typical | 1.14..1.26 V | 1.1901..1.1989 V | tt | extracted rectifier, schematic core |
+| quiescent | <= 5 uA | 2.76 uA | tt | schematic |
+| harvest_typical | 1.14..1.26 V | 1.1913..1.1991 V | tt | extracted rectifier, schematic core |
 | bias_startup | 0.9..1.1 | 0.9997 | ss_cold | schematic |
 | settling, model_agreement, sensitivity | | model not built; pending | | |
 | output_noise (stretch) | <= 150 uVrms | 143.3 uVrms (see Noise) | ff_hot | schematic, .noise estimate |
 | conventional_diode (comparison) | none | -21.6 % | tt | schematic, with the drawn rectifier's well areas and wire loads |
-| limiter_onset | >= 1.5 V | 1.587 V | ff_hot | schematic |
-| limiter_travel | <= 60 mV | 146 mV (75 at ss_cold); missed, pending | ff_hot | schematic |
-| limiter_peak | <= 1.95 V | 1.901 V | ss_cold | schematic |
-| limiter_ripple | <= 10 mV | 3.2 mV | ss_cold | schematic |
+| limiter_onset | >= 1.5 V | 1.574 V (1.734 at ss_cold) | ff_hot | schematic |
+| limiter_travel | <= 60 mV | 52.8 mV (40.9 at ss_cold) | ff_hot | schematic |
+| limiter_peak | <= 1.95 V | 1.849 V | ss_cold | schematic |
+| limiter_ripple | <= 10 mV | 1.58 mV | ss_cold | schematic |
+| limiter_loop | >= 45 deg | 56.2 deg, 1 uA to 2 mA | ss_cold | schematic |
+| limiter_peak_crossings | <= 1.95 V | 1.937 V | ff, 0 C | schematic |
+| limiter_travel_crossings | <= 60 mV | 52.8 mV | ff, 70 C | schematic |
 | ldo_line | >= 1.14 V | 1.183 V | tt | schematic |
 | ready_brownout | 1 | 1 | every corner | schematic |
-| cold_start | 1.14..1.26 V | 1.1867..1.2118 V | ss_cold, ff_hot | schematic |
+| cold_start | 1.14..1.26 V | 1.1982..1.2013 V | ss_cold, ff_hot | schematic |
+| cold_start_crossings | 1.14..1.26 V | 1.2034 V | ss, 70 C | schematic |
 | cold_start_restarts | 0 | 0 | every corner | schematic |
 | por_release | <= 1.45 V | 1.387 V | tt | schematic |
 | por_release_mismatch | <= 1.45 V | 1.404 V over 16 samples | ss_cold, sample 15 | schematic |
 | por_gap | >= 60 mV | 106.8 mV | ff_hot | schematic |
-| ldo_start | <= 30 us | 26.1 us | tt | extracted rectifier, schematic core |
-| phase_margin_crossings | >= 45 deg | 72.2 deg | ff, 70 C, 1.9 V, 0 uA | schematic |
+| ldo_start | <= 30 us | 25.7 us | tt | extracted rectifier, schematic core |
+| phase_margin_crossings | >= 45 deg | 68.9 deg | ff, 0 C, 1.45 V, 0 uA | schematic |
 
-The drawn rectifier's own configuration, signoff/rectifier.toml, passed in run CI-3: KLayout's and Magic's DRC with no error, LVS matched by netgen, capacitance extracted, and its efficiency row on the extracted netlist at every corner (the same figures as the first row).
+The drawn rectifier's own configuration, signoff/rectifier.toml, passed in run CI-5: KLayout's and Magic's DRC with no error, LVS matched by netgen, capacitance extracted, and its efficiency row on the extracted netlist at every corner (the same figures as the first row).
 
-All five planted faults were caught in run CI-3. In signoff/harvester.toml: the Miller capacitor moved to ground fails phase_margin, and the POR's outputs swapped leave the surplus row without a figure. In signoff/rectifier.toml: the deep n-well drawn one device short fails LVS, the n-well's taps left out fail Magic's DRC, and the deep n-well's tie to VSTORE cut in metal, which DRC and LVS cannot see (pending row dnwell_tie), fails the well wrapper's test.
+All five planted faults were caught in run CI-5. In signoff/harvester.toml: the Miller capacitor moved to ground fails phase_margin, and the POR's outputs swapped leave the surplus row without a figure. In signoff/rectifier.toml: the deep n-well drawn one device short fails LVS, the n-well's taps left out fail Magic's DRC, and the deep n-well's tie to VSTORE cut in metal, which DRC and LVS cannot see (pending row dnwell_tie), fails the well wrapper's test.
 
-The bulk-to-gate-drain connection gives 17.4 % end to end at tt where the same array with source-tied bodies gives -21.6 % (run CI-3; that array exists only as a schematic, with the drawn rectifier's well areas and extracted wire loads): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
+The bulk-to-gate-drain connection gives 17.4 % end to end at tt where the same array with source-tied bodies gives -21.6 % (run CI-5; that array exists only as a schematic, with the drawn rectifier's well areas and extracted wire loads): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
 
 ## Main function
 
-The startup bench runs the whole harvester at tt, -10 dBm and 5 uA, with the rectifier extracted and the power core on transistors, from VSTORE = 1.38 V with the stage nodes preset and the POR in reset, for 42 us. VOUT's lowest value is taken over the last 10 us of the run and its highest over everything after release. In run CI-3 the POR released at 1.5 us, VOUT held its window from 26.1 us later, it stayed within 1.190..1.199 V over the last 10 us, its highest value after release was 1.199 V, VSTORE sagged 7 mV after release, and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: in run CI-3 VOUT stayed within 1.1867..1.2118 V after release at every corner, and EN never fell again.
+The startup bench runs the whole harvester at tt, -10 dBm and 5 uA, with the rectifier extracted and the power core on transistors, from VSTORE = 1.38 V with the stage nodes preset and the POR in reset, for 42 us. VOUT's lowest value is taken over the last 10 us of the run and its highest over everything after release. In run CI-5 the POR released at 1.5 us, VOUT held its window from 25.7 us later, it stayed within 1.191..1.199 V over the last 10 us, its highest value after release was 1.199 V, and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: in run CI-5 VOUT stayed within 1.1982..1.2013 V after release at every corner, and EN never fell again.
 
 ## Layout
 
@@ -110,30 +114,30 @@ The power core sets the cost of a step. A 100-cycle run of the surplus deck at t
 | LDO start after release (us) | 25.1 | 24.9 | 25.3 |
 | run time (s) | 1754 | 2340 | 1258 |
 
-Trap at T/20 gives the same figures but is slower, so the bench runs at gear T/20. Gear's damping reads the rectifier current about 17% low at that step, which only makes the start harder: VOUT and the start time are the LDO's. At 1264 s in run CI-3 it is still over its 15 minute budget (pending row startup_cpu, three attempts in the failure log).
+Trap at T/20 gives the same figures but is slower, so the bench runs at gear T/20. Gear's damping reads the rectifier current about 17% low at that step, which only makes the start harder: VOUT and the start time are the LDO's. At 1294 s in run CI-5 it is still over its 15 minute budget (pending row startup_cpu, three attempts in the failure log).
 
 ## Bench run times
 
-Each run is one ngspice thread. The times below are the wall time of each run in run CI-3, from its run folders' files, with up to eight runs side by side on eight cores (and three runs of a helper's work beside them), so they are close to CPU time or above it. Run CI-3 took 1684 s of wall time in all, and its processes added up to 4276 s of CPU (user and system, from /usr/bin/time around `.ci/run`): 71 minutes, against the 90 minute budget that lets CI land on two cores.
+Each run is one ngspice thread. The times below are the wall time of each run in run CI-5, from its run folders' files, with up to eight runs side by side on eight cores, so they are close to CPU time or above it. Run CI-5 took 1620 s of wall time in all, and its processes added up to 4462 s of CPU (user and system, from /usr/bin/time around `.ci/run`): 74 minutes, against the 90 minute budget that lets CI land on two cores.
 
 | bench | time of one run |
 |---|---|
-| startup | 1264 s (42 us of simulated time at gear T/20); over its 15 minute budget, pending |
-| regulation | 208..232 s for each corner and start voltage |
-| surplus | 86..126 s, for the nominal run and each mismatch sample |
-| brownout | 30..31 s |
-| cold_start | 24..25 s |
-| quiescent | 20 s |
-| clamp | 13..14 s |
-| ldo_line | 9..11 s |
-| rect_eff, rect_conv | 3..7 s |
-| limiter_dc, por_ramp, limiter_step, ldo_loop, ldo_noise, bias_start | 3 s or less |
+| startup | 1294 s (42 us of simulated time at gear T/20); over its 15 minute budget, pending |
+| regulation | 206..229 s for each corner and start voltage |
+| surplus | 59..68 s, for the nominal run and each mismatch sample |
+| brownout | 33..34 s |
+| cold_start | 27..33 s |
+| quiescent | 21 s |
+| clamp | 11..14 s |
+| ldo_line | 9..10 s |
+| rect_eff, rect_conv | 3..5 s |
+| limiter_loop, limiter_dc, por_ramp, limiter_step, ldo_noise, bias_start, ldo_loop | 4 s or less |
 
-signoff/rectifier.toml (DRC, LVS, extraction, its efficiency row and three layout faults) took under a minute, and the fault reruns of signoff/harvester.toml 64 s.
+signoff/rectifier.toml (DRC, LVS, extraction, its efficiency row and three layout faults) took under a minute, and the fault reruns of signoff/harvester.toml about 70 s.
 
 ## Noise
 
-The output noise is a .noise estimate. ngspice's res_xhigh_po model is almost silent: a one-resistor .noise run at 27 C, made outside CI while the LDO was sized and not committed, gave 1.5 nV/rtHz for 200 kohm where 4kTR gives 57.6 nV/rtHz, so the figure leaves out the divider's thermal noise; worked out by hand (115 nV/rtHz at VOUT over a closed-loop band of about 14 kHz) it adds about 14 uVrms in quadrature, which takes the ff_hot figure of run CI-3 (143.3 uVrms) to about 144 uVrms.
+The output noise is a .noise estimate. ngspice's res_xhigh_po model is almost silent: a one-resistor .noise run at 27 C, made outside CI while the LDO was sized and not committed, gave 1.5 nV/rtHz for 200 kohm where 4kTR gives 57.6 nV/rtHz, so the figure leaves out the divider's thermal noise; worked out by hand (115 nV/rtHz at VOUT over a closed-loop band of about 14 kHz) it adds about 14 uVrms in quadrature, which takes the ff_hot figure of run CI-5 (143.3 uVrms) to about 144 uVrms.
 
 ## Documents
 
