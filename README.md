@@ -63,7 +63,7 @@ The rectifier is drawn by layout/rectifier.tcl (Magic, the kit's device generato
 
 ![rectifier layout](doc/rectifier_layout.png)
 
-Magic's extraction (`make extract`, signoff extract) gives 88.5 fF from RF to GND, most of it the coupling MIMs' bottom plates over the substrate, and 7.8 fF from N1 to VSTORE. It also counts the metal3 to metal4 overlap inside each MIM (about 76 fF on a coupling MIM and 144 fF on a hold MIM) on top of the MIM's model; taking those entries out moved the efficiency by 0.02 points or less in a scratch run made while the layout was drawn, so they stay. Magic gives the wells only linear capacitance (0.12 fF/um2 of p-well to the deep n-well, and of deep n-well to the substrate) and no junction diodes. spice/rectifier_wells.spice therefore adds the kit's junctions with the drawn areas and perimeters and takes Magic's linear terms out again with equal negative capacitors, so each well is counted once with the kit's voltage dependence (design review R15); tests/test_rectifier_wells.py checks the wrapper against the drawn GDS and the total well capacitance at N1 against the kit's junction.
+Magic's extraction (`make extract`, which runs `signoff extract`; read from build/extracted/rectifier.spice of run CI-5, the same as on commit b0cc957) gives 88.5 fF from RF to GND, most of it the coupling MIMs' bottom plates over the substrate, and 7.8 fF from N1 to VSTORE. It also counts the metal3 to metal4 overlap inside each MIM (about 76 fF on a coupling MIM and 144 fF on a hold MIM) on top of the MIM's model; taking those entries out moved the efficiency by 0.02 points or less in a scratch run made while the layout was drawn, so they stay. Magic gives the wells only linear capacitance (0.12 fF/um2 of p-well to the deep n-well, and of deep n-well to the substrate) and no junction diodes. spice/rectifier_wells.spice therefore adds the kit's junctions with the drawn areas and perimeters and takes Magic's linear terms out again with equal negative capacitors, so each well is counted once with the kit's voltage dependence (design review R15); tests/test_rectifier_wells.py checks the wrapper against the drawn GDS and the total well capacitance at N1 against the kit's junction.
 
 ## Use
 
