@@ -37,6 +37,8 @@ vinject inject 0     dc 0 ac 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 echo vout_dc_v = $&v(vout)
 * a margin is only the LDO's where the operating point regulates
@@ -53,6 +55,7 @@ ac dec 40 1 100meg
 let loop  = -v(fbdiv)/v(fb)
 let gain  = db(loop)
 let phase = 180/pi*cph(loop)
+wrdata ldo_loop.txt gain phase
 meas ac dc_gain_db find gain at=1
 meas ac phase_low_deg find phase at=1
 meas ac ugf_hz when gain=0 fall=1

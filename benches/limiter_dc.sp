@@ -27,10 +27,13 @@ xlimiter VSTORE IB 0 limiter
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 optran 0 0 0 10n 60u 40u
 save VSTORE vsense#branch
 run
 let ilimit = i(vsense)
+wrdata limiter_dc.txt v(VSTORE) ilimit
 meas tran onset find v(VSTORE) when ilimit=1u
 let onset_v = onset
 meas tran i_1v6_a find ilimit when v(VSTORE)=1.6
