@@ -4,191 +4,254 @@ K {}
 V {}
 S {}
 E {}
-T {bias.sch  beta multiplier, K=4, with static start-up latch  (typed out by xschem/gen_bias.py)} -400 -1000 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -400 -640 0 0 {name=p_VSTORE lab=VSTORE}
-C {devices/opin.sym} -400 -620 0 0 {name=p_IB_LDO lab=IB_LDO}
-C {devices/opin.sym} -400 -600 0 0 {name=p_IB_POR lab=IB_POR}
-C {devices/opin.sym} -400 -580 0 0 {name=p_IB_LIM lab=IB_LIM}
-C {devices/iopin.sym} -400 -560 0 0 {name=p_GND lab=GND}
-T {core  I = n Vt ln4 / R, about 100 nA a branch} 0 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -560 0 0 {name=M3 L=4 W=16 nf=1 mult=1
+T {==================================================================
+bias.sch  beta multiplier, K=4, with static start-up latch
+==================================================================} -420 -820 0 0 0.3 0.3 {}
+T {typed out by xschem/gen_bias.py from its device table} -420 -725 0 0 0.2 0.2 {}
+T {core  I = n Vt ln4 / R, about 100 nA a branch} 880 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -400 0 0 {name=M3 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 60 -530 0 0 {name=l1 lab=VP}
-C {devices/lab_pin.sym} 20 -560 0 0 {name=l2 lab=VP}
-C {devices/lab_pin.sym} 60 -590 0 0 {name=l3 lab=VSTORE}
-C {devices/lab_pin.sym} 60 -560 0 0 {name=l4 lab=VSTORE}
-T {W=16 L=4  lvt: Vsg 0.55 V at ss_cold, fits 0.9 V} 85 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -400 0 0 {name=M4 L=4 W=16 nf=1 mult=1
+T {W=16 L=4  lvt: Vsg 0.55 V at
+ss_cold, fits 0.9 V} 1220 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 1 {name=M4 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 60 -370 0 0 {name=l5 lab=VN}
-C {devices/lab_pin.sym} 20 -400 0 0 {name=l6 lab=VP}
-C {devices/lab_pin.sym} 60 -430 0 0 {name=l7 lab=VSTORE}
-C {devices/lab_pin.sym} 60 -400 0 0 {name=l8 lab=VSTORE}
-T {W=16 L=4  copy of M3, long for low CLM} 85 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 -240 0 0 {name=M1 L=4 W=16 nf=1 mult=1
+T {W=16 L=4  copy of M3,
+long for low CLM} 740 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 1 {name=M1 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 60 -270 0 0 {name=l9 lab=VN}
-C {devices/lab_pin.sym} 20 -240 0 0 {name=l10 lab=VN}
-C {devices/lab_pin.sym} 60 -210 0 0 {name=l11 lab=GND}
-C {devices/lab_pin.sym} 60 -240 0 0 {name=l12 lab=GND}
-T {W=16 L=4  unit: 100 nA in weak inversion} 85 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 -80 0 0 {name=M2A L=4 W=16 nf=1 mult=1
+T {W=16 L=4  unit: 100
+nA in weak inversion} 950 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=M2A L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 60 -110 0 0 {name=l13 lab=VP}
-C {devices/lab_pin.sym} 20 -80 0 0 {name=l14 lab=VN}
-C {devices/lab_pin.sym} 60 -50 0 0 {name=l15 lab=SOURCE}
-C {devices/lab_pin.sym} 60 -80 0 0 {name=l16 lab=GND}
-T {K=4: four unit copies} 85 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M2B L=4 W=16 nf=1 mult=1
+T {K=4: four unit copies} 1240 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 -100 0 0 {name=M2B L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -110 0 0 {name=l17 lab=VP}
-C {devices/lab_pin.sym} 280 -80 0 0 {name=l18 lab=VN}
-C {devices/lab_pin.sym} 320 -50 0 0 {name=l19 lab=SOURCE}
-C {devices/lab_pin.sym} 320 -80 0 0 {name=l20 lab=GND}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -80 0 0 {name=M2C L=4 W=16 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -100 0 0 {name=M2C L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -110 0 0 {name=l21 lab=VP}
-C {devices/lab_pin.sym} 540 -80 0 0 {name=l22 lab=VN}
-C {devices/lab_pin.sym} 580 -50 0 0 {name=l23 lab=SOURCE}
-C {devices/lab_pin.sym} 580 -80 0 0 {name=l24 lab=GND}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -80 0 0 {name=M2D L=4 W=16 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -100 0 0 {name=M2D L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -110 0 0 {name=l25 lab=VP}
-C {devices/lab_pin.sym} 800 -80 0 0 {name=l26 lab=VN}
-C {devices/lab_pin.sym} 840 -50 0 0 {name=l27 lab=SOURCE}
-C {devices/lab_pin.sym} 840 -80 0 0 {name=l28 lab=GND}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 40 80 0 0 {name=R1 L=160 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 40 50 0 0 {name=l29 lab=SOURCE}
-C {devices/lab_pin.sym} 40 110 0 0 {name=l30 lab=GND}
-C {devices/lab_pin.sym} 20 80 0 0 {name=l31 lab=GND}
-T {W=0.69 L=160  470 kohm sets 100 nA, 47 mV drop} 70 60 0 0 0.2 0.2 {}
-T {outputs  100 nA sinks} 0 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 260 0 0 {name=MOUT1 L=4 W=16 nf=1 mult=1
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1300 100 0 0 {name=R1 L=160 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+T {W=0.69 L=160  470 kohm sets 100
+nA, 47 mV drop} 1440 80 0 0 0.2 0.2 {}
+T {outputs  100 nA sinks} 2050 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 100 0 0 {name=MOUT1 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 60 230 0 0 {name=l32 lab=IB_LDO}
-C {devices/lab_pin.sym} 20 260 0 0 {name=l33 lab=VN}
-C {devices/lab_pin.sym} 60 290 0 0 {name=l34 lab=GND}
-C {devices/lab_pin.sym} 60 260 0 0 {name=l35 lab=GND}
-T {unit copy of M1; L=4 for output resistance} 85 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=MOUT2 L=4 W=16 nf=1 mult=1
+T {unit copy of M1; L=4 for output
+resistance} 2050 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2310 100 0 0 {name=MOUT2 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l36 lab=IB_POR}
-C {devices/lab_pin.sym} 280 260 0 0 {name=l37 lab=VN}
-C {devices/lab_pin.sym} 320 290 0 0 {name=l38 lab=GND}
-C {devices/lab_pin.sym} 320 260 0 0 {name=l39 lab=GND}
-C {sky130_fd_pr/nfet_01v8.sym} 560 260 0 0 {name=MOUT3 L=4 W=16 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2570 100 0 0 {name=MOUT3 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 230 0 0 {name=l40 lab=IB_LIM}
-C {devices/lab_pin.sym} 540 260 0 0 {name=l41 lab=VN}
-C {devices/lab_pin.sym} 580 290 0 0 {name=l42 lab=GND}
-C {devices/lab_pin.sym} 580 260 0 0 {name=l43 lab=GND}
-T {start-up latch  no static current once running} 1100 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -600 0 0 {name=MLIM L=8 W=0.42 nf=1 mult=1
+T {start-up latch  no static current once running} -200 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 1 {name=MLIM L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -570 0 0 {name=l44 lab=LIMIT}
-C {devices/lab_pin.sym} 1120 -600 0 0 {name=l45 lab=VN}
-C {devices/lab_pin.sym} 1160 -630 0 0 {name=l46 lab=VSTORE}
-C {devices/lab_pin.sym} 1160 -600 0 0 {name=l47 lab=VSTORE}
-T {W=0.42 L=8  limits pull-up; gate on VN weakens it as the core starts} 1185 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -460 0 0 {name=MPU2 L=0.5 W=0.42 nf=1 mult=1
+T {W=0.42 L=8  limits pull-up; gate
+on VN weakens it as the core
+starts} -224 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -280 0 1 {name=MPU2 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -430 0 0 {name=l48 lab=STACK}
-C {devices/lab_pin.sym} 1120 -460 0 0 {name=l49 lab=RUNNING}
-C {devices/lab_pin.sym} 1160 -490 0 0 {name=l50 lab=LIMIT}
-C {devices/lab_pin.sym} 1160 -460 0 0 {name=l51 lab=VSTORE}
-T {W=0.42 L=0.5  lvt: wins the race at power-up} 1185 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -320 0 0 {name=MPU1 L=0.5 W=0.42 nf=1 mult=1
+T {W=0.42 L=0.5  lvt: wins the race
+at power-up} -224 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -160 0 1 {name=MPU1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -290 0 0 {name=l52 lab=START}
-C {devices/lab_pin.sym} 1120 -320 0 0 {name=l53 lab=RUNNING}
-C {devices/lab_pin.sym} 1160 -350 0 0 {name=l54 lab=STACK}
-C {devices/lab_pin.sym} 1160 -320 0 0 {name=l55 lab=VSTORE}
-T {stacked pair cuts leakage to 3 nA at ff_hot} 1185 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -160 0 0 {name=MSENSE1 L=4 W=16 nf=1 mult=1
+T {stacked pair cuts leakage to 3 nA
+at ff_hot} -224 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 1 {name=MSENSE1 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -190 0 0 {name=l56 lab=START}
-C {devices/lab_pin.sym} 1120 -160 0 0 {name=l57 lab=VN}
-C {devices/lab_pin.sym} 1160 -130 0 0 {name=l58 lab=GND}
-C {devices/lab_pin.sym} 1160 -160 0 0 {name=l59 lab=GND}
-T {two unit copies: core current pulls START low} 1185 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -160 0 0 {name=MSENSE2 L=4 W=16 nf=1 mult=1
+T {two unit copies: core current
+pulls START low} -150 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 1 {name=MSENSE2 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -190 0 0 {name=l60 lab=START}
-C {devices/lab_pin.sym} 1380 -160 0 0 {name=l61 lab=VN}
-C {devices/lab_pin.sym} 1420 -130 0 0 {name=l62 lab=GND}
-C {devices/lab_pin.sym} 1420 -160 0 0 {name=l63 lab=GND}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -460 0 0 {name=MINVP L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 -230 0 0 {name=MINVP L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -430 0 0 {name=l64 lab=RUNNING}
-C {devices/lab_pin.sym} 1680 -460 0 0 {name=l65 lab=START}
-C {devices/lab_pin.sym} 1720 -490 0 0 {name=l66 lab=VSTORE}
-C {devices/lab_pin.sym} 1720 -460 0 0 {name=l67 lab=VSTORE}
-T {W=0.42 L=4  regular Vth 1 V: slow to raise RUNNING} 1745 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -320 0 0 {name=MINVN L=0.15 W=2 nf=1 mult=1
+T {W=0.42 L=4  regular Vth 1
+V: slow to raise RUNNING} 470 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -10 0 0 {name=MINVN L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -350 0 0 {name=l68 lab=RUNNING}
-C {devices/lab_pin.sym} 1680 -320 0 0 {name=l69 lab=START}
-C {devices/lab_pin.sym} 1720 -290 0 0 {name=l70 lab=GND}
-C {devices/lab_pin.sym} 1720 -320 0 0 {name=l71 lab=GND}
-T {W=2 L=0.15  low trip point} 1745 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -600 0 0 {name=MINJ L=1 W=1 nf=1 mult=1
+T {W=2 L=0.15  low trip point} 450 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MINJ L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -570 0 0 {name=l72 lab=VN}
-C {devices/lab_pin.sym} 1680 -600 0 0 {name=l73 lab=RUNNING}
-C {devices/lab_pin.sym} 1720 -630 0 0 {name=l74 lab=VSTORE}
-C {devices/lab_pin.sym} 1720 -600 0 0 {name=l75 lab=VSTORE}
-T {W=1 L=1  injects into VN while RUNNING is low; regular Vth for low off leakage} 1745 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 0 0 0 {name=CSTART L=2 W=2 nf=1 mult=1
+T {W=1 L=1  injects into VN
+while RUNNING is low;
+regular Vth for low off
+leakage} 470 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -400 0 0 {name=CSTART L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1160 30 0 0 {name=l76 lab=VSTORE}
-C {devices/lab_pin.sym} 1120 0 0 0 {name=l77 lab=START}
-C {devices/lab_pin.sym} 1160 -30 0 0 {name=l78 lab=VSTORE}
-C {devices/lab_pin.sym} 1160 0 0 0 {name=l79 lab=VSTORE}
-T {W=2 L=2  gate capacitor: START follows VSTORE at power-up} 1185 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=CRUN L=2 W=2 nf=1 mult=1
+T {W=2 L=2  gate capacitor: START follows
+VSTORE at power-up} 150 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 150 0 0 {name=CRUN L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -30 0 0 {name=l80 lab=GND}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l81 lab=RUNNING}
-C {devices/lab_pin.sym} 1720 30 0 0 {name=l82 lab=GND}
-C {devices/lab_pin.sym} 1720 0 0 0 {name=l83 lab=GND}
-T {W=2 L=2  gate capacitor: RUNNING stays low at power-up} 1745 -20 0 0 0.2 0.2 {}
+T {W=2 L=2  gate capacitor: RUNNING stays
+low at power-up} 470 230 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -420 -500 0 1 {name=p_VSTORE lab=VSTORE}
+C {devices/opin.sym} 2070 -50 0 0 {name=p_IB_LDO lab=IB_LDO}
+N 2070 70 2070 -50 {lab=IB_LDO}
+C {devices/opin.sym} 2330 -50 0 0 {name=p_IB_POR lab=IB_POR}
+N 2330 70 2330 -50 {lab=IB_POR}
+C {devices/opin.sym} 2590 -50 0 0 {name=p_IB_LIM lab=IB_LIM}
+N 2590 70 2590 -50 {lab=IB_LIM}
+C {devices/iopin.sym} -420 300 0 1 {name=p_GND lab=GND}
+N -420 -500 1140 -500 {lab=VSTORE}
+N -420 300 2610 300 {lab=GND}
+N 80 -430 80 -500 {lab=VSTORE}
+N 80 -370 80 -310 {lab=LIMIT}
+N 80 -250 80 -190 {lab=STACK}
+N 80 -130 80 70 {lab=START}
+N 80 -400 60 -400 {lab=VSTORE}
+N 80 -280 60 -280 {lab=VSTORE}
+N 80 -160 60 -160 {lab=VSTORE}
+N 60 -160 60 -500 {lab=VSTORE}
+N 120 -400 140 -400 {lab=VN}
+C {devices/lab_pin.sym} 140 -400 0 1 {name=l1 lab=VN}
+N 120 -280 170 -280 {lab=RUNNING}
+N 170 -280 170 -160 {lab=RUNNING}
+N 170 -160 120 -160 {lab=RUNNING}
+C {devices/lab_pin.sym} 170 -220 0 1 {name=l2 lab=RUNNING}
+N -220 70 -220 50 {lab=START}
+N -220 50 80 50 {lab=START}
+N 80 130 80 300 {lab=GND}
+N 80 100 60 100 {lab=GND}
+N 60 100 60 300 {lab=GND}
+N 120 100 140 100 {lab=VN}
+C {devices/lab_pin.sym} 140 100 0 1 {name=l3 lab=VN}
+N -220 130 -220 300 {lab=GND}
+N -220 100 -240 100 {lab=GND}
+N -240 100 -240 300 {lab=GND}
+N -180 100 -160 100 {lab=VN}
+C {devices/lab_pin.sym} -160 100 0 1 {name=l4 lab=VN}
+C {devices/lab_pin.sym} 80 -340 0 1 {name=l5 lab=LIMIT}
+C {devices/lab_pin.sym} 80 -220 0 1 {name=l6 lab=STACK}
+C {devices/lab_pin.sym} 80 0 0 1 {name=l7 lab=START}
+N 280 -430 280 -500 {lab=VSTORE}
+N 280 -370 300 -370 {lab=VSTORE}
+N 300 -370 300 -500 {lab=VSTORE}
+N 280 -400 300 -400 {lab=VSTORE}
+N 240 -400 220 -400 {lab=START}
+N 220 -400 220 -100 {lab=START}
+N 80 -100 360 -100 {lab=START}
+N 380 -230 360 -230 {lab=START}
+N 360 -230 360 -10 {lab=START}
+N 360 -10 380 -10 {lab=START}
+N 420 -200 420 -40 {lab=RUNNING}
+N 420 -260 420 -500 {lab=VSTORE}
+N 420 -230 440 -230 {lab=VSTORE}
+N 440 -230 440 -500 {lab=VSTORE}
+N 420 20 420 300 {lab=GND}
+N 420 -10 440 -10 {lab=GND}
+N 440 -10 440 300 {lab=GND}
+N 420 -120 640 -120 {lab=RUNNING}
+N 680 -400 640 -400 {lab=RUNNING}
+N 640 -400 640 150 {lab=RUNNING}
+N 640 150 680 150 {lab=RUNNING}
+C {devices/lab_pin.sym} 640 40 0 1 {name=l8 lab=RUNNING}
+N 720 -430 720 -500 {lab=VSTORE}
+N 720 -400 740 -400 {lab=VSTORE}
+N 740 -400 740 -500 {lab=VSTORE}
+N 720 180 720 300 {lab=GND}
+N 720 120 740 120 {lab=GND}
+N 740 120 740 300 {lab=GND}
+N 720 150 740 150 {lab=GND}
+N 880 -430 880 -500 {lab=VSTORE}
+N 1120 -430 1120 -500 {lab=VSTORE}
+N 880 -400 860 -400 {lab=VSTORE}
+N 860 -400 860 -500 {lab=VSTORE}
+N 1120 -400 1140 -400 {lab=VSTORE}
+N 1140 -400 1140 -500 {lab=VSTORE}
+N 920 -400 1080 -400 {lab=VP}
+N 1060 -400 1060 -340 {lab=VP}
+N 1060 -340 1120 -340 {lab=VP}
+N 1120 -370 1120 -130 {lab=VP}
+N 880 -370 880 -130 {lab=VN}
+N 720 -370 720 -250 {lab=VN}
+N 720 -250 880 -250 {lab=VN}
+N 920 -100 1080 -100 {lab=VN}
+N 940 -100 940 -160 {lab=VN}
+N 940 -160 880 -160 {lab=VN}
+N 880 -70 880 300 {lab=GND}
+N 880 -100 860 -100 {lab=GND}
+N 860 -100 860 300 {lab=GND}
+C {devices/lab_pin.sym} 1000 -100 0 0 {name=l9 lab=VN}
+N 1120 -160 1900 -160 {lab=VP}
+N 1120 -40 1900 -40 {lab=SOURCE}
+N 1120 -70 1120 -40 {lab=SOURCE}
+N 1380 -130 1380 -160 {lab=VP}
+N 1380 -70 1380 -40 {lab=SOURCE}
+N 1340 -100 1320 -100 {lab=VN}
+C {devices/lab_pin.sym} 1320 -100 0 0 {name=l10 lab=VN}
+N 1640 -130 1640 -160 {lab=VP}
+N 1640 -70 1640 -40 {lab=SOURCE}
+N 1600 -100 1580 -100 {lab=VN}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l11 lab=VN}
+N 1900 -130 1900 -160 {lab=VP}
+N 1900 -70 1900 -40 {lab=SOURCE}
+N 1860 -100 1840 -100 {lab=VN}
+C {devices/lab_pin.sym} 1840 -100 0 0 {name=l12 lab=VN}
+N 1120 -100 1170 -100 {lab=GND}
+C {devices/lab_pin.sym} 1170 -100 0 1 {name=l13 lab=GND}
+N 1380 -100 1430 -100 {lab=GND}
+C {devices/lab_pin.sym} 1430 -100 0 1 {name=l14 lab=GND}
+N 1640 -100 1690 -100 {lab=GND}
+C {devices/lab_pin.sym} 1690 -100 0 1 {name=l15 lab=GND}
+N 1900 -100 1950 -100 {lab=GND}
+C {devices/lab_pin.sym} 1950 -100 0 1 {name=l16 lab=GND}
+C {devices/lab_pin.sym} 1900 -40 0 1 {name=l17 lab=SOURCE}
+C {devices/lab_pin.sym} 1900 -160 0 1 {name=l18 lab=VP}
+N 1300 70 1300 -40 {lab=SOURCE}
+N 1300 130 1300 300 {lab=GND}
+N 1280 100 1260 100 {lab=GND}
+N 1260 100 1260 300 {lab=GND}
+N 2070 130 2070 300 {lab=GND}
+N 2070 100 2090 100 {lab=GND}
+N 2090 100 2090 300 {lab=GND}
+N 2030 100 2010 100 {lab=VN}
+C {devices/lab_pin.sym} 2010 100 0 0 {name=l19 lab=VN}
+N 2330 130 2330 300 {lab=GND}
+N 2330 100 2350 100 {lab=GND}
+N 2350 100 2350 300 {lab=GND}
+N 2290 100 2270 100 {lab=VN}
+C {devices/lab_pin.sym} 2270 100 0 0 {name=l20 lab=VN}
+N 2590 130 2590 300 {lab=GND}
+N 2590 100 2610 100 {lab=GND}
+N 2610 100 2610 300 {lab=GND}
+N 2550 100 2530 100 {lab=VN}
+C {devices/lab_pin.sym} 2530 100 0 0 {name=l21 lab=VN}
