@@ -1,9 +1,15 @@
 # ---------------------------------------------------------------------------
-# gen_ldo.py   types out xschem/ldo.sch
+# gen_ldo.py   types out xschem/ldo.sch, drawn with wires
 # ---------------------------------------------------------------------------
+"""The device table (sizes and the reason for each) and the drawing: where
+each device sits on the sheet and how the wires run. The sheet reads left to
+right: enable and bias, input pair and mirror, start detectors, the pass
+device with its capacitors, the start pull-down, the READY latch, the
+feed-forward and the divider; VSTORE runs along the top, GND along the bottom.
+"""
 from pathlib import Path
 
-from schgen import Sheet
+from schgen import MOS_PINS, PINS, WiredSheet, turn
 
 MODELS = {"nfet": "nfet_01v8", "nlvt": "nfet_01v8_lvt", "pfet": "pfet_01v8", "plvt": "pfet_01v8_lvt"}
 
@@ -104,23 +110,535 @@ GROUPS = [
 ]
 
 
+TABLE = {name: (kind, w, l, nets, note) for _, devices in GROUPS for name, kind, w, l, nets, note in devices}
+
+# ---- the drawing ------------------------------------------------------------
+TOP, BOTTOM = 0, 780                                 # VSTORE and GND rails
+ROW = {1: 100, 2: 240, 3: 380, 4: 520, 5: 660}        # device rows
+C12, C23, C34, C45 = 170, 310, 450, 590               # wire channels between rows
+CHAR = 7.5                                            # width of a note character
+NOTE_CHARS = 36                                       # notes wrap at this many
+LABEL_ROOM = {"VSTORE": 110, "GND": 80}               # a body label before its note
+
+# Left to right: (section title, columns); a column lists (device, row, body)
+# with body "line" (wired to its rail) or "label"; a row above 5 is a y.
+SECTIONS = [
+ ("Enable and bias", [
+  [("MIP", 1, "line"), ("MIN", 5, "line")],
+  [("MPB", 1, "line")],
+  [("MSN", 1, "line"), ("MPN", 2, "label"), ("MNB", 5, "line")],
+  [("MNO", 5, "line")],
+ ]),
+ ("Input pair, mirror and tail", [
+  [("MDK", 4, "line"), ("MDKS", 5, "line")],
+  [("M3A", 1, "line"), ("M1A", 4, "label"), ("MT", 5, "line")],
+  [("M3B", 1, "line"), ("M1B", 4, "label")],
+  [("M3C", 1, "line"), ("M1C", 4, "label")],
+  [("M3D", 1, "line"), ("M1D", 4, "label")],
+ ]),
+ ("Start detectors X and XS", [
+  [("M4X", 1, "line"), ("MXE", 3, "label"), ("M2X", 4, "label")],
+  [("M4XB", 1, "line"), ("M4XC", 2, "label")],
+  [("M4S", 1, "line"), ("MXSE", 3, "label"), ("M2S", 4, "label")],
+  [("M4T", 1, "line")],
+  [("M4U", 1, "line")],
+ ]),
+ ("OTA output", [
+  [("M4A", 1, "line"), ("M2A", 4, "label")],
+  [("M4B", 1, "line"), ("M2B", 4, "label")],
+ ]),
+ ("Pass device, Miller and output capacitors", [
+  [("MUP", 1, "line")],
+  [("MP", 1, "line"), ("CC", 380, None)],
+  [("COUT", 700, None)],
+ ]),
+ ("Start and undershoot pull-down", [
+  [("MN9B", 4, "line"), ("MN10", 5, "line")],
+  [("MN9A", 5, "line")],
+  [("MRS", 1, "line"), ("MR", 2, "line"), ("MRN", 5, "line")],
+  [("MRO", 5, "line")],
+  [("MRIP", 1, "line"), ("MRIN", 5, "line")],
+  [("MSP", 1, "line")],
+  [("MP5", 2, "label"), ("MP6", 3, "label"), ("MN8", 5, "line")],
+  [("MP5S", 2, "label"), ("MP6S", 3, "label"), ("MN8S", 5, "line")],
+  [("MXO", 5, "line")],
+  [("MXSO", 5, "line")],
+ ]),
+ ("READY latch", [
+  [("MQP1", 1, "line"), ("MQP2", 2, "label"), ("MQN1", 5, "line")],
+  [("MQN2", 5, "line")],
+  [("MBP1", 1, "line"), ("MBP2", 2, "label"), ("MBN1", 5, "line")],
+  [("MBN2", 5, "line")],
+  [("MOP1", 1, "line"), ("MON1", 5, "line")],
+  [("MOP2", 1, "line"), ("MON2", 5, "line")],
+ ]),
+ ("Feed-forward", [
+  [("MPC1", 2, "label"), ("MYD", 5, "line")],
+  [("MYS", 5, "line")],
+  [("CFF", 100, None)],
+  [("MY", 5, "line")],
+  [("MYO", 5, "line")],
+  [("MFF", 380, "label")],
+  [("MPL", 2, "label"), ("MA", 4, "line")],
+  [("MFO", 5, "line")],
+  [("MPC2", 2, "label")],
+ ]),
+ ("Divider 2:1, 4 x 200 kohm", [
+  [("R1", 240, None), ("R2", 380, None), ("R3", 520, None), ("R4", 660, None)],
+ ]),
+]
+FLIPPED = {"MFF"}                                     # gate on the right
+SHIFT = {"CC": -30}                                   # beside the pass device's gate and drain
+NOTE_AT = {"MFF": (-20, 60), "CC": (20, -10), "MP": (50, -28)}
+
+
+def note_of(name):
+    return TABLE[name][4]
+
+
+def note_width(name):
+    lines = [line for line in __import__("textwrap").wrap(note_of(name), NOTE_CHARS)]
+    return CHAR * max((len(line) for line in lines), default=0)
+
+
+def layout():
+    """Each device's place (x, y) and each section's left edge."""
+    places, edges, x = {}, [], 0
+    for title, columns in SECTIONS:
+        edges.append((x, title))
+        for column in columns:
+            width = 0
+            for name, row, body in column:
+                y = ROW.get(row, row)
+                places[name] = (x + SHIFT.get(name, 0), y)
+                room = 50 + (LABEL_ROOM[TABLE[name][3].get("B", body_net(name))] if body == "label" else 0)
+                width = max(width, room + note_width(name))
+            x += 110 + width + 30
+    return places, edges, x
+
+
+def body_net(name):
+    kind = TABLE[name][0]
+    return "VSTORE" if kind.startswith("p") else "GND"
+
+
+def nets_of(name):
+    kind, _, _, nets, _ = TABLE[name]
+    nets = dict(nets)
+    if kind in MODELS:
+        nets.setdefault("B", body_net(name))
+    elif kind == "res":
+        nets.setdefault("B", "GND")
+    return nets
+
+
+def build():
+    places, edges, right = layout()
+    sheet = WiredSheet("xschem/ldo.sch")
+    left = -260
+
+    def pin(name, p):
+        kind = TABLE[name][0]
+        offsets = MOS_PINS["pfet" if kind.startswith("p") else "nfet"] if kind in MODELS else \
+            PINS["r"] if kind == "res" else PINS["c"]
+        dx, dy = turn(*offsets[p], 0, int(name in FLIPPED))
+        x, y = places[name]
+        return (x + dx, y + dy)
+
+    wire = sheet.wire
+
+    def labelled(net, start, end):
+        """A short wire with the net's name at its far end, written away from the wire."""
+        wire(net, start, end)
+        sheet.place_label(*end, net, flip=int(end[0] > start[0] or end[0] == start[0]))
+
+    def gate(name, net=None):
+        g = pin(name, "G")
+        labelled(net or nets_of(name)["G"], g, (g[0] + (20 if name in FLIPPED else -20), g[1]))
+
+    def down(point, y):
+        return (point[0], y)
+
+    def named(net, a, b, y=None, side=50):
+        """A vertical wire from pin a to pin b, named by a stub at height y."""
+        wire(net, a, b)
+        y = (a[1] + b[1]) // 2 if y is None else y
+        labelled(net, (a[0], y), (a[0] + side, y))
+
+    sheet.named_run = named
+
+    # ---- ports, in the symbol's order ----
+    port_at = {
+        "VSTORE": (left, TOP, 1), "GND": (left, BOTTOM, 1),
+        "EN": (pin("MIP", "G")[0] - 110, C34 - 70, 0), "IB": (pin("MPB", "G")[0] - 60, C12, 0),
+        "FB": (pin("M1A", "G")[0] - 20, ROW[4], 0), "VREF": (pin("M2A", "G")[0] - 20, ROW[4], 0),
+        "VOUT": (places["COUT"][0] + 160, C34, 0),
+        "FBDIV": (places["R2"][0] + 120, C34, 0),
+        "READY": (places["MOP2"][0] + 100, C34 - 70, 0),
+    }
+    for kind, net in PORTS:
+        x, y, flip = port_at[net]
+        sheet.place_port(kind, x, y, net, flip)
+
+    # ---- devices, in the table's order, each with its note beside it ----
+    bodies = {}
+    for name in TABLE:
+        kind, w, l, nets, note = TABLE[name]
+        x, y = places[name]
+        nets = nets_of(name)
+        if kind in MODELS:
+            flip = int(name in FLIPPED)
+            sheet.place_mos(x, y, name, MODELS[kind], w, l, nets, flip=flip)
+        elif kind == "res":
+            sheet.place_res(x, y, name, "res_xhigh_po_1p41", l, nets)
+        else:
+            sheet.place_cap(x, y, name, w, l, nets)
+    for title, columns in SECTIONS:
+        for column in columns:
+            for name, row, body in column:
+                x, y = places[name]
+                dx, dy = NOTE_AT.get(name, (50 if body != "label" else 50 + LABEL_ROOM[nets_of(name)["B"]], -28))
+                if TABLE[name][0] == "res":
+                    dx, dy = 30, -20
+                sheet.note(x + dx, y + dy, note_of(name), NOTE_CHARS)
+                if body is None:
+                    continue
+                b = pin(name, "B")
+                side = -20 if name in FLIPPED else 20
+                stub = (b[0] + side, b[1])
+                net = nets_of(name)["B"]
+                if body == "label":
+                    labelled(net, b, stub)
+                else:
+                    wire(net, b, stub)
+                    bodies.setdefault((stub[0], net), []).append(stub[1])
+                s_net = nets_of(name)["S"]
+                if s_net in ("VSTORE", "GND"):
+                    s = pin(name, "S")
+                    wire(s_net, s, down(s, TOP if s_net == "VSTORE" else BOTTOM))
+    for (x, net), ys in bodies.items():
+        rail = TOP if net == "VSTORE" else BOTTOM
+        far = max(ys) if net == "VSTORE" else min(ys)
+        wire(net, (x, far), (x, rail))
+
+    # ---- rails and section titles ----
+    for x, title in edges:
+        sheet.text(x - 60, -120, title, 0.4)
+    sheet.banner(left, -320, "ldo.sch   1.2 V LDO: PMOS pass, 5T OTA, Miller  "
+                 "(typed out by xschem/gen_ldo.py)", right - left)
+
+    draw_bias(sheet, pin, labelled, gate)
+    draw_ota(sheet, pin, labelled, gate, places)
+    draw_pass(sheet, pin, labelled, gate, places, port_at)
+    draw_pulldown(sheet, pin, labelled, gate)
+    draw_latch(sheet, pin, labelled, gate, port_at)
+    draw_feedforward(sheet, pin, labelled, gate)
+    draw_divider(sheet, pin, labelled, places, port_at)
+    for net, rail in (("VSTORE", TOP), ("GND", BOTTOM)):
+        ends = [x1 for x1, y1, x2, y2, n in sheet.segments if n == net and x1 == x2 and rail in (y1, y2)]
+        wire(net, (left, rail), (max(ends), rail))
+    return sheet
+
+
+def draw_bias(sheet, pin, labelled, gate):
+    wire = sheet.wire
+    g1, g2 = pin("MIP", "G"), pin("MIN", "G")
+    x = g1[0] - 20
+    wire("EN", g1, (x, g1[1]), (x, g2[1]), g2)
+    wire("EN", (x - 90, C34 - 70), (x, C34 - 70))
+    d1, d2 = pin("MIP", "D"), pin("MIN", "D")
+    wire("ENB", d1, d2)
+    labelled("ENB", (d1[0], C34 - 70), (d1[0] + 60, C34 - 70))
+    # IB diode and its 1:1 copy into the NB diode
+    g, d = pin("MPB", "G"), pin("MPB", "D")
+    wire("IB", g, (g[0] - 20, g[1]), (g[0] - 20, C12), (d[0], C12), d)
+    wire("IB", (g[0] - 60, C12), (g[0] - 20, C12))
+    gp = pin("MPN", "G")
+    wire("IB", (d[0], C12), (gp[0] - 20, C12), (gp[0] - 20, gp[1]), gp)
+    gate("MSN")
+    sheet.named_run("NS", pin("MSN", "D"), pin("MPN", "S"))
+    top, diode = pin("MPN", "D"), pin("MNB", "D")
+    wire("NB", top, (top[0], C45), diode)
+    gn = pin("MNB", "G")
+    wire("NB", gn, (gn[0] - 20, gn[1]), (gn[0] - 20, C45), (top[0], C45))
+    dn = pin("MNO", "D")
+    wire("NB", (top[0], C45), (dn[0], C45), dn)
+    labelled("NB", (dn[0], C45), (dn[0] + 50, C45))
+    gate("MNO")
+
+
+def draw_ota(sheet, pin, labelled, gate, places):
+    wire = sheet.wire
+    units = ["A", "B", "C", "D"]
+    # mirror gate line D1 along channel C12: the diode units join it at their drains
+    taps = []
+    for u in units:
+        g, d = pin(f"M3{u}", "G"), pin(f"M3{u}", "D")
+        wire("D1", g, (g[0] - 20, g[1]), (g[0] - 20, C12))
+        wire("D1", d, (d[0], C12))
+        taps += [(g[0] - 20, C12), (d[0], C12)]
+    wire("D1", *taps)
+    last = None
+    for name in ["M4X", "M4XB", "M4S", "M4T", "M4U", "M4A", "M4B"]:
+        g = pin(name, "G")
+        wire("D1", g, (g[0] - 20, g[1]), (g[0] - 20, C12))
+        last = (g[0] - 20, C12)
+    wire("D1", taps[-1], last)
+    g = pin("M4XC", "G")
+    wire("D1", g, (g[0] - 20, g[1]), (g[0] - 20, C12))
+    # mirror drains down to the input pair's drains along channel C34
+    bus = [pin("MDK", "D")]
+    wire("D1", bus[0], (bus[0][0], C34))
+    for u in units:
+        top, low = pin(f"M3{u}", "D"), pin(f"M1{u}", "D")
+        wire("D1", (top[0], C12), (top[0], C34), low)
+        bus.append((top[0], C34))
+    wire("D1", (bus[0][0], C34), *bus[1:])
+    labelled("D1", (bus[0][0], C34), (bus[0][0] - 50, C34))
+    gate("MDK")
+    gate("MDKS")
+    sheet.named_run("DK", pin("MDK", "S"), pin("MDKS", "D"), side=-50)
+    # tail node TS along channel C45
+    ts = []
+    for name in ["M1A", "M1B", "M1C", "M1D", "M2X", "M2S", "M2A", "M2B"]:
+        s = pin(name, "S")
+        wire("TS", s, (s[0], C45))
+        ts.append((s[0], C45))
+    wire("TS", *ts)
+    labelled("TS", ts[-1], (ts[-1][0] + 50, C45))
+    wire("TS", pin("MT", "D"), ts[0])
+    gate("MT")
+    for u in "BCD":
+        gate(f"M1{u}")
+    g = pin("M1A", "G")
+    wire("FB", g, (g[0] - 20, g[1]))
+    for name in ["M2X", "M2S", "M2B"]:
+        gate(name)
+    g = pin("M2A", "G")
+    wire("VREF", g, (g[0] - 20, g[1]))
+    # detector X: 1.5 units of mirror against one input unit, opened by EN
+    d, e = pin("M4X", "D"), pin("MXE", "D")
+    wire("X", d, e)
+    sheet.named_run("XM", pin("M4XB", "D"), pin("M4XC", "S"), y=C12 + 20)
+    dc = pin("M4XC", "D")
+    wire("X", dc, (dc[0], C23), (d[0], C23))
+    labelled("X", (dc[0], C23), (dc[0] + 50, C23))
+    sheet.named_run("XD", pin("MXE", "S"), pin("M2X", "D"))
+    gate("MXE")
+    # detector XS: three units against one
+    d, e = pin("M4S", "D"), pin("MXSE", "D")
+    wire("XS", d, e)
+    run = [(d[0], C23)]
+    for name in ["M4T", "M4U"]:
+        dd = pin(name, "D")
+        wire("XS", dd, (dd[0], C23))
+        run.append((dd[0], C23))
+    wire("XS", *run)
+    labelled("XS", run[-1], (run[-1][0] + 50, C23))
+    sheet.named_run("XSD", pin("MXSE", "S"), pin("M2S", "D"))
+    gate("MXSE")
+    # the output branch: two units of mirror against two input units, into GATE
+    gate_run = []
+    for u in "AB":
+        top, low = pin(f"M4{u}", "D"), pin(f"M2{u}", "D")
+        wire("GATE", top, (top[0], C23), low)
+        gate_run.append((top[0], C23))
+    wire("GATE", *gate_run)
+    labelled("GATE", (gate_run[-1][0] + 60, C23), (gate_run[-1][0] + 60, C23 - 40))
+
+
+def draw_pass(sheet, pin, labelled, gate, places, port_at):
+    wire = sheet.wire
+    start = (pin("M4B", "D")[0], C23)
+    gate("MUP")
+    du = pin("MUP", "D")
+    gp, dp = pin("MP", "G"), pin("MP", "D")
+    c0, c1 = pin("CC", "c0"), pin("CC", "c1")
+    tap = gp[0] - 40
+    wire("GATE", start, (du[0], C23), (tap, C23), (c0[0], C23), c0)
+    wire("GATE", du, (du[0], C23))
+    wire("GATE", (tap, C23), (tap, gp[1]), gp)
+    vout = port_at["VOUT"][:2]
+    co = pin("COUT", "c0")
+    wire("VOUT", dp, (dp[0], C34), (co[0], C34), vout)
+    wire("VOUT", c1, (c1[0], C34), (dp[0], C34))
+    wire("VOUT", co, (co[0], C34))
+    cg = pin("COUT", "c1")
+    wire("GND", cg, (cg[0], BOTTOM))
+
+
+def draw_pulldown(sheet, pin, labelled, gate):
+    wire = sheet.wire
+    # GATE's sinks: the strong path (MN9B, off while the pass device ramps), the
+    # start sink MN9A, and the pass replica's gate
+    g9b, g9a = pin("MN9B", "D"), pin("MN9A", "D")
+    gr = pin("MR", "G")
+    first = (g9b[0] - 60, C23)
+    labelled("GATE", (g9b[0], C23), first)
+    wire("GATE", g9b, (g9b[0], C23), (g9a[0], C23), (gr[0] - 20, C23), (gr[0] - 20, gr[1]), gr)
+    wire("GATE", g9a, (g9a[0], C23))
+    gate("MN9B")
+    gate("MN10")
+    gate("MN9A")
+    sheet.named_run("NS9", pin("MN9B", "S"), pin("MN10", "D"))
+    # replica 1:48 of the pass device, off once READY
+    gate("MRS")
+    sheet.named_run("RA", pin("MRS", "D"), pin("MR", "S"), y=C12 + 20)
+    r, rn = pin("MR", "D"), pin("MRN", "D")
+    wire("R", r, rn)
+    gate("MRN")
+    ro = pin("MRO", "D")
+    wire("R", ro, (ro[0], C45), (r[0], C45))
+    labelled("R", (ro[0], C45), (ro[0] + 50, C45))
+    gate("MRO")
+    ip, inn = pin("MRIP", "G"), pin("MRIN", "G")
+    x = ip[0] - 20
+    wire("R", ip, (x, ip[1]), (x, inn[1]), inn)
+    wire("R", (r[0], C34 - 70), (x, C34 - 70))
+    dp, dn = pin("MRIP", "D"), pin("MRIN", "D")
+    wire("RB", dp, dn)
+    labelled("RB", (dp[0], C34 - 70), (dp[0] + 50, C34 - 70))
+    # the pull-down source PA and its two limited paths
+    gate("MSP")
+    pa = pin("MSP", "D")
+    s5, s5s = pin("MP5", "S"), pin("MP5S", "S")
+    wire("PA", pa, (pa[0], C12), (s5[0], C12), (s5s[0], C12), s5s)
+    wire("PA", s5, (s5[0], C12))
+    labelled("PA", (s5s[0], C12), (s5s[0] + 50, C12))
+    for tag in ["", "S"]:
+        gate(f"MP5{tag}")
+        gate(f"MP6{tag}")
+        sheet.named_run(f"PC{tag}", pin(f"MP5{tag}", "D"), pin(f"MP6{tag}", "S"), side=-50)
+        net = "NPD" if tag == "" else "NPS"
+        top, diode = pin(f"MP6{tag}", "D"), pin(f"MN8{tag}", "D")
+        wire(net, top, diode)
+        g = pin(f"MN8{tag}", "G")
+        wire(net, g, (g[0] - 20, g[1]), (g[0] - 20, C45), (top[0], C45))
+        labelled(net, (top[0], C34 + 20), (top[0] + 50, C34 + 20))
+    for name in ["MXO", "MXSO"]:
+        d = pin(name, "D")
+        labelled(nets_of(name)["D"], d, (d[0], C45))
+        gate(name)
+
+
+def draw_latch(sheet, pin, labelled, gate, port_at):
+    wire = sheet.wire
+    # Q = ENB nor QB
+    gate("MQP1")
+    gate("MQP2")
+    sheet.named_run("QM", pin("MQP1", "D"), pin("MQP2", "S"), y=C12 + 20, side=-50)
+    q, qn = pin("MQP2", "D"), pin("MQN1", "D")
+    wire("Q", q, qn)
+    q2 = pin("MQN2", "D")
+    wire("Q", q2, (q2[0], C45), (q[0], C45))
+    gate("MQN1")
+    gate("MQN2")
+    # QB = X nor Q
+    gate("MBP1")
+    gate("MBP2")
+    sheet.named_run("QBM", pin("MBP1", "D"), pin("MBP2", "S"), y=C12 + 20, side=-50)
+    qb, qbn = pin("MBP2", "D"), pin("MBN1", "D")
+    wire("QB", qb, qbn)
+    qb2 = pin("MBN2", "D")
+    wire("QB", qb2, (qb2[0], C45), (qb[0], C45))
+    labelled("QB", (qb[0], C34), (qb[0] + 50, C34))
+    gate("MBN1")
+    gate("MBN2")
+    # Q into the buffer
+    g1, g2 = pin("MOP1", "G"), pin("MON1", "G")
+    x = g1[0] - 20
+    wire("Q", g1, (x, g1[1]), (x, g2[1]), g2)
+    wire("Q", (q[0], C34 - 70), (q2[0] + 60, C34 - 70))
+    labelled("Q", (q2[0] + 60, C34 - 70), (q2[0] + 60, C34 - 110))
+    labelled("Q", (x, C34 - 70), (x - 50, C34 - 70))
+    d1, d2 = pin("MOP1", "D"), pin("MON1", "D")
+    wire("RDYB", d1, d2)
+    g3, g4 = pin("MOP2", "G"), pin("MON2", "G")
+    x2 = g3[0] - 20
+    wire("RDYB", g3, (x2, g3[1]), (x2, g4[1]), g4)
+    wire("RDYB", (d1[0], C34 - 70), (x2, C34 - 70))
+    labelled("RDYB", (d1[0], C34 + 30), (d1[0] + 50, C34 + 30))
+    d3, d4 = pin("MOP2", "D"), pin("MON2", "D")
+    wire("READY", d3, d4)
+    wire("READY", (d3[0], C34 - 70), port_at["READY"][:2])
+
+
+def draw_feedforward(sheet, pin, labelled, gate):
+    wire = sheet.wire
+    # standing current: MPC1 into the YD diode, copied by MYS out of Y
+    gate("MPC1")
+    s = pin("MPC1", "S")
+    labelled("PA", s, (s[0], s[1] - 40))
+    top, diode = pin("MPC1", "D"), pin("MYD", "D")
+    sheet.named_run("YD", top, diode, y=C34)
+    g = pin("MYD", "G")
+    wire("YD", g, (g[0] - 20, g[1]), (g[0] - 20, C45), (top[0], C45))
+    gs = pin("MYS", "G")
+    wire("YD", (top[0], C45), (gs[0] - 20, C45), (gs[0] - 20, gs[1]), gs)
+    # node Y along channel C34
+    y_run = []
+    ys = pin("MYS", "D")
+    wire("Y", ys, (ys[0], C34))
+    y_run.append((ys[0], C34))
+    c0, c1 = pin("CFF", "c0"), pin("CFF", "c1")
+    wire("VSTORE", c0, (c0[0], TOP))
+    wire("Y", c1, (c1[0], C34))
+    y_run.append((c1[0], C34))
+    for name in ["MY", "MYO"]:
+        d = pin(name, "D")
+        wire("Y", d, (d[0], C34))
+        y_run.append((d[0], C34))
+    g = pin("MY", "G")
+    d = pin("MY", "D")
+    wire("Y", g, (g[0] - 20, g[1]), (g[0] - 20, C45), (d[0], C45))
+    gate("MYO")
+    sf = pin("MFF", "S")
+    wire("Y", sf, (sf[0], C34))
+    y_run.append((sf[0], C34))
+    ga = pin("MA", "G")
+    wire("Y", ga, (ga[0] - 20, ga[1]), (ga[0] - 20, C34))
+    y_run.append((ga[0] - 20, C34))
+    wire("Y", *y_run)
+    labelled("Y", y_run[0], (y_run[0][0] - 50, C34))
+    df = pin("MFF", "D")
+    labelled("GATE", df, (df[0], C23))
+    # FFG: MA's drain with its load MPL drives MFF's gate; MFO holds it low
+    top, da = pin("MPL", "D"), pin("MA", "D")
+    sheet.named_run("FFG", top, da, y=C23 + 20)
+    gf = pin("MFF", "G")
+    wire("FFG", gf, (top[0], gf[1]))
+    do = pin("MFO", "D")
+    wire("FFG", do, (do[0], gf[1]), (top[0], gf[1]))
+    gate("MFO")
+    gate("MPL")
+    gate("MPC2")
+    sl, s2 = pin("MPL", "S"), pin("MPC2", "S")
+    wire("PA", sl, (sl[0], C12), (s2[0], C12), s2)
+    labelled("PA", (s2[0], C12), (s2[0] + 50, C12))
+    d2 = pin("MPC2", "D")
+    labelled("GATE", d2, (d2[0], C34 - 50))
+
+
+def draw_divider(sheet, pin, labelled, places, port_at):
+    wire = sheet.wire
+    p1 = pin("R1", "P")
+    labelled("VOUT", p1, (p1[0], p1[1] - 50))
+    sheet.named_run("DA", pin("R1", "M"), pin("R2", "P"))
+    m2, p3 = pin("R2", "M"), pin("R3", "P")
+    wire("FBDIV", m2, p3)
+    wire("FBDIV", (m2[0], C34), port_at["FBDIV"][:2])
+    sheet.named_run("DB", pin("R3", "M"), pin("R4", "P"))
+    m4 = pin("R4", "M")
+    wire("GND", m4, (m4[0], BOTTOM))
+    b = [pin(f"R{i}", "B") for i in range(1, 5)]
+    x = b[0][0] - 20
+    for point in b:
+        wire("GND", point, (x, point[1]))
+    wire("GND", (x, b[0][1]), (x, BOTTOM))
+
+
 def main():
-    sheet = Sheet("ldo.sch  1.2 V LDO, PMOS pass, 5T OTA, Miller", "gen_ldo.py")
-    sheet.ports(-400, -480, PORTS)
-    for column, (heading, devices) in enumerate(GROUPS):
-        x0 = column * 900
-        sheet.text(x0 - 60, -300, heading, 0.3)
-        for row, (name, kind, w, l, nets, note) in enumerate(devices):
-            x, y = x0, row * 160
-            if kind in MODELS:
-                body = "VSTORE" if kind.startswith("p") else "GND"
-                sheet.mos(x, y, name, MODELS[kind], w, l, nets["D"], nets["G"], nets["S"],
-                          nets.get("B", body), note)
-            elif kind == "res":
-                sheet.res(x, y, name, "res_xhigh_po_1p41", l, nets["P"], nets["M"], nets.get("B", "GND"), note)
-            else:
-                sheet.cap(x, y, name, w, l, nets["c0"], nets["c1"], note)
-    sheet.write(Path(__file__).resolve().parent / "ldo.sch")
+    build().write_checked(Path(__file__).resolve().parent / "ldo.sch")
 
 
 if __name__ == "__main__":
