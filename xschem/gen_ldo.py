@@ -117,79 +117,79 @@ TOP, BOTTOM = 0, 780                                 # VSTORE and GND rails
 ROW = {1: 100, 2: 240, 3: 380, 4: 520, 5: 660}        # device rows
 C12, C23, C34, C45 = 170, 310, 450, 590               # wire channels between rows
 CHAR = 7.5                                            # width of a note character
-NOTE_CHARS = 36                                       # notes wrap at this many
-LABEL_ROOM = {"VSTORE": 110, "GND": 80}               # a body label before its note
+NOTE_CHARS = 34                                       # notes wrap at this many
+NOTE_X = 140                                          # a note starts past the symbol's own texts
 
-# Left to right: (section title, columns); a column lists (device, row, body)
-# with body "line" (wired to its rail) or "label"; a row above 5 is a y.
+# Left to right: (section title, columns); a column lists (device, row), a
+# row above 5 being a y. Every body is wired to its rail beside the device.
 SECTIONS = [
  ("Enable and bias", [
-  [("MIP", 1, "line"), ("MIN", 5, "line")],
-  [("MPB", 1, "line")],
-  [("MSN", 1, "line"), ("MPN", 2, "label"), ("MNB", 5, "line")],
-  [("MNO", 5, "line")],
+  [("MIP", 1), ("MIN", 5)],
+  [("MPB", 1)],
+  [("MSN", 1), ("MPN", 2), ("MNB", 5)],
+  [("MNO", 5)],
  ]),
  ("Input pair, mirror and tail", [
-  [("MDK", 4, "line"), ("MDKS", 5, "line")],
-  [("M3A", 1, "line"), ("M1A", 4, "label"), ("MT", 5, "line")],
-  [("M3B", 1, "line"), ("M1B", 4, "label")],
-  [("M3C", 1, "line"), ("M1C", 4, "label")],
-  [("M3D", 1, "line"), ("M1D", 4, "label")],
+  [("MDK", 4), ("MDKS", 5)],
+  [("M3A", 1), ("M1A", 4), ("MT", 5)],
+  [("M3B", 1), ("M1B", 4)],
+  [("M3C", 1), ("M1C", 4)],
+  [("M3D", 1), ("M1D", 4)],
  ]),
  ("Start detectors X and XS", [
-  [("M4X", 1, "line"), ("MXE", 3, "label"), ("M2X", 4, "label")],
-  [("M4XB", 1, "line"), ("M4XC", 2, "label")],
-  [("M4S", 1, "line"), ("MXSE", 3, "label"), ("M2S", 4, "label")],
-  [("M4T", 1, "line")],
-  [("M4U", 1, "line")],
+  [("M4X", 1), ("MXE", 3), ("M2X", 4)],
+  [("M4XB", 1), ("M4XC", 2)],
+  [("M4S", 1), ("MXSE", 3), ("M2S", 4)],
+  [("M4T", 1)],
+  [("M4U", 1)],
  ]),
  ("OTA output", [
-  [("M4A", 1, "line"), ("M2A", 4, "label")],
-  [("M4B", 1, "line"), ("M2B", 4, "label")],
+  [("M4A", 1), ("M2A", 4)],
+  [("M4B", 1), ("M2B", 4)],
  ]),
  ("Pass device, Miller and output capacitors", [
-  [("MUP", 1, "line")],
-  [("MP", 1, "line"), ("CC", 380, None)],
-  [("COUT", 700, None)],
+  [("MUP", 1)],
+  [("CC", 380)],
+  [("MP", 1)],
+  [("COUT", 700)],
  ]),
  ("Start and undershoot pull-down", [
-  [("MN9B", 4, "line"), ("MN10", 5, "line")],
-  [("MN9A", 5, "line")],
-  [("MRS", 1, "line"), ("MR", 2, "line"), ("MRN", 5, "line")],
-  [("MRO", 5, "line")],
-  [("MRIP", 1, "line"), ("MRIN", 5, "line")],
-  [("MSP", 1, "line")],
-  [("MP5", 2, "label"), ("MP6", 3, "label"), ("MN8", 5, "line")],
-  [("MP5S", 2, "label"), ("MP6S", 3, "label"), ("MN8S", 5, "line")],
-  [("MXO", 5, "line")],
-  [("MXSO", 5, "line")],
+  [("MN9B", 4), ("MN10", 5)],
+  [("MN9A", 5)],
+  [("MRS", 1), ("MR", 2), ("MRN", 5)],
+  [("MRO", 5)],
+  [("MRIP", 1), ("MRIN", 5)],
+  [("MSP", 1)],
+  [("MP5", 2), ("MP6", 3), ("MN8", 5)],
+  [("MP5S", 2), ("MP6S", 3), ("MN8S", 5)],
+  [("MXO", 5)],
+  [("MXSO", 5)],
  ]),
  ("READY latch", [
-  [("MQP1", 1, "line"), ("MQP2", 2, "label"), ("MQN1", 5, "line")],
-  [("MQN2", 5, "line")],
-  [("MBP1", 1, "line"), ("MBP2", 2, "label"), ("MBN1", 5, "line")],
-  [("MBN2", 5, "line")],
-  [("MOP1", 1, "line"), ("MON1", 5, "line")],
-  [("MOP2", 1, "line"), ("MON2", 5, "line")],
+  [("MQP1", 1), ("MQP2", 2), ("MQN1", 5)],
+  [("MQN2", 5)],
+  [("MBP1", 1), ("MBP2", 2), ("MBN1", 5)],
+  [("MBN2", 5)],
+  [("MOP1", 1), ("MON1", 5)],
+  [("MOP2", 1), ("MON2", 5)],
  ]),
  ("Feed-forward", [
-  [("MPC1", 2, "label"), ("MYD", 5, "line")],
-  [("MYS", 5, "line")],
-  [("CFF", 100, None)],
-  [("MY", 5, "line")],
-  [("MYO", 5, "line")],
-  [("MFF", 380, "label")],
-  [("MPL", 2, "label"), ("MA", 4, "line")],
-  [("MFO", 5, "line")],
-  [("MPC2", 2, "label")],
+  [("MPC1", 2), ("MYD", 5)],
+  [("MYS", 5)],
+  [("CFF", 100)],
+  [("MY", 5)],
+  [("MYO", 5)],
+  [("MFF", 380)],
+  [("MPL", 2), ("MA", 4)],
+  [("MFO", 5)],
+  [("MPC2", 2)],
  ]),
  ("Divider 2:1, 4 x 200 kohm", [
-  [("R1", 240, None), ("R2", 380, None), ("R3", 520, None), ("R4", 660, None)],
+  [("R1", 240), ("R2", 380), ("R3", 520), ("R4", 660)],
  ]),
 ]
 FLIPPED = {"MFF"}                                     # gate on the right
-SHIFT = {"CC": -30}                                   # beside the pass device's gate and drain
-NOTE_AT = {"MFF": (-20, 60), "CC": (20, -10), "MP": (50, -28)}
+NOTE_AT = {"MFF": (30, 8)}                            # below its gate wire
 
 
 def note_of(name):
@@ -208,12 +208,11 @@ def layout():
         edges.append((x, title))
         for column in columns:
             width = 0
-            for name, row, body in column:
+            for name, row in column:
                 y = ROW.get(row, row)
-                places[name] = (x + SHIFT.get(name, 0), y)
-                room = 50 + (LABEL_ROOM[TABLE[name][3].get("B", body_net(name))] if body == "label" else 0)
-                width = max(width, room + note_width(name))
-            x += 110 + width + 30
+                places[name] = (x, y)
+                width = max(width, NOTE_X + note_width(name))
+            x += 100 + width + 20
     return places, edges, x
 
 
@@ -295,23 +294,17 @@ def build():
             sheet.place_cap(x, y, name, w, l, nets)
     for title, columns in SECTIONS:
         for column in columns:
-            for name, row, body in column:
+            for name, row in column:
                 x, y = places[name]
-                dx, dy = NOTE_AT.get(name, (50 if body != "label" else 50 + LABEL_ROOM[nets_of(name)["B"]], -28))
-                if TABLE[name][0] == "res":
-                    dx, dy = 30, -20
+                dx, dy = NOTE_AT.get(name, (NOTE_X, -28))
                 sheet.note(x + dx, y + dy, note_of(name), NOTE_CHARS)
-                if body is None:
+                if TABLE[name][0] not in MODELS:
                     continue
                 b = pin(name, "B")
-                side = -20 if name in FLIPPED else 20
-                stub = (b[0] + side, b[1])
+                stub = (b[0] + (-20 if name in FLIPPED else 20), b[1])
                 net = nets_of(name)["B"]
-                if body == "label":
-                    labelled(net, b, stub)
-                else:
-                    wire(net, b, stub)
-                    bodies.setdefault((stub[0], net), []).append(stub[1])
+                wire(net, b, stub)
+                bodies.setdefault((stub[0], net), []).append(stub[1])
                 s_net = nets_of(name)["S"]
                 if s_net in ("VSTORE", "GND"):
                     s = pin(name, "S")
@@ -423,7 +416,7 @@ def draw_ota(sheet, pin, labelled, gate, places):
     dc = pin("M4XC", "D")
     wire("X", dc, (dc[0], C23), (d[0], C23))
     labelled("X", (dc[0], C23), (dc[0] + 50, C23))
-    sheet.named_run("XD", pin("MXE", "S"), pin("M2X", "D"))
+    sheet.named_run("XD", pin("MXE", "S"), pin("M2X", "D"), side=-50)
     gate("MXE")
     # detector XS: three units against one
     d, e = pin("M4S", "D"), pin("MXSE", "D")
@@ -435,7 +428,7 @@ def draw_ota(sheet, pin, labelled, gate, places):
         run.append((dd[0], C23))
     wire("XS", *run)
     labelled("XS", run[-1], (run[-1][0] + 50, C23))
-    sheet.named_run("XSD", pin("MXSE", "S"), pin("M2S", "D"))
+    sheet.named_run("XSD", pin("MXSE", "S"), pin("M2S", "D"), side=-50)
     gate("MXSE")
     # the output branch: two units of mirror against two input units, into GATE
     gate_run = []
@@ -454,10 +447,10 @@ def draw_pass(sheet, pin, labelled, gate, places, port_at):
     du = pin("MUP", "D")
     gp, dp = pin("MP", "G"), pin("MP", "D")
     c0, c1 = pin("CC", "c0"), pin("CC", "c1")
-    tap = gp[0] - 40
-    wire("GATE", start, (du[0], C23), (tap, C23), (c0[0], C23), c0)
+    tap = gp[0] - 20
+    wire("GATE", start, (du[0], C23), (c0[0], C23), (tap, C23), (tap, gp[1]), gp)
     wire("GATE", du, (du[0], C23))
-    wire("GATE", (tap, C23), (tap, gp[1]), gp)
+    wire("GATE", (c0[0], C23), c0)
     vout = port_at["VOUT"][:2]
     co = pin("COUT", "c0")
     wire("VOUT", dp, (dp[0], C34), (co[0], C34), vout)
@@ -480,7 +473,7 @@ def draw_pulldown(sheet, pin, labelled, gate):
     gate("MN9B")
     gate("MN10")
     gate("MN9A")
-    sheet.named_run("NS9", pin("MN9B", "S"), pin("MN10", "D"))
+    sheet.named_run("NS9", pin("MN9B", "S"), pin("MN10", "D"), side=-50)
     # replica 1:48 of the pass device, off once READY
     gate("MRS")
     sheet.named_run("RA", pin("MRS", "D"), pin("MR", "S"), y=C12 + 20)
