@@ -212,7 +212,7 @@ def layout():
                 y = ROW.get(row, row)
                 places[name] = (x, y)
                 width = max(width, NOTE_X + note_width(name))
-            x += 100 + width + 20
+            x += 10 * round((100 + width + 20) / 10)          # on the 10-unit grid
     return places, edges, x
 
 

@@ -202,6 +202,8 @@ class WiredSheet(Sheet):
             for j, b in enumerate(nodes[:i]):
                 if a[:2] == b[:2]:
                     join(i, j)
+                    if a[2] != b[2]:
+                        faults.append(f"nets {a[2]} and {b[2]} meet at {a[:2]}")
         named = {root(i) for i, node in enumerate(nodes) if i >= len(self.pins)}
         for i, (x, y, net, where) in enumerate(self.pins):
             if root(i) not in named:
