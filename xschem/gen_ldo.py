@@ -246,10 +246,11 @@ def build():
 
     wire = sheet.wire
 
-    def labelled(net, start, end):
-        """A short wire with the net's name at its far end, written away from the wire."""
+    def labelled(net, start, end, left=False):
+        """A short wire with the net's name at its far end, written away from the
+        wire (a vertical one's to the right unless left)."""
         wire(net, start, end)
-        sheet.place_label(*end, net, flip=int(end[0] > start[0] or end[0] == start[0]))
+        sheet.place_label(*end, net, flip=int(end[0] > start[0] or (end[0] == start[0] and not left)))
 
     def gate(name, net=None):
         g = pin(name, "G")
@@ -476,7 +477,7 @@ def draw_pulldown(sheet, pin, labelled, gate):
     sheet.named_run("NS9", pin("MN9B", "S"), pin("MN10", "D"), side=-50)
     # replica 1:48 of the pass device, off once READY
     gate("MRS")
-    sheet.named_run("RA", pin("MRS", "D"), pin("MR", "S"), y=C12 + 20)
+    sheet.named_run("RA", pin("MRS", "D"), pin("MR", "S"), y=C12 + 20, side=-50)
     r, rn = pin("MR", "D"), pin("MRN", "D")
     wire("R", r, rn)
     gate("MRN")
@@ -561,7 +562,7 @@ def draw_feedforward(sheet, pin, labelled, gate):
     # standing current: MPC1 into the YD diode, copied by MYS out of Y
     gate("MPC1")
     s = pin("MPC1", "S")
-    labelled("PA", s, (s[0], s[1] - 40))
+    labelled("PA", s, (s[0], s[1] - 40), left=True)
     top, diode = pin("MPC1", "D"), pin("MYD", "D")
     sheet.named_run("YD", top, diode, y=C34)
     g = pin("MYD", "G")

@@ -842,8 +842,8 @@ C {devices/lab_pin.sym} 9140 590 0 0 {name=l31 lab=NS9}
 N 10180 100 10160 100 {lab=READY}
 C {devices/lab_pin.sym} 10160 100 0 0 {name=l32 lab=READY}
 N 10220 130 10220 210 {lab=RA}
-N 10220 190 10270 190 {lab=RA}
-C {devices/lab_pin.sym} 10270 190 0 1 {name=l33 lab=RA}
+N 10220 190 10170 190 {lab=RA}
+C {devices/lab_pin.sym} 10170 190 0 0 {name=l33 lab=RA}
 N 10220 270 10220 630 {lab=R}
 N 10180 660 10160 660 {lab=NB}
 C {devices/lab_pin.sym} 10160 660 0 0 {name=l34 lab=NB}
@@ -953,7 +953,7 @@ N 16310 380 16390 380 {lab=READY}
 N 16770 240 16750 240 {lab=IB}
 C {devices/lab_pin.sym} 16750 240 0 0 {name=l66 lab=IB}
 N 16810 210 16810 170 {lab=PA}
-C {devices/lab_pin.sym} 16810 170 0 1 {name=l67 lab=PA}
+C {devices/lab_pin.sym} 16810 170 0 0 {name=l67 lab=PA}
 N 16810 270 16810 630 {lab=YD}
 N 16810 450 16860 450 {lab=YD}
 C {devices/lab_pin.sym} 16860 450 0 1 {name=l68 lab=YD}
