@@ -7,6 +7,7 @@ right: enable and bias, input pair and mirror, start detectors, the pass
 device with its capacitors, the start pull-down, the READY latch, the
 feed-forward and the divider; VSTORE runs along the top, GND along the bottom.
 """
+import textwrap
 from pathlib import Path
 
 from schgen import MOS_PINS, PINS, WiredSheet, turn
@@ -114,6 +115,7 @@ TABLE = {name: (kind, w, l, nets, note) for _, devices in GROUPS for name, kind,
 
 # ---- the drawing ------------------------------------------------------------
 TOP, BOTTOM = 0, 780                                 # VSTORE and GND rails
+RAIL = {"VSTORE": TOP, "GND": BOTTOM}
 ROW = {1: 100, 2: 240, 3: 380, 4: 520, 5: 660}        # device rows
 C12, C23, C34, C45 = 170, 310, 450, 590               # wire channels between rows
 CHAR = 7.5                                            # width of a note character
@@ -197,8 +199,7 @@ def note_of(name):
 
 
 def note_width(name):
-    lines = [line for line in __import__("textwrap").wrap(note_of(name), NOTE_CHARS)]
-    return CHAR * max((len(line) for line in lines), default=0)
+    return CHAR * max((len(line) for line in textwrap.wrap(note_of(name), NOTE_CHARS)), default=0)
 
 
 def layout():
@@ -231,126 +232,124 @@ def nets_of(name):
     return nets
 
 
-def build():
-    places, edges, right = layout()
-    sheet = WiredSheet("xschem/ldo.sch")
-    left = -260
+class Drawing:
+    """The sheet being drawn, with the places of its devices and ports."""
 
-    def pin(name, p):
+    def __init__(self):
+        self.places, self.edges, self.right = layout()
+        self.left = -260
+        self.sheet = WiredSheet("xschem/ldo.sch")
+        self.wire = self.sheet.wire
+        self.ports = {
+            "VSTORE": (self.left, TOP, 1), "GND": (self.left, BOTTOM, 1),
+            "EN": (self.pin("MIP", "G")[0] - 110, C34 - 70, 0), "IB": (self.pin("MPB", "G")[0] - 60, C12, 0),
+            "FB": (self.pin("M1A", "G")[0] - 20, ROW[4], 0), "VREF": (self.pin("M2A", "G")[0] - 20, ROW[4], 0),
+            "VOUT": (self.places["COUT"][0] + 160, C34, 0),
+            "FBDIV": (self.places["R2"][0] + 120, C34, 0),
+            "READY": (self.places["MOP2"][0] + 100, C34 - 70, 0),
+        }
+
+    def pin(self, name, p):
         kind = TABLE[name][0]
         offsets = MOS_PINS["pfet" if kind.startswith("p") else "nfet"] if kind in MODELS else \
             PINS["r"] if kind == "res" else PINS["c"]
         dx, dy = turn(*offsets[p], 0, int(name in FLIPPED))
-        x, y = places[name]
+        x, y = self.places[name]
         return (x + dx, y + dy)
 
-    wire = sheet.wire
+    def port(self, net):
+        return self.ports[net][:2]
 
-    def labelled(net, start, end, left=False):
+    def labelled(self, net, start, end, left=False):
         """A short wire with the net's name at its far end, written away from the
         wire (a vertical one's to the right unless left)."""
-        wire(net, start, end)
-        sheet.place_label(*end, net, flip=int(end[0] > start[0] or (end[0] == start[0] and not left)))
+        self.wire(net, start, end)
+        self.sheet.place_label(*end, net, flip=int(end[0] > start[0] or (end[0] == start[0] and not left)))
 
-    def gate(name, net=None):
-        g = pin(name, "G")
-        labelled(net or nets_of(name)["G"], g, (g[0] + (20 if name in FLIPPED else -20), g[1]))
+    def gate(self, name):
+        """A gate named by a short wire to its left (its right if flipped)."""
+        g = self.pin(name, "G")
+        self.labelled(nets_of(name)["G"], g, (g[0] + (20 if name in FLIPPED else -20), g[1]))
 
-    def down(point, y):
-        return (point[0], y)
-
-    def named(net, a, b, y=None, side=50):
+    def named(self, net, a, b, y=None, side=50):
         """A vertical wire from pin a to pin b, named by a stub at height y."""
-        wire(net, a, b)
+        self.wire(net, a, b)
         y = (a[1] + b[1]) // 2 if y is None else y
-        labelled(net, (a[0], y), (a[0] + side, y))
+        self.labelled(net, (a[0], y), (a[0] + side, y))
 
-    sheet.named_run = named
+    def devices(self):
+        """Ports in the symbol's order, devices in the table's order, each device
+        with its note beside it, its body wired to its rail, and a source on a
+        rail wired straight to it."""
+        sheet, pin, wire = self.sheet, self.pin, self.wire
+        for kind, net in PORTS:
+            x, y, flip = self.ports[net]
+            sheet.place_port(kind, x, y, net, flip)
+        for name, (kind, w, l, nets, note) in TABLE.items():
+            x, y = self.places[name]
+            nets = nets_of(name)
+            if kind in MODELS:
+                sheet.place_mos(x, y, name, MODELS[kind], w, l, nets, flip=int(name in FLIPPED))
+            elif kind == "res":
+                sheet.place_res(x, y, name, "res_xhigh_po_1p41", l, nets)
+            else:
+                sheet.place_cap(x, y, name, w, l, nets)
+        bodies = {}
+        for name, (x, y) in self.places.items():
+            dx, dy = NOTE_AT.get(name, (NOTE_X, -28))
+            sheet.note(x + dx, y + dy, note_of(name), NOTE_CHARS)
+            if TABLE[name][0] not in MODELS:
+                continue
+            b = pin(name, "B")
+            stub = (b[0] + (-20 if name in FLIPPED else 20), b[1])
+            net = nets_of(name)["B"]
+            wire(net, b, stub)
+            bodies.setdefault((stub[0], net), []).append(stub[1])
+            s_net = nets_of(name)["S"]
+            if s_net in RAIL:
+                s = pin(name, "S")
+                wire(s_net, s, (s[0], RAIL[s_net]))
+        for (x, net), ys in bodies.items():
+            far = max(ys) if net == "VSTORE" else min(ys)
+            wire(net, (x, far), (x, RAIL[net]))
 
-    # ---- ports, in the symbol's order ----
-    port_at = {
-        "VSTORE": (left, TOP, 1), "GND": (left, BOTTOM, 1),
-        "EN": (pin("MIP", "G")[0] - 110, C34 - 70, 0), "IB": (pin("MPB", "G")[0] - 60, C12, 0),
-        "FB": (pin("M1A", "G")[0] - 20, ROW[4], 0), "VREF": (pin("M2A", "G")[0] - 20, ROW[4], 0),
-        "VOUT": (places["COUT"][0] + 160, C34, 0),
-        "FBDIV": (places["R2"][0] + 120, C34, 0),
-        "READY": (places["MOP2"][0] + 100, C34 - 70, 0),
-    }
-    for kind, net in PORTS:
-        x, y, flip = port_at[net]
-        sheet.place_port(kind, x, y, net, flip)
-
-    # ---- devices, in the table's order, each with its note beside it ----
-    bodies = {}
-    for name in TABLE:
-        kind, w, l, nets, note = TABLE[name]
-        x, y = places[name]
-        nets = nets_of(name)
-        if kind in MODELS:
-            flip = int(name in FLIPPED)
-            sheet.place_mos(x, y, name, MODELS[kind], w, l, nets, flip=flip)
-        elif kind == "res":
-            sheet.place_res(x, y, name, "res_xhigh_po_1p41", l, nets)
-        else:
-            sheet.place_cap(x, y, name, w, l, nets)
-    for title, columns in SECTIONS:
-        for column in columns:
-            for name, row in column:
-                x, y = places[name]
-                dx, dy = NOTE_AT.get(name, (NOTE_X, -28))
-                sheet.note(x + dx, y + dy, note_of(name), NOTE_CHARS)
-                if TABLE[name][0] not in MODELS:
-                    continue
-                b = pin(name, "B")
-                stub = (b[0] + (-20 if name in FLIPPED else 20), b[1])
-                net = nets_of(name)["B"]
-                wire(net, b, stub)
-                bodies.setdefault((stub[0], net), []).append(stub[1])
-                s_net = nets_of(name)["S"]
-                if s_net in ("VSTORE", "GND"):
-                    s = pin(name, "S")
-                    wire(s_net, s, down(s, TOP if s_net == "VSTORE" else BOTTOM))
-    for (x, net), ys in bodies.items():
-        rail = TOP if net == "VSTORE" else BOTTOM
-        far = max(ys) if net == "VSTORE" else min(ys)
-        wire(net, (x, far), (x, rail))
-
-    # ---- rails and section titles ----
-    for x, title in edges:
-        sheet.text(x - 60, -120, title, 0.4)
-    sheet.banner(left, -320, "ldo.sch   1.2 V LDO: PMOS pass, 5T OTA, Miller  "
-                 "(typed out by xschem/gen_ldo.py)", right - left)
-
-    draw_bias(sheet, pin, labelled, gate)
-    draw_ota(sheet, pin, labelled, gate, places)
-    draw_pass(sheet, pin, labelled, gate, places, port_at)
-    draw_pulldown(sheet, pin, labelled, gate)
-    draw_latch(sheet, pin, labelled, gate, port_at)
-    draw_feedforward(sheet, pin, labelled, gate)
-    draw_divider(sheet, pin, labelled, places, port_at)
-    for net, rail in (("VSTORE", TOP), ("GND", BOTTOM)):
-        ends = [x1 for x1, y1, x2, y2, n in sheet.segments if n == net and x1 == x2 and rail in (y1, y2)]
-        wire(net, (left, rail), (max(ends), rail))
-    return sheet
+    def rails(self):
+        """VSTORE and GND from the left edge to the last wire that meets them."""
+        for net, rail in RAIL.items():
+            ends = [x1 for x1, y1, x2, y2, n in self.sheet.segments if n == net and x1 == x2 and rail in (y1, y2)]
+            self.wire(net, (self.left, rail), (max(ends), rail))
 
 
-def draw_bias(sheet, pin, labelled, gate):
-    wire = sheet.wire
+def build():
+    d = Drawing()
+    d.devices()
+    for x, title in d.edges:
+        d.sheet.text(x - 60, -120, title, 0.4)
+    d.sheet.banner(d.left, -320, "ldo.sch   1.2 V LDO: PMOS pass, 5T OTA, Miller  "
+                   "(typed out by xschem/gen_ldo.py)", d.right - d.left)
+    for draw in (draw_bias, draw_ota, draw_pass, draw_pulldown, draw_latch, draw_feedforward, draw_divider):
+        draw(d)
+    d.rails()
+    return d.sheet
+
+
+def draw_bias(dwg):
+    pin, wire, labelled, gate, named = dwg.pin, dwg.wire, dwg.labelled, dwg.gate, dwg.named
     g1, g2 = pin("MIP", "G"), pin("MIN", "G")
     x = g1[0] - 20
     wire("EN", g1, (x, g1[1]), (x, g2[1]), g2)
-    wire("EN", (x - 90, C34 - 70), (x, C34 - 70))
+    wire("EN", dwg.port("EN"), (x, C34 - 70))
     d1, d2 = pin("MIP", "D"), pin("MIN", "D")
     wire("ENB", d1, d2)
     labelled("ENB", (d1[0], C34 - 70), (d1[0] + 60, C34 - 70))
     # IB diode and its 1:1 copy into the NB diode
     g, d = pin("MPB", "G"), pin("MPB", "D")
     wire("IB", g, (g[0] - 20, g[1]), (g[0] - 20, C12), (d[0], C12), d)
-    wire("IB", (g[0] - 60, C12), (g[0] - 20, C12))
+    wire("IB", dwg.port("IB"), (g[0] - 20, C12))
     gp = pin("MPN", "G")
     wire("IB", (d[0], C12), (gp[0] - 20, C12), (gp[0] - 20, gp[1]), gp)
     gate("MSN")
-    sheet.named_run("NS", pin("MSN", "D"), pin("MPN", "S"))
+    named("NS", pin("MSN", "D"), pin("MPN", "S"))
     top, diode = pin("MPN", "D"), pin("MNB", "D")
     wire("NB", top, (top[0], C45), diode)
     gn = pin("MNB", "G")
@@ -361,8 +360,8 @@ def draw_bias(sheet, pin, labelled, gate):
     gate("MNO")
 
 
-def draw_ota(sheet, pin, labelled, gate, places):
-    wire = sheet.wire
+def draw_ota(dwg):
+    pin, wire, labelled, gate, named = dwg.pin, dwg.wire, dwg.labelled, dwg.gate, dwg.named
     units = ["A", "B", "C", "D"]
     # mirror gate line D1 along channel C12: the diode units join it at their drains
     taps = []
@@ -391,7 +390,7 @@ def draw_ota(sheet, pin, labelled, gate, places):
     labelled("D1", (bus[0][0], C34), (bus[0][0] - 50, C34))
     gate("MDK")
     gate("MDKS")
-    sheet.named_run("DK", pin("MDK", "S"), pin("MDKS", "D"), side=-50)
+    named("DK", pin("MDK", "S"), pin("MDKS", "D"), side=-50)
     # tail node TS along channel C45
     ts = []
     for name in ["M1A", "M1B", "M1C", "M1D", "M2X", "M2S", "M2A", "M2B"]:
@@ -413,11 +412,11 @@ def draw_ota(sheet, pin, labelled, gate, places):
     # detector X: 1.5 units of mirror against one input unit, opened by EN
     d, e = pin("M4X", "D"), pin("MXE", "D")
     wire("X", d, e)
-    sheet.named_run("XM", pin("M4XB", "D"), pin("M4XC", "S"), y=C12 + 20)
+    named("XM", pin("M4XB", "D"), pin("M4XC", "S"), y=C12 + 20)
     dc = pin("M4XC", "D")
     wire("X", dc, (dc[0], C23), (d[0], C23))
     labelled("X", (dc[0], C23), (dc[0] + 50, C23))
-    sheet.named_run("XD", pin("MXE", "S"), pin("M2X", "D"), side=-50)
+    named("XD", pin("MXE", "S"), pin("M2X", "D"), side=-50)
     gate("MXE")
     # detector XS: three units against one
     d, e = pin("M4S", "D"), pin("MXSE", "D")
@@ -429,7 +428,7 @@ def draw_ota(sheet, pin, labelled, gate, places):
         run.append((dd[0], C23))
     wire("XS", *run)
     labelled("XS", run[-1], (run[-1][0] + 50, C23))
-    sheet.named_run("XSD", pin("MXSE", "S"), pin("M2S", "D"), side=-50)
+    named("XSD", pin("MXSE", "S"), pin("M2S", "D"), side=-50)
     gate("MXSE")
     # the output branch: two units of mirror against two input units, into GATE
     gate_run = []
@@ -441,8 +440,8 @@ def draw_ota(sheet, pin, labelled, gate, places):
     labelled("GATE", (gate_run[-1][0] + 60, C23), (gate_run[-1][0] + 60, C23 - 40))
 
 
-def draw_pass(sheet, pin, labelled, gate, places, port_at):
-    wire = sheet.wire
+def draw_pass(dwg):
+    pin, wire, gate = dwg.pin, dwg.wire, dwg.gate
     start = (pin("M4B", "D")[0], C23)
     gate("MUP")
     du = pin("MUP", "D")
@@ -452,7 +451,7 @@ def draw_pass(sheet, pin, labelled, gate, places, port_at):
     wire("GATE", start, (du[0], C23), (c0[0], C23), (tap, C23), (tap, gp[1]), gp)
     wire("GATE", du, (du[0], C23))
     wire("GATE", (c0[0], C23), c0)
-    vout = port_at["VOUT"][:2]
+    vout = dwg.port("VOUT")
     co = pin("COUT", "c0")
     wire("VOUT", dp, (dp[0], C34), (co[0], C34), vout)
     wire("VOUT", c1, (c1[0], C34), (dp[0], C34))
@@ -461,8 +460,8 @@ def draw_pass(sheet, pin, labelled, gate, places, port_at):
     wire("GND", cg, (cg[0], BOTTOM))
 
 
-def draw_pulldown(sheet, pin, labelled, gate):
-    wire = sheet.wire
+def draw_pulldown(dwg):
+    pin, wire, labelled, gate, named = dwg.pin, dwg.wire, dwg.labelled, dwg.gate, dwg.named
     # GATE's sinks: the strong path (MN9B, off while the pass device ramps), the
     # start sink MN9A, and the pass replica's gate
     g9b, g9a = pin("MN9B", "D"), pin("MN9A", "D")
@@ -474,10 +473,10 @@ def draw_pulldown(sheet, pin, labelled, gate):
     gate("MN9B")
     gate("MN10")
     gate("MN9A")
-    sheet.named_run("NS9", pin("MN9B", "S"), pin("MN10", "D"), side=-50)
+    named("NS9", pin("MN9B", "S"), pin("MN10", "D"), side=-50)
     # replica 1:48 of the pass device, off once READY
     gate("MRS")
-    sheet.named_run("RA", pin("MRS", "D"), pin("MR", "S"), y=C12 + 20, side=-50)
+    named("RA", pin("MRS", "D"), pin("MR", "S"), y=C12 + 20, side=-50)
     r, rn = pin("MR", "D"), pin("MRN", "D")
     wire("R", r, rn)
     gate("MRN")
@@ -502,7 +501,7 @@ def draw_pulldown(sheet, pin, labelled, gate):
     for tag in ["", "S"]:
         gate(f"MP5{tag}")
         gate(f"MP6{tag}")
-        sheet.named_run(f"PC{tag}", pin(f"MP5{tag}", "D"), pin(f"MP6{tag}", "S"), side=-50)
+        named(f"PC{tag}", pin(f"MP5{tag}", "D"), pin(f"MP6{tag}", "S"), side=-50)
         net = "NPD" if tag == "" else "NPS"
         top, diode = pin(f"MP6{tag}", "D"), pin(f"MN8{tag}", "D")
         wire(net, top, diode)
@@ -515,12 +514,12 @@ def draw_pulldown(sheet, pin, labelled, gate):
         gate(name)
 
 
-def draw_latch(sheet, pin, labelled, gate, port_at):
-    wire = sheet.wire
+def draw_latch(dwg):
+    pin, wire, labelled, gate, named = dwg.pin, dwg.wire, dwg.labelled, dwg.gate, dwg.named
     # Q = ENB nor QB
     gate("MQP1")
     gate("MQP2")
-    sheet.named_run("QM", pin("MQP1", "D"), pin("MQP2", "S"), y=C12 + 20, side=-50)
+    named("QM", pin("MQP1", "D"), pin("MQP2", "S"), y=C12 + 20, side=-50)
     q, qn = pin("MQP2", "D"), pin("MQN1", "D")
     wire("Q", q, qn)
     q2 = pin("MQN2", "D")
@@ -530,7 +529,7 @@ def draw_latch(sheet, pin, labelled, gate, port_at):
     # QB = X nor Q
     gate("MBP1")
     gate("MBP2")
-    sheet.named_run("QBM", pin("MBP1", "D"), pin("MBP2", "S"), y=C12 + 20, side=-50)
+    named("QBM", pin("MBP1", "D"), pin("MBP2", "S"), y=C12 + 20, side=-50)
     qb, qbn = pin("MBP2", "D"), pin("MBN1", "D")
     wire("QB", qb, qbn)
     qb2 = pin("MBN2", "D")
@@ -554,17 +553,17 @@ def draw_latch(sheet, pin, labelled, gate, port_at):
     labelled("RDYB", (d1[0], C34 + 30), (d1[0] + 50, C34 + 30))
     d3, d4 = pin("MOP2", "D"), pin("MON2", "D")
     wire("READY", d3, d4)
-    wire("READY", (d3[0], C34 - 70), port_at["READY"][:2])
+    wire("READY", (d3[0], C34 - 70), dwg.port("READY"))
 
 
-def draw_feedforward(sheet, pin, labelled, gate):
-    wire = sheet.wire
+def draw_feedforward(dwg):
+    pin, wire, labelled, gate, named = dwg.pin, dwg.wire, dwg.labelled, dwg.gate, dwg.named
     # standing current: MPC1 into the YD diode, copied by MYS out of Y
     gate("MPC1")
     s = pin("MPC1", "S")
     labelled("PA", s, (s[0], s[1] - 40), left=True)
     top, diode = pin("MPC1", "D"), pin("MYD", "D")
-    sheet.named_run("YD", top, diode, y=C34)
+    named("YD", top, diode, y=C34)
     g = pin("MYD", "G")
     wire("YD", g, (g[0] - 20, g[1]), (g[0] - 20, C45), (top[0], C45))
     gs = pin("MYS", "G")
@@ -598,7 +597,7 @@ def draw_feedforward(sheet, pin, labelled, gate):
     labelled("GATE", df, (df[0], C23))
     # FFG: MA's drain with its load MPL drives MFF's gate; MFO holds it low
     top, da = pin("MPL", "D"), pin("MA", "D")
-    sheet.named_run("FFG", top, da, y=C23 + 20)
+    named("FFG", top, da, y=C23 + 20)
     gf = pin("MFF", "G")
     wire("FFG", gf, (top[0], gf[1]))
     do = pin("MFO", "D")
@@ -613,15 +612,15 @@ def draw_feedforward(sheet, pin, labelled, gate):
     labelled("GATE", d2, (d2[0], C34 - 50))
 
 
-def draw_divider(sheet, pin, labelled, places, port_at):
-    wire = sheet.wire
+def draw_divider(dwg):
+    pin, wire, labelled, named = dwg.pin, dwg.wire, dwg.labelled, dwg.named
     p1 = pin("R1", "P")
     labelled("VOUT", p1, (p1[0], p1[1] - 50))
-    sheet.named_run("DA", pin("R1", "M"), pin("R2", "P"))
+    named("DA", pin("R1", "M"), pin("R2", "P"))
     m2, p3 = pin("R2", "M"), pin("R3", "P")
     wire("FBDIV", m2, p3)
-    wire("FBDIV", (m2[0], C34), port_at["FBDIV"][:2])
-    sheet.named_run("DB", pin("R3", "M"), pin("R4", "P"))
+    wire("FBDIV", (m2[0], C34), dwg.port("FBDIV"))
+    named("DB", pin("R3", "M"), pin("R4", "P"))
     m4 = pin("R4", "M")
     wire("GND", m4, (m4[0], BOTTOM))
     b = [pin(f"R{i}", "B") for i in range(1, 5)]

@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------
 """A Sheet places each device and puts a label on every pin, so the netlist
 follows from the labels alone. The gen_*.py scripts beside it hold the
-device tables with their sizing notes; each writes one .sch file.
+device tables with their sizing notes; each writes one .sch file. A
+WiredSheet (below) joins the devices with wires instead.
 """
 
 JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
