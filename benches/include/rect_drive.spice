@@ -1,8 +1,7 @@
 * ---------------------------------------------------------------------------
 * rect_drive.spice   port, held storage node and run of the rectifier benches
 * ---------------------------------------------------------------------------
-* The deck that includes this defines rectifier_under_test.
-.param prf_dbm = -10
+* The deck that includes this defines rectifier_under_test and prf_dbm.
 .csparam f_rf = {f_rf}
 .csparam rs_port = {rs_port}
 
@@ -30,6 +29,10 @@ save v(rfin) i(vsense) v(vstore) i(vstore) v(xport.open)
 let period = 1 / f_rf
 let tstop = 700 * period
 let tmax = period / 50
-tran $&tmax $&tstop 0 $&tmax
+* uic: at some powers and store voltages (the model's grid) the operating
+* point under these presets sent gear's step to its floor within the first
+* cycles; starting from the presets themselves does not, and rect_eff at tt
+* gives the same figures either way
+tran $&tmax $&tstop 0 $&tmax uic
 wrdata rect.txt v(rfin) i(vsense) v(vstore) i(vstore) v(xport.open)
 .endc
