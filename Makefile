@@ -8,7 +8,7 @@ CORNER   ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics layout extract layout-png sim crossings harvest match test clean
+.PHONY: all netlist schematics layout extract layout-png sim model datasheet crossings harvest match test clean
 
 all: netlist
 
@@ -64,6 +64,24 @@ crossings: netlist layout
 		signoff sim signoff/crossings/crossings.toml $(BENCH) --corner $$corner --samples 0 \
 			--out build/crossings/$(BENCH)/$$corner -j 1 || status=1; \
 	done; exit $$status
+
+# the model bench at one corner: fit, settle time, sensitivity, untrimmed error
+model: netlist layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+
+# The datasheet's curves, committed in doc/: each bench at the corners it
+# plots, then kitharv/plots.py on those run folders.
+CURVES := build/datasheet
+datasheet: netlist layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out $(CURVES)/model
+	signoff sim $(CONFIG) limiter_dc --corner tt,ss_cold,ff_hot --samples 0 --out $(CURVES)/limiter_dc
+	signoff sim $(CONFIG) ldo_loop --corner tt,ss_cold,ff_hot --samples 0 --out $(CURVES)/ldo_loop
+	signoff sim $(CONFIG) cold_start --corner tt --samples 0 --out $(CURVES)/cold_start
+	python3 -m kitharv.plots efficiency $(CURVES)/model
+	python3 -m kitharv.plots rect_current $(CURVES)/model
+	python3 -m kitharv.plots limiter_iv $(CURVES)/limiter_dc
+	python3 -m kitharv.plots ldo_loop $(CURVES)/ldo_loop
+	python3 -m kitharv.plots startup $(CURVES)/cold_start
 
 harvest: netlist layout
 	signoff run $(CONFIG)

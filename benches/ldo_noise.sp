@@ -22,8 +22,11 @@ set num_threads=1
 op
 echo vout_dc_v = $&v(vout)
 noise v(vout) vreference dec 50 100 100k
-setplot noise2
-let noise_uvrms = onoise_total*1e6
-echo noise_uvrms = $&noise_uvrms
+* the spectra go to ldo_noise_post.py, which adds the divider's body noise:
+* ngspice's res_xhigh_po body is a behavioural resistor and makes none
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise.txt onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -10,7 +10,10 @@ deck's wrdata file and its run.log.
     python3 -m kitharv.plots limiter_iv RUN [RUN ...] [--out doc/limiter_iv.png]
     python3 -m kitharv.plots ldo_loop RUN [RUN ...] [--out doc/ldo_loop.png]
     python3 -m kitharv.plots startup RUN [RUN ...] [--out doc/startup.png]
+    python3 -m kitharv.plots efficiency RUN [RUN ...] [--out doc/efficiency.png]
+    python3 -m kitharv.plots rect_current RUN [RUN ...] [--out doc/rect_current.png]
 """
+import json
 import argparse
 import re
 import sys
@@ -22,7 +25,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from kitharv import measure  # noqa: E402
+from kitharv import measure, model  # noqa: E402
 from kitharv.harvest_figures import enable_edges, need  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -230,10 +233,84 @@ def startup(run_dirs, png, corner="tt", before_s=1e-6, after_s=6e-6):
 
 # ---- command line -------------------------------------------------------------
 
+# ---- rectifier: model over transistor points ----------------------------------------
+
+def model_run(run_dirs, corner):
+    """The model bench's record of one corner: its grid, held-out point and fit."""
+    path = point_dir(run_dirs, "model", corner) / "model.json"
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    try:
+        record = json.loads(path.read_text())
+        fit = record["fit"]
+        rectifier = model.Rectifier(fit["is_a"], fit["n"], fit["m"], fit["k"], fit["c_in_f"], fit["temp_c"])
+        return record, rectifier
+    except (ValueError, KeyError, TypeError) as error:
+        raise PlotError(f"{path}: unreadable model record ({error})") from None
+
+
+def rectifier_port():
+    from kitharv import model_bench
+    return model_bench.port()
+
+
+def efficiency(run_dirs, png, corners=CORNERS, v_store=1.45):
+    """Efficiency against available power, VSTORE held: model lines over transistor points."""
+    port = rectifier_port()
+    figure, axes = plt.subplots(figsize=SIZE_IN)
+    sources = []
+    powers = np.linspace(-16, 3, 60)
+    for corner in corners:
+        record, rectifier = model_run(run_dirs, corner)
+        points = [g for g in record["grid"] if abs(g["v_store"] - v_store) < 1e-9]
+        if not points:
+            raise PlotError(f"model record of {corner} has no point at {v_store} V")
+        colour = COLOURS.get(corner)
+        curve = [100 * rectifier.current(port, p, v_store) * v_store / model.dbm_to_watt(p) for p in powers]
+        axes.plot(powers, curve, color=colour, label=f"{corner} model")
+        axes.plot([g["p_dbm"] for g in points], [g["eff_pct"] for g in points], "o", color=colour, markersize=4,
+                  label=f"{corner} transistors")
+        sources.append(point_dir(run_dirs, "model", corner))
+    axes.set_xlabel("available power (dBm)")
+    axes.set_ylabel("efficiency (%)")
+    axes.set_title(f"Rectifier efficiency into {v_store} V: model bench, extracted rectifier", fontsize=10)
+    axes.grid(True, linewidth=0.4)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    return save(figure, png, sources)
+
+
+def rect_current(run_dirs, png, corner="tt"):
+    """Rectifier output current against VSTORE at each power of the grid, at one corner."""
+    port = rectifier_port()
+    record, rectifier = model_run(run_dirs, corner)
+    figure, axes = plt.subplots(figsize=SIZE_IN)
+    volts = np.linspace(0.0, 1.95, 40)
+    powers = sorted({g["p_dbm"] for g in record["grid"]})
+    for index, p_dbm in enumerate(powers):
+        colour = f"C{index}"
+        axes.semilogy(volts, [1e6 * rectifier.current(port, p_dbm, v) for v in volts], color=colour,
+                      label=f"{p_dbm:+g} dBm")
+        points = [g for g in record["grid"] if g["p_dbm"] == p_dbm and g["i_out"] > 0]
+        axes.semilogy([g["v_store"] for g in points], [1e6 * g["i_out"] for g in points], "o", color=colour,
+                      markersize=4)
+    held = record["held_out"]
+    axes.semilogy([held["v_store"]], [1e6 * held["i_out"]], "x", color="k", label="held out")
+    axes.set_xlabel("VSTORE (V)")
+    axes.set_ylabel("output current (uA)")
+    axes.set_title(f"Rectifier current, {corner}: model (lines), extracted rectifier (points)", fontsize=10)
+    axes.grid(True, which="major", linewidth=0.4)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    return save(figure, png, [point_dir(run_dirs, "model", corner)])
+
+
 CURVES = {
     "limiter_iv": (limiter_iv, "doc/limiter_iv.png"),
     "ldo_loop": (ldo_loop, "doc/ldo_loop.png"),
     "startup": (startup, "doc/startup.png"),
+    "efficiency": (efficiency, "doc/efficiency.png"),
+    "rect_current": (rect_current, "doc/rect_current.png"),
 }
 
 
