@@ -123,13 +123,13 @@ Held on the design as built, from its netlists and short runs of single benches 
      - tests test_wrapper_areas_are_the_drawn_wells (wrapper against the drawn GDS), test_magic_linear_terms_are_taken_out_once and test_well_capacitance_at_n1_is_the_kit_junction (within 5% at the efficiency row's bias); the planted fault dnwell_tie_cut of signoff/rectifier.toml, which that last test catches. Closed.
    * - R16. The model's command bench has no mismatch, so the LDO offset reads zero.
      - Untrimmed error understated.
-     - Not done: comes with the model.
-     - Open (pending row model).
+     - kitharv/model.py takes the offset's sigma by equation from the kit's mismatch coefficients and the LDO's device sizes read from the netlist (input pair 4 units against 2, mirror 4 against 2, the mirror's share at a gm ratio of 1), and the divider's from the res_xhigh_po coefficient, counted once; the untrimmed spread is the envelope of nine LDO operating points at the corner (1.45, 1.6, 1.9 V by 0, 5, 20 uA) widened by 3 sigma. The sampled bench ldo_offset checks it: its VOUT holds the pair, mirror and divider mismatch together.
+     - Rows ldo_untrimmed_low and ldo_untrimmed_high (model) and ldo_untrimmed_mismatch (ldo_offset, 16 samples, 3 sigma) at every corner; tests test_offset_sigma_of_four_against_two_units, test_divider_sigma_at_a_gain_of_two. Figures in the README (Model). Closed.
    * - R17. A fault that kills the rectifier is no catch for the model.
      - Model fault not caught.
-     - Not done: comes with the model.
-     - Open (pending row fault_model).
+     - The model prints its time limit (2000 us) as settle_us when VOUT never settles, and the planted slip degrades the rectifier instead of killing it: the coupling MIMs drawn with the hold MIMs' side (tests/faults/coupling_mim_side.patch) load RFIN through the fixed match, and the rectifier's current at tt falls to about 0.59 of its value.
+     - The [[fault]] on row settling of signoff/harvester.toml (the model is refitted to the faulty runs); tests test_settle_time_is_the_limit_when_the_load_outweighs_the_rectifier and test_settle_time_is_the_limit_when_the_store_never_releases. Closed.
    * - R18. Schematics of the power core are device grids joined by net labels.
      - Sheets unreadable.
-     - Not done.
-     - Open (pending row schematics_wired).
+     - The bias, POR, LDO and limiter sheets are drawn with wires in signal-flow order, VSTORE along the top and GND along the bottom, each device beside its sizing note; xschem/gen_bias.py, gen_por.py and gen_ldo.py type them out with wires and refuse a drawing whose wires do not make the named nets (xschem/schgen.py, xschem/ldo_sheet.py); the limiter sheet is kept by hand. The rectifier's regular array stays typed out with labels.
+     - Netlist comparison: the six netlists written by `make netlist` from commit 2d50bfc (sheets before) and from commit f97adea (sheets after) are identical apart from the sch_path comment on their first line. The planted fault miller_to_gnd was rewritten against the new LDO sheet and still changes only XCC's second node to GND. Closed.

@@ -136,3 +136,13 @@ Runs here: `make crossings BENCH=...` on the commits named in doc/crossings.md, 
 2. Trap at T/20, which the time step table at tt had shown close to gear T/200 for the rectifier current (16.52% against 16.51%): 2340 s, slower than gear at T/30, with the same figures (VOUT 1.2179..1.229 V, start 24.9 us; build/dev run on commit 44d7ef4). Trap rejects and shortens steps at the RF edges.
 3. Gear at T/20: 1258 s with the same figures (VOUT 1.2171..1.2266 V, start 25.3 us; commit b0cc957, extracted rectifier, LDO before the cold_start fix). Gear's damping reads the rectifier current about 17% low at this step, which only makes the start harder. Kept: the bench now runs at gear T/20, but 1258 s is still over 900 s.
 What is left would cut the circuit, not the bench: the LDO's start (25 us) is most of the run, and it cannot be hurried without sagging the store past the POR's gap (design review R13).
+
+## Model
+
+Runs here: the model bench (kitharv/model_bench.py) through `signoff sim signoff/harvester.toml model` at tt, ss_cold and ff_hot, on the extracted rectifier and the schematic core, on the working tree before commit 4cbf737 (build/dev/m_CORNER, build/dev/m2_CORNER), outside CI.
+
+**The first fit missed the held-out point at ss_cold by 5.9% (tt 2.0%, ff_hot 0.4%).** That fit had four parameters (Is, n, k, Cin) and took the RFIN amplitude into its residuals as well as the current. Its residuals at ss_cold ran from +39% at -16 dBm and 0.3 V to -73% at -16 dBm and 1.95 V, and -19% at -12 dBm and 1.95 V: on transistors the current falls more slowly with the store's voltage than the model's single ideality lets it. Cause: the DC share V/N reverse-biases each diode, and with the body tied to the anode this raises its threshold, which the exponential in n alone does not carry; the amplitude term pulled the fit further towards the RF side. Fix: the DC share takes its own ideality m, and the fit compares currents only (relative to the larger of the point's current and 1 uA). The choice was made by leave-one-out over the grid's points at -12 and -8 dBm and 1.0..1.95 V: the worst error left out was 20.3% (ss_cold), 1.9% (tt), 3.6% (ff_hot) with four parameters and currents only, and 4.2%, 1.35% and 1.27% with m. The held-out point's error had been seen for the first fit and for the six weightings tried before the leave-one-out was run, so that point is not one the choice was blind to. With m the held-out error is 0.94% (ss_cold), 0.46% (tt) and 0.18% (ff_hot); m comes out 3.1 at ss_cold against n = 1.7.
+
+**rect_eff runs of the model's grid stopped on "timestep too small" within the first 40 ns (node xport.loss):** one of 42 points at tt (-13 dBm into 1.6 V; 0.6 and 0.7 V ran) and four of 42 at ss_cold. Tighter reltol, abstol, vntol, gmin or a smaller first step did not help; a tighter chgtol helped at one point only. Cause: the operating point that ngspice takes with the stage nodes held by `.ic`; the points where it happens move with any small change. Fix: the rectifier benches start the transient from the presets themselves (`uic`, rect_drive.spice). Every failing point then ran, and rect_eff at tt gives the same figures as before (17.384%, 10.865 uA). An older entry above records that `uic` stopped a transient at 1.3 ps; that was with the match before R14 and the presets on estimated wire loads, and it has not come back on the extracted rectifier at the three corners.
+
+**The sensitivity search read -9.95 dBm at tt, its upper bound, where the settle time at -10 dBm had been found.** Cause: the storage equation was stepped forward at 0.5 us, and near its resting point the limiter's draw rises by milliamperes over tens of millivolts, so the forward step oscillated about that point and the store looked as if it were falling at the end. Fix: each step is a linearised backward Euler step, and VOUT counts as held once the store comes to rest inside the window. Sensitivity is then -11.59 dBm at tt, -11.31 at ss_cold and -11.36 at ff_hot on the same runs, against the stretch aim of -14 dBm.
