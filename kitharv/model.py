@@ -281,6 +281,24 @@ def settle_time(rect_current, core, start, storage, limit_s, step_s=0.1e-6):
     return limit_s if falling else entered_at
 
 
+def resting_voltage(rect_current, core):
+    """VSTORE where the rectifier's current meets the released core's draw.
+
+    Above the limiter's knee the draw rises by decades over tens of
+    millivolts, so this is where the limiter clamps the store. Raises when
+    the rectifier outweighs the draw at the top of the core's ramp.
+    """
+    def surplus(v):
+        return rect_current(v) - core.draw(v, True)
+
+    low, high = float(core.v_after[0]), float(core.v_after[-1])
+    if surplus(high) > 0:
+        raise ModelError(f"the rectifier still outweighs the core's draw at {high:.3f} V")
+    if surplus(low) < 0:
+        return low
+    return optimize.brentq(surplus, low, high, xtol=1e-5)
+
+
 def sensitivity(rect_current_at, core, start, storage, limit_s, low_dbm, high_dbm, resolution_db=0.05):
     """Least available power at which VOUT settles and holds, by bisection.
 

@@ -25,6 +25,7 @@ HELD_OUT = (-10, 1.6)
 AVERAGE_CYCLES = rectifier_figures.AVERAGE_CYCLES
 
 RUN_DBM = -10
+CLAMP_DBM = 3
 LOAD_A = 5e-6
 LDO_STORE_V = (1.45, 1.6, 1.9)
 LDO_LOAD_A = (0.0, 5e-6, 20e-6)
@@ -114,6 +115,9 @@ def main():
     sensitivity_dbm = model.sensitivity(lambda p: rectifier_curve(rectifier, match_port, p), core, start, STORE,
                                         SENSITIVITY_LIMIT_S, low_dbm=min(GRID_DBM), high_dbm=RUN_DBM)
 
+    # where the limiter holds the store at the highest power of the grid
+    clamp_v = model.resting_voltage(rectifier_curve(rectifier, match_port, CLAMP_DBM), core)
+
     # LDO untrimmed error
     devices = model.subckt_devices(corner.netlist.read_text(), "ldo")
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous/models_global.spice"
@@ -126,6 +130,7 @@ def main():
         "settle_us": 1e6 * settle_s,
         "rect_error_pct": rect_error_pct,
         "sensitivity_dbm": sensitivity_dbm,
+        "clamp_v": clamp_v,
         "irect_run_ua": 1e6 * held["i_out"],
         "irect_model_ua": 1e6 * held_model,
         "release_v": core.release_v,

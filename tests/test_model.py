@@ -159,6 +159,14 @@ def test_settle_time_is_the_limit_when_the_store_never_releases():
     assert model.settle_time(rect, constant_core(), start, model.Storage(), 1e-3) == 1e-3
 
 
+def test_resting_voltage_is_where_the_draw_meets_the_rectifier():
+    v = np.array([1.28, 1.6, 1.7, 1.8, 1.95])
+    core = model.Core(v, np.zeros(5), v, np.array([7e-6, 7e-6, 107e-6, 2e-3, 20e-3]), 1.4, 1.28, 1.28)
+    assert model.resting_voltage(lambda volts: 107e-6, core) == pytest.approx(1.7, abs=1e-4)
+    with pytest.raises(model.ModelError):
+        model.resting_voltage(lambda volts: 30e-3, core)
+
+
 def test_sensitivity_finds_the_power_where_the_rectifier_covers_the_load():
     # current 1 uA per dB above -20 dBm; the core needs 7 uA after release
     start = model.Start(time_s=10e-6, charge_c=0.0)
