@@ -43,7 +43,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MSENSEDIODE L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=1 L=0.5  1:16 to the mirror
+T {W=1 L=0.5  1:8 to the mirror
 its Vgs is not in the knee} 60 190 0 0 0.2 0.2 {}
 T {compare} 450 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 1 {name=MBIAS L=4 W=0.42 nf=1 mult=1
