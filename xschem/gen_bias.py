@@ -11,6 +11,7 @@ from schgen import WiredSheet
 
 TOP, BOTTOM = -500, 300          # VSTORE and GND rails
 s = WiredSheet('bias.sch', 'beta multiplier, K=4, with static start-up latch', 'gen_bias.py', x=-420, y=-820)
+s.rails = {TOP: 'VSTORE', BOTTOM: 'GND'}
 
 # ---- devices, in the netlist's order ----------------------------------------
 s.text(880, -620, 'core  I = n Vt ln4 / R, about 100 nA a branch', 0.25)
@@ -65,19 +66,9 @@ s.wire('VSTORE', (LEFT, TOP), (m3['B'][0] + 20, TOP))
 s.wire('GND', (LEFT, BOTTOM), (RIGHT, BOTTOM))
 
 
-def to_rail(device, pin, rail):
-    x, y = device[pin]
-    s.wire('VSTORE' if rail == TOP else 'GND', (x, y), (x, rail))
-
-
-def body_to_rail(device, rail, side=20):
-    """Body stub to the side, then straight to the rail."""
-    x, y = device['B']
-    s.wire('VSTORE' if rail == TOP else 'GND', (x, y), (x + side, y), (x + side, rail))
-
 
 # ---- start-up latch -----------------------------------------------------------
-to_rail(mlim, 'S', TOP)
+s.to_rail(mlim, 'S', TOP)
 s.wire('LIMIT', mlim['D'], mpu2['S'])
 s.wire('STACK', mpu2['D'], mpu1['S'])
 s.wire('START', mpu1['D'], msense[0]['D'])
@@ -92,8 +83,8 @@ s.tag((170, -220), 'RUNNING', right=True)
 # the two sense copies pull START low with the core's current
 s.wire('START', msense[1]['D'], (-220, 50), (80, 50))
 for device in msense:
-    to_rail(device, 'S', BOTTOM)
-    body_to_rail(device, BOTTOM, -20)
+    s.to_rail(device, 'S', BOTTOM)
+    s.body_to_rail(device, BOTTOM, -20)
     gx, gy = device['G']
     s.wire('VN', device['G'], (gx + 20, gy))
     s.tag((gx + 20, gy), 'VN', right=True)
@@ -110,26 +101,26 @@ s.wire('START', cstart['G'], (220, -400), (220, -100))
 s.wire('START', (80, -100), (360, -100))
 s.wire('START', minvp['G'], (360, -230), (360, -10), minvn['G'])
 s.wire('RUNNING', minvp['D'], minvn['D'])
-to_rail(minvp, 'S', TOP)
-body_to_rail(minvp, TOP)
-to_rail(minvn, 'S', BOTTOM)
-body_to_rail(minvn, BOTTOM)
+s.to_rail(minvp, 'S', TOP)
+s.body_to_rail(minvp, TOP)
+s.to_rail(minvn, 'S', BOTTOM)
+s.body_to_rail(minvn, BOTTOM)
 # RUNNING to the injector and its capacitor
 s.wire('RUNNING', (420, -120), (640, -120))
 s.wire('RUNNING', minj['G'], (640, -400), (640, 150), crun['G'])
 s.tag((640, 40), 'RUNNING', right=True)
-to_rail(minj, 'S', TOP)
-body_to_rail(minj, TOP)
+s.to_rail(minj, 'S', TOP)
+s.body_to_rail(minj, TOP)
 x, y = crun['D']
-to_rail(crun, 'S', BOTTOM)
+s.to_rail(crun, 'S', BOTTOM)
 s.wire('GND', crun['D'], (x + 20, y), (x + 20, BOTTOM))
 s.wire('GND', crun['B'], (x + 20, y + 30))
 
 # ---- core ---------------------------------------------------------------------
-to_rail(m4, 'S', TOP)
-to_rail(m3, 'S', TOP)
-body_to_rail(m4, TOP, -20)
-body_to_rail(m3, TOP)
+s.to_rail(m4, 'S', TOP)
+s.to_rail(m3, 'S', TOP)
+s.body_to_rail(m4, TOP, -20)
+s.body_to_rail(m3, TOP)
 s.wire('VP', m4['G'], m3['G'])
 s.wire('VP', (1060, -400), (1060, -340), (1120, -340))            # M3 diode
 s.wire('VP', m3['D'], m2[0]['D'])
@@ -137,8 +128,8 @@ s.wire('VN', m4['D'], m1['D'])
 s.wire('VN', minj['D'], (720, -250), (880, -250))                 # start-up injection
 s.wire('VN', m1['G'], m2[0]['G'])
 s.wire('VN', (940, -100), (940, -160), (880, -160))               # M1 diode
-to_rail(m1, 'S', BOTTOM)
-body_to_rail(m1, BOTTOM, -20)
+s.to_rail(m1, 'S', BOTTOM)
+s.body_to_rail(m1, BOTTOM, -20)
 s.tag((1000, -100), 'VN')
 # K=4: four copies in parallel between VP and SOURCE
 s.wire('VP', (1120, -160), (m2[-1]['D'][0], -160))
@@ -158,14 +149,14 @@ for device in m2:
 s.tag((m2[-1]['S'][0], -40), 'SOURCE', right=True)
 s.tag((m2[-1]['D'][0], -160), 'VP', right=True)
 s.wire('SOURCE', r1['P'], (1300, -40))
-to_rail(r1, 'M', BOTTOM)
+s.to_rail(r1, 'M', BOTTOM)
 x, y = r1['B']
 s.wire('GND', r1['B'], (x - 20, y), (x - 20, BOTTOM))
 
 # ---- outputs --------------------------------------------------------------------
 for device in mout:
-    to_rail(device, 'S', BOTTOM)
-    body_to_rail(device, BOTTOM)
+    s.to_rail(device, 'S', BOTTOM)
+    s.body_to_rail(device, BOTTOM)
     gx, gy = device['G']
     s.wire('VN', device['G'], (gx - 20, gy))
     s.tag((gx - 20, gy), 'VN')

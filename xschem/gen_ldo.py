@@ -515,29 +515,30 @@ def draw_pulldown(dwg):
         gate(name)
 
 
+def draw_nor(dwg, prefix, out, middle):
+    """Two series PMOS over two parallel NMOS; returns the output's two drain points."""
+    pin, wire, gate = dwg.pin, dwg.wire, dwg.gate
+    gate(f"M{prefix}P1")
+    gate(f"M{prefix}P2")
+    dwg.named(middle, pin(f"M{prefix}P1", "D"), pin(f"M{prefix}P2", "S"), y=C12 + 20, side=-50)
+    top, first = pin(f"M{prefix}P2", "D"), pin(f"M{prefix}N1", "D")
+    wire(out, top, first)
+    second = pin(f"M{prefix}N2", "D")
+    wire(out, second, (second[0], C45), (top[0], C45))
+    return top, second
+
+
 def draw_latch(dwg):
-    pin, wire, labelled, gate, named = dwg.pin, dwg.wire, dwg.labelled, dwg.gate, dwg.named
+    pin, wire, labelled = dwg.pin, dwg.wire, dwg.labelled
     # Q = ENB nor QB
-    gate("MQP1")
-    gate("MQP2")
-    named("QM", pin("MQP1", "D"), pin("MQP2", "S"), y=C12 + 20, side=-50)
-    q, qn = pin("MQP2", "D"), pin("MQN1", "D")
-    wire("Q", q, qn)
-    q2 = pin("MQN2", "D")
-    wire("Q", q2, (q2[0], C45), (q[0], C45))
-    gate("MQN1")
-    gate("MQN2")
+    q, q2 = draw_nor(dwg, "Q", "Q", "QM")
+    dwg.gate("MQN1")
+    dwg.gate("MQN2")
     # QB = X nor Q
-    gate("MBP1")
-    gate("MBP2")
-    named("QBM", pin("MBP1", "D"), pin("MBP2", "S"), y=C12 + 20, side=-50)
-    qb, qbn = pin("MBP2", "D"), pin("MBN1", "D")
-    wire("QB", qb, qbn)
-    qb2 = pin("MBN2", "D")
-    wire("QB", qb2, (qb2[0], C45), (qb[0], C45))
+    qb, _ = draw_nor(dwg, "B", "QB", "QBM")
     labelled("QB", (qb[0], C34), (qb[0] + 50, C34))
-    gate("MBN1")
-    gate("MBN2")
+    dwg.gate("MBN1")
+    dwg.gate("MBN2")
     # Q into the buffer
     g1, g2 = pin("MOP1", "G"), pin("MON1", "G")
     x = g1[0] - 20

@@ -15,6 +15,7 @@ VSTORE_Y, GND_Y = -500, 200        # rails
 
 s = WiredSheet('por.sch', 'divider against VREF, two-stage comparator, switched hysteresis', 'gen_por.py',
                x=-200, y=-900)
+s.rails = {VSTORE_Y: 'VSTORE', GND_Y: 'GND'}
 
 # ---- devices, in the netlist's order ----------------------------------------
 UNIT_L = 100
@@ -78,21 +79,12 @@ s.wire('VSTORE', (LEFT, VSTORE_Y), (RIGHT, VSTORE_Y))
 s.wire('GND', (LEFT, GND_Y), (RIGHT, GND_Y))
 
 
-def to_rail(device, pin, rail):
-    x, y = device[pin]
-    s.wire('VSTORE' if rail == VSTORE_Y else 'GND', (x, y), (x, rail))
-
-
-def body_to_rail(device, rail, side=20):
-    x, y = device['B']
-    s.wire('VSTORE' if rail == VSTORE_Y else 'GND', (x, y), (x + side, y), (x + side, rail))
-
 
 # ---- divider ------------------------------------------------------------------
-to_rail(rtop, 'P', VSTORE_Y)
+s.to_rail(rtop, 'P', VSTORE_Y)
 s.wire('TAP', rtop['M'], rbottom['P'])
 s.wire('SWITCHED', rbottom['M'], rhyst['P'])
-to_rail(rhyst, 'M', GND_Y)
+s.to_rail(rhyst, 'M', GND_Y)
 for resistor in (rtop, rbottom, rhyst):                     # one body line to GND
     x, y = resistor['B']
     s.wire('GND', (x, y), (x - 20, y))
@@ -100,16 +92,16 @@ s.wire('GND', (rtop['B'][0] - 20, rtop['B'][1]), (rtop['B'][0] - 20, GND_Y))
 s.tag((0, -320), 'TAP', right=True)
 s.tag((0, -100), 'SWITCHED')
 s.wire('SWITCHED', (0, -80), (320, -80), mhyst['D'])
-to_rail(mhyst, 'S', GND_Y)
-body_to_rail(mhyst, GND_Y)
+s.to_rail(mhyst, 'S', GND_Y)
+s.body_to_rail(mhyst, GND_Y)
 s.wire('ENB', mhyst['G'], (260, 80))
 s.tag((260, 80), 'ENB')
 
 # ---- bias mirror and input pair -------------------------------------------------
-to_rail(mbias, 'S', VSTORE_Y)
-body_to_rail(mbias, VSTORE_Y, -20)
-to_rail(mtail, 'S', VSTORE_Y)
-body_to_rail(mtail, VSTORE_Y)
+s.to_rail(mbias, 'S', VSTORE_Y)
+s.body_to_rail(mbias, VSTORE_Y, -20)
+s.to_rail(mtail, 'S', VSTORE_Y)
+s.body_to_rail(mtail, VSTORE_Y)
 s.wire('IB', mbias['G'], mtail['G'])
 s.wire('IB', (490, -420), (490, -360), (430, -360))                 # MBIAS diode
 s.wire('IB', mbias['D'], (430, -340), (330, -340))
@@ -129,23 +121,23 @@ s.wire('MIRROR', (780, -60), (780, -120), (840, -120))
 s.tag((500, -150), 'STAGE1')
 s.tag((840, -160), 'MIRROR', right=True)
 for device, side in ((mloadtap, -20), (mloadref, 20)):
-    to_rail(device, 'S', GND_Y)
-    body_to_rail(device, GND_Y, side)
+    s.to_rail(device, 'S', GND_Y)
+    s.body_to_rail(device, GND_Y, side)
 
 # ---- second stage ---------------------------------------------------------------
-to_rail(mload2, 'S', VSTORE_Y)
-body_to_rail(mload2, VSTORE_Y)
+s.to_rail(mload2, 'S', VSTORE_Y)
+s.body_to_rail(mload2, VSTORE_Y)
 s.wire('IB', mload2['G'], (1010, -420))
 s.tag((1010, -420), 'IB')
 s.wire('STAGE2', mload2['D'], mgain['D'])
 s.wire('STAGE1', mgain['G'], (1010, -60))
 s.tag((1010, -60), 'STAGE1')
-to_rail(mgain, 'S', GND_Y)
-body_to_rail(mgain, GND_Y)
+s.to_rail(mgain, 'S', GND_Y)
+s.body_to_rail(mgain, GND_Y)
 s.wire('STAGE2', mdefault['D'], (1320, -120), (1070, -120))
 s.wire('GND', mdefault['G'], (1260, -60), (1260, GND_Y))
-to_rail(mdefault, 'S', GND_Y)
-body_to_rail(mdefault, GND_Y)
+s.to_rail(mdefault, 'S', GND_Y)
+s.body_to_rail(mdefault, GND_Y)
 s.tag((1070, -250), 'STAGE2', right=True)
 
 # ---- output inverters ----------------------------------------------------------
@@ -154,10 +146,10 @@ for p, n, gate, out in ((minv1p, minv1n, 'STAGE2', 'ENB'), (minv2p, minv2n, 'ENB
     gx = p['G'][0] - 20
     s.wire(gate, p['G'], (gx, p['G'][1]), (gx, n['G'][1]), n['G'])
     s.wire(out, p['D'], n['D'])
-    to_rail(p, 'S', VSTORE_Y)
-    body_to_rail(p, VSTORE_Y)
-    to_rail(n, 'S', GND_Y)
-    body_to_rail(n, GND_Y)
+    s.to_rail(p, 'S', VSTORE_Y)
+    s.body_to_rail(p, VSTORE_Y)
+    s.to_rail(n, 'S', GND_Y)
+    s.body_to_rail(n, GND_Y)
 s.wire('ENB', (1670, -200), (1910, -200))
 s.wire('ENB', (1760, -200), (1760, -400))
 s.wire('EN', (1970, -200), (2100, -200))

@@ -6,7 +6,7 @@ and refuses to write a drawing whose wires do not make the nets named.
 """
 import textwrap
 
-from schgen import HEADER, JUNCTIONS, PINS, Sheet
+from schgen import HEADER, JUNCTIONS, PINS, Pieces, Sheet
 
 MOS_PINS = {"nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
             "pfet": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)}}
@@ -105,16 +105,8 @@ class LdoSheet(Sheet):
                 faults.append(f"a wire ends in the air at {end}")
         # pieces of each net: pins, label points and wires joined where they touch
         nodes = [(x, y, net) for x, y, net, _ in self.pins] + list(self.named)
-        parent = list(range(len(nodes) + len(self.segments)))
-
-        def root(i):
-            while parent[i] != i:
-                parent[i] = parent[parent[i]]
-                i = parent[i]
-            return i
-
-        def join(i, j):
-            parent[root(i)] = root(j)
+        pieces = Pieces(len(nodes) + len(self.segments))
+        root, join = pieces.root, pieces.join
 
         base = len(nodes)
         for i, seg in enumerate(self.segments):

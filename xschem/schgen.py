@@ -97,6 +97,22 @@ def on_segment(point, a, b):
     raise ValueError(f"schgen: wire {a}-{b} is neither horizontal nor vertical")
 
 
+class Pieces:
+    """Union-find over the pins, labels and wires of a sheet."""
+
+    def __init__(self, count):
+        self.parent = list(range(count))
+
+    def root(self, i):
+        while self.parent[i] != i:
+            self.parent[i] = self.parent[self.parent[i]]
+            i = self.parent[i]
+        return i
+
+    def join(self, i, j):
+        self.parent[self.root(i)] = self.root(j)
+
+
 class WiredSheet(Sheet):
     """A Sheet whose devices are joined by wires; labels name ports, rails and
     nets that would otherwise cross the sheet. Before it writes, it joins pins,
@@ -160,18 +176,20 @@ class WiredSheet(Sheet):
             self.lines.append(f"N {a[0]} {a[1]} {b[0]} {b[1]} {{lab={net}}}")
             self.wires.append((a, b, net))
 
+    def to_rail(self, device, pin, rail):
+        """A pin straight up or down to a rail; self.rails maps each rail's y to its net."""
+        x, y = device[pin]
+        self.wire(self.rails[rail], (x, y), (x, rail))
+
+    def body_to_rail(self, device, rail, side=20):
+        """Body stub to the side, then straight to the rail."""
+        x, y = device['B']
+        self.wire(self.rails[rail], (x, y), (x + side, y), (x + side, rail))
+
     # ---- check ----------------------------------------------------------
     def check(self, path):
-        parent = list(range(len(self.pins) + len(self.wires)))
-
-        def find(i):
-            while parent[i] != i:
-                parent[i] = parent[parent[i]]
-                i = parent[i]
-            return i
-
-        def join(i, j):
-            parent[find(i)] = find(j)
+        pieces = Pieces(len(self.pins) + len(self.wires))
+        find, join = pieces.root, pieces.join
 
         base = len(self.pins)
         problems = []
