@@ -121,30 +121,37 @@ class Rectifier:
         return float(self.output_current(self.amplitude(port, p_dbm, v_store), v_store))
 
 
-def fit_rectifier(port, points, temp_c):
-    """Least squares over transistor points (p_dbm, v_store, i_out).
+def fit_rectifier(port, points, temp_c, c_in_f):
+    """Least squares over transistor points (p_dbm, v_store, i_out), Cin given.
 
     Each current is compared relative to the larger of itself and 1 uA, so
-    that the points near zero current do not dominate.
+    that the points near zero current do not dominate. Cin comes from the
+    runs' input admittance: the currents alone would leave it where the
+    series inductor resonates, whatever the corner.
     """
     points = list(points)
-    if len(points) < 6:
-        raise ModelError(f"{len(points)} points cannot fit five parameters")
+    if len(points) < 5:
+        raise ModelError(f"{len(points)} points cannot fit four parameters")
 
     def rectifier(x):
-        return Rectifier(is_a=math.exp(x[0]), n=x[1], m=x[2], k=x[3], c_in_f=x[4] * 1e-12, temp_c=temp_c)
+        return Rectifier(is_a=math.exp(x[0]), n=x[1], m=x[2], k=x[3], c_in_f=c_in_f, temp_c=temp_c)
 
     def residuals(x):
         model = rectifier(x)
         return [(model.current(port, p_dbm, v_store) - i_out) / max(abs(i_out), 1e-6)
                 for p_dbm, v_store, i_out in points]
 
-    start = [math.log(1e-9), 1.5, 1.5, 0.8, 0.3]
-    bounds = ([math.log(1e-15), 1.0, 0.5, 0.3, 0.0], [math.log(1e-3), 4.0, 6.0, 1.0, 2.0])
-    result = optimize.least_squares(residuals, start, bounds=bounds, x_scale=[1, 0.1, 0.1, 0.1, 0.1])
+    start = [math.log(1e-9), 1.5, 1.5, 0.8]
+    bounds = ([math.log(1e-15), 1.0, 0.5, 0.3], [math.log(1e-3), 4.0, 6.0, 1.0])
+    result = optimize.least_squares(residuals, start, bounds=bounds, x_scale=[1, 0.1, 0.1, 0.1])
     if not result.success:
         raise ModelError(f"rectifier fit failed: {result.message}")
     return rectifier(result.x)
+
+
+def input_capacitance(z_in_ohm, f_hz):
+    """Capacitance of the parallel form of an input impedance."""
+    return (1 / complex(z_in_ohm)).imag / (2 * math.pi * f_hz)
 
 
 # ---- power core and storage ----------------------------------------------------

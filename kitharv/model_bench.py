@@ -22,6 +22,9 @@ from kitharv.ngspice_runs import Corner, SimulationError, printed
 GRID_DBM = (-16, -12, -8, -3, 3)
 GRID_STORE_V = (0.3, 1.0, 1.45, 1.95)
 HELD_OUT = (-10, 1.6)
+# the input capacitance grows with power (diodes conducting longer); it is
+# taken where the store charges and the sensitivity is sought
+CIN_DBM = (-12, -8)
 AVERAGE_CYCLES = rectifier_figures.AVERAGE_CYCLES
 
 RUN_DBM = -10
@@ -54,8 +57,9 @@ def rectifier_point(corner, p_dbm, v_store):
     _, f_rf_hz = rectifier_figures.port_constants(folder)
     wave = measure.read_wrdata(folder / "rect.txt")
     vp = abs(measure.fundamental(wave["time"], wave["v(rfin)"], 1 / f_rf_hz, AVERAGE_CYCLES))
+    c_in = model.input_capacitance(complex(figures["zin_re"], figures["zin_im"]), f_rf_hz)
     return {"p_dbm": p_dbm, "v_store": v_store, "i_out": 1e-6 * figures["irect_ua"], "vp": vp,
-            "eff_pct": figures["eff_pct"]}
+            "c_in_f": c_in, "eff_pct": figures["eff_pct"]}
 
 
 def core_ramp(corner):
@@ -101,7 +105,9 @@ def main():
     # rectifier: grid, fit, held-out point
     grid = [rectifier_point(corner, p, v) for p in GRID_DBM for v in GRID_STORE_V]
     held = rectifier_point(corner, *HELD_OUT)
-    rectifier = model.fit_rectifier(match_port, [(g["p_dbm"], g["v_store"], g["i_out"]) for g in grid], corner.temp_c)
+    c_in_f = float(np.mean([g["c_in_f"] for g in grid if g["p_dbm"] in CIN_DBM]))
+    rectifier = model.fit_rectifier(match_port, [(g["p_dbm"], g["v_store"], g["i_out"]) for g in grid],
+                                    corner.temp_c, c_in_f)
     held_model = rectifier.current(match_port, *HELD_OUT)
     rect_error_pct = 100 * abs(held_model - held["i_out"]) / abs(held["i_out"])
 
@@ -139,6 +145,7 @@ def main():
         "ldo_start_us": 1e6 * start.time_s,
         "start_charge_pc": 1e12 * start.charge_c,
         "feed_ua": 1e6 * i_feed,
+        "c_in_ff": 1e15 * c_in_f,
         "offset_sigma_mv": 1e3 * error.offset_sigma_v,
         "divider_sigma_mv": 1e3 * error.divider_sigma_v,
         "vout_untrimmed_min_v": error.vout_low_v,

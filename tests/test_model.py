@@ -78,14 +78,21 @@ def test_amplitude_agrees_with_the_port_under_its_own_load():
 
 def test_fit_recovers_the_parameters_of_its_own_data():
     points = [(p, v, RECTIFIER.current(MATCHED, p, v)) for p in (-16, -12, -8, -3, 3) for v in (0.3, 1.0, 1.45, 1.95)]
-    fitted = model.fit_rectifier(MATCHED, points, 27.0)
+    fitted = model.fit_rectifier(MATCHED, points, 27.0, RECTIFIER.c_in_f)
     assert fitted.current(MATCHED, -10, 1.6) == pytest.approx(RECTIFIER.current(MATCHED, -10, 1.6), rel=1e-3)
     assert fitted.m == pytest.approx(RECTIFIER.m, rel=0.02)
 
 
 def test_fit_needs_enough_points():
     with pytest.raises(model.ModelError):
-        model.fit_rectifier(MATCHED, [(-10, 1.0, 1e-5)] * 3, 27.0)
+        model.fit_rectifier(MATCHED, [(-10, 1.0, 1e-5)] * 3, 27.0, 0.3e-12)
+
+
+def test_input_capacitance_of_a_parallel_rc():
+    # 1 kohm in parallel with 0.3 pF at 915 MHz
+    omega = 2 * math.pi * 915e6
+    z = 1 / (1e-3 + 1j * omega * 0.3e-12)
+    assert model.input_capacitance(z, 915e6) == pytest.approx(0.3e-12, rel=1e-9)
 
 
 # ---- core and storage ----------------------------------------------------------

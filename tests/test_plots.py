@@ -177,3 +177,43 @@ def test_release_dip_needs_a_release():
 def test_phase_starts_within_one_half_turn(offset_deg):
     phase = np.array([-4.0, -90.0, -200.0]) + offset_deg
     assert plots.unwrapped_phase_deg(phase) == pytest.approx([-4.0, -90.0, -200.0])
+
+
+# ---- model curves --------------------------------------------------------------
+
+def model_record(corner):
+    grid = [{"p_dbm": p, "v_store": v, "i_out": 1e-6 * (p + 20), "vp": 0.7, "c_in_f": 0.34e-12,
+             "eff_pct": 10.0} for p in (-16, -12, -8, -3, 3) for v in (0.3, 1.0, 1.45, 1.95)]
+    fit = {"is_a": 8e-11, "n": 1.64, "m": 1.69, "k": 0.95, "c_in_f": 0.34e-12, "temp_c": 27.0}
+    held = {"p_dbm": -10, "v_store": 1.6, "i_out": 10.9e-6}
+    return {"corner": corner, "fit": fit, "grid": grid, "held_out": held, "figures": {}}
+
+
+@pytest.fixture
+def model_run_dir(tmp_path):
+    import json
+    for corner in plots.CORNERS:
+        folder = tmp_path / "run" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "model.json").write_text(json.dumps(model_record(corner)))
+    return tmp_path / "run"
+
+
+def test_efficiency_writes_a_png(model_run_dir, tmp_path):
+    assert_png(plots.efficiency([model_run_dir], tmp_path / "efficiency.png"))
+
+
+def test_rect_current_writes_a_png(model_run_dir, tmp_path):
+    assert_png(plots.rect_current([model_run_dir], tmp_path / "rect_current.png"))
+
+
+def test_missing_model_record_fails(model_run_dir, tmp_path):
+    (model_run_dir / "spec" / "model" / "ss_cold" / "model.json").unlink()
+    with pytest.raises(plots.PlotError):
+        plots.efficiency([model_run_dir], tmp_path / "efficiency.png")
+
+
+def test_garbled_model_record_fails(model_run_dir, tmp_path):
+    (model_run_dir / "spec" / "model" / "tt" / "model.json").write_text("{\"fit\": {\"n\": 1.6")
+    with pytest.raises(plots.PlotError):
+        plots.rect_current([model_run_dir], tmp_path / "rect_current.png")

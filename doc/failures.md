@@ -141,7 +141,7 @@ What is left would cut the circuit, not the bench: the LDO's start (25 us) is mo
 
 Runs here: the model bench (kitharv/model_bench.py) through `signoff sim signoff/harvester.toml model` at tt, ss_cold and ff_hot, on the extracted rectifier and the schematic core, on the working tree before commit 4cbf737 (build/dev/m_CORNER, build/dev/m2_CORNER), outside CI.
 
-**The first fit missed the held-out point at ss_cold by 5.9% (tt 2.0%, ff_hot 0.4%).** That fit had four parameters (Is, n, k, Cin) and took the RFIN amplitude into its residuals as well as the current. Its residuals at ss_cold ran from +39% at -16 dBm and 0.3 V to -73% at -16 dBm and 1.95 V, and -19% at -12 dBm and 1.95 V: on transistors the current falls more slowly with the store's voltage than the model's single ideality lets it. Cause: the DC share V/N reverse-biases each diode, and with the body tied to the anode this raises its threshold, which the exponential in n alone does not carry; the amplitude term pulled the fit further towards the RF side. Fix: the DC share takes its own ideality m, and the fit compares currents only (relative to the larger of the point's current and 1 uA). The choice was made by leave-one-out over the grid's points at -12 and -8 dBm and 1.0..1.95 V: the worst error left out was 20.3% (ss_cold), 1.9% (tt), 3.6% (ff_hot) with four parameters and currents only, and 4.2%, 1.35% and 1.27% with m. The held-out point's error had been seen for the first fit and for the six weightings tried before the leave-one-out was run, so that point is not one the choice was blind to. With m the held-out error is 0.94% (ss_cold), 0.46% (tt) and 0.18% (ff_hot); m comes out 3.1 at ss_cold against n = 1.7.
+**The first fit missed the held-out point at ss_cold by 5.9% (tt 2.0%, ff_hot 0.4%).** That fit had four parameters (Is, n, k, Cin) and took the RFIN amplitude into its residuals as well as the current. Its residuals at ss_cold ran from +39% at -16 dBm and 0.3 V to -73% at -16 dBm and 1.95 V, and -19% at -12 dBm and 1.95 V: on transistors the current falls more slowly with the store's voltage than the model's single ideality lets it. Cause: the DC share V/N reverse-biases each diode, and with the body tied to the anode this raises its threshold, which the exponential in n alone does not carry; the amplitude term pulled the fit further towards the RF side. Fix: the DC share takes its own ideality m, and the fit compares currents only (relative to the larger of the point's current and 1 uA). The choice was made by leave-one-out over the grid's points at -12 and -8 dBm and 1.0..1.95 V: the worst error left out was 20.3% (ss_cold), 1.9% (tt), 3.6% (ff_hot) with four parameters and currents only, and 4.2%, 1.35% and 1.27% with m. The held-out point's error had been seen for the first fit and for the six weightings tried before the leave-one-out was run, so that point is not one the choice was blind to. With m the held-out error was 0.94% (ss_cold), 0.46% (tt) and 0.18% (ff_hot); m comes out 3.1 at ss_cold against n = 1.7. That fit left Cin at 337.3 fF at all three corners: the currents alone do not fix it, and the fit stops where the series inductor resonates with it, so the match's detuning over the corners was carried by the other parameters. Cin is now taken from the runs themselves, the mean parallel capacitance of the grid's points at -12 and -8 dBm (342, 365 and 318 fF at tt, ss_cold and ff_hot on the runs of commit 4cbf737, build/datasheet/model), and four parameters are fitted. The leave-one-out worst is then 1.37%, 4.17% and 1.53%, about as before, and the held-out error 0.47%, 1.45% and 0.06%; the change was made for the corners' detuning, and it made ss_cold's held-out error larger.
 
 **rect_eff runs of the model's grid stopped on "timestep too small" within the first 40 ns (node xport.loss):** one of 42 points at tt (-13 dBm into 1.6 V; 0.6 and 0.7 V ran) and four of 42 at ss_cold. Tighter reltol, abstol, vntol, gmin or a smaller first step did not help; a tighter chgtol helped at one point only. Cause: the operating point that ngspice takes with the stage nodes held by `.ic`; the points where it happens move with any small change. Fix: the rectifier benches start the transient from the presets themselves (`uic`, rect_drive.spice). Every failing point then ran, and rect_eff at tt gives the same figures as before (17.384%, 10.865 uA). An older entry above records that `uic` stopped a transient at 1.3 ps; that was with the match before R14 and the presets on estimated wire loads, and it has not come back on the extracted rectifier at the three corners.
 
