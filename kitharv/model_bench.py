@@ -11,6 +11,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,9 @@ HELD_OUT = (-10, 1.6)
 # taken where the store charges and the sensitivity is sought
 CIN_DBM = (-12, -8)
 AVERAGE_CYCLES = rectifier_figures.AVERAGE_CYCLES
+# The runs go side by side, one ngspice thread each: the planted fault on
+# the settling row reruns this bench while nothing else runs.
+WORKERS = min(4, os.cpu_count() or 1)
 
 RUN_DBM = -10
 CLAMP_DBM = 3
@@ -102,17 +106,23 @@ def main():
     corner = Corner()
     match_port = port()
 
-    # rectifier: grid, fit, held-out point
-    grid = [rectifier_point(corner, p, v) for p in GRID_DBM for v in GRID_STORE_V]
-    held = rectifier_point(corner, *HELD_OUT)
+    # the runs that need no fit: the core's ramp and the LDO's points beside the grid
+    points = [(p, v) for p in GRID_DBM for v in GRID_STORE_V] + [HELD_OUT]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        ramp = pool.submit(core_ramp, corner)
+        ldo = pool.submit(ldo_points, corner)
+        runs = list(pool.map(lambda point: rectifier_point(corner, *point), points))
+        core, vout_runs_v = ramp.result(), ldo.result()
+
+    # rectifier: fit, held-out point
+    grid, held = runs[:-1], runs[-1]
     c_in_f = float(np.mean([g["c_in_f"] for g in grid if g["p_dbm"] in CIN_DBM]))
     rectifier = model.fit_rectifier(match_port, [(g["p_dbm"], g["v_store"], g["i_out"]) for g in grid],
                                     corner.temp_c, c_in_f)
     held_model = rectifier.current(match_port, *HELD_OUT)
     rect_error_pct = 100 * abs(held_model - held["i_out"]) / abs(held["i_out"])
 
-    # core and the LDO's start, fed at the fitted current where the POR releases
-    core = core_ramp(corner)
+    # the LDO's start, fed at the fitted current where the POR releases
     i_feed = rectifier.current(match_port, RUN_DBM, core.release_v)
     start = core_start(corner, core, i_feed)
 
@@ -129,7 +139,7 @@ def main():
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous/models_global.spice"
     coefficients = model.kit_mismatch(kit.read_text())
     vref_v = corner.vref
-    error = model.untrimmed_error(ldo_points(corner), model.offset_sigma_v(devices, coefficients),
+    error = model.untrimmed_error(vout_runs_v, model.offset_sigma_v(devices, coefficients),
                                   model.divider_sigma_v(devices, coefficients, model.VOUT_TARGET_V, vref_v), vref_v)
 
     figures = {
