@@ -41,6 +41,10 @@ class ModelError(ValueError):
     pass
 
 
+class NeverSettles(ModelError):
+    """VOUT did not come into its window for good in a transistor run."""
+
+
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
@@ -221,12 +225,12 @@ def start_from_run(time, v_store, v_out, v_en, i_feed, storage_f, core):
     time, v_store, v_out, v_en = (np.asarray(x, float) for x in (time, v_store, v_out, v_en))
     enabled = (v_en > 0.5 * v_store) & (v_store > 0.5)
     if not enabled.any():
-        raise ModelError("the POR never released in the start run")
+        raise NeverSettles("the POR never released in the start run")
     release = int(np.nonzero(enabled)[0][0])
     in_window = np.abs(v_out - VOUT_TARGET_V) <= VOUT_BAND * VOUT_TARGET_V
     out = np.nonzero(~in_window)[0]
     if len(out) == 0 or out[-1] + 1 >= len(time) or out[-1] < release:
-        raise ModelError("VOUT does not settle into its window after release in the start run")
+        raise NeverSettles("VOUT does not settle into its window after release in the start run")
     settled = out[-1] + 1
     span = slice(release, settled + 1)
     steady = np.array([core.draw(v, True) for v in v_store[span]])

@@ -33,7 +33,6 @@ WORKERS = min(4, os.cpu_count() or 1)
 
 RUN_DBM = -10
 CLAMP_DBM = 3
-LOAD_A = 5e-6
 LDO_STORE_V = (1.45, 1.6, 1.9)
 LDO_LOAD_A = (0.0, 5e-6, 20e-6)
 
@@ -41,9 +40,6 @@ SETTLE_LIMIT_S = 2e-3
 SENSITIVITY_LIMIT_S = 10e-3
 START_HOLD_S = 40e-6
 STORE = model.Storage(capacitance_f=1e-9, esr_ohm=0.1)
-
-ROOT = Path(__file__).resolve().parent.parent
-
 
 def port():
     series_h, shunt_s = match.current_elements()
@@ -123,8 +119,13 @@ def main():
     rect_error_pct = 100 * abs(held_model - held["i_out"]) / abs(held["i_out"])
 
     # the LDO's start, fed at the fitted current where the POR releases
+    # A start that never settles on transistors is taken to last past the
+    # time limit, so the model prints its limit and does not stop.
     i_feed = rectifier.current(match_port, RUN_DBM, core.release_v)
-    start = core_start(corner, core, i_feed)
+    try:
+        start = core_start(corner, core, i_feed)
+    except model.NeverSettles:
+        start = model.Start(time_s=SETTLE_LIMIT_S, charge_c=0.0)
 
     # storage charging
     settle_s = model.settle_time(rectifier_curve(rectifier, match_port, RUN_DBM), core, start, STORE, SETTLE_LIMIT_S)

@@ -143,8 +143,13 @@ def test_start_from_run_gives_time_and_charge():
 def test_start_that_never_settles_raises():
     time = np.linspace(0, 200e-6, 2001)
     v_store = time * 1e4
-    with pytest.raises(model.ModelError):
+    with pytest.raises(model.NeverSettles):
         model.start_from_run(time, v_store, np.zeros_like(time), v_store, 10e-6, 1e-9, constant_core())
+
+
+def test_settle_time_is_the_limit_when_the_start_lasts_past_it():
+    start = model.Start(time_s=2e-3, charge_c=0.0)
+    assert model.settle_time(lambda v: 10e-6, constant_core(), start, model.Storage(), 2e-3) == 2e-3
 
 
 def test_settle_time_of_a_constant_current():
