@@ -112,7 +112,7 @@ Held on the design as built, from its netlists and short runs of single benches 
    * - R13. CI over its aim; the startup bench alone took 2220..3574 s.
      - CI does not land on a slower or 2-core machine.
      - Startup from 1.38 V for 42 us instead of 1.32 V for 60 us, at gear T/20; regulation at gear T/30. The core's cost was profiled at 1.13 ms a step, 73% of it device evaluation at 2.95 Newton iterations a step, so it cannot be cut without removing devices.
-     - Run times in the README from run CI-7, with the model bench and its fault: 1725 s of wall time on 8 cores and 5070 s of CPU in all (budgets 30 and 90 minutes; run CI-5 took 1620 s and 4462 s before the model); startup 1342 s, over its 15 minutes after three recorded attempts (pending row startup_cpu).
+     - Run times in the README from run CI-8, with the model bench and its fault: 1611 s of wall time on 8 cores and 4581 s of CPU in all (budgets 30 and 90 minutes; run CI-7 of the same benches 1725 s and 5070 s; run CI-5 1620 s and 4462 s before the model); startup 1236 s, over its 15 minutes after three recorded attempts (pending row startup_cpu).
    * - R14. No fixed match serves the corners: the input susceptance spread 2.46..2.95 mS, 2.3 times the conductance.
      - Efficiency below 15% at ss_cold and ff_hot.
      - Diodes cut to one 10 um finger, 1.6 pF coupling and 3.2 pF hold capacitors with the coupling capacitors' bottom plates on RF: susceptance 1.54..1.80 mS on the schematic, a spread of 1.2 times the conductance. The match (kitharv.match) maximises the lowest efficiency over tt, ss_cold, ff_hot and the ss/70 C and ff/0 C crossings, designed on the extracted rectifier: series 67.6 nH, no shunt part. The 17% aim at ss_cold is not reached (15.5% extracted).
@@ -124,11 +124,11 @@ Held on the design as built, from its netlists and short runs of single benches 
    * - R16. The model's command bench has no mismatch, so the LDO offset reads zero.
      - Untrimmed error understated.
      - kitharv/model.py takes the offset's sigma by equation from the kit's mismatch coefficients and the LDO's device sizes read from the netlist (input pair 4 units against 2, mirror 4 against 2, the mirror's share at a gm ratio of 1), and the divider's from the res_xhigh_po coefficient, counted once; the untrimmed spread is the envelope of nine LDO operating points at the corner (1.45, 1.6, 1.9 V by 0, 5, 20 uA) widened by 3 sigma. The sampled bench ldo_offset checks it: its VOUT holds the pair, mirror and divider mismatch together.
-     - Rows ldo_untrimmed_low and ldo_untrimmed_high (model) and ldo_untrimmed_mismatch (ldo_offset, 16 samples, 3 sigma) at every corner; tests test_offset_sigma_of_four_against_two_units, test_divider_sigma_at_a_gain_of_two. In run CI-7 the model's sigma at VOUT is 5.64 mV (offset 2.63 mV at the input, times 2; divider 2.01 mV) and the 16 samples' is 5.95 mV; untrimmed VOUT 1.1789..1.2177 V (model) and 1.1810..1.2167 V (samples, 3 sigma about the mean). Closed.
+     - Rows ldo_untrimmed_low and ldo_untrimmed_high (model) and ldo_untrimmed_mismatch (ldo_offset, 16 samples, 3 sigma) at every corner; tests test_offset_sigma_of_four_against_two_units, test_divider_sigma_at_a_gain_of_two. In run CI-8 the model's sigma at VOUT is 5.64 mV (offset 2.63 mV at the input, times 2; divider 2.01 mV) and the 16 samples' is 5.95 mV; untrimmed VOUT 1.1789..1.2177 V (model) and 1.1810..1.2167 V (samples, 3 sigma about the mean). Closed.
    * - R17. A fault that kills the rectifier is no catch for the model.
      - Model fault not caught.
      - The model prints its time limit (2000 us) as settle_us when VOUT never settles, and the planted slip degrades the rectifier instead of killing it: the coupling MIMs drawn with the hold MIMs' side (tests/faults/coupling_mim_side.patch) load RFIN through the fixed match, and the rectifier's current at tt falls to about 0.59 of its value.
-     - The [[fault]] on row settling of signoff/harvester.toml (the model is refitted to the faulty runs); tests test_settle_time_is_the_limit_when_the_load_outweighs_the_rectifier and test_settle_time_is_the_limit_when_the_store_never_releases. In run CI-7 the fault is caught. On the same slip outside CI (a copy of the working tree before commit 4cbf737, with the patch; run folder build/fc of that copy) the model at tt read 6.39 uA at the held-out point against 10.87 uA without it, kept its agreement (0.78%), and printed settle_us = 2000 us against 136.9 us. Closed.
+     - The [[fault]] on row settling of signoff/harvester.toml (the model is refitted to the faulty runs); tests test_settle_time_is_the_limit_when_the_load_outweighs_the_rectifier and test_settle_time_is_the_limit_when_the_store_never_releases. In run CI-8 the fault is caught. On the same slip outside CI (a copy of the working tree before commit 4cbf737, with the patch; run folder build/fc of that copy) the model at tt read 6.39 uA at the held-out point against 10.87 uA without it, kept its agreement (0.78%), and printed settle_us = 2000 us against 136.9 us. Closed.
    * - R18. Schematics of the power core are device grids joined by net labels.
      - Sheets unreadable.
      - The bias, POR, LDO and limiter sheets are drawn with wires in signal-flow order, VSTORE along the top and GND along the bottom, each device beside its sizing note; xschem/gen_bias.py, gen_por.py and gen_ldo.py type them out with wires and refuse a drawing whose wires do not make the named nets (xschem/schgen.py, xschem/ldo_sheet.py); the limiter sheet is kept by hand. The rectifier's regular array stays typed out with labels.

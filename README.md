@@ -13,7 +13,7 @@ Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wirele
 
 ## Results
 
-The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-7: `.ci/run` on a clean clone of commit a575155 on 2026-12-24, which ended SIGNOFF PASS for signoff/harvester.toml and for signoff/rectifier.toml, and exited 0. The rectifier is drawn: every bench that holds it simulates its extraction (Magic, capacitance only) inside the well wrapper of R15. The limiter, bias, POR and LDO are schematics. The model's rows come from the model bench (see Model), which fits the Python model at each corner to runs of the extracted rectifier and the schematic core.
+The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-8: `.ci/run` on a clean clone of commit 0fa5b95 on 2026-12-24, which ended SIGNOFF PASS for signoff/harvester.toml and for signoff/rectifier.toml, and exited 0. The rectifier is drawn: every bench that holds it simulates its extraction (Magic, capacitance only) inside the well wrapper of R15. The limiter, bias, POR and LDO are schematics. The model's rows come from the model bench (see Model), which fits the Python model at each corner to runs of the extracted rectifier and the schematic core.
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
@@ -52,21 +52,21 @@ The table below gives each row of the specification and of the project's own con
 | ldo_untrimmed_high | <= 1.26 V | 1.2177 V | ff_hot | model: the LDO's runs plus 3 sigma of mismatch |
 | ldo_untrimmed_mismatch | 1.14..1.26 V, 3 sigma of 16 samples | 1.1810..1.2167 V | tt | schematic |
 
-The drawn rectifier's own configuration, signoff/rectifier.toml, passed in run CI-7: KLayout's and Magic's DRC with no error, LVS matched by netgen, capacitance extracted, and its efficiency row on the extracted netlist at every corner (the same figures as the first row).
+The drawn rectifier's own configuration, signoff/rectifier.toml, passed in run CI-8: KLayout's and Magic's DRC with no error, LVS matched by netgen, capacitance extracted, and its efficiency row on the extracted netlist at every corner (the same figures as the first row).
 
-All six planted faults were caught in run CI-7. In signoff/harvester.toml: the Miller capacitor moved to ground fails phase_margin, the POR's outputs swapped leave the surplus row without a figure, and the coupling MIMs drawn with the hold MIMs' side (a slip that cuts the rectifier's current to about 0.59 of its value at tt through the fixed match) fail the settling row: the model, refitted to the faulty runs, prints its time limit of 2000 us because the store can no longer carry the LDO and its load after release (design review R17). In signoff/rectifier.toml: the deep n-well drawn one device short fails LVS, the n-well's taps left out fail Magic's DRC, and the deep n-well's tie to VSTORE cut in metal, which DRC and LVS cannot see (pending row dnwell_tie), fails the well wrapper's test.
+All six planted faults were caught in run CI-8. In signoff/harvester.toml: the Miller capacitor moved to ground fails phase_margin, the POR's outputs swapped leave the surplus row without a figure, and the coupling MIMs drawn with the hold MIMs' side (a slip that cuts the rectifier's current to about 0.59 of its value at tt through the fixed match) fail the settling row: the model, refitted to the faulty runs, prints its time limit of 2000 us because the store can no longer carry the LDO and its load after release (design review R17). In signoff/rectifier.toml: the deep n-well drawn one device short fails LVS, the n-well's taps left out fail Magic's DRC, and the deep n-well's tie to VSTORE cut in metal, which DRC and LVS cannot see (pending row dnwell_tie), fails the well wrapper's test.
 
-The bulk-to-gate-drain connection gives 17.4 % end to end at tt where the same array with source-tied bodies gives -21.6 % (run CI-7; that array exists only as a schematic, with the drawn rectifier's well areas and extracted wire loads): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
+The bulk-to-gate-drain connection gives 17.4 % end to end at tt where the same array with source-tied bodies gives -21.6 % (run CI-8; that array exists only as a schematic, with the drawn rectifier's well areas and extracted wire loads): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
 
 ## Main function
 
-The startup bench runs the whole harvester at tt, -10 dBm and 5 uA, with the rectifier extracted and the power core on transistors, from VSTORE = 1.38 V with the stage nodes preset and the POR in reset, for 42 us. VOUT's lowest value is taken over the last 10 us of the run and its highest over everything after release. In run CI-7 the POR released at 1.5 us, VOUT held its window from 25.7 us later, it stayed within 1.191..1.199 V over the last 10 us, its highest value after release was 1.199 V, and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: in run CI-7 VOUT stayed within 1.1982..1.2013 V after release at every corner, and EN never fell again.
+The startup bench runs the whole harvester at tt, -10 dBm and 5 uA, with the rectifier extracted and the power core on transistors, from VSTORE = 1.38 V with the stage nodes preset and the POR in reset, for 42 us. VOUT's lowest value is taken over the last 10 us of the run and its highest over everything after release. In run CI-8 the POR released at 1.5 us, VOUT held its window from 25.7 us later, it stayed within 1.191..1.199 V over the last 10 us, its highest value after release was 1.199 V, and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: in run CI-8 VOUT stayed within 1.1982..1.2013 V after release at every corner, and EN never fell again.
 
 ## Model
 
 kitharv/model.py holds the harvester's model as equations in SI units, and the model bench (`python3 -m kitharv.model_bench`, a command bench of signoff/harvester.toml; `make model CORNER=tt`) fits it at each corner to that corner's own runs and prints its figures. It shares nothing between corners or runs. At each corner it runs, four at a time and one ngspice thread each: rect_eff on the extracted rectifier through the fixed match at 20 grid points (-16, -12, -8, -3 and +3 dBm into VSTORE held at 0.3, 1.0, 1.45 and 1.95 V) and at the held-out point, -10 dBm into 1.6 V; the core (limiter, bias, POR, LDO with 5 uA on VOUT) on a VSTORE ramp to 1.95 V and back, 1 ms each way (benches/model/core_ramp.sp); the LDO with its bias at nine operating points (1.45, 1.6, 1.9 V by 0, 5, 20 uA; benches/ldo_offset.sp); and, after the fit, the core on the 1 nF store from 0 V fed at the fitted rectifier current of the release point (benches/model/core_start.sp). Any failed run stops the bench with exit 1.
 
-The rectifier is the Dickson chain of ten subthreshold diodes: Iout = Is (B0(a) exp(-V/(10 m Vt)) - 1) with a = k Vp/(n Vt), its RF conductance 2 N k (Is + Iout) B1(a)/B0(a)/Vp beside the input capacitance Cin, and Vp solved through the 50 ohm source, the series inductor with its loss and the pad. Cin is the mean parallel capacitance of the grid's runs at -12 and -8 dBm; Is, n, m and k are fitted to the 20 grid currents. The DC share takes its own ideality m because reverse bias raises each diode's threshold through its body (failure log, Model). The fit and its check at the held-out point, from run CI-7:
+The rectifier is the Dickson chain of ten subthreshold diodes: Iout = Is (B0(a) exp(-V/(10 m Vt)) - 1) with a = k Vp/(n Vt), its RF conductance 2 N k (Is + Iout) B1(a)/B0(a)/Vp beside the input capacitance Cin, and Vp solved through the 50 ohm source, the series inductor with its loss and the pad. Cin is the mean parallel capacitance of the grid's runs at -12 and -8 dBm; Is, n, m and k are fitted to the 20 grid currents. The DC share takes its own ideality m because reverse bias raises each diode's threshold through its body (failure log, Model). The fit and its check at the held-out point, from run CI-8:
 
 | corner | Is (A) | n | m | k | Cin (fF) | held-out current, run (uA) | model (uA) | error (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The rectifier is the Dickson chain of ten subthreshold diodes: Iout = Is (B0(a) 
 | ss_cold | 5.57e-12 | 1.75 | 3.30 | 0.979 | 364.8 | 9.713 | 9.854 | 1.45 |
 | ff_hot | 4.11e-10 | 1.42 | 1.13 | 0.919 | 318.1 | 10.999 | 11.006 | 0.06 |
 
-The store charges as C dV/dt = Irect(P, V) - Icore(V), with the core's draw before release from the ramp's rising half and after release (5 uA load included) from its falling half, the POR's release and fall points and the LDO's dropout from the same ramp, and the LDO's start (its time and the charge it takes beyond the steady draw) from the start run. The equation is stepped by linearised backward Euler at 0.1 us (0.5 us in the sensitivity search). settle_us is the time from VSTORE = 0 until VOUT enters its window for good; when VOUT never settles it is the 2000 us limit. sensitivity_dbm is the least power, to 0.05 dB, at which VOUT settles and holds within 10 ms; clamp_v is where the fitted rectifier at +3 dBm meets the core's draw, so where the limiter holds the store. From run CI-7:
+The store charges as C dV/dt = Irect(P, V) - Icore(V), with the core's draw before release from the ramp's rising half and after release (5 uA load included) from its falling half, the POR's release and fall points and the LDO's dropout from the same ramp, and the LDO's start (its time and the charge it takes beyond the steady draw) from the start run. The equation is stepped by linearised backward Euler at 0.1 us (0.5 us in the sensitivity search). settle_us is the time from VSTORE = 0 until VOUT enters its window for good; when VOUT never settles it is the 2000 us limit. sensitivity_dbm is the least power, to 0.05 dB, at which VOUT settles and holds within 10 ms; clamp_v is where the fitted rectifier at +3 dBm meets the core's draw, so where the limiter holds the store. From run CI-8:
 
 | corner | release (V) | fall (V) | LDO start (us) | start charge (pC) | settle (us) | sensitivity (dBm) | clamp at +3 dBm (V) |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ The store charges as C dV/dt = Irect(P, V) - Icore(V), with the core's draw befo
 
 VOUT stays in its window down to the POR's fall point at every corner, so the dropout is the fall point. The sensitivity misses its -14 dBm stretch aim by about 2.5 dB: after release the rectifier must carry the 5 uA load and the core's 2.5 uA near 1.3..1.4 V, about 10 uW out of 40 uW available at -14 dBm, which asks for 24% end to end against the 17.4% that the rectifier gives at -10 dBm. Limits of the model: the grid starts at 0.3 V, so the first millivolts of a cold start use the fitted law below its data; the POR releases at 1.3866 V on the ramp's 2 mV/us and at about 1.40 V on the faster rise of a start; and the LDO's start time and charge come from one start fed at the release point's current, whatever the power.
 
-The LDO's untrimmed error (design review R16) adds to the envelope of its nine operating points (systematic, line and load) three times the sigma of its mismatch, worked out from the kit's coefficients and the device sizes in the netlist: the input pair's threshold sigma (5.456 mV um over the square root of W L for nfet_01v8_lvt; four units against two) and the mirror's (5.856 mV um for pfet_01v8; four against two), at a gain of 2 to VOUT, 2.63 mV at the input; and the divider's ratio (4.64% um for res_xhigh_po; two units a side), 2.01 mV at VOUT. In all 5.64 mV, so 16.9 mV for 3 sigma, and VOUT untrimmed 1.1789..1.2177 V over the corners (run CI-7). The bench cannot draw mismatch itself (signoff runs a command bench at the nominal point), so the row ldo_untrimmed_mismatch checks it with 16 fixed-seed samples of ldo_offset at tt, where the kit varies the pair, the mirror and the divider's bodies together: 1.1810..1.2167 V at 3 sigma about the mean, a sigma of 5.95 mV against the model's 5.64 mV (run CI-7).
+The LDO's untrimmed error (design review R16) adds to the envelope of its nine operating points (systematic, line and load) three times the sigma of its mismatch, worked out from the kit's coefficients and the device sizes in the netlist: the input pair's threshold sigma (5.456 mV um over the square root of W L for nfet_01v8_lvt; four units against two) and the mirror's (5.856 mV um for pfet_01v8; four against two), at a gain of 2 to VOUT, 2.63 mV at the input; and the divider's ratio (4.64% um for res_xhigh_po; two units a side), 2.01 mV at VOUT. In all 5.64 mV, so 16.9 mV for 3 sigma, and VOUT untrimmed 1.1789..1.2177 V over the corners (run CI-8). The bench cannot draw mismatch itself (signoff runs a command bench at the nominal point), so the row ldo_untrimmed_mismatch checks it with 16 fixed-seed samples of ldo_offset at tt, where the kit varies the pair, the mirror and the divider's bodies together: 1.1810..1.2167 V at 3 sigma about the mean, a sigma of 5.95 mV against the model's 5.64 mV (run CI-8).
 
 ## Layout
 
@@ -92,7 +92,7 @@ The rectifier is drawn by layout/rectifier.tcl (Magic, the kit's device generato
 
 ![rectifier layout](doc/rectifier_layout.png)
 
-Magic's extraction (`make extract`, which runs `signoff extract`; read from build/extracted/rectifier.spice of run CI-7, the same as in run CI-5 and on commit b0cc957) gives 88.5 fF from RF to GND, most of it the coupling MIMs' bottom plates over the substrate, and 7.8 fF from N1 to VSTORE. It also counts the metal3 to metal4 overlap inside each MIM (about 76 fF on a coupling MIM and 144 fF on a hold MIM) on top of the MIM's model; taking those entries out moved the efficiency by 0.02 points or less in a scratch run made while the layout was drawn, so they stay. Magic gives the wells only linear capacitance (0.12 fF/um2 of p-well to the deep n-well, and of deep n-well to the substrate) and no junction diodes. spice/rectifier_wells.spice therefore adds the kit's junctions with the drawn areas and perimeters and takes Magic's linear terms out again with equal negative capacitors, so each well is counted once with the kit's voltage dependence (design review R15); tests/test_rectifier_wells.py checks the wrapper against the drawn GDS and the total well capacitance at N1 against the kit's junction.
+Magic's extraction (`make extract`, which runs `signoff extract`; read from build/extracted/rectifier.spice of run CI-8, the same as in run CI-5 and on commit b0cc957) gives 88.5 fF from RF to GND, most of it the coupling MIMs' bottom plates over the substrate, and 7.8 fF from N1 to VSTORE. It also counts the metal3 to metal4 overlap inside each MIM (about 76 fF on a coupling MIM and 144 fF on a hold MIM) on top of the MIM's model; taking those entries out moved the efficiency by 0.02 points or less in a scratch run made while the layout was drawn, so they stay. Magic gives the wells only linear capacitance (0.12 fF/um2 of p-well to the deep n-well, and of deep n-well to the substrate) and no junction diodes. spice/rectifier_wells.spice therefore adds the kit's junctions with the drawn areas and perimeters and takes Magic's linear terms out again with equal negative capacitors, so each well is counted once with the kit's voltage dependence (design review R15); tests/test_rectifier_wells.py checks the wrapper against the drawn GDS and the total well capacitance at N1 against the kit's junction.
 
 ## Use
 
@@ -145,29 +145,29 @@ The power core sets the cost of a step. A 100-cycle run of the surplus deck at t
 | LDO start after release (us) | 25.1 | 24.9 | 25.3 |
 | run time (s) | 1754 | 2340 | 1258 |
 
-Trap at T/20 gives the same figures but is slower, so the bench runs at gear T/20. Gear's damping reads the rectifier current about 17% low at that step, which only makes the start harder: VOUT and the start time are the LDO's. At 1342 s in run CI-7 (1294 s in run CI-5) it is still over its 15 minute budget (pending row startup_cpu, three attempts in the failure log).
+Trap at T/20 gives the same figures but is slower, so the bench runs at gear T/20. Gear's damping reads the rectifier current about 17% low at that step, which only makes the start harder: VOUT and the start time are the LDO's. At 1236 s in run CI-8 (1342 s in run CI-7, 1294 s in run CI-5) it is still over its 15 minute budget (pending row startup_cpu, three attempts in the failure log).
 
 ## Bench run times
 
-Each run is one ngspice thread. The times below are the wall time of each run in run CI-7, from its run folders' files, with up to eight runs side by side on eight cores, so they are close to CPU time or above it. Run CI-7 took 1725 s of wall time in all (28.7 minutes, against the 30 minute aim), and its processes added up to 5070 s of CPU (user and system, from /usr/bin/time around `.ci/run`): 84.5 minutes, against the 90 minute budget that lets CI land on two cores. signoff starts the runs in the order of the locked rows, so the startup bench began about four minutes in, behind the surplus samples and the regulation runs, and set the length of the harvester's simulations (1585 s); the fault reruns took 107 s after them.
+Each run is one ngspice thread. The times below are the wall time of each run in run CI-8, from its run folders' files, with up to eight runs side by side on eight cores, so they are close to CPU time or above it. Run CI-8 took 1611 s of wall time in all (26.9 minutes, against the 30 minute aim), and its processes added up to 4581 s of CPU (user and system, from /usr/bin/time around `.ci/run`): 76.3 minutes, against the 90 minute budget that lets CI land on two cores. Run CI-7 of the same benches (commit a575155) took 1725 s and 5070 s, so the spread between runs on this machine is some minutes. signoff starts the runs in the order of the locked rows, so the startup bench began about four minutes in, behind the surplus samples and the regulation runs, and set the length of the harvester's simulations (1452 s); the fault reruns took 121 s after them.
 
 | bench | time of one run |
 |---|---|
-| startup | 1342 s (42 us of simulated time at gear T/20); over its 15 minute budget, pending |
-| regulation | 232..267 s for each corner and start voltage |
-| surplus | 58..74 s, for the nominal run and each mismatch sample |
-| model | 57..66 s a corner, its own runs four at a time (about 130 s of CPU) |
-| brownout | 32..36 s |
-| cold_start | 28..34 s |
+| startup | 1236 s (42 us of simulated time at gear T/20); over its 15 minute budget, pending |
+| regulation | 199..224 s for each corner and start voltage |
+| surplus | 51..62 s, for the nominal run and each mismatch sample |
+| model | 53..63 s a corner, its own runs four at a time (about 130 s of CPU) |
+| brownout | 29..30 s |
 | quiescent | 27 s |
-| clamp | 14..15 s |
-| ldo_line | 11..13 s |
-| rect_eff, rect_conv | 4 s |
-| limiter_loop, limiter_dc, por_ramp, limiter_step, ldo_noise, ldo_offset, bias_start, ldo_loop | 5 s or less |
+| cold_start | 23..26 s |
+| clamp | 11 s |
+| ldo_line | 9..10 s |
+| rect_eff, rect_conv | 3..5 s |
+| limiter_loop, limiter_dc, por_ramp, limiter_step, ldo_noise, ldo_offset, bias_start, ldo_loop | 4 s or less |
 
 ## Noise
 
-The output noise is a .noise estimate from 100 Hz to 100 kHz (ldo_noise, schematic). ngspice's res_xhigh_po body is a behavioural resistor and makes no noise, so only the divider's heads are in ngspice's figure: a one-resistor .noise run at 27 C, made outside CI while the LDO was sized and not committed, gave 1.5 nV/rtHz for 200 kohm where 4kTR gives 57.6 nV/rtHz. benches/ldo_noise_post.py therefore adds the divider's thermal noise with the model's equation: 4kT of the divider's Thevenin resistance at FB (each side two units of the kit's sheet resistance times L/W, 2000 ohm a square at typical, 2300 at high and 1700 at low), carried to VOUT by the closed loop's VOUT/VREF, which the .noise run gives as the ratio of its output and input-referred spectra. In run CI-7 the divider adds 112.7 nV/rtHz at 100 Hz at tt, 14.2 uVrms over the band at tt, 12.1 at ss_cold and 17.2 at ff_hot, and output_noise (the sum) is 138.3, 134.8 and 144.4 uVrms; ngspice's figure alone was 137.5, 134.3 and 143.3 uVrms.
+The output noise is a .noise estimate from 100 Hz to 100 kHz (ldo_noise, schematic). ngspice's res_xhigh_po body is a behavioural resistor and makes no noise, so only the divider's heads are in ngspice's figure: a one-resistor .noise run at 27 C, made outside CI while the LDO was sized and not committed, gave 1.5 nV/rtHz for 200 kohm where 4kTR gives 57.6 nV/rtHz. benches/ldo_noise_post.py therefore adds the divider's thermal noise with the model's equation: 4kT of the divider's Thevenin resistance at FB (each side two units of the kit's sheet resistance times L/W, 2000 ohm a square at typical, 2300 at high and 1700 at low), carried to VOUT by the closed loop's VOUT/VREF, which the .noise run gives as the ratio of its output and input-referred spectra. In run CI-8 the divider adds 112.7 nV/rtHz at 100 Hz at tt, 14.2 uVrms over the band at tt, 12.1 at ss_cold and 17.2 at ff_hot, and output_noise (the sum) is 138.3, 134.8 and 144.4 uVrms; ngspice's figure alone was 137.5, 134.3 and 143.3 uVrms.
 
 ## Documents
 

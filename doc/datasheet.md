@@ -2,7 +2,7 @@
 
 Kitharv turns -10 dBm of 915 MHz power at a 50 ohm port into a regulated 1.2 V supply of 5 uA for passive RFID and sensor-node chips. A five-stage Dickson rectifier of diode-connected nfet_01v8, each with its body on its gate-drain node in its own p-well over a deep n-well, charges an off-chip 1 nF store. A shunt limiter holds the store below the devices' rating, a beta-multiplier bias feeds the core, a power-on reset releases the LDO once the store can carry its start, and the LDO gives VOUT with a READY flag.
 
-Every figure in this datasheet names its source: the Python model (kitharv/model.py, fitted per corner), a schematic simulation, or a simulation with the extracted rectifier (Magic, capacitance only). Figures without another run named come from run CI-7: `.ci/run` on a clean clone of commit a575155. The rectifier is drawn; the limiter, bias, POR and LDO are schematics.
+Every figure in this datasheet names its source: the Python model (kitharv/model.py, fitted per corner), a schematic simulation, or a simulation with the extracted rectifier (Magic, capacitance only). Figures without another run named come from run CI-8: `.ci/run` on a clean clone of commit 0fa5b95. The rectifier is drawn; the limiter, bias, POR and LDO are schematics.
 
 ## 1. Features
 
@@ -84,7 +84,7 @@ The model's figures come from the model bench, which simulates at each corner: t
 
 ## 6. Typical characteristics
 
-The curves below were drawn by `make datasheet` on commit b668280, outside CI (run folders under build/datasheet, named in each PNG's comment); the circuits and benches behind them are those of run CI-7.
+The curves below were drawn by `make datasheet` on commit b668280, outside CI (run folders under build/datasheet, named in each PNG's comment); the circuits and benches behind them are those of run CI-8.
 
 The efficiency of the rectifier through the match, with the store held at 1.45 V, against available power; points are transistor runs of the model bench on the extracted rectifier, lines are the fitted model of the same corner.
 
@@ -94,7 +94,7 @@ The rectifier's output current against the store's voltage at tt, at each power 
 
 ![rectifier current](rect_current.png)
 
-VSTORE and VOUT through a start from 0 V at tt, with the rectifier replaced by a 10 uA DC feed (cold_start, schematic). Just after release VOUT dips below ground: to -23 mV in this run, and to -32.7 mV, 1.8 us after release, in the startup bench at 915 MHz with the extracted rectifier (run CI-7). It comes as the start pulls the pass gate down: the Miller capacitor couples that edge to VOUT before the pass device conducts (the design review's reading of the waveform; no run isolates it). A load on VOUT sees that negative swing of some tens of millivolts for about 2 us while READY is still low, so it must hold its logic in reset until READY rises; no junction of the load conducts at that level.
+VSTORE and VOUT through a start from 0 V at tt, with the rectifier replaced by a 10 uA DC feed (cold_start, schematic). Just after release VOUT dips below ground: to -23 mV in this run, and to -32.7 mV, 1.8 us after release, in the startup bench at 915 MHz with the extracted rectifier (run CI-8). It comes as the start pulls the pass gate down: the Miller capacitor couples that edge to VOUT before the pass device conducts (the design review's reading of the waveform; no run isolates it). A load on VOUT sees that negative swing of some tens of millivolts for about 2 us while READY is still low, so it must hold its logic in reset until READY rises; no junction of the load conducts at that level.
 
 ![start-up](startup.png)
 
@@ -126,7 +126,7 @@ The harvester needs three parts off chip and a reference.
 
 ## 8. Layout of the rectifier
 
-The rectifier is drawn by layout/rectifier.tcl: ten nfet_01v8 of one 10 um finger at 0.15 um, each in its own isolated p-well (2.11 x 12.10 um) over one deep n-well tied to VSTORE, five 28 x 28 um coupling MIMs (about 1.6 pF) above on a metal5 RF trunk, four 40 x 40 um hold MIMs (about 3.2 pF) below, and a grounded substrate ring, 212.65 x 94.45 um in all. It is DRC clean in KLayout and Magic and matches its schematic in netgen (signoff/rectifier.toml, run CI-7).
+The rectifier is drawn by layout/rectifier.tcl: ten nfet_01v8 of one 10 um finger at 0.15 um, each in its own isolated p-well (2.11 x 12.10 um) over one deep n-well tied to VSTORE, five 28 x 28 um coupling MIMs (about 1.6 pF) above on a metal5 RF trunk, four 40 x 40 um hold MIMs (about 3.2 pF) below, and a grounded substrate ring, 212.65 x 94.45 um in all. It is DRC clean in KLayout and Magic and matches its schematic in netgen (signoff/rectifier.toml, run CI-8).
 
 ![rectifier layout](rectifier_layout.png)
 
@@ -140,7 +140,7 @@ The table gives, at each corner, the points that bound the store's working range
 | ss_cold | 1.277 | 1.277 | 1.387 | 1.734 | 1.775 | 1.745 |
 | ff_hot | 1.279 | 1.279 | 1.386 | 1.574 | 1.626 | 1.592 |
 
-The POR's points and the dropout are from the model bench's ramp (1 ms each way; the POR's release on a faster rise is 1.387 V at worst in por_ramp), the limiter's from limiter_dc (schematic) and the store at +3 dBm from the model, all in run CI-7. Every limiter point sits below 1.9 V, so the store never reaches the top of its specified range: the usable window is 1.28 V to 1.57..1.73 V.
+The POR's points and the dropout are from the model bench's ramp (1 ms each way; the POR's release on a faster rise is 1.387 V at worst in por_ramp), the limiter's from limiter_dc (schematic) and the store at +3 dBm from the model, all in run CI-8. Every limiter point sits below 1.9 V, so the store never reaches the top of its specified range: the usable window is 1.28 V to 1.57..1.73 V.
 
 The store works between the POR's fall and the limiter's knee. Below the fall point the LDO is off; above the onset the limiter takes the surplus, so the store rests a few tens of millivolts above it while the rectifier gives more than the load needs. At ff_hot the knee sits lowest, and the usable range is narrowest there.
 
@@ -152,6 +152,6 @@ Kitharv takes its diode from the 0.18 um CMOS RF energy harvester for wireless s
 
 **Well isolation.** The bulk-to-gate-drain diode needs each device's body on its own node. In SKY130 an nfet's body is the p-substrate unless it sits in an isolated p-well over a deep n-well, so each diode has its own p-well and the deep n-well is tied to VSTORE, the highest node, so that every p-well junction stays reverse biased except at the RF peaks near the output. The same array with source-tied bodies converts -21.6 % against 17.38 % at tt (row conventional_diode, schematic of that array with the drawn rectifier's well areas): with the body on the source, each device's body-drain junction conducts on every reverse half cycle and drains the store. The paper reports about 50% more efficiency than conventional diodes once the input amplitude passes 400 mV (its section 3). Both are comparisons, not pass marks.
 
-**Stage capacitance.** The 0.18 um design uses 8.15 pF a stage (its section 3). Here the coupling capacitors are about 1.6 pF and the hold capacitors about 3.2 pF: the input capacitance at RFIN, not the ripple, sets what a fixed off-chip match can pass over the corners (design review R14), and with the rectifier's input capacitance at 318..365 fF over the corners (model bench, -12 and -8 dBm, run CI-7) a single series inductor serves every corner with no shunt part (efficiency 15.54 % at worst). The coupling capacitors still dominate their nodes: the model's fitted coupling ratio k, the share of the RFIN swing that reaches a pumped node, is 0.92..0.98 (run CI-7).
+**Stage capacitance.** The 0.18 um design uses 8.15 pF a stage (its section 3). Here the coupling capacitors are about 1.6 pF and the hold capacitors about 3.2 pF: the input capacitance at RFIN, not the ripple, sets what a fixed off-chip match can pass over the corners (design review R14), and with the rectifier's input capacitance at 318..365 fF over the corners (model bench, -12 and -8 dBm, run CI-8) a single series inductor serves every corner with no shunt part (efficiency 15.54 % at worst). The coupling capacitors still dominate their nodes: the model's fitted coupling ratio k, the share of the RFIN swing that reaches a pumped node, is 0.92..0.98 (run CI-8).
 
 **Clamp level.** The 0.18 um design clamps its store near 2 V; here the store rests at 1.59..1.745 V at +3 dBm (model), under the 1.8 V rating. The limiter is set by two long PMOS against a bias-current sink with a gain stage on the shunt, so its knee sits between the surplus row's need at ff_hot (no current at 1.5 V: onset 1.574 V) and the clamp row's at ss_cold (more than the rectifier's current at 1.95 V). Its travel from 1 uA to 2 mA is 52.8 mV at worst (row limiter_travel).

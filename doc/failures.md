@@ -134,7 +134,7 @@ Runs here: `make crossings BENCH=...` on the commits named in doc/crossings.md, 
 **The startup bench stays over its 15 minute budget after three attempts (startup_cpu).** The power core costs about 1.1..1.5 ms a step whatever the method, and a 915 MHz run through release, the LDO's start (25 us at tt) and a 10 us judging span needs about 40 us, so the budget asks for fewer steps than the rectifier's current can stand. The attempts, each one run of the startup bench at tt outside CI with other runs beside it:
 1. Start just below release (1.38 V) and run 42 us at gear T/30, instead of 60 us from 1.32 V: 1754 s in run CI-2 (was 2220 s in run CI-1). VOUT 1.218..1.229 V, LDO start 25.1 us.
 2. Trap at T/20, which the time step table at tt had shown close to gear T/200 for the rectifier current (16.52% against 16.51%): 2340 s, slower than gear at T/30, with the same figures (VOUT 1.2179..1.229 V, start 24.9 us; build/dev run on commit 44d7ef4). Trap rejects and shortens steps at the RF edges.
-3. Gear at T/20: 1258 s with the same figures (VOUT 1.2171..1.2266 V, start 25.3 us; commit b0cc957, extracted rectifier, LDO before the cold_start fix). Gear's damping reads the rectifier current about 17% low at this step, which only makes the start harder. Kept: the bench now runs at gear T/20, but 1258 s is still over 900 s.
+3. Gear at T/20: 1258 s with the same figures (VOUT 1.2171..1.2266 V, start 25.3 us; commit b0cc957, extracted rectifier, LDO before the cold_start fix). Gear's damping reads the rectifier current about 17% low at this step, which only makes the start harder. Kept: the bench now runs at gear T/20, but 1258 s is still over 900 s. In CI the same bench took 1294 s (run CI-5), 1342 s (run CI-7) and 1236 s (run CI-8).
 What is left would cut the circuit, not the bench: the LDO's start (25 us) is most of the run, and it cannot be hurried without sagging the store past the POR's gap (design review R13).
 
 ## Model
