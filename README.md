@@ -84,7 +84,7 @@ The store charges as C dV/dt = Irect(P, V) - Icore(V), with the core's draw befo
 
 VOUT stays in its window down to the POR's fall point at every corner, so the dropout is the fall point. The sensitivity misses its -14 dBm stretch aim by about 2.5 dB: after release the rectifier must carry the 5 uA load and the core's 2.5 uA near 1.3..1.4 V, about 10 uW out of 40 uW available at -14 dBm, which asks for 24% end to end against the 17.4% that the rectifier gives at -10 dBm. Limits of the model: the grid starts at 0.3 V, so the first millivolts of a cold start use the fitted law below its data; the POR releases at 1.3866 V on the ramp's 2 mV/us and at about 1.40 V on the faster rise of a start; and the LDO's start time and charge come from one start fed at the release point's current, whatever the power.
 
-The LDO's untrimmed error (design review R16) adds to the envelope of its nine operating points (systematic, line and load) three times the sigma of its mismatch, worked out from the kit's coefficients and the device sizes in the netlist: the input pair's threshold sigma (5.456 mV um over the square root of W L for nfet_01v8_lvt; four units against two) and the mirror's (5.856 mV um for pfet_01v8; four against two), at a gain of 2 to VOUT, 2.63 mV at the input; and the divider's ratio (4.64% um for res_xhigh_po; two units a side), 2.01 mV at VOUT. In all 5.64 mV, so 16.9 mV for 3 sigma, and VOUT untrimmed 1.1789..1.2177 V over the corners (run CI-8). The bench cannot draw mismatch itself (signoff runs a command bench at the nominal point), so the row ldo_untrimmed_mismatch checks it with 16 fixed-seed samples of ldo_offset at tt, where the kit varies the pair, the mirror and the divider's bodies together: 1.1810..1.2167 V at 3 sigma about the mean, a sigma of 5.95 mV against the model's 5.64 mV (run CI-8).
+The LDO's untrimmed error (design review R16) adds to the envelope of its nine operating points (systematic, line and load) three times the sigma of its mismatch, worked out from the kit's coefficients and the device sizes in the netlist: the input pair's threshold sigma (5.456 mV um over the square root of W L for nfet_01v8_lvt; four units against two) and the mirror's (5.856 mV um for pfet_01v8; four against two), at a gain of 2 to VOUT, 2.63 mV at the input; and the divider's ratio (4.64% um for res_xhigh_po; two units a side), 2.01 mV at VOUT. In all 5.64 mV, so 16.9 mV for 3 sigma, and VOUT untrimmed 1.1789..1.2177 V over the corners (run CI-8). The bench cannot draw mismatch itself (signoff runs a command bench at the nominal point), so the row ldo_untrimmed_mismatch checks it with 16 fixed-seed samples of ldo_offset at tt, where the kit varies the pair, the mirror and the divider's bodies together: 1.1810..1.2167 V at 3 sigma about the mean, a sigma of 5.95 mV against the model's 5.64 mV (run CI-8). In run CI-8 seven of the 16 samples, and five of the model's 27 LDO points (all at 20 uA), reached their operating point only through gmin stepping after the direct iteration gave up, which elsewhere in this project has landed on false states. Each of those twelve decks, run on by hand outside CI for 300 us of transient from its operating point, kept VOUT within 1 uV with READY high, so they are the regulating state.
 
 ## Layout
 
