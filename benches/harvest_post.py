@@ -18,7 +18,7 @@ def rf_period_s(run_dir):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["surplus", "regulation", "startup", "cold_start", "brownout", "clamp"])
+    parser.add_argument("bench", choices=["surplus", "regulation", "startup", "cold_start", "brownout", "clamp", "ready_window"])
     args = parser.parse_args()
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -30,6 +30,8 @@ def main():
         figures = harvest_figures.startup_run(run_dir, f"{args.bench}.txt")
     elif args.bench == "clamp":
         figures = harvest_figures.clamp_run(run_dir, rf_period_s(run_dir))
+    elif args.bench == "ready_window":
+        figures = harvest_figures.ready_window_run(run_dir)
     else:
         figures = harvest_figures.brownout_run(run_dir)
     for name, value in figures:

@@ -33,7 +33,15 @@ vinject inject 0     dc 0 ac 1
 * with the feed-forward's EN-low switches (MYO, MFO) in the LDO, 400 steps ran
 * out at ff, 70 C, 1.9 V and 20 uA, and gmin stepping found VOUT at -240 V.
 .nodeset v(VOUT)=1.2 v(FB)={vref} v(FBDIV)={vref}
-.option itl1=1000
+* The READY latch set and the feed-forward node at its working level, as after
+* a start: in the latch's other state the start keep-alive loads the mirror and
+* the loop is not the regulating one. READY is printed, and a margin is only
+* given with READY high.
+.nodeset v(xldo.Q)={vdd} v(xldo.QB)=0 v(xldo.DONE)={vdd} v(READY)={vdd}
+.nodeset v(xldo.Y)=0.28 v(xldo.QO)=0.1 v(xldo.U)='vdd-0.4' v(xldo.GATE)='vdd-0.8'
+* 1 pA a volt from every node to ground: without it Newton's iteration wandered
+* and gmin stepping overflowed inside res_xhigh_po at some corners and samples
+.option itl1=1000 rshunt=1e12
 
 .control
 set num_threads=1
@@ -41,9 +49,10 @@ set wr_singlescale
 set wr_vecnames
 op
 echo vout_dc_v = $&v(vout)
-* a margin is only the LDO's where the operating point regulates
+echo ready_v = $&v(ready)
+* a margin is only the LDO's where the operating point regulates, READY high
 set regulates = 0
-if (v(vout) > 1.14) & (v(vout) < 1.26)
+if (v(vout) > 1.14) & (v(vout) < 1.26) & (v(ready) > 0.5*v(vstore))
   set regulates = 1
 end
 echo gate_dc_v = $&v(xldo.gate)

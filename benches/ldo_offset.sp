@@ -1,27 +1,39 @@
-* ldo_offset: LDO with its bias at VSTORE = {vdd}, {iload} on VOUT, operating point
+* ldo_offset: LDO with its bias at VSTORE = {vdd}, {iload} on VOUT, settled VOUT
 * ---------------------------------------------------------------------------
 * ldo_offset.sp   untrimmed VOUT of the LDO, one sample a run
 * ---------------------------------------------------------------------------
 .param iload = 5u
+.param ten   = 2u
+.param tstop = 100u
 
 vstore  VSTORE 0     {vdd}
 vref    vref_src 0   {vref}
 rref    vref_src VREF 10k
-ven     en_src 0     {vdd}
+ven     en_src 0     pwl(0 0 {ten} 0 {ten+1u} {vdd})
 ren     en_src EN    10k
 xbias   VSTORE IB VSTORE VSTORE 0 bias
 xldo    VSTORE VREF IB EN VOUT FB FB READY 0 ldo
 iext    VOUT 0       {iload}
 cready  READY 0      20f
 
-* operating point from the regulating state, as in ldo_loop: the direct
-* iteration may take 1000 steps, and gmin stepping lands on false states
-.nodeset v(VOUT)=1.2 v(FB)={vref}
-.option itl1=1000
+* Settled VOUT from a start, not an operating point: Newton's iteration and gmin
+* stepping landed on false states (VOUT at 2.1 V or -20 V with READY low) in
+* three of 16 mismatch samples. EN is low at t = 0, so the output is
+* discharged.
+.ic v(VOUT)=0 v(FB)=0
+
+* 10 ns at most: the READY latch resolves within one step otherwise
+.tran 10n {tstop} 0 10n
+.csparam tstop = {tstop}
 
 .control
 set num_threads=1
-op
-echo vout_v = $&v(vout)
+save v(vout) v(ready)
+run
+let tsettled = tstop - 10e-6
+meas tran vout_end avg v(vout) from=$&tsettled to=$&tstop
+meas tran ready_end min v(ready) from=$&tsettled to=$&tstop
+echo ready_v = $&ready_end
+echo vout_v = $&vout_end
 .endc
 .end

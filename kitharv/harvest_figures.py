@@ -101,6 +101,61 @@ def ready_ok(vout, ready, vstore):
     return 0.0 if np.any(out & ready_high) else 1.0
 
 
+# ---- READY window ------------------------------------------------------------
+
+def excursions(time, vout):
+    """(start, end, side) of each span where VOUT is out of its window; side is
+    -1 below it and +1 above it, end the first sample back inside (or the last)."""
+    out = ~in_window(vout)
+    spans, index = [], 0
+    while index < time.size:
+        if not out[index]:
+            index += 1
+            continue
+        first = index
+        while index < time.size and out[index]:
+            index += 1
+        side = -1 if vout[first] < VOUT_LOW_V else 1
+        spans.append((float(time[first]), float(time[min(index, time.size - 1)]), side))
+    return spans
+
+
+def ready_window(time, vout, ready, vstore, start_s=0.0):
+    """READY against VOUT driven out of its window both ways, from start_s on.
+
+    ready_late_us is the longest time that READY (high above half VSTORE) stays
+    high after VOUT has left its window, over every excursion; an excursion in
+    which READY never falls counts whole. ready_before is 1 when READY is high
+    on the last sample before the first excursion, so that a READY stuck low
+    cannot pass. Both a low and a high excursion must be in the run.
+    """
+    after = time >= start_s
+    time, vout, ready, vstore = time[after], vout[after], ready[after], vstore[after]
+    spans = excursions(time, vout)
+    if not {side for _, _, side in spans} >= {-1, 1}:
+        raise measure.MeasureError("ready_window: VOUT did not leave its window both ways")
+    high = ready > 0.5 * vstore
+    late = 0.0
+    for start, end, _ in spans:
+        inside = (time >= start) & (time <= end)
+        low_times = time[inside & ~high]
+        late = max(late, (low_times[0] if low_times.size else end) - start)
+    before = time < spans[0][0]
+    ready_before = 1.0 if np.any(before) and high[before][-1] else 0.0
+    return [("ready_late_us", 1e6 * late), ("ready_before", ready_before)]
+
+
+# ready_window.sp settles from its start until 100 us, when the overload comes
+READY_WINDOW_START_S = 90e-6
+
+
+def ready_window_run(run_dir):
+    path = Path(run_dir) / "ready_window.txt"
+    wave = measure.read_wrdata(path)
+    return ready_window(wave["time"], need(wave, "v(vout)", path), need(wave, "v(ready)", path),
+                        need(wave, "v(vstore)", path), READY_WINDOW_START_S)
+
+
 # ---- regulation ------------------------------------------------------------
 
 def regulation_run(run_dir):

@@ -119,3 +119,69 @@ def test_startup_end_is_nan_when_the_window_is_entered_too_late():
     figures = dict(hf.startup_end(time, vout, vstore, enable))
     assert math.isnan(figures["vout_v"])
     assert math.isnan(figures["t_ldo_us"])
+
+
+# ---- READY window ------------------------------------------------------------
+
+WINDOW_T = np.linspace(0, 100e-6, 10001)
+
+
+def ready_case(low_at_us=(20, 40), high_at_us=(60, 80), ready_delay_us=(2.0, 3.0), vstore=1.6):
+    """VOUT low over low_at_us and high over high_at_us; READY falls ready_delay_us
+    after each excursion starts and rises again when it ends."""
+    t_us = WINDOW_T * 1e6
+    vout = np.full_like(WINDOW_T, 1.2)
+    ready = np.full_like(WINDOW_T, vstore)
+    for (start, end), level, delay in zip((low_at_us, high_at_us), (1.10, 1.30), ready_delay_us):
+        inside = (t_us >= start) & (t_us < end)
+        vout[inside] = level
+        ready[(t_us >= start + delay) & (t_us < end)] = 0.0
+    return vout, ready, np.full_like(WINDOW_T, vstore)
+
+
+def figures(vout, ready, vstore):
+    return dict(hf.ready_window(WINDOW_T, vout, ready, vstore))
+
+
+def test_ready_late_is_the_longer_delay_in_either_order():
+    assert figures(*ready_case(ready_delay_us=(2.0, 3.0)))["ready_late_us"] == pytest.approx(3.0, abs=0.02)
+    assert figures(*ready_case(ready_delay_us=(3.0, 2.0)))["ready_late_us"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_ready_that_never_falls_counts_the_whole_excursion():
+    vout, ready, vstore = ready_case()
+    ready[:] = 1.6
+    assert figures(vout, ready, vstore)["ready_late_us"] == pytest.approx(20.0, abs=0.02)
+
+
+def test_ready_low_before_the_excursion_is_zero_late():
+    vout, ready, vstore = ready_case(ready_delay_us=(0.0, 0.0))
+    assert figures(vout, ready, vstore)["ready_late_us"] == pytest.approx(0.0, abs=1e-9)
+    assert figures(vout, ready, vstore)["ready_before"] == 1.0
+
+
+def test_ready_stuck_low_fails_ready_before():
+    vout, ready, vstore = ready_case()
+    ready[:] = 0.0
+    assert figures(vout, ready, vstore)["ready_before"] == 0.0
+
+
+def test_ready_window_needs_both_excursions():
+    vout, ready, vstore = ready_case()
+    vout[vout > 1.26] = 1.2
+    with pytest.raises(hf.measure.MeasureError):
+        hf.ready_window(WINDOW_T, vout, ready, vstore)
+
+
+def test_ready_window_run_refuses_a_missing_file(tmp_path):
+    with pytest.raises(hf.measure.MeasureError):
+        hf.ready_window_run(tmp_path)
+
+
+def test_ready_window_judges_only_after_its_start():
+    vout, ready, vstore = ready_case()
+    early = WINDOW_T < 10e-6
+    vout[early], ready[early] = 0.5, 1.6
+    assert figures(vout, ready, vstore)["ready_late_us"] == pytest.approx(10.0, abs=0.02)
+    late = dict(hf.ready_window(WINDOW_T, vout, ready, vstore, start_s=12e-6))
+    assert late["ready_late_us"] == pytest.approx(3.0, abs=0.02)

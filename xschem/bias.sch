@@ -7,7 +7,6 @@ E {}
 T {==================================================================
 bias.sch  beta multiplier, K=4, with static start-up latch
 ==================================================================} -420 -820 0 0 0.3 0.3 {}
-T {typed out by xschem/gen_bias.py from its device table} -420 -725 0 0 0.2 0.2 {}
 T {core  I = n Vt ln4 / R, about 100 nA a branch} 880 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -400 0 0 {name=M3 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

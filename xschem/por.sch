@@ -7,7 +7,6 @@ E {}
 T {==================================================================
 por.sch  divider against VREF, two-stage comparator, switched hysteresis
 ==================================================================} -200 -900 0 0 0.3 0.3 {}
-T {typed out by xschem/gen_por.py from its device table} -200 -805 0 0 0.2 0.2 {}
 T {divider  26 + 20 + 3 units of W=0.69 L=100 (290 kohm), 113 nA at 1.6 V} -200 -700 0 0 0.25 0.25 {}
 T {rise 0.6 x 46/20 = 1.380 V; fall 0.6 x 49/23 = 1.278 V} -200 -665 0 0 0.2 0.2 {}
 T {each leg one device of whole units: sigma(ratio) 0.1 %; heads add 0.06 %, under the mismatch} -200 -640 0 0 0.2 0.2 {}
