@@ -17,10 +17,10 @@ all: netlist
 # where HOME has no .xschem folder.
 netlist: $(NETLISTS)
 
-# The sheets are typed out from device tables by xschem/gen_*.py; the
-# generated .sch files are committed beside their generators.
+# The leaves are edited as sheets in xschem; only the rectifier's regular
+# array is typed out, by xschem/gen_rectifier.py, committed beside its sheets.
 schematics:
-	for generator in xschem/gen_*.py; do python3 $$generator || exit 1; done
+	cd xschem && python3 gen_rectifier.py
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -31,27 +31,39 @@ build/netlist/%.spice: xschem/%.sch
 # ---- layout ------------------------------------------------------------------
 # layout/rectifier.tcl draws the rectifier with the kit's device generators and
 # writes build/layout/rectifier.mag (subcells beside it), rectifier.gds and
-# wells.txt. Magic exits 0 even when the script stops, so the target checks
-# that the script reached its end.
+# wells.txt; each other drawn block writes build/layout/BLOCK/BLOCK.gds. Magic
+# exits 0 even when a script stops, so the target checks that each script
+# reached its end.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := limiter bias por
 
-# It takes two seconds, so it always runs: a patched copy of the script is
-# redrawn whatever the files' times say.
+# It takes seconds, so it always runs: a patched copy of a script is redrawn
+# whatever the files' times say.
 layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier.tcl < /dev/null > build/layout.log 2>&1
 	@grep -q "^rectifier: Magic DRC errors" build/layout.log && test -s build/layout/rectifier.gds \
 		|| { tail -20 build/layout.log; echo "layout/rectifier.tcl did not finish"; rm -f build/layout/rectifier.gds; exit 1; }
+	@for block in $(DRAWN); do \
+		mkdir -p build/layout/$$block; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null > build/layout/$$block.log 2>&1; \
+		grep -q "^$$block: Magic DRC errors" build/layout/$$block.log && test -s build/layout/$$block/$$block.gds \
+			|| { tail -20 build/layout/$$block.log; echo "layout/$$block.tcl did not finish"; \
+			     rm -f build/layout/$$block/$$block.gds; exit 1; }; \
+	done
 
 # build/extracted/rectifier.spice: signoff's extraction of the drawn rectifier,
 # which the well wrapper's tests read
 extract: layout netlist
 	signoff extract signoff/rectifier.toml
 
-# doc/rectifier_layout.png, committed, from a Python with the klayout module
+# doc/BLOCK_layout.png, committed, from a Python with the klayout module
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py
+	for block in $(DRAWN); do \
+		$(PYTHON_EXE) layout/plot_layout.py build/layout/$$block/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # ---- simulation ------------------------------------------------------------
 sim: netlist layout

@@ -31,7 +31,7 @@ xlimiter VSTORE IB 0 limiter
 set num_threads=1
 save VSTORE
 run
-meas tran peak_v max v(VSTORE)
+meas tran peak max v(VSTORE)
 
 * ripple over the last 30% of the run
 let tend = time[length(time) - 1]
@@ -39,7 +39,7 @@ let tsettled = 0.7 * tend
 meas tran settle_max_v max v(VSTORE) from=$&tsettled to=$&tend
 meas tran settle_min_v min v(VSTORE) from=$&tsettled to=$&tend
 let ripple_mv = (settle_max_v - settle_min_v) * 1000
-echo peak_v = $&peak_v
+echo peak_v = $&peak
 echo ripple_mv = $&ripple_mv
 .endc
 .end

@@ -34,38 +34,45 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {same as MSENSE1, own well
 gate at GND: Vsg = MID, so the
 drain may sit on SENSE} -300 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -160 2 1 {name=CFEEDFORWARD model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
-T {5.5 x 5.5  60 fF
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -160 2 1 {name=CFEEDFORWARD model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+T {9 x 9  about 160 fF
 lead across the L=8 sense
 stack; wakes the loop on a
-fast VSTORE rise} 220 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MSENSEDIODE L=0.5 W=1 nf=1 mult=1
+fast VSTORE rise. Grown with
+the 4x sense mirror (R21): at
+5.5 the 1 mA step peaked near
+2.0 V (ff 0 C); 11 left 40 deg} 220 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MSENSEDIODE L=0.5 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=1 L=0.5  1:8 to the mirror
-its Vgs is not in the knee} 60 190 0 0 0.2 0.2 {}
+T {W=4 (2 x 2 um) L=0.5  1:8 to the
+mirror; its Vgs is not in the knee.
+4x the area of W=1 (R21): knee sigma
+17.6 -> 10.3 mV at ff 70 C; wide and
+short, as L=2 slows SENSE more} 60 190 0 0 0.2 0.2 {}
 T {compare} 450 -360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 1 {name=MBIAS L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 1 {name=MBIAS L=8 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42 L=4  IB 100 nA
-Vsg 1.05 V: headroom
-for MGATING} 300 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MREFERENCE L=4 W=1.68 nf=4 mult=1
+T {W=0.84 L=8  IB 100 nA
+Vsg 1.05 V: headroom for
+MGATING; 4x the area of
+0.42/4, same W/L (R21)} 300 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MREFERENCE L=8 W=3.36 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {4 x MBIAS fingers
+T {4 x MBIAS fingers (0.84/8)
 0.4 uA reference: the limiter
 stays under 1 uA up to the
 trip at ff 70 C} 750 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 150 0 0 {name=MSENSEMIRROR L=0.5 W=8 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 150 0 0 {name=MSENSEMIRROR L=0.5 W=32 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {8 x 1 um fingers
+T {16 x 2 um fingers
 x8 sense copy; equal
 finger W keeps the ratio} 760 190 0 0 0.2 0.2 {}
 T {gain} 960 -360 0 0 0.25 0.25 {}
@@ -100,13 +107,13 @@ go fast: at 2 um a 1.9 V start
 fell 0.24 V further (ff 70 C).
 Narrow also keeps its Cgs from
 coupling CASCODE into IB} 1330 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1210 150 0 0 {name=MGATEDIODE L=0.15 W=2 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1210 150 0 0 {name=MGATEDIODE L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2 x 1 um fingers, L=0.15
-1:75 drawn; 0.37 uA at 0.1 mA,
-2.3..2.9 uA at 2 mA with RDEGEN
+T {one 2 um finger, L=0.15, as
+wide as MSHUNT's: 1:75 drawn; 0.37 uA at 0.1 mA,
+2.2..3.0 uA at 2 mA with RDEGEN
 2 um, not 1: lower and faster
 GATE, 45 degrees from 30 uA up} 1370 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1230 280 0 0 {name=RDEGEN L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -131,17 +138,24 @@ leakage while the bias is
 off; speeds GATE at low
 current; 1.2 uA at 2 mA} 1470 300 0 0 0.2 0.2 {}
 T {shunt} 1600 -360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 150 0 0 {name=MSHUNT L=0.15 W=150 nf=150 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1900 150 0 0 {name=MSHUNT L=0.15 W=150 nf=75 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {150 x 1 um fingers, L=0.15
-2 mA at GATE 0.82 V (ss 0 C)
+T {75 x 2 um fingers, L=0.15
+75, not 150 x 1 um: the drawn
+shunt extracts one device a
+finger, each a cost in every
+harvester bench; 2 um, as wide
+as MGATEDIODE's finger, keeps
+the 1:75 ratio (10 x 15 um:
+loop 25.7 deg at ss_cold)
+2 mA at GATE 0.80 V (ss 0 C)
 min L; narrower than 200 um
 for a faster GATE pole
-VSTORE held at 1.95 V: 8.5..33 mA,
-GATE 0.98..1.23 V, 57..219 uA
-a finger; no terminal beyond
+VSTORE held at 1.95 V (clamp):
+17..41 mA, 0.22..0.55 mA a
+finger; no terminal beyond
 VSTORE, the 1.95 V to which the
 kit rates nfet_01v8} 1960 190 0 0 0.2 0.2 {}
 N -200 -300 1920 -300 {lab=VSTORE}
