@@ -26,37 +26,8 @@
 #
 # Cell: 81.05 x 43.65 um (3538 um2), the substrate ring with its implant.
 
-set out_dir build/layout/bias
-file mkdir $out_dir
-cd $out_dir
-foreach old [glob -nocomplain *.mag *.gds *.ext] { file delete $old }
-
-drc off
-cellname create bias
-load bias
-cellname delete (UNNAMED)   ;# Magic's empty start-up cell, which writeall cannot name
-units microns
-snap internal
-
-# ---- helpers: shapes in um -------------------------------------------------
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc ring {layer x1 y1 x2 y2 width} {
-    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
-    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
-    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
-    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
-}
-
-proc inset_ring {layer x1 y1 x2 y2 inset width} {
-    ring $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-        [expr {$x2 - $inset}] [expr {$y2 - $inset}] $width
-}
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
+new_cell bias build/layout/bias
 
 # via1 from metal1 to metal2 at (x, y), 0.03 um of metal round the via
 proc via1 {x y} {

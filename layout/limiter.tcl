@@ -24,27 +24,8 @@
 # metal1 bar that leaves the ring at one side. Nets between devices run on
 # metal3 across and metal2 up and down.
 
-set out_dir build/layout/limiter
-file mkdir $out_dir
-cd $out_dir
-foreach old [glob -nocomplain *.mag *.gds *.ext] { file delete $old }
-
-drc off
-cellname create limiter
-load limiter
-cellname delete (UNNAMED)   ;# Magic's empty start-up cell, which writeall cannot name
-units microns
-snap internal
-
-# ---- helpers: shapes in um -------------------------------------------------
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
+new_cell limiter build/layout/limiter
 
 # a square of side s centred on (x, y)
 proc square {layer x y s} {
@@ -60,18 +41,6 @@ proc wire {layer w x1 y1 x2 y2} {
     } else {
         rect $layer [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
     }
-}
-
-proc ring {layer x1 y1 x2 y2 width} {
-    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
-    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
-    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
-    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
-}
-
-proc inset_ring {layer x1 y1 x2 y2 inset width} {
-    ring $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-        [expr {$x2 - $inset}] [expr {$y2 - $inset}] $width
 }
 
 # vias with their metal pads, over each cut's least size and enclosure

@@ -25,37 +25,8 @@
 # Cell: 132.51 x 80.94 um inside the substrate ring's implant (132.76 x 81.19
 # um with it, 10779 um2).
 
-set out_dir build/layout/por
-file mkdir $out_dir
-cd $out_dir
-foreach old [glob -nocomplain *.mag *.gds *.ext] { file delete $old }
-
-drc off
-cellname create por
-load por
-cellname delete (UNNAMED)   ;# Magic's empty start-up cell, which writeall cannot name
-units microns
-snap internal
-
-# ---- helpers: shapes in um -------------------------------------------------
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc ring {layer x1 y1 x2 y2 width} {
-    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
-    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
-    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
-    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
-}
-
-proc inset_ring {layer x1 y1 x2 y2 inset width} {
-    ring $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-        [expr {$x2 - $inset}] [expr {$y2 - $inset}] $width
-}
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
+new_cell por build/layout/por
 
 # tap ring (nsubdiff or psubdiff) with contacts, li and metal1
 proc tap_ring {diff contact x1 y1 x2 y2 width} {

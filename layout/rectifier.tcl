@@ -30,44 +30,8 @@
 #
 # Cell: 212.65 x 94.45 um (20085 um2), the substrate ring with its implant.
 
-set out_dir build/layout
-file mkdir $out_dir
-cd $out_dir
-foreach old [glob -nocomplain *.mag *.gds *.ext wells.txt] { file delete $old }
-
-drc off
-cellname create rectifier
-load rectifier
-cellname delete (UNNAMED)   ;# Magic's empty start-up cell, which writeall cannot name
-units microns
-snap internal
-
-# ---- helpers: shapes in um -------------------------------------------------
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc unrect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    erase $layer
-}
-
-# a rectangular ring of one layer: outer box and width
-proc ring {layer x1 y1 x2 y2 width} {
-    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
-    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
-    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
-    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
-}
-
-# the same ring moved inwards by inset
-proc inset_ring {layer x1 y1 x2 y2 inset width} {
-    ring $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-        [expr {$x2 - $inset}] [expr {$y2 - $inset}] $width
-}
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
+new_cell rectifier build/layout {wells.txt}
 
 # stacked vias from metal1 up to metal4 at (x, y): 0.6 um via areas (Magic
 # draws the cuts inside them) in 0.8 um pads, over each via's least size and
