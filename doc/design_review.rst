@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of every review round is listed below with the test or run that covers it. Each figure says whether it comes from a schematic simulation or from the extracted rectifier; only the rectifier is drawn.
+Every finding of every review round is listed below with the test or run that covers it. Each figure says whether it comes from a schematic simulation or from extracted layout; the rectifier, limiter, bias and POR are drawn, the LDO is a schematic.
 
 1. Review of the plan
 ---------------------
@@ -133,3 +133,55 @@ Held on the design as built, from its netlists and short runs of single benches 
      - Sheets unreadable.
      - The bias, POR, LDO and limiter sheets are drawn with wires in signal-flow order, VSTORE along the top and GND along the bottom, each device beside its sizing note; xschem/gen_bias.py, gen_por.py and gen_ldo.py type them out with wires and refuse a drawing whose wires do not make the named nets (xschem/schgen.py, xschem/ldo_sheet.py); the limiter sheet is kept by hand. The rectifier's regular array stays typed out with labels.
      - Netlist comparison: the six netlists written by `make netlist` from commit 2d50bfc (sheets before) and from commit f97adea (sheets after) are identical apart from the sch_path comment on their first line. The planted fault miller_to_gnd was rewritten against the new LDO sheet and still changes only XCC's second node to GND. Closed.
+
+4. Review of the signed-off harvester and of the work beyond the specification
+-----------------------------------------------------------------------------
+
+Held on commit 07b009e (run CI-8), from the netlists, benches and documents and from short probe runs of single benches outside CI. Figures come from run CI-10 (commit 9ed9c87), which simulates the rectifier, bias and POR extracted and the limiter and LDO as schematics, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19. VOUT cannot follow a rising store: at 0.1 V/us VOUT peaked at 1.42..1.46 V, at 10 mV/us 1.28..1.32 V; the gate rose on the OTA's 66 nA into Cc.
+     - VOUT out of its window whenever the input power rises.
+     - The feed-forward node Y is held both ways: a PMOS pair against a replica of Y's working level sinks the rising store's current out of Y and copies it, cascoded, 1:1 onto the pass gate (CFF = Cc, so the pull-up is Cc times the slope and does not depend on the loop's gain). The pair carries a dead zone of about 10 mV so that no mismatch sample keeps its sink on; that costs the 0.1 V/us rise with load. Three attempts before it, and the ones that traded the dead zone, are in the failure log.
+     - Row ldo_rise at every corner, 0, 5 and 20 uA: 1.45 -> 1.75 V at 0.1 V/us, back at 10 mV/us and up again at 10 mV/us; 1.1786..1.2762 V, met at 10 mV/us at every corner and load (1.2246 V at most) and at 0.1 V/us with no load, missed at 0.1 V/us with 5 and 20 uA at tt and ss_cold (pending row ldo_rise after the recorded attempts; the datasheet states the slopes that hold). Phase margin rows kept: phase_margin 84.7 deg at worst, phase_margin_crossings 84.7 deg, ldo_line 1.179 V, cold_start 1.1918..1.2287 V, ldo_start 26.2 us. The datasheet's input power range.
+   * - R20. READY is a set-once flag: it stayed high with VOUT at 1.43 V, and a flag tied to EN stays high about 2 us with VOUT under 1.14 V at 20 uA and ss_cold.
+     - READY lies.
+     - The latch is only the start's flag (DONE); READY is DONE and two comparators on FB with width-ratioed input pairs (6:4 and 6.2:4), tripping at VOUT 1.155..1.167 V and 1.236..1.248 V over the corners (a probe deck outside CI); the LDO's own 3-sigma error is 1.174..1.230 V in 16 samples and the comparators' about 15 mV at VOUT by the kit's coefficients, so the budget is met at the nominal corners with about one comparator's 3 sigma to spare each way.
+     - Rows ready_window (READY low within 2 us of VOUT leaving its window, both ways, at every corner: 1.12 us at worst) and ready_mismatch (READY high in regulation in 16 of 16 samples at tt); ready_brownout kept; tests test_ready_*.
+   * - R21. The limiter's knee was never run in mismatch: onset 1.557..1.629 V at ff_hot (sigma 17.6 mV), 1 mA-step peak near 1.95 V at 3 sigma at fast and 0 C.
+     - Surplus or device rating lost in some parts.
+     - Mirrors grown four times in area with their ratios (MBIAS/MREFERENCE, MSENSEDIODE/MSENSEMIRROR), the sense feed-forward capacitor from 5.5 to 9 um a side to hold the step's peak.
+     - Rows limiter_onset_mismatch (ff_hot, 16 samples, 3 sigma) and limiter_peak_mismatch (ff_hot at 0 C, 16 samples, 3 sigma): 1.5337 V and 1.9237 V on the schematic limiter in run CI-10; 1.5238 V and 1.9378 V with the limiter extracted in run CI-9. The limiter's own configuration holds limiter_onset on its extraction (1.553 V at worst).
+   * - R22. The bias's middle state was hidden by every limiter bench, and bias_start's step ratio and por_ramp's early EN were held by no row.
+     - A start that parks the bias half way would go unseen.
+     - A hard start from 0 V with nothing forced; rows on the printed figures.
+     - Rows hot_start (100 uA and 1 mA from 0 V, VSTORE's peak at most 1.95 V, every corner), bias_step and por_early: hot_start 1.842 V at worst, bias_step 0.9997, por_early 0.180 V.
+   * - R23. The bias, POR and LDO sheets were typed out by 1,334 lines of Python.
+     - A sheet edited in xschem is overwritten.
+     - The LDO's repairs were typed into its sheet by the last run of its generator; then gen_bias.py, gen_por.py, gen_ldo.py and ldo_sheet.py were removed and schgen.py cut to the rectifier's array. The sheets are edited in xschem from here on (the LDO's two latch capacitors were added so).
+     - Netlists of the six leaves written before and after the removal: identical apart from the first comment line. Closed.
+   * - R24. A 60..70 nH on-chip coil self-resonates below 915 MHz.
+     - On-chip match delivers almost nothing.
+     - Belongs to the on-chip match, later work; not started here.
+     - Open: pending row onchip_match.
+   * - R25. The coil's extraction and sign-off.
+     - Coil's model unchecked.
+     - Belongs to the on-chip match, later work; not started here.
+     - Open: pending row onchip_match.
+   * - R26. CI time: startup took 1236..1416 s of one core and started about four minutes in.
+     - CI over its aim.
+     - The lock lists harvest_typical first; the drawn bias and POR were redrawn so that their extraction simulates at about the schematic's cost (the POR's divider as three snakes instead of 100 segments, the bias's resistor as one snake); the limiter's extraction still doubles every 915 MHz bench and is not simulated in the harvester's benches (pending row limiter_extracted).
+     - Run times in the README from run CI-10: 1449 s of wall time, under the 30 minute aim, and 6364 s of CPU, over the 90 minutes (pending row ci_cpu); startup 1259 s (pending row startup_cpu).
+   * - R27. VOUT leaves its window on load steps: 0 -> 5 -> 0 uA gave 1.126..1.441 V with 1 us edges.
+     - VOUT out of its window on ordinary load changes.
+     - A 5 pF capacitor from VOUT to Y carries VOUT's slope through the same two paths onto the gate, so the gate moves about twice as far as VOUT; the start sink is doubled so that the start ramps as before. Attempts before it are in the failure log. The start's last 50 mV now come slower (harvest_typical 1.1488 V, 9 mV inside its window, against 1.191 V in run CI-8).
+     - Row ldo_load_step at every corner: 0 -> 5 -> 20 -> 5 -> 0 uA with 1 us edges: 1.1575..1.2836 V: met at tt and ff_hot, missed at ss_cold as the load leaves (pending row ldo_load_step after the recorded attempts).
+
+The review's weaker observations: ldo_loop's operating point depended on READY's state, which it neither forced nor reported; it now starts from the latched state and gives no margin unless READY is high. The well wrapper's net capacitance at VSTORE on the schematic (about -0.15 pF) is unchanged and harmless beside 1 nF. The regulation row's 5 us window after a settled start is unchanged; ldo_rise and ldo_load_step judge VOUT over 200 us and more.
+

@@ -1,6 +1,6 @@
 # Kitharv
 
-Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wireless sensor-node chips, on SKY130 (sky130A). From -10 dBm of available RF power at a 50 ohm port it charges an off-chip 1 nF storage node VSTORE and regulates VOUT = 1.2 V at a 5 uA load. Its rectifier is a five-stage Dickson multiplier of diode-connected nfet_01v8 whose bodies are tied to the gate-drain node, each in its own p-well over a deep n-well tied to VSTORE: forward bias lowers the threshold, and reverse bias turns the body junction off.
+Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wireless sensor-node chips, on SKY130 (sky130A). From -10 dBm of available RF power at a 50 ohm port it charges an off-chip 1 nF storage node VSTORE and regulates VOUT = 1.2 V at a 5 uA load. Its rectifier is a five-stage Dickson multiplier of diode-connected nfet_01v8 whose bodies are tied to the gate-drain node, each in its own p-well over a deep n-well tied to VSTORE: forward bias lowers the threshold, and reverse bias turns the body junction off. The LDO's pass gate follows the store's slope both ways through a feed-forward node, and READY is high only while VOUT lies inside its window.
 
 ```
  50-ohm port -- L-match (off-chip, Q 40) -- RFIN --> rectifier ------+--> VSTORE -- 1 nF off-chip
@@ -8,65 +8,77 @@ Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wirele
                                                      body to gate-    +--> limiter  (shunt across VSTORE)
                                                      drain, own       +--> bias     (beta multiplier, three sinks)
                                                      p-well           +--> por      (hysteretic comparator) --> EN
-                        VREF 0.6 V (off-chip) ------------------------+--> ldo      (PMOS pass, 5T OTA, Miller) --> VOUT, READY
+                        VREF 0.6 V (off-chip) ------------------------+--> ldo      (PMOS pass, 5T OTA, Miller, slope feed-forward) --> VOUT
+                                                                                    (window comparators on FB) --> READY
 ```
 
 ## Results
 
-The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-8: `.ci/run` on a clean clone of commit 0fa5b95 on 2026-12-24, which ended SIGNOFF PASS for signoff/harvester.toml and for signoff/rectifier.toml, and exited 0. The rectifier is drawn: every bench that holds it simulates its extraction (Magic, capacitance only) inside the well wrapper of R15. The limiter, bias, POR and LDO are schematics. The model's rows come from the model bench (see Model), which fits the Python model at each corner to runs of the extracted rectifier and the schematic core.
+The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-10: `.ci/run` on a clean clone of commit 9ed9c87 on 2026-12-25, which exited 0 with SIGNOFF PASS for signoff/rectifier.toml, limiter.toml, bias.toml and por.toml and SIGNOFF OPEN for signoff/harvester.toml, where only the two rows on the pending list fail (ldo_rise and ldo_load_step). The rectifier, bias and POR are simulated extracted (Magic, capacitance only) in every harvester bench, the rectifier inside the well wrapper of R15; the limiter is drawn and signed off on its own, but the harvester's benches simulate its schematic (pending row limiter_extracted); the LDO is a schematic. The model's rows come from the model bench (see Model), which fits the Python model at each corner to runs of the extracted rectifier and the core.
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
 | efficiency | >= 15 % | 15.54 % (17.38 at tt, 17.60 at ff_hot) | ss_cold | extracted rectifier |
-| surplus | > 0 uA | 2.76 uA (3.50 at tt) | ss_cold | extracted rectifier, schematic core |
-| surplus_mismatch | > 0 uA | 2.69 uA, every one of 16 samples a figure | ss_cold, sample 5 | extracted rectifier, schematic core |
-| regulation | 1.14..1.26 V | 1.1666..1.2211 V | ff_hot, from 1.9 V | extracted rectifier, schematic core |
-| clamp | > 0 uA | 9305 uA | ss_cold | extracted rectifier, schematic core |
-| phase_margin | >= 45 deg | 72.2 deg | ff_hot, 0 uA | schematic |
-| quiescent | <= 5 uA | 2.76 uA | tt | schematic |
-| harvest_typical | 1.14..1.26 V | 1.1913..1.1991 V | tt | extracted rectifier, schematic core |
-| bias_startup | 0.9..1.1 | 0.9997 | ss_cold | schematic |
-| settling | <= 250 us at tt | 136.9 us (162.5 at ss_cold, 125.2 at ff_hot, printed) | tt | model |
+| surplus | > 0 uA | 2.49 uA (3.30 at tt) | ff_hot | extracted rectifier, bias, POR; schematic limiter, LDO |
+| surplus_mismatch | > 0 uA | 2.53 uA, every one of 16 samples a figure | ss_cold, sample 16 | the same |
+| regulation | 1.14..1.26 V | 1.1680..1.2408 V | tt, from 1.9 V | the same |
+| clamp | > 0 uA | 16771 uA | ss_cold | the same |
+| phase_margin | >= 45 deg | 84.7 deg | ff_hot, 0 uA | extracted bias; schematic LDO |
+| quiescent | <= 5 uA | 2.96 uA | tt | extracted rectifier, bias, POR; schematic limiter, LDO |
+| harvest_typical | 1.14..1.26 V | 1.1488..1.1541 V | tt | the same |
+| bias_startup | 0.9..1.1 | 0.9997 | ss_cold | extracted bias |
+| settling | <= 250 us at tt | 137.8 us (162.6 at ss_cold, 126.5 at ff_hot, printed) | tt | model |
 | model_agreement | <= 5 % | 1.45 % (0.47 at tt, 0.06 at ff_hot) | ss_cold | model against the extracted rectifier |
-| sensitivity (stretch) | <= -14 dBm at tt | -11.59 dBm, missed (-11.31 at ss_cold, -11.41 at ff_hot) | tt | model |
-| output_noise (stretch) | <= 150 uVrms | 144.4 uVrms, the divider's thermal noise added (see Noise) | ff_hot | schematic, .noise estimate and the model's divider term |
+| sensitivity (stretch) | <= -14 dBm at tt | -11.50 dBm, missed (-11.31 at ss_cold, -11.27 at ff_hot) | tt | model |
+| output_noise (stretch) | <= 150 uVrms | 122.7 uVrms, the divider's thermal noise added (see Noise) | ff_hot | schematic LDO, extracted bias; .noise estimate and the model's divider term |
 | conventional_diode (comparison) | none | -21.6 % | tt | schematic, with the drawn rectifier's well areas and wire loads |
-| limiter_onset | >= 1.5 V | 1.574 V (1.734 at ss_cold) | ff_hot | schematic |
-| limiter_travel | <= 60 mV | 52.8 mV (40.9 at ss_cold) | ff_hot | schematic |
-| limiter_peak | <= 1.95 V | 1.849 V | ss_cold | schematic |
-| limiter_ripple | <= 10 mV | 1.58 mV | ss_cold | schematic |
-| limiter_loop | >= 45 deg | 56.2 deg, 1 uA to 2 mA | ss_cold | schematic |
-| limiter_peak_crossings | <= 1.95 V | 1.937 V | ff, 0 C | schematic |
-| limiter_travel_crossings | <= 60 mV | 52.8 mV | ff, 70 C | schematic |
-| ldo_line | >= 1.14 V | 1.183 V | tt | schematic |
-| ready_brownout | 1 | 1 | every corner | schematic |
-| cold_start | 1.14..1.26 V | 1.1982..1.2013 V | ss_cold, ff_hot | schematic |
-| cold_start_crossings | 1.14..1.26 V | 1.2034 V | ss, 70 C | schematic |
-| cold_start_restarts | 0 | 0 | every corner | schematic |
-| por_release | <= 1.45 V | 1.387 V | tt | schematic |
-| por_release_mismatch | <= 1.45 V | 1.404 V over 16 samples | ss_cold, sample 15 | schematic |
-| por_gap | >= 60 mV | 106.8 mV | ff_hot | schematic |
-| ldo_start | <= 30 us | 25.7 us | tt | extracted rectifier, schematic core |
-| phase_margin_crossings | >= 45 deg | 68.9 deg | ff, 0 C, 1.45 V, 0 uA | schematic |
-| ldo_untrimmed_low | >= 1.14 V | 1.1789 V | ss_cold | model: the LDO's runs less 3 sigma of mismatch |
-| ldo_untrimmed_high | <= 1.26 V | 1.2177 V | ff_hot | model: the LDO's runs plus 3 sigma of mismatch |
-| ldo_untrimmed_mismatch | 1.14..1.26 V, 3 sigma of 16 samples | 1.1810..1.2167 V | tt | schematic |
+| limiter_onset | >= 1.5 V | 1.564 V (1.742 at ss_cold) | ff_hot | schematic limiter, extracted bias |
+| limiter_travel | <= 60 mV | 49.7 mV | ff_hot | the same |
+| limiter_peak | <= 1.95 V | 1.821 V | ss_cold | the same |
+| limiter_ripple | <= 10 mV | 2.92 mV | ss_cold | the same |
+| limiter_loop | >= 45 deg | 48.5 deg, 1 uA to 2 mA | ss_cold | the same |
+| limiter_peak_crossings | <= 1.95 V | 1.894 V | ff, 0 C | the same |
+| limiter_travel_crossings | <= 60 mV | 49.7 mV | ff, 70 C | the same |
+| limiter_onset_mismatch | >= 1.5 V, 3 sigma of 16 samples | 1.5337 V | ff_hot | the same |
+| limiter_peak_mismatch | <= 1.95 V, 3 sigma of 16 samples | 1.9237 V | ff, 0 C | the same |
+| ldo_line | >= 1.14 V | 1.179 V | ss_cold, from 1.9 V | schematic LDO, extracted bias |
+| ldo_rise | 1.14..1.26 V | 1.1786..1.2762 V, missed (pending) | ss_cold, 20 uA, 0.1 V/us | the same |
+| ldo_load_step | 1.14..1.26 V | 1.1575..1.2836 V, missed (pending) | ss_cold | the same |
+| ready_window | <= 2 us | 1.12 us (0.58 at best) | ss_cold | the same |
+| ready_mismatch | 1 | 1 in 16 of 16 samples | tt | the same |
+| ready_brownout | 1 | 1 | every corner | extracted bias, POR; schematic limiter, LDO |
+| cold_start | 1.14..1.26 V | 1.1918..1.2287 V | ff_hot | the same |
+| cold_start_crossings | 1.14..1.26 V | 1.1918..1.2199 V | ss, 70 C | the same |
+| cold_start_restarts | 0 | 0 | every corner | the same |
+| hot_start | <= 1.95 V | 1.842 V | ss_cold, 1 mA from 0 V | the same |
+| bias_step | 0.9..1.1 | 0.9997 | ss_cold | extracted bias |
+| por_release | <= 1.45 V | 1.393 V | ss_cold | extracted POR and bias |
+| por_release_mismatch | <= 1.45 V | 1.404 V over 16 samples | ss_cold, sample 4 | the same |
+| por_gap | >= 60 mV | 112.8 mV | ff_hot | the same |
+| por_early | <= 0.3 V | 0.180 V | ss_cold | the same |
+| ldo_start | <= 30 us | 26.2 us | tt | extracted rectifier, bias, POR; schematic limiter, LDO |
+| phase_margin_crossings | >= 45 deg | 84.7 deg | ff, 70 C, 1.9 V, 0 uA | schematic LDO, extracted bias |
+| ldo_untrimmed_low | >= 1.14 V | 1.1736 V | ss_cold | model: the LDO's runs less 3 sigma of mismatch |
+| ldo_untrimmed_high | <= 1.26 V | 1.2196 V | tt | model: the LDO's runs plus 3 sigma of mismatch |
+| ldo_untrimmed_mismatch | 1.14..1.26 V, 3 sigma of 16 samples | 1.1738..1.2295 V | tt | schematic LDO, extracted bias |
 
-The drawn rectifier's own configuration, signoff/rectifier.toml, passed in run CI-8: KLayout's and Magic's DRC with no error, LVS matched by netgen, capacitance extracted, and its efficiency row on the extracted netlist at every corner (the same figures as the first row).
+The drawn blocks' own configurations passed in run CI-10: KLayout's and Magic's DRC with no error, LVS matched by netgen, capacitance extracted, and each one's row on its extraction at every corner: efficiency 15.54..17.60 % (rectifier), limiter_onset 1.553..1.754 V (limiter with the drawn bias), bias_startup 0.9997..1.0000 (bias), por_release 1.390..1.393 V (POR with the drawn bias). In run CI-9, which simulated the limiter extracted in the harvester's benches too and was stopped before its startup bench and faults ended, every limiter row also held on the extraction: limiter_onset 1.553 V, limiter_loop 48.45 deg, limiter_onset_mismatch 1.5238 V and limiter_peak_mismatch 1.9378 V.
 
-All six planted faults were caught in run CI-8. In signoff/harvester.toml: the Miller capacitor moved to ground fails phase_margin, the POR's outputs swapped leave the surplus row without a figure, and the coupling MIMs drawn with the hold MIMs' side (a slip that cuts the rectifier's current to about 0.59 of its value at tt through the fixed match) fail the settling row: the model, refitted to the faulty runs, prints its time limit of 2000 us because the store can no longer carry the LDO and its load after release (design review R17). In signoff/rectifier.toml: the deep n-well drawn one device short fails LVS, the n-well's taps left out fail Magic's DRC, and the deep n-well's tie to VSTORE cut in metal, which DRC and LVS cannot see (pending row dnwell_tie), fails the well wrapper's test.
+The worst harvest_typical figure, 1.1488 V, is 9 mV inside the window: in run CI-8 it was 1.191 V. The start sink stops when FB passes VREF - 36 mV (VOUT 1.128 V), and the OTA then carries VOUT the rest of the way into Cc and the new VOUT-slope capacitor together, about half the rate it had with Cc alone, while the store still rises; at 42 us VOUT is 1.154 V and climbing (in cold_start, a longer run, it settles at 1.19..1.23 V). It is listed in the failure log; the row holds.
 
-The bulk-to-gate-drain connection gives 17.4 % end to end at tt where the same array with source-tied bodies gives -21.6 % (run CI-8; that array exists only as a schematic, with the drawn rectifier's well areas and extracted wire loads): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
+All six planted faults were caught in run CI-10. In signoff/harvester.toml: the Miller capacitor moved to ground fails phase_margin, the POR's outputs swapped leave the surplus row without a figure, and the coupling MIMs drawn with the hold MIMs' side (a slip that cuts the rectifier's current to about 0.59 of its value at tt through the fixed match) fail the settling row: the model, refitted to the faulty runs, prints its time limit of 2000 us because the store can no longer carry the LDO and its load after release (design review R17). In signoff/rectifier.toml: the deep n-well drawn one device short fails LVS, the n-well's taps left out fail Magic's DRC, and the deep n-well's tie to VSTORE cut in metal, which DRC and LVS cannot see (pending row dnwell_tie), fails the well wrapper's test.
+
+The bulk-to-gate-drain connection gives 17.4 % end to end at tt where the same array with source-tied bodies gives -21.6 % (run CI-10; that array exists only as a schematic, with the drawn rectifier's well areas and extracted wire loads): with its body on the source, each device's body-drain junction conducts on every reverse half cycle and drains VSTORE. That comparison is reported and is no pass mark.
 
 ## Main function
 
-The startup bench runs the whole harvester at tt, -10 dBm and 5 uA, with the rectifier extracted and the power core on transistors, from VSTORE = 1.38 V with the stage nodes preset and the POR in reset, for 42 us. VOUT's lowest value is taken over the last 10 us of the run and its highest over everything after release. In run CI-8 the POR released at 1.5 us, VOUT held its window from 25.7 us later, it stayed within 1.191..1.199 V over the last 10 us, its highest value after release was 1.199 V, and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: in run CI-8 VOUT stayed within 1.1982..1.2013 V after release at every corner, and EN never fell again.
+The startup bench runs the whole harvester at tt, -10 dBm and 5 uA, with the rectifier, bias and POR extracted and the rest of the core on transistors, from VSTORE = 1.38 V with the stage nodes preset and the POR in reset, for 42 us. VOUT's lowest value is taken over the last 10 us of the run and its highest over everything after release. In run CI-10 the POR released at 2.7 us, VOUT held its window from 26.2 us later, it stayed within 1.149..1.154 V over the last 10 us and was still rising (see Results), and EN never fell again. The cold_start bench covers the same sequence at every corner from 0 V, with the rectifier replaced by a 10 uA DC feed: in run CI-10 VOUT stayed within 1.1918..1.2287 V after release at every corner, and EN never fell again. The hot_start bench does the same at 100 uA and 1 mA with nothing forced: VSTORE peaked at 1.842 V at worst.
 
 ## Model
 
 kitharv/model.py holds the harvester's model as equations in SI units, and the model bench (`python3 -m kitharv.model_bench`, a command bench of signoff/harvester.toml; `make model CORNER=tt`) fits it at each corner to that corner's own runs and prints its figures. It shares nothing between corners or runs. At each corner it runs, four at a time and one ngspice thread each: rect_eff on the extracted rectifier through the fixed match at 20 grid points (-16, -12, -8, -3 and +3 dBm into VSTORE held at 0.3, 1.0, 1.45 and 1.95 V) and at the held-out point, -10 dBm into 1.6 V; the core (limiter, bias, POR, LDO with 5 uA on VOUT) on a VSTORE ramp to 1.95 V and back, 1 ms each way (benches/model/core_ramp.sp); the LDO with its bias at nine operating points (1.45, 1.6, 1.9 V by 0, 5, 20 uA; benches/ldo_offset.sp); and, after the fit, the core on the 1 nF store from 0 V fed at the fitted rectifier current of the release point (benches/model/core_start.sp). Any failed run stops the bench with exit 1.
 
-The rectifier is the Dickson chain of ten subthreshold diodes: Iout = Is (B0(a) exp(-V/(10 m Vt)) - 1) with a = k Vp/(n Vt), its RF conductance 2 N k (Is + Iout) B1(a)/B0(a)/Vp beside the input capacitance Cin, and Vp solved through the 50 ohm source, the series inductor with its loss and the pad. Cin is the mean parallel capacitance of the grid's runs at -12 and -8 dBm; Is, n, m and k are fitted to the 20 grid currents. The DC share takes its own ideality m because reverse bias raises each diode's threshold through its body (failure log, Model). The fit and its check at the held-out point, from run CI-8:
+The rectifier is the Dickson chain of ten subthreshold diodes: Iout = Is (B0(a) exp(-V/(10 m Vt)) - 1) with a = k Vp/(n Vt), its RF conductance 2 N k (Is + Iout) B1(a)/B0(a)/Vp beside the input capacitance Cin, and Vp solved through the 50 ohm source, the series inductor with its loss and the pad. Cin is the mean parallel capacitance of the grid's runs at -12 and -8 dBm; Is, n, m and k are fitted to the 20 grid currents. The DC share takes its own ideality m because reverse bias raises each diode's threshold through its body (failure log, Model). The fit and its check at the held-out point, from run CI-10 (the same as in run CI-8: the rectifier and its match did not change):
 
 | corner | Is (A) | n | m | k | Cin (fF) | held-out current, run (uA) | model (uA) | error (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -74,19 +86,32 @@ The rectifier is the Dickson chain of ten subthreshold diodes: Iout = Is (B0(a) 
 | ss_cold | 5.57e-12 | 1.75 | 3.30 | 0.979 | 364.8 | 9.713 | 9.854 | 1.45 |
 | ff_hot | 4.11e-10 | 1.42 | 1.13 | 0.919 | 318.1 | 10.999 | 11.006 | 0.06 |
 
-The store charges as C dV/dt = Irect(P, V) - Icore(V), with the core's draw before release from the ramp's rising half and after release (5 uA load included) from its falling half, the POR's release and fall points and the LDO's dropout from the same ramp, and the LDO's start (its time and the charge it takes beyond the steady draw) from the start run. The equation is stepped by linearised backward Euler at 0.1 us (0.5 us in the sensitivity search). settle_us is the time from VSTORE = 0 until VOUT enters its window for good; when VOUT never settles it is the 2000 us limit. sensitivity_dbm is the least power, to 0.05 dB, at which VOUT settles and holds within 10 ms; clamp_v is where the fitted rectifier at +3 dBm meets the core's draw, so where the limiter holds the store. From run CI-8:
+The store charges as C dV/dt = Irect(P, V) - Icore(V), with the core's draw before release from the ramp's rising half and after release (5 uA load included) from its falling half, the POR's release and fall points and the LDO's dropout from the same ramp, and the LDO's start (its time and the charge it takes beyond the steady draw) from the start run. The equation is stepped by linearised backward Euler at 0.1 us (0.5 us in the sensitivity search). settle_us is the time from VSTORE = 0 until VOUT enters its window for good; when VOUT never settles it is the 2000 us limit. sensitivity_dbm is the least power, to 0.05 dB, at which VOUT settles and holds within 10 ms; clamp_v is where the fitted rectifier at +3 dBm meets the core's draw, so where the limiter holds the store. From run CI-10:
 
 | corner | release (V) | fall (V) | LDO start (us) | start charge (pC) | settle (us) | sensitivity (dBm) | clamp at +3 dBm (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.3866 | 1.2781 | 24.5 | 34.8 | 136.9 | -11.59 | 1.706 |
-| ss_cold | 1.3871 | 1.2770 | 31.4 | 26.5 | 162.5 | -11.31 | 1.745 |
-| ff_hot | 1.3862 | 1.2793 | 17.7 | 42.9 | 125.2 | -11.41 | 1.592 |
+| tt | 1.3914 | 1.2744 | 24.9 | 55.1 | 137.8 | -11.50 | 1.704 |
+| ss_cold | 1.3930 | 1.2722 | 30.8 | 55.8 | 162.6 | -11.31 | 1.752 |
+| ff_hot | 1.3900 | 1.2764 | 18.6 | 57.9 | 126.5 | -11.27 | 1.581 |
 
-VOUT stays in its window down to the POR's fall point at every corner, so the dropout is the fall point. The sensitivity misses its -14 dBm stretch aim by about 2.5 dB: after release the rectifier must carry the 5 uA load and the core's 2.5 uA near 1.3..1.4 V, about 10 uW out of 40 uW available at -14 dBm, which asks for 24% end to end against the 17.4% that the rectifier gives at -10 dBm. Limits of the model: the grid starts at 0.3 V, so the first millivolts of a cold start use the fitted law below its data; the POR releases at 1.3866 V on the ramp's 2 mV/us and at about 1.40 V on the faster rise of a start; and the LDO's start time and charge come from one start fed at the release point's current, whatever the power.
+VOUT stays in its window down to the POR's fall point at every corner, so the dropout is the fall point. The sensitivity misses its -14 dBm stretch aim by about 2.5 dB: after release the rectifier must carry the 5 uA load and the core's 2.8 uA near 1.3..1.4 V, about 10 uW out of 40 uW available at -14 dBm, which asks for 24% end to end against the 17.4% that the rectifier gives at -10 dBm. Limits of the model: the grid starts at 0.3 V, so the first millivolts of a cold start use the fitted law below its data; the POR releases at 1.3914 V on the ramp's 2 mV/us and at about 1.40 V on the faster rise of a start; and the LDO's start time and charge come from one start fed at the release point's current, whatever the power.
 
-The LDO's untrimmed error (design review R16) adds to the envelope of its nine operating points (systematic, line and load) three times the sigma of its mismatch, worked out from the kit's coefficients and the device sizes in the netlist: the input pair's threshold sigma (5.456 mV um over the square root of W L for nfet_01v8_lvt; four units against two) and the mirror's (5.856 mV um for pfet_01v8; four against two), at a gain of 2 to VOUT, 2.63 mV at the input; and the divider's ratio (4.64% um for res_xhigh_po; two units a side), 2.01 mV at VOUT. In all 5.64 mV, so 16.9 mV for 3 sigma, and VOUT untrimmed 1.1789..1.2177 V over the corners (run CI-8). The bench cannot draw mismatch itself (signoff runs a command bench at the nominal point), so the row ldo_untrimmed_mismatch checks it with 16 fixed-seed samples of ldo_offset at tt, where the kit varies the pair, the mirror and the divider's bodies together: 1.1810..1.2167 V at 3 sigma about the mean, a sigma of 5.95 mV against the model's 5.64 mV (run CI-8). In run CI-8 seven of the 16 samples, and five of the model's 27 LDO points (all at 20 uA), reached their operating point only through gmin stepping after the direct iteration gave up, which elsewhere in this project has landed on false states. Each of those twelve decks, run on by hand outside CI for 300 us of transient from its operating point, kept VOUT within 1 uV with READY high, so they are the regulating state.
+The LDO's untrimmed error (design review R16) adds to the envelope of its nine operating points (systematic, line and load) three times the sigma of its mismatch, worked out from the kit's coefficients and the device sizes in the netlist: the input pair's threshold sigma (5.456 mV um over the square root of W L for nfet_01v8_lvt; four units against two) and the mirror's (5.856 mV um for pfet_01v8; four against two), at a gain of 2 to VOUT, 2.63 mV at the input; and the divider's ratio (4.64% um for res_xhigh_po; two units a side), 2.01 mV at VOUT. In all 5.64 mV, so 16.9 mV for 3 sigma, and VOUT untrimmed 1.1736..1.2196 V over the corners (run CI-10). The bench cannot draw mismatch itself (signoff runs a command bench at the nominal point), so the row ldo_untrimmed_mismatch checks it with 16 fixed-seed samples of ldo_offset at tt, where the kit varies every device together: 1.1738..1.2295 V at 3 sigma about the mean, a sigma of 9.29 mV against the model's 5.64 mV (run CI-10; 5.95 mV in run CI-8). The model's terms cover the input pair, mirror and divider only; the rest comes from the feed-forward's pair against its replica (a mismatched part leaves a small standing sink from Y, whose copy returns to the gate only as exactly as its two mirrors match), which the model does not carry, so the model's rows read narrower than the samples. ldo_offset now settles VOUT in a 100 us transient from EN instead of an operating point, which in 3 of 16 samples had landed on false states with the new devices (failure log).
 
 ## Layout
+
+Four of the five blocks are drawn, each by one short Magic script with the kit's device generators (`make layout`; `make layout-png` redraws the PNGs in doc/), and each is signed off on its own: DRC in KLayout and Magic, LVS by netgen, and one row on its extracted netlist at every corner (signoff/rectifier.toml, limiter.toml, bias.toml, por.toml). The harvester's benches simulate all four extracted (capacitance only); the LDO is still its schematic, and the wire loads between the blocks stay in spice/power_core.spice until the top is drawn.
+
+| block | script | size (um) | area (um2) | matching |
+|---|---|---|---|---|
+| rectifier | layout/rectifier.tcl | 212.65 x 94.45 | 20085 | ten devices in a row, one p-well each over one deep n-well; RF trunk symmetric to the five coupling MIMs |
+| limiter | layout/limiter.tcl | 96.05 x 117.65 | 11300 | each mirror's output split either side of its input device; the sense pair in two stacked rows; the shunt in five groups of 15 fingers with substrate taps between them |
+| bias | layout/bias.tcl | 81.05 x 43.65 | 3538 | the four K devices two each side of the unit device, dummies at the ends, the three output sinks beside them in the same row; the resistor one snake away from the start-up branch |
+| POR | layout/por.tcl | 132.76 x 81.19 | 10779 | input pair and mirror load each ABBA between dummies; the three divider legs as side-by-side snakes of one pitch with a grounded dummy at each end |
+
+The resistors are drawn as snakes, which Magic extracts as one device each, and the limiter's shunt as 75 fingers of 2 um: res_xhigh_po is a behavioural subcircuit in ngspice that costs about a second of a cold_start run each, and Magic extracts every finger as its own device. With the POR's divider in 100 straight segments and the shunt in 150 fingers, the three blocks extracted made cold_start nine times slower than on their schematics (290 s against 30 s, design runs outside CI).
+
+![limiter layout](doc/limiter_layout.png) ![bias layout](doc/bias_layout.png) ![POR layout](doc/por_layout.png)
 
 The rectifier is drawn by layout/rectifier.tcl (Magic, the kit's device generators; `make layout`): ten nfet_01v8 in their own isolated p-wells (2.11 x 12.10 um each, body tap on the gate-drain node) over one 205 x 16 um deep n-well tied to VSTORE through an n+ tap ring, the five 28 x 28 um coupling MIMs above on an RF trunk of metal5 with one via for each stage, the four 40 x 40 um hold MIMs below, and a substrate ring to GND; 212.65 x 94.45 um in all. doc/rectifier_layout.png shows it (`make layout-png`).
 
@@ -103,9 +128,9 @@ make harvest        # netlists, then signoff run on signoff/harvester.toml
 make test           # the pytest suite of the measurement, match and figure code
 ```
 
-`make check` is the project's test command: netlists, the rectifier's layout and extraction, the pytest suite, then `signoff run` on every configuration in signoff/ (the harvester and the drawn rectifier), and it prints signoff/pending. `.ci/run` installs the Python packages of requirements.txt and runs it. `make sim BENCH=rect_eff CORNER=tt` runs one bench at one corner, and `make match` redesigns the off-chip match (it writes benches/include/rf_port.spice). `make crossings BENCH=rect_eff` runs one bench at each crossing corner of signoff/crossings/crossings.toml, outside CI; doc/crossings.md holds the table of every block's shortest bench there.
+`make check` is the project's test command: netlists, the drawn blocks' layouts and the rectifier's extraction, the pytest suite, then `signoff run` on every configuration in signoff/ (the harvester and the four drawn blocks), and it prints signoff/pending. `.ci/run` installs the Python packages of requirements.txt and runs it. `make sim BENCH=rect_eff CORNER=tt` runs one bench at one corner, and `make match` redesigns the off-chip match (it writes benches/include/rf_port.spice). `make crossings BENCH=rect_eff` runs one bench at each crossing corner of signoff/crossings/crossings.toml, outside CI; doc/crossings.md holds the table of every block's shortest bench there.
 
-`make model CORNER=tt` runs the model bench at one corner. `make datasheet` runs the model, limiter_dc, ldo_loop and cold_start at the corners the datasheet plots and writes its curves (doc/*.png) with kitharv/plots.py. The leaves are xschem sheets: the bias, POR and LDO sheets are typed out with their wires by xschem/gen_bias.py, gen_por.py and gen_ldo.py from device tables that carry each size's reason (`make schematics`), the rectifier's regular array by gen_rectifier.py with net labels, and the limiter sheet is kept by hand. `make netlist` writes their SPICE with xschem.
+`make model CORNER=tt` runs the model bench at one corner. `make datasheet` runs the model, limiter_dc, ldo_loop and cold_start at the corners the datasheet plots and writes its curves (doc/*.png) with kitharv/plots.py. The leaves are xschem sheets, edited in xschem, each device with the reason for its size beside it; only the rectifier's regular array is typed out, by xschem/gen_rectifier.py with net labels (`make schematics`). `make netlist` writes their SPICE with xschem.
 
 The project needs `signoff`, the sign-off command installed on these machines, with ngspice, xschem, Magic, netgen, KLayout's Python module and the sky130A kit under PDK_ROOT. The last line that `signoff run` prints is its verdict; only SIGNOFF PASS is signed off. Rows not met yet and parts not built yet are listed, with their reasons, in signoff/pending.
 
@@ -149,25 +174,32 @@ Trap at T/20 gives the same figures but is slower, so the bench runs at gear T/2
 
 ## Bench run times
 
-Each run is one ngspice thread. The times below are the wall time of each run in run CI-8, from its run folders' files, with up to eight runs side by side on eight cores, so they are close to CPU time or above it. Run CI-8 took 1611 s of wall time in all (26.9 minutes, against the 30 minute aim), and its processes added up to 4581 s of CPU (user and system, from /usr/bin/time around `.ci/run`): 76.3 minutes, against the 90 minute budget that lets CI land on two cores. Run CI-7 of the same benches (commit a575155) took 1725 s and 5070 s, so the spread between runs on this machine is some minutes. signoff starts the runs in the order of the locked rows, so the startup bench began about four minutes in, behind the surplus samples and the regulation runs, and set the length of the harvester's simulations (1452 s); the fault reruns took 121 s after them.
+Each run is one ngspice thread. The times below are the wall time of each run in run CI-10, from its run folders' files, with up to eight runs side by side on eight cores, so they are close to CPU time or above it. Run CI-10 took 1449 s of wall time in all (24.2 minutes, against the 30 minute aim), and its processes added up to 6364 s of CPU (user and system, from /usr/bin/time around `.ci/run`): 106 minutes, over the 90 minute budget (pending row ci_cpu); on two cores that is about an hour, inside the two hours after which CI does not land. Run CI-8 took 1611 s and 4581 s. The startup bench now starts first (the locked rows list harvest_typical first) and set the length of the harvester's simulations (1262 s); the fault reruns took 132 s after them. The CPU grew with the new rows (ready_window with its 16 samples, ldo_rise, hot_start, the limiter's 32 samples: about 800 s), the LDO's 34 new devices (about 20% on every core bench) and the drawn bias and POR (a few percent).
 
 | bench | time of one run |
 |---|---|
-| startup | 1236 s (42 us of simulated time at gear T/20); over its 15 minute budget, pending |
-| regulation | 199..224 s for each corner and start voltage |
-| surplus | 51..62 s, for the nominal run and each mismatch sample |
-| model | 53..63 s a corner, its own runs four at a time (about 130 s of CPU) |
-| brownout | 29..30 s |
-| quiescent | 27 s |
-| cold_start | 23..26 s |
-| clamp | 11 s |
-| ldo_line | 9..10 s |
-| rect_eff, rect_conv | 3..5 s |
-| limiter_loop, limiter_dc, por_ramp, limiter_step, ldo_noise, ldo_offset, bias_start, ldo_loop | 4 s or less |
+| startup | 1259 s (42 us of simulated time at gear T/20); over its 15 minute budget, pending |
+| regulation | 242..268 s for each corner and start voltage |
+| surplus | 69..89 s, for the nominal run and each mismatch sample |
+| model | 118..121 s a corner, its own runs four at a time |
+| brownout | 36..42 s |
+| cold_start | 31..33 s |
+| ldo_rise | 21..22 s |
+| quiescent | 19 s |
+| hot_start | 17..19 s |
+| ldo_load_step | 18 s |
+| ready_window | 15..16 s, for each corner and each of its 16 samples |
+| clamp | 12..13 s |
+| ldo_line | 11..12 s |
+| ldo_offset | 7 s, for each of its 16 samples |
+| rect_eff, rect_conv | 3..4 s |
+| limiter_dc, limiter_step, limiter_loop, por_ramp, ldo_noise, bias_start, ldo_loop | 4 s or less |
+
+With the drawn limiter also simulated extracted (run CI-9, stopped before its end), surplus took 122..158 s a run, regulation 427..486 s and the startup bench more than 1600 s; those benches now simulate the limiter's schematic (pending row limiter_extracted).
 
 ## Noise
 
-The output noise is a .noise estimate from 100 Hz to 100 kHz (ldo_noise, schematic). ngspice's res_xhigh_po body is a behavioural resistor and makes no noise, so only the divider's heads are in ngspice's figure: a one-resistor .noise run at 27 C, made outside CI while the LDO was sized and not committed, gave 1.5 nV/rtHz for 200 kohm where 4kTR gives 57.6 nV/rtHz. benches/ldo_noise_post.py therefore adds the divider's thermal noise with the model's equation: 4kT of the divider's Thevenin resistance at FB (each side two units of the kit's sheet resistance times L/W, 2000 ohm a square at typical, 2300 at high and 1700 at low), carried to VOUT by the closed loop's VOUT/VREF, which the .noise run gives as the ratio of its output and input-referred spectra. In run CI-8 the divider adds 112.7 nV/rtHz at 100 Hz at tt, 14.2 uVrms over the band at tt, 12.1 at ss_cold and 17.2 at ff_hot, and output_noise (the sum) is 138.3, 134.8 and 144.4 uVrms; ngspice's figure alone was 137.5, 134.3 and 143.3 uVrms.
+The output noise is a .noise estimate from 100 Hz to 100 kHz (ldo_noise, schematic LDO, extracted bias). ngspice's res_xhigh_po body is a behavioural resistor and makes no noise, so only the divider's heads are in ngspice's figure: a one-resistor .noise run at 27 C, made outside CI while the LDO was sized and not committed, gave 1.5 nV/rtHz for 200 kohm where 4kTR gives 57.6 nV/rtHz. benches/ldo_noise_post.py therefore adds the divider's thermal noise with the model's equation: 4kT of the divider's Thevenin resistance at FB (each side two units of the kit's sheet resistance times L/W, 2000 ohm a square at typical, 2300 at high and 1700 at low), carried to VOUT by the closed loop's VOUT/VREF, which the .noise run gives as the ratio of its output and input-referred spectra. In run CI-10 the divider adds 112.7 nV/rtHz at 100 Hz at tt, 10.1 uVrms over the band at tt, 8.6 at ss_cold and 12.4 at ff_hot, and output_noise (the sum) is 120.8, 121.7 and 122.7 uVrms (138.3, 134.8 and 144.4 in run CI-8): the capacitor from VOUT to the feed-forward node narrows the loop's bandwidth at VOUT.
 
 ## Documents
 

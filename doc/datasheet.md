@@ -2,17 +2,18 @@
 
 Kitharv turns -10 dBm of 915 MHz power at a 50 ohm port into a regulated 1.2 V supply of 5 uA for passive RFID and sensor-node chips. A five-stage Dickson rectifier of diode-connected nfet_01v8, each with its body on its gate-drain node in its own p-well over a deep n-well, charges an off-chip 1 nF store. A shunt limiter holds the store below the devices' rating, a beta-multiplier bias feeds the core, a power-on reset releases the LDO once the store can carry its start, and the LDO gives VOUT with a READY flag.
 
-Every figure in this datasheet names its source: the Python model (kitharv/model.py, fitted per corner), a schematic simulation, or a simulation with the extracted rectifier (Magic, capacitance only). Figures without another run named come from run CI-8: `.ci/run` on a clean clone of commit 0fa5b95. The rectifier is drawn; the limiter, bias, POR and LDO are schematics.
+Every figure in this datasheet names its source: the Python model (kitharv/model.py, fitted per corner), a schematic simulation, or a simulation with the extracted rectifier (Magic, capacitance only). Figures without another run named come from run CI-10: `.ci/run` on a clean clone of commit 9ed9c87. The rectifier, limiter, bias and POR are drawn; the harvester's benches simulate the rectifier, bias and POR extracted and the limiter and LDO as schematics.
 
 ## 1. Features
 
 - Input -10 dBm at 915 MHz through an off-chip series inductor; efficiency into a 1.6 V store 15.54 % end to end at the worst corner (extracted rectifier), 17.38 % at tt.
-- From cold to a regulated VOUT in 136.9 us at tt (model), 162.5 us at worst over the corners.
-- VOUT 1.2 V at 5 uA, 1.1666..1.2211 V over the corners and the store's range (extracted rectifier, schematic core).
-- Quiescent current 2.76 uA at VSTORE = 1.6 V (schematic).
-- Storage node held at 1.745 V at most at +3 dBm (model), below the 1.8 V rating of the core's devices.
-- READY low whenever VOUT is out of 1.14..1.26 V as the store falls (row ready_brownout, schematic).
-- Rectifier 212.65 x 94.45 um on SKY130, no special devices beyond the isolated p-well and deep n-well.
+- From cold to a regulated VOUT in 137.8 us at tt (model), 162.6 us at worst over the corners.
+- VOUT 1.2 V at 5 uA, 1.1680..1.2408 V over the corners and the store's range (extracted rectifier, bias and POR).
+- VOUT held through a store rising at 10 mV/us and falling at 300 mV/us, at 0..20 uA (schematic LDO).
+- Quiescent current 2.96 uA at VSTORE = 1.6 V.
+- Storage node held at 1.752 V at most at +3 dBm (model), below the 1.8 V rating of the core's devices.
+- READY low within 2 us of VOUT leaving 1.14..1.26 V either way, and as the store falls (schematic LDO).
+- Drawn rectifier, limiter, bias and POR, 45.7 thousand um2 together, no special devices beyond the isolated p-well and deep n-well.
 
 ## 2. Block diagram
 
@@ -35,7 +36,7 @@ The harvester (spice/harvester.spice) has six pins.
 | VSTORE | supply | storage node: the rectifier's output and the core's supply; 1 nF to GND off-chip |
 | VREF | input | 0.6 V reference, fed through 10 kohm in every bench |
 | VOUT | output | regulated 1.2 V, 100 pF on chip |
-| READY | output | high while VOUT is in its window; a logic level on VSTORE |
+| READY | output | high once the LDO's start is done while VOUT lies between its two thresholds (1.155..1.167 V and 1.236..1.248 V over the corners); low within 2 us of VOUT leaving 1.14..1.26 V (row ready_window); a logic level on VSTORE |
 | GND | supply | ground and substrate |
 
 ## 4. Absolute maximum ratings
@@ -44,12 +45,12 @@ The table gives the largest voltage that the harvester puts across its own devic
 
 | quantity | figure | source |
 |---|---|---|
-| VSTORE where the limiter holds the store at +3 dBm | 1.706 V at tt, 1.745 V at ss_cold, 1.592 V at ff_hot | model: the fitted rectifier at +3 dBm against the core's draw on its VSTORE ramp (limiter, bias, POR, LDO with 5 uA), figure clamp_v |
-| largest voltage across any core device | equal to VSTORE: at most 1.745 V | the core's devices sit between VSTORE and GND |
-| largest voltage across a rectifier diode, VSTORE held at 1.95 V, +3 dBm | 1.169 V (ss_cold; 1.137 at tt, 1.111 at ff_hot) | clamp bench (extracted rectifier), figure vstress_v |
+| VSTORE where the limiter holds the store at +3 dBm | 1.704 V at tt, 1.752 V at ss_cold, 1.581 V at ff_hot | model: the fitted rectifier at +3 dBm against the core's draw on its VSTORE ramp (limiter, bias, POR, LDO with 5 uA), figure clamp_v |
+| largest voltage across any core device | equal to VSTORE: at most 1.752 V | the core's devices sit between VSTORE and GND |
+| largest voltage across a rectifier diode, VSTORE held at 1.95 V, +3 dBm | 1.169 V (ss_cold; 1.137 at tt, 1.111 at ff_hot) | clamp bench (extracted rectifier, run CI-10), figure vstress_v |
 | kit rating of nfet_01v8, pfet_01v8 and their lvt forms | 1.8 V | sky130 device rating |
 
-The store's voltage is set by the limiter, not by the input power: above the knee its current rises by a decade in about 15 mV, so +3 dBm (about 100 uA of rectifier current) lifts the store only some tens of millivolts above the 1 uA onset. The clamp row of the specification holds the store at 1.95 V and asks the limiter to sink more than the rectifier gives there; it does at every corner (9305 uA to spare at the worst corner, extracted rectifier). The 1.95 V of that row is a test condition above the rating; in use the store stays at the resting voltage of the table.
+The store's voltage is set by the limiter, not by the input power: above the knee its current rises by a decade in about 15 mV, so +3 dBm (about 100 uA of rectifier current) lifts the store only some tens of millivolts above the 1 uA onset. The clamp row of the specification holds the store at 1.95 V and asks the limiter to sink more than the rectifier gives there; it does at every corner (16771 uA to spare at the worst corner, extracted rectifier, run CI-10). The 1.95 V of that row is a test condition above the rating; in use the store stays at the resting voltage of the table.
 
 ## 5. Electrical characteristics
 
@@ -58,33 +59,56 @@ The table gives each row of the specification and the project's own main rows, w
 | parameter | conditions | limit | worst figure | at | source |
 |---|---|---|---|---|---|
 | efficiency, end to end | -10 dBm into VSTORE held at 1.6 V, through the match | >= 15 % | 15.54 % (17.38 at tt, 17.60 at ff_hot) | ss_cold | extracted rectifier |
-| surplus current | -10 dBm, VSTORE held at 1.5 V, 5 uA load: rectifier less the core's draw | > 0 uA | 2.76 uA (3.50 at tt) | ss_cold | extracted rectifier, schematic core |
-| surplus in mismatch | the same, 16 fixed-seed samples | > 0 uA | 2.69 uA | ss_cold, sample 5 | extracted rectifier, schematic core |
-| VOUT in regulation | -10 dBm, 5 uA, VSTORE starting at 1.45 V and 1.9 V | 1.14..1.26 V | 1.1666..1.2211 V | ff_hot, from 1.9 V | extracted rectifier, schematic core |
-| VOUT through a start | -10 dBm, 5 uA, from just below release, last 10 us | 1.14..1.26 V | 1.1913..1.1991 V | tt | extracted rectifier, schematic core |
-| LDO start after release | the same run | <= 30 us | 25.7 us | tt | extracted rectifier, schematic core |
-| settling from cold | -10 dBm, 5 uA, VSTORE from 0 V, VOUT within 5 % | <= 250 us at tt | 136.9 us (162.5 at ss_cold, 125.2 at ff_hot) | tt | model |
-| sensitivity (stretch) | least power that holds VOUT at 5 uA | <= -14 dBm | -11.59 dBm, missed | tt | model |
+| surplus current | -10 dBm, VSTORE held at 1.5 V, 5 uA load: rectifier less the core's draw | > 0 uA | 2.49 uA (3.30 at tt) | ff_hot | extracted rectifier, bias, POR |
+| surplus in mismatch | the same, 16 fixed-seed samples | > 0 uA | 2.53 uA | ss_cold, sample 16 | the same |
+| VOUT in regulation | -10 dBm, 5 uA, VSTORE starting at 1.45 V and 1.9 V | 1.14..1.26 V | 1.1680..1.2408 V | tt, from 1.9 V | the same |
+| VOUT through a start | -10 dBm, 5 uA, from just below release, last 10 us | 1.14..1.26 V | 1.1488..1.1541 V, still rising | tt | the same |
+| LDO start after release | the same run | <= 30 us | 26.2 us | tt | the same |
+| settling from cold | -10 dBm, 5 uA, VSTORE from 0 V, VOUT within 5 % | <= 250 us at tt | 137.8 us (162.6 at ss_cold, 126.5 at ff_hot) | tt | model |
+| sensitivity (stretch) | least power that holds VOUT at 5 uA | <= -14 dBm | -11.50 dBm, missed | tt | model |
 | model agreement | rectifier current at -10 dBm into 1.6 V, model against transistors | <= 5 % | 1.45 % | ss_cold | model, extracted rectifier |
-| limiter sink at the clamp | +3 dBm, VSTORE held at 1.95 V: sink less rectifier current | > 0 uA | 9305 uA | ss_cold | extracted rectifier, schematic core |
-| limiter onset (1 uA) | VSTORE ramped | >= 1.5 V | 1.574 V (1.734 at ss_cold) | ff_hot | schematic |
-| limiter travel, 1 uA to 2 mA | VSTORE ramped | <= 60 mV | 52.8 mV | ff_hot | schematic |
-| quiescent current | VSTORE = 1.6 V, no load | <= 5 uA | 2.76 uA | tt | schematic |
-| LDO phase margin | 0 and 20 uA of load | >= 45 deg | 72.2 deg | ff_hot, 0 uA | schematic |
-| VOUT on a fast store fall | 300 mV in 1 us from 1.9 V, 5 uA | >= 1.14 V | 1.183 V | tt | schematic |
-| VOUT untrimmed, model | LDO at 1.45..1.9 V and 0..20 uA, 3 sigma of mismatch | 1.14..1.26 V | 1.1789..1.2177 V | ss_cold, ff_hot | model |
-| VOUT untrimmed, sampled | 1.6 V, 5 uA, 3 sigma of 16 samples | 1.14..1.26 V | 1.1810..1.2167 V | tt | schematic |
-| output noise (stretch) | 100 Hz to 100 kHz, divider's thermal noise added | <= 150 uVrms | 144.4 uVrms | ff_hot | schematic .noise estimate and the model's divider term |
-| POR release | rising VSTORE | <= 1.45 V | 1.387 V (1.404 V over 16 samples at ss_cold) | tt | schematic |
-| POR hysteresis | release to fall | >= 60 mV | 106.8 mV | ff_hot | schematic |
-| READY | VOUT out of its window as VSTORE falls | low | low at every corner | every corner | schematic |
-| bias start | current after VSTORE ramps from 0 V, over its forced point | 0.9..1.1 | 0.9997 | ss_cold | schematic |
+| limiter sink at the clamp | +3 dBm, VSTORE held at 1.95 V: sink less rectifier current | > 0 uA | 16771 uA | ss_cold | extracted rectifier |
+| limiter onset (1 uA) | VSTORE ramped | >= 1.5 V | 1.564 V (1.742 at ss_cold); 1.553 V extracted | ff_hot | schematic limiter; signoff/limiter.toml extracted |
+| limiter onset in mismatch | 16 samples, 3 sigma | >= 1.5 V | 1.5337 V | ff_hot | schematic limiter |
+| limiter travel, 1 uA to 2 mA | VSTORE ramped | <= 60 mV | 49.7 mV | ff_hot | schematic limiter |
+| limiter step peak in mismatch | 1 mA step, 16 samples, 3 sigma | <= 1.95 V | 1.9237 V | ff, 0 C | schematic limiter |
+| store's peak in a hard start | from 0 V at 100 uA and 1 mA | <= 1.95 V | 1.842 V | ss_cold, 1 mA | schematic limiter, extracted bias and POR |
+| quiescent current | VSTORE = 1.6 V, no load | <= 5 uA | 2.96 uA | tt | extracted rectifier, bias, POR |
+| LDO phase margin | 0 and 20 uA of load | >= 45 deg | 84.7 deg | ff_hot, 0 uA | schematic LDO |
+| VOUT on a fast store fall | 300 mV in 1 us from 1.9 V, 5 uA | >= 1.14 V | 1.179 V | ss_cold | schematic LDO |
+| VOUT on a rising store | 1.45 -> 1.75 V at 0.1 V/us and 10 mV/us, 0, 5, 20 uA | 1.14..1.26 V | 1.1786..1.2762 V, missed at 0.1 V/us with load | ss_cold, 20 uA | schematic LDO |
+| VOUT on load steps | 0 -> 5 -> 20 -> 5 -> 0 uA, 1 us edges | 1.14..1.26 V | 1.1575..1.2836 V, missed at ss_cold | ss_cold | schematic LDO |
+| VOUT untrimmed, model | LDO at 1.45..1.9 V and 0..20 uA, 3 sigma of mismatch | 1.14..1.26 V | 1.1736..1.2196 V | ss_cold, tt | model |
+| VOUT untrimmed, sampled | 1.6 V, 5 uA, 3 sigma of 16 samples | 1.14..1.26 V | 1.1738..1.2295 V | tt | schematic LDO |
+| output noise (stretch) | 100 Hz to 100 kHz, divider's thermal noise added | <= 150 uVrms | 122.7 uVrms | ff_hot | schematic .noise estimate and the model's divider term |
+| POR release | rising VSTORE | <= 1.45 V | 1.393 V (1.404 V over 16 samples at ss_cold) | ss_cold | extracted POR and bias |
+| POR hysteresis | release to fall | >= 60 mV | 112.8 mV | ff_hot | the same |
+| EN before the bias runs | VSTORE below 0.9 V | <= 0.3 V | 0.180 V | ss_cold | the same |
+| READY response | VOUT driven out of its window either way | low within 2 us | 1.12 us | ss_cold | schematic LDO |
+| READY in regulation | 16 samples | high | high in 16 of 16 | tt | schematic LDO |
+| READY on a brown-out | VOUT out of its window as VSTORE falls | low | low at every corner | every corner | schematic LDO |
+| bias start | current after VSTORE ramps from 0 V, and after a 1 us step, over its forced point | 0.9..1.1 | 0.9997 | ss_cold | extracted bias |
+
+READY's thresholds are not a bench's figure: a probe deck that sweeps FB at 0.1 mV/us (outside CI, not committed) reads them at VOUT = 1.155..1.167 V and 1.236..1.248 V over the three corners; the comparators' offset adds about 15 mV at 3 sigma by the kit's coefficients.
 
 The model's figures come from the model bench, which simulates at each corner: the extracted rectifier through the fixed match at 20 points of -16..+3 dBm and 0.3..1.95 V plus the held-out point (-10 dBm into 1.6 V), the core on a VSTORE ramp of 1 ms each way with 5 uA on VOUT, the LDO's start on the 1 nF store fed at the fitted rectifier current of the release point, and nine LDO operating points. Its fitted parameters and its agreement at the held-out point are in the README (Model).
 
-## 6. Typical characteristics
+## 6. Input power range and transients
 
-The curves below were drawn by `make datasheet` on commit b668280, outside CI (run folders under build/datasheet, named in each PNG's comment); the circuits and benches behind them are those of run CI-8.
+The store rises whenever the rectifier gives more than the core and the load draw, at the surplus over 1 nF. The table below gives the rectifier's current into a 1.45 V store at each power of the model's grid (the model bench's transistor runs on the extracted rectifier, run CI-10; the same currents as in run CI-9) and the slope that the surplus gives, with the core and a 5 uA load taking about 8 uA.
+
+| power (dBm) | rectifier current into 1.45 V (uA) | store slope at 5 uA (mV/us) |
+|---|---|---|
+| -12 | 5.1..6.2 | none: below the draw |
+| -8 | 16.3..18.3 | 8..10 |
+| -3 | 41.6..45.5 | 34..38 |
+| +3 | 103.3..110.3 | 95..102 |
+
+The LDO follows a rising store through a feed-forward of the store's slope onto the pass gate (design review R19). VOUT stays within 1.14..1.26 V as the store rises at 10 mV/us from 1.45 V to 1.75 V at every corner and at 0, 5 and 20 uA (at most 1.2246 V), so it holds its window from the sensitivity (-11.50 dBm at tt, model) up to about -8 dBm. At 0.1 V/us, the slope of +3 dBm, it holds with no load but peaks at 1.2620..1.2762 V at 5 and 20 uA (row ldo_rise, pending); between -8 and +3 dBm the peak grows with the slope. Load steps of 0 -> 5 -> 20 -> 5 -> 0 uA with 1 us edges keep VOUT within 1.1575..1.2588 V at tt and ff_hot; at ss_cold it reaches 1.2836 V as the load leaves (row ldo_load_step, pending). READY stays high through these transients while VOUT is inside its thresholds.
+
+## 7. Typical characteristics
+
+The curves below were drawn on the circuits of run CI-10, outside CI, by the steps of `make datasheet` (run folders under build/datasheet, named in each PNG's comment). The target itself stopped after its ldo_loop runs: signoff sim also ran the crossing row's combinations at tt and ss_cold, corners that row does not name, and at ss_cold, 70 C, 1.9 V and 20 uA the operating point landed on a false state (VOUT at -219 V, READY low, so no margin). The remaining steps were run by hand on the finished runs; the false state is in the failure log.
 
 The efficiency of the rectifier through the match, with the store held at 1.45 V, against available power; points are transistor runs of the model bench on the extracted rectifier, lines are the fitted model of the same corner.
 
@@ -94,11 +118,11 @@ The rectifier's output current against the store's voltage at tt, at each power 
 
 ![rectifier current](rect_current.png)
 
-VSTORE and VOUT through a start from 0 V at tt, with the rectifier replaced by a 10 uA DC feed (cold_start, schematic). Just after release VOUT dips below ground: to -23 mV in this run, and to -32.7 mV, 1.8 us after release, in the startup bench at 915 MHz with the extracted rectifier (run CI-8). It comes as the start pulls the pass gate down: the Miller capacitor couples that edge to VOUT before the pass device conducts (the design review's reading of the waveform; no run isolates it). A load on VOUT sees that negative swing of some tens of millivolts for about 2 us while READY is still low, so it must hold its logic in reset until READY rises; no junction of the load conducts at that level.
+VSTORE and VOUT through a start from 0 V at tt, with the rectifier replaced by a 10 uA DC feed (cold_start, extracted bias and POR, schematic limiter and LDO). VOUT waits near 1.15 V for some 40 us before its last 50 mV (failure log). Just after release VOUT dips below ground: to -15 mV in this run, and to -24.5 mV, 1.3 us after release, in the startup bench at 915 MHz with the extracted rectifier (run CI-10). It comes as the start pulls the pass gate down: the Miller capacitor couples that edge to VOUT before the pass device conducts (the design review's reading of the waveform; no run isolates it). A load on VOUT sees that negative swing of some tens of millivolts for about 2 us while READY is still low, so it must hold its logic in reset until READY rises; no junction of the load conducts at that level.
 
 ![start-up](startup.png)
 
-The LDO's loop gain and phase at tt, ss_cold and ff_hot with 0 and 20 uA of external load (ldo_loop, schematic). The least phase margin over the corners is 72.2 deg.
+The LDO's loop gain and phase at tt, ss_cold and ff_hot with 0 and 20 uA of external load (ldo_loop, schematic). The least phase margin over the corners is 84.7 deg.
 
 ![LDO loop](ldo_loop.png)
 
@@ -106,7 +130,7 @@ The limiter's shunt current against VSTORE at tt, ss_cold and ff_hot (limiter_dc
 
 ![limiter I-V](limiter_iv.png)
 
-## 7. Application circuit
+## 8. Application circuit
 
 The harvester needs three parts off chip and a reference.
 
@@ -124,34 +148,43 @@ The harvester needs three parts off chip and a reference.
  0.6 V ---[ 10 k ]-------------------- VREF             GND ------+--- GND
 ```
 
-## 8. Layout of the rectifier
+## 9. Layout
 
-The rectifier is drawn by layout/rectifier.tcl: ten nfet_01v8 of one 10 um finger at 0.15 um, each in its own isolated p-well (2.11 x 12.10 um) over one deep n-well tied to VSTORE, five 28 x 28 um coupling MIMs (about 1.6 pF) above on a metal5 RF trunk, four 40 x 40 um hold MIMs (about 3.2 pF) below, and a grounded substrate ring, 212.65 x 94.45 um in all. It is DRC clean in KLayout and Magic and matches its schematic in netgen (signoff/rectifier.toml, run CI-8).
+Four blocks are drawn with the kit's device generators, each by one Magic script, and each is clean in KLayout's and Magic's DRC and matches its schematic in netgen (signoff/rectifier.toml, limiter.toml, bias.toml, por.toml; run CI-10). The LDO is not drawn yet. Pads and ESD are the chip's, not this IP's.
+
+| block | size (um) | area (um2) | drawn |
+|---|---|---|---|
+| rectifier | 212.65 x 94.45 | 20085 | ten nfet_01v8 of one 10 um finger at 0.15 um, each in its own isolated p-well (2.11 x 12.10 um) over one deep n-well tied to VSTORE; five 28 x 28 um coupling MIMs (about 1.6 pF) above on a metal5 RF trunk, four 40 x 40 um hold MIMs (about 3.2 pF) below; a grounded substrate ring |
+| limiter | 96.05 x 117.65 | 11300 | the sense pair in two stacked rows, each mirror split either side of its input device, the shunt in five groups of 15 fingers with substrate taps between them, VSTORE and GND straps in metal2 and metal3 for 2 mA |
+| bias | 81.05 x 43.65 | 3538 | the four K devices two each side of the unit device with dummies, the output sinks beside them in the same row, the resistor as one snake |
+| POR | 132.76 x 81.19 | 10779 | input pair and mirror load ABBA between dummies, the divider's three legs as side-by-side snakes of one pitch with a grounded dummy at each end |
 
 ![rectifier layout](rectifier_layout.png)
 
-## 9. Usable storage window
+![limiter layout](limiter_layout.png) ![bias layout](bias_layout.png) ![POR layout](por_layout.png)
+
+## 10. Usable storage window
 
 The table gives, at each corner, the points that bound the store's working range: the POR's release and fall, the lowest store at which VOUT stays in its window, and the limiter's 1 uA onset and 2 mA point, against the 1.9 V top of the store's specified range.
 
 | corner | POR fall (V) | VOUT in window down to (V) | POR release (V) | limiter 1 uA (V) | limiter 2 mA (V) | store at +3 dBm (V) |
 |---|---|---|---|---|---|---|
-| tt | 1.278 | 1.278 | 1.387 | 1.691 | 1.736 | 1.706 |
-| ss_cold | 1.277 | 1.277 | 1.387 | 1.734 | 1.775 | 1.745 |
-| ff_hot | 1.279 | 1.279 | 1.386 | 1.574 | 1.626 | 1.592 |
+| tt | 1.274 | 1.274 | 1.391 | 1.690 | 1.733 | 1.704 |
+| ss_cold | 1.272 | 1.272 | 1.393 | 1.742 | 1.779 | 1.752 |
+| ff_hot | 1.276 | 1.276 | 1.390 | 1.564 | 1.614 | 1.581 |
 
-The POR's points and the dropout are from the model bench's ramp (1 ms each way; the POR's release on a faster rise is 1.387 V at worst in por_ramp), the limiter's from limiter_dc (schematic) and the store at +3 dBm from the model, all in run CI-8. Every limiter point sits below 1.9 V, so the store never reaches the top of its specified range: the usable window is 1.28 V to 1.57..1.73 V.
+The POR's points and the dropout are from the model bench's ramp (1 ms each way; the POR's release on a faster rise is 1.393 V at worst in por_ramp), the limiter's from limiter_dc (schematic limiter) and the store at +3 dBm from the model, all in run CI-10. Every limiter point sits below 1.9 V, so the store never reaches the top of its specified range: the usable window is 1.28 V to 1.56..1.74 V.
 
 The store works between the POR's fall and the limiter's knee. Below the fall point the LDO is off; above the onset the limiter takes the surplus, so the store rests a few tens of millivolts above it while the rectifier gives more than the load needs. At ff_hot the knee sits lowest, and the usable range is narrowest there.
 
-## 10. Changes from the 0.18 um design
+## 11. Changes from the 0.18 um design
 
 Kitharv takes its diode from the 0.18 um CMOS RF energy harvester for wireless sensor networks published in The Scientific World Journal (its section 2: the bulk tied to the gate-drain node lowers the threshold in forward bias and the leakage in reverse) and its system from the same paper (section 5: a matching network, five stages, a limiter near 2 V, 1.1 V and 1.8 V LDOs and a POR). Four things changed on SKY130, each for a reason that a figure of this project supports.
 
-**Device rating.** The 0.18 um design limits its store to about 2 V and feeds regulators from 1.8..2.1 V. SKY130's 1.8 V devices are rated at 1.8 V, so the limiter here starts at 1.574..1.734 V over the corners (limiter_dc, schematic) and holds the store at 1.745 V at most at +3 dBm (model), and the LDO gives 1.2 V from as low as the POR's fall point (1.277..1.279 V).
+**Device rating.** The 0.18 um design limits its store to about 2 V and feeds regulators from 1.8..2.1 V. SKY130's 1.8 V devices are rated at 1.8 V, so the limiter here starts at 1.564..1.742 V over the corners (limiter_dc, schematic) and holds the store at 1.752 V at most at +3 dBm (model), and the LDO gives 1.2 V from as low as the POR's fall point (1.272..1.276 V).
 
 **Well isolation.** The bulk-to-gate-drain diode needs each device's body on its own node. In SKY130 an nfet's body is the p-substrate unless it sits in an isolated p-well over a deep n-well, so each diode has its own p-well and the deep n-well is tied to VSTORE, the highest node, so that every p-well junction stays reverse biased except at the RF peaks near the output. The same array with source-tied bodies converts -21.6 % against 17.38 % at tt (row conventional_diode, schematic of that array with the drawn rectifier's well areas): with the body on the source, each device's body-drain junction conducts on every reverse half cycle and drains the store. The paper reports about 50% more efficiency than conventional diodes once the input amplitude passes 400 mV (its section 3). Both are comparisons, not pass marks.
 
-**Stage capacitance.** The 0.18 um design uses 8.15 pF a stage (its section 3). Here the coupling capacitors are about 1.6 pF and the hold capacitors about 3.2 pF: the input capacitance at RFIN, not the ripple, sets what a fixed off-chip match can pass over the corners (design review R14), and with the rectifier's input capacitance at 318..365 fF over the corners (model bench, -12 and -8 dBm, run CI-8) a single series inductor serves every corner with no shunt part (efficiency 15.54 % at worst). The coupling capacitors still dominate their nodes: the model's fitted coupling ratio k, the share of the RFIN swing that reaches a pumped node, is 0.92..0.98 (run CI-8).
+**Stage capacitance.** The 0.18 um design uses 8.15 pF a stage (its section 3). Here the coupling capacitors are about 1.6 pF and the hold capacitors about 3.2 pF: the input capacitance at RFIN, not the ripple, sets what a fixed off-chip match can pass over the corners (design review R14), and with the rectifier's input capacitance at 318..365 fF over the corners (model bench, -12 and -8 dBm, run CI-10) a single series inductor serves every corner with no shunt part (efficiency 15.54 % at worst). The coupling capacitors still dominate their nodes: the model's fitted coupling ratio k, the share of the RFIN swing that reaches a pumped node, is 0.92..0.98 (run CI-10).
 
-**Clamp level.** The 0.18 um design clamps its store near 2 V; here the store rests at 1.59..1.745 V at +3 dBm (model), under the 1.8 V rating. The limiter is set by two long PMOS against a bias-current sink with a gain stage on the shunt, so its knee sits between the surplus row's need at ff_hot (no current at 1.5 V: onset 1.574 V) and the clamp row's at ss_cold (more than the rectifier's current at 1.95 V). Its travel from 1 uA to 2 mA is 52.8 mV at worst (row limiter_travel).
+**Clamp level.** The 0.18 um design clamps its store near 2 V; here the store rests at 1.58..1.752 V at +3 dBm (model), under the 1.8 V rating. The limiter is set by two long PMOS against a bias-current sink with a gain stage on the shunt, so its knee sits between the surplus row's need at ff_hot (no current at 1.5 V: onset 1.564 V) and the clamp row's at ss_cold (more than the rectifier's current at 1.95 V). Its travel from 1 uA to 2 mA is 49.7 mV at worst (row limiter_travel).

@@ -129,6 +129,36 @@ Runs here: `make crossings BENCH=...` on the commits named in doc/crossings.md, 
 
 **cold_start missed at ss_hot: VOUT reached 1.2616 V, 122 us after release (schematic, commit 238c84d, run build/sim/base_sshot; 1.2496 V at ff_rc_high).** The cold_start deck with the LDO's inner nodes and device currents saved (schematic, outside CI, not committed) corrects the reading in the crossing table. Before release the store rises at about 10 mV/us, so CFF drives about 50 nA into the feed-forward node Y, more than its standing sink MYS (22 nA at ss_hot): Y rose to 0.67 V on its clamp MY, far above its working level (0.25 V), MA held MFF's gate FFG at ground, and MFF was cut off. After release the store rose at only 2.4 mV/us, so Y drained at the difference of MYS and the CFF current (about 10 nA into 5 pF) and reached its working level only near 285 us. Until then MPC2's 22.8 nA, which MFF should return, pulled the pass gate up unopposed. The rising store took about 12 nA of it (Cc times its slope) and the OTA sank the rest with FB 12.5 mV below VREF (VOUT 1.175 V), next to detector X's threshold (VREF - 13 mV). At the limiter's knee (258 us) the store stopped, so that 12 nA was gone too: FB fell further, X tripped at 263 us, and MN9B's 2 uA pulled the gate down within 1 us, lifting VOUT from 1.157 to 1.2613 V. The OTA's pull-up of about 20 nA into Cc then brought it down at 4 mV/us. At tt the run ends before the knee with FB at the same offset; at ss_cold Y stayed high too, but FB was only 1..2 mV low. Cause: nothing brings Y back to its working level once the store's fast rise before release has charged it. Fix: MYO holds Y, and MFO holds FFG, at ground while EN is low. At release the feed-forward starts below its working level, MA brings Y up to it within about 30 us at ss_hot, and MFF carries the standing current from then on. Both switches are off once EN is high. MYO alone did not do: with EN low FFG floated high, MFF pulled the pass gate towards the held Y against MUP with 1.5..5 uA, and at ss_cold the store stalled at 1.146 V without release (same deck, run build/sim/fixA_ss_cold). At ss_cold the store's rise after release still drives about as much into Y as MYS sinks, so there Y reaches its working level only near 275 us; FB stays within 2 mV of VREF. `signoff sim` of cold_start on commit 2d7a2e3 (schematic, outside CI): VOUT 1.2000..1.2012 V at tt, 1.1984..1.2006 V at ss_cold, 1.1997..1.2013 V at ff_hot (build/sim/after_cold_tt, after_cold_ss_cold, after_cold_ff_hot); at the crossings (`make crossings BENCH=cold_start`, build/crossings/cold_start/): ss_cold_1v9 1.1984..1.2006, ff_hot_1v45 1.1997..1.2013, ss_hot 1.1993..1.2034, ff_cold 1.1996..1.2001, ss_rc_low 1.1995..1.2188, ff_rc_high 1.1992..1.2009 V; EN never fell again. Before the fix, on commit 238c84d (same benches; build/dev run of that commit): 1.1713..1.1865 V at tt, 1.1905..1.2004 V at ss_cold, 1.1998..1.2098 V at ff_hot, 1.1992..1.1995 V at ss_rc_low, 1.1984..1.2496 V at ff_rc_high. At ss_rc_low the highest VOUT is now the end of the LDO's start (1.2188 V, 24 us after release, as READY rises): at release MFF now takes the charge that lifts Y to its working level from the pass gate, which probably hastens the start (not isolated in the time); 41 mV remain. LDO start in that bench 24.9 us at tt, 31.4 us at ss_cold, 17.9 us at ff_hot, and 27.1 us at ss_hot (123.0 us before the fix, VOUT having sat low while Y drained). The case is kept as the project row cold_start_crossings (slow, 0 and 70 C). The switches changed the direct operating point of the loop bench: at ff_hot, 70 C, 1.9 V and 20 uA its 400 steps ran out, and gmin stepping found VOUT at -240 V. The bench now allows 1000 steps, which finds the regulating state with the margin it had before (86.9 deg, build/dev run of the deck at 1000 steps; 86.9 deg on commit 238c84d). One point moved: at ff_hot, 0 C, 1.45 V and no load the margin is 68.9 deg (unity gain at 20.5 kHz) against 76.6 deg (12.3 kHz) on commit 238c84d (build/sim/after2_ldo_loop_ff_hot against a run of that commit). The operating point there differs slightly (D1 0.467 against 0.499 V, Y 0.308 against 0.291 V, VOUT 1.2008 against 1.1999 V, READY high in both), and with only one of the two switches the old point and margin come back. Whether this is a second state of the LDO or the solver's path was not found in the time; the row holds with 23.9 deg to spare. On commit 2d7a2e3 with the loop bench of commit 825cfa6 (schematic core, outside CI): the startup bench at tt gives an LDO start of 25.7 us and VOUT 1.1913..1.199 V (build/sim/after_startup_tt). Regulation gives 1.1729..1.2219 V at ff_hot, 1.1844..1.2176 V at ss_cold and 1.1805..1.2214 V at tt (build/sim/after_regulation_*). ldo_line gives 1.1831, 1.1841 and 1.1833 V, output_noise 137.5, 134.3 and 143.3 uVrms (tt, ss_cold, ff_hot), quiescent 2.656 uA at tt, and ready_brownout is met at all three corners.
 
+## LDO: rising store, load steps and READY (design review R19, R20, R27)
+
+Runs here: `signoff sim` of ldo_rise, ldo_load_step, ready_window, ldo_offset and ldo_loop on the working tree of this change, with the LDO as a schematic edited in a scratch copy of its netlist until the design below was taken into the sheet (build/work/ldo/pN), outside CI. The figures are VOUT's lowest and highest over the judged span unless said otherwise.
+
+**VOUT left its window as the store rose and as the load stepped.** On the design of run CI-8 at tt: 1.1602..1.4518 V in ldo_rise at 20 uA (1.452 V at 0.1 V/us, 1.276 V at 10 mV/us), and 1.1262..1.4230 V in ldo_load_step; READY stayed high. Cause: the only fast path on the pass gate was MFF, which pulls it down; on a rise the gate followed the store only through the OTA's 50 nA into Cc (10 mV/us). On a load step the dip is the pass device's Miller response alone (VOUT must fall by about nVt ln(6.5/1.5) before the pass carries the new load), and the overshoot that followed came from MN9B's 2 uA pull-down: detector X held it on for 1..2 us after the dip, the gate fell 0.2 V too far, and the OTA took 30 us to bring it back.
+
+**Attempt 1, a fast pull-up from an overshoot detector (rejected).** A detector XO mirrored on X (one mirror unit against 1.5 VREF-side units, tripping at FB = VREF + 15 mV) switched 0.4..1 uA onto the pass gate through a PMOS mirror. ldo_load_step at tt gave 0.878..1.463 V: a relaxation oscillation of about 10 us between XO's pull-up and X's pull-down. Cause: the detectors run on the OTA's 12 nA units and answer in 1..2 us, while the switched microamperes move the gate in 0.2 us. Any feedback boost strong enough for 0.1 V/us would need a gain that the loop cannot carry, so the rise needs a feed-forward that does not depend on the loop.
+
+**Attempt 2, the store's slope through a diode mirror (rejected).** CFF's current on a rise went into an NMOS diode at Y and was mirrored up onto the gate (x1.5). ldo_rise at tt, 20 uA: 1.43 V. Cause: Y sat at the MA loop's level, a few nA into that diode, and had to climb 0.26 V before the diode took 0.5 uA; each volt of Y withholds CFF times that volt from the gate, here about 1.5 pC, and VOUT rises by that charge over Cc. The slope's node must be held by a loop, not by a diode.
+
+**Attempt 3, a flipped voltage follower on Y (rejected).** Its bias current must leave Y through its own sink, so it held Y above the MA loop's level, shut MFF off for good and left the falling store without its path: 1.40 V at tt after the rise, and the start slowed.
+
+**Attempt 4, Y held both ways.** A PMOS pair (MQ1, MQ2) compares Y with YR, a replica of Y's working level (MAR fed like MA), and puts the difference into a diode (MSD) whose mirror MSNK takes the rising store's current out of Y, so the loop holds Y within some tens of millivolts at 0.1 V/us; MSNK2 copies that current through a cascode (MCAS, its drain held near Y's level) into a PMOS mirror onto the gate, 1:1, so CFF = Cc delivers Cc dVSTORE/dt. Without MCAS the copy's larger drain voltage made it 10..20% too strong and ldo_offset's 16 samples at tt ran down to 1.164 V. MSNK at 1:10 of MSD ran out of current at ss_cold (1.2575 V at 5 uA); at 1:20, with CV below and an equal pair, ldo_rise gave 1.1783..1.2542 V and ldo_load_step 1.1589..1.2533 V over the three corners, both met. But in 2 of ready_mismatch's 16 samples VOUT settled at 1.27 V with READY rightly low: the pair's offset against the replica (about 4.4 mV of sigma from the pair, MA against MAR and their current sources, by the kit's coefficients) put Y above YR, QO stayed high, and the 4 uA that MSNK then draws from Y through MFF came back onto the gate through the copy a few percent off. A standing sink that large must not exist in any part.
+
+**Fix of the rise, taken: a dead zone.** The pair is drawn 10:8 at L = 2 um, so Y must stand about 10 mV above YR before the sink starts (about 2 sigma of that offset); ready_mismatch then holds in 16 of 16 samples and ldo_untrimmed_mismatch gives 1.1738..1.2295 V at 3 sigma. The price is the rise: Y climbs through the dead zone before the sink acts, and ldo_rise reads 1.1786..1.2762 V over the three corners. It holds 1.14..1.26 V at 10 mV/us at every corner and load (highest 1.2246 V) and at 0.1 V/us with no load (1.2501 V at worst), and misses at 0.1 V/us with 5 and 20 uA at tt (1.2620, 1.2683 V) and ss_cold (1.2691, 1.2762 V); ff_hot holds (1.2581 V). Tried against that price, each worse: the copy made 1.5 times the sink (MUU 6 um) to win the dead zone's charge back, 1.2733 V at ss_cold, and ldo_untrimmed_mismatch 1.123 V at 3 sigma, since a standing sink in a sample then comes back half as strong again; a 5:4 pair at L = 1 um (about 9 mV, more offset) with that copy and a 1 pF capacitor on YR, 1.2614 V, but the sink still stuck on in 2 of 16 samples; the 1 pF on YR (it had dipped and risen 13 mV as the pair's tail followed the store) slowed YR's settling after the start so much that ldo_untrimmed_mismatch fell to 1.136 V, and it was taken out. ldo_rise stays on the pending list with 1.2762 V.
+
+**Load steps, attempt A: a weaker undershoot pull-down and a larger divider current (rejected).** MN9B at 4, 2 and 0 um instead of 10 gave 1.125..1.31 V over the corners (4 um) and 1.139..1.258 V at tt (2 um); the divider at 3 uA instead of 1.5 uA 1.149..1.341 V with MN9B and 1.133..1.252 V without. The dip hardly moved: it is the Miller response, over before X acts; a larger divider current costs 1.5 uA of quiescent current and the surplus.
+
+**Load steps, attempt B: VOUT's slope into Y, with the start (rejected forms).** A 5 pF CV from VOUT to Y carries VOUT's slope through the same two paths onto the gate, so the gate moves about twice as far as VOUT and the dip halves: 1.1557..1.2576 V at tt. But during the start CV drew 0.2 uA through the pull-up against the start sink's 0.35 uA, and VOUT had not settled 100 us after EN (1.2245 V at ss_cold). With the pair's tail switched on only once the start was done, Y collected CV's charge during the start and dumped it into the gate at DONE: at 1.45 V and 20 uA READY never rose (VOUT 1.125 V). With CV switched to Y at DONE and held by a diode before it, the held node reached 0.72 V during the start and its charge kicked VOUT to 1.32 V at DONE.
+
+**Fix of the load steps, taken:** CV always connected and the start sink MN9A doubled (5 um), so the start ramps as before into Cc and CV together. With the equal pair of attempt 4: ldo_load_step 1.1589..1.2533 V, cold_start 1.1994..1.2160 V, ldo_loop's least phase margin 84.7 deg (was 72.2), output_noise 124.2 uVrms at worst (was 144.4): CV narrows the loop's bandwidth at VOUT. With the dead zone taken above, a load leaving lifts Y through the dead zone first, and ldo_load_step reads 1.1575..1.2836 V: met at tt (1.2588 V) and ff_hot (1.2572 V), missed at ss_cold; it stays on the pending list. A larger CV (7.7 pF) lowered ldo_load_step to 1.1432 V at ss_cold and was not taken.
+
+**More pull-up than 1:1 with the equal pair (MUU 1.25 times MUD) was not taken either.** It lowered ldo_rise's highest VOUT at ss_cold from 1.2542 to 1.2514 V, but ldo_untrimmed_mismatch fell to 1.130 V at 3 sigma.
+
+**The start latch set at release in a 10 ns step (the model's start run at tt, extracted POR).** VOUT rose at 120 mV/us and overshot to 1.347 V, the LDO start read 66.6 us and 160 pC; cold_start passed only because the latch fell the other way there. In that step EN rose, the LDO's ENB fell from 1.42 V to 0 and Q rose to VSTORE: once ENB is low both states of Q = NOR(ENB, QB), QB = NOR(X, Q) are solutions, and ngspice took the set one. Cause: nothing in the latch holds its state against a step of ENB. Fix: about 20 fF from Q to GND and from QB to VSTORE (CQ, CQB, 3 x 3 um MIMs), which hold the reset state through the step; the same start then gives 1.205 V at most and the model an LDO start of 25.2 us and 54.2 pC.
+
+**READY stayed high with VOUT out of its window.** Cause: a set-once latch that only EN cleared. Fix: the latch stays as the start's own flag (DONE, which still turns the keep-alive and the pass replica off), and READY is DONE and two window comparators on FB whose input pairs are ratioed in width. At 7:4 both ways a probe deck that sweeps FB at 0.1 mV/us (outside CI, not committed) read the thresholds at VOUT = 1.146..1.158 V and 1.248..1.259 V over the three corners: the high one almost at 1.26 V at ff_hot. At 6:4 (low) and 6.2:4 (high) the same deck reads 1.155..1.167 V and 1.236..1.248 V (ff_hot lowest and highest): inside 1.14..1.26 V by 15 and 12 mV at the worst corner, against the LDO's own 1.174..1.230 V (3 sigma of 16 samples at tt). The margins leave about one comparator's 3-sigma offset each way (about 15 mV at VOUT by the kit's coefficients), so a part at the tails of both could raise READY a few millivolts outside the window or hold it low just inside; rows ready_window and ready_mismatch check the nominal corners and 16 samples.
+
+**The LDO benches' operating points went false with the new devices.** ldo_loop with signoff's ngspice settings overflowed inside res_xhigh_po during gmin stepping at fast, 0 C, 1.9 V; ldo_offset landed on false states (READY low, VOUT at 2.13 V and -19.9 V) in 3 of 16 samples at tt. Cause: the direct iteration wandered, and gmin stepping went through states the circuit never reaches. Fix: ldo_loop starts Newton from the regulating state with the latch set (`.nodeset` of Q, QB, DONE, READY, Y, QO, U and the gate), allows 1 pA a volt from every node to ground (`rshunt`), and gives no margin unless READY is high; ldo_offset takes VOUT settled 98 us after EN in a transient instead of an operating point (a pseudo-transient operating point of 400 us left VOUT about 20 mV high, still settling). On the 16 samples where Newton found the regulating state the two agree within 3 mV.
+
 ## Run time
 
 **The startup bench stays over its 15 minute budget after three attempts (startup_cpu).** The power core costs about 1.1..1.5 ms a step whatever the method, and a 915 MHz run through release, the LDO's start (25 us at tt) and a 10 us judging span needs about 40 us, so the budget asks for fewer steps than the rectifier's current can stand. The attempts, each one run of the startup bench at tt outside CI with other runs beside it:
@@ -136,6 +166,24 @@ Runs here: `make crossings BENCH=...` on the commits named in doc/crossings.md, 
 2. Trap at T/20, which the time step table at tt had shown close to gear T/200 for the rectifier current (16.52% against 16.51%): 2340 s, slower than gear at T/30, with the same figures (VOUT 1.2179..1.229 V, start 24.9 us; build/dev run on commit 44d7ef4). Trap rejects and shortens steps at the RF edges.
 3. Gear at T/20: 1258 s with the same figures (VOUT 1.2171..1.2266 V, start 25.3 us; commit b0cc957, extracted rectifier, LDO before the cold_start fix). Gear's damping reads the rectifier current about 17% low at this step, which only makes the start harder. Kept: the bench now runs at gear T/20, but 1258 s is still over 900 s. In CI the same bench took 1294 s (run CI-5), 1342 s (run CI-7) and 1236 s (run CI-8).
 What is left would cut the circuit, not the bench: the LDO's start (25 us) is most of the run, and it cannot be hurried without sagging the store past the POR's gap (design review R13).
+
+**The drawn blocks' extraction made every harvester bench several times slower.** With the limiter, bias and POR first drawn, cold_start at tt took 290 s against 30 s on their schematics (three runs side by side, design runs outside CI); one block at a time, the POR added about 100 s, the limiter 43 s and the bias 12 s. Cause: res_xhigh_po is a behavioural subcircuit in ngspice, about a second of that run for each instance, and the POR's divider was drawn as 100 segments and the bias's resistor as 16; Magic extracts each finger as its own device, 240 MOSFETs in the limiter against 15 in its schematic. Attempts, each measured on cold_start at tt with one block extracted: the POR's legs as three snakes and two dummies (5 resistors), 129.7 s to 32.0 s; the bias's resistor as one snake, 46.9 s to 35.1 s (34.2 s with no block drawn); the limiter's shunt in 75 fingers of 2 um instead of 150 of 1 um, 73.2 s to 60.7 s (fewer, wider fingers leave the gate diode's finger width and broke the loop's margin: 25.7 deg at ss_cold with 10 fingers; the sweep is in the limiter's section of R21). With the limiter still at 164 fingers the 915 MHz benches of run CI-9 ran 2..2.5 times slower than in run CI-8 (surplus 122..158 s a run against 51..62 s, regulation 427..486 s against 199..224 s, and the startup bench past 1606 s when the run was stopped), which on two cores would not finish in two hours. Kept: the harvester's benches simulate the limiter's schematic (pending row limiter_extracted), and the bias and POR extracted.
+
+**CI's CPU over its budget (run CI-10: 6364 s, against 90 minutes).** The attempts above cut the drawn blocks' share; what is left is the new rows (ready_window with 16 samples, ldo_rise, ldo_load_step, hot_start and the limiter's 32 samples, about 800 s together) and the LDO's 34 new devices, which cost about 20% on every bench that holds the core (surplus 69..89 s a run against 51..62 s in run CI-8, regulation 242..268 s against 199..224 s). On the pending list as ci_cpu; on two cores the run takes about an hour.
+
+**The start's last 50 mV came slower (harvest_typical 1.1488..1.1541 V at tt in run CI-10, against 1.191..1.199 V in run CI-8).** The startup bench's VOUT reached 1.149 V 27 us after release and climbed about 1 mV/us to 1.154 V at the end of the run; cold_start, which runs 300 us, settles at 1.19..1.23 V. Cause, read from the waveform: the start sink MN9A stops when XS trips at FB = VREF - 36 mV (VOUT 1.128 V), and from there the OTA alone moves the gate into Cc and CV together, about half the rate it had into Cc alone, while the store is still rising. The row holds with 9 mV to spare; not mended in the time (a start detector nearer VREF, or a boost that stays on to X's threshold, are the candidates).
+
+**ldo_loop still lands on a false state at one combination outside its rows.** At ss_cold, 70 C, 1.9 V and 20 uA (a combination that signoff sim runs when the crossing row's settings meet the other corners, as `make datasheet` does; no row names it) the operating point had VOUT at -219 V and READY low, so the bench gave no margin. The rows' own corners and crossings gave their margins in run CI-10. Listed, not mended: the bench's nodesets and shunt do not reach that point; `make datasheet` stops there and its plotting steps were run by hand.
+
+## Limiter in mismatch (design review R21)
+
+Runs here: `signoff sim` of limiter_dc, limiter_step, limiter_loop, clamp and quiescent with 16 fixed-seed samples where the rows ask for them, schematic unless said, outside CI (build/work/limiter).
+
+**The knee's 3-sigma spread missed both mismatch rows on the sizes of run CI-8:** onset 1.5265 V at ff_hot (sigma 17.6 mV) and step peak 1.9915 V at fast and 0 C, against 1.5 V and 1.95 V. Cause: small mirrors set the knee (MBIAS 0.42/4 against MREFERENCE 1.68/4, MSENSEDIODE 1/0.5 against MSENSEMIRROR 8/0.5). Tried, onset and peak at 3 sigma: the bias pair four times larger alone, 1.5267 / 2.0048 V (the reference pair does not spread the knee); the sense mirror four times larger as W = 2, L = 1, 1.5384 / 1.9862 V; as W = 1, L = 2 with the bias four times, 1.5476 / 2.0001 V; eight times at L = 4, 1.5550 / 2.0377 V; sixteen times (W = 4, L = 2), 1.5377 / 2.061 V, and with the bias sixteen times 1.5423 / 2.073 V: the peak's mean rises to 2.05 V as SENSE slows, and below about 9 mV of onset sigma the mirrors barely help; with the excess pair four times as well, 1.5446 / 2.084 V. Fix: the sense mirror four times in area at L = 0.5 (W = 4 in 2 um fingers against 32), the bias pair four times (0.84/8 against 3.36/8), and the sense feed-forward capacitor from 5.5 to 9 um a side to hold the step's peak: onset 1.5371 V (sigma 10.3 mV), peak 1.9268 V, limiter_loop 49.3 deg at ss_cold. The capacitor trades peak against the loop: 5.5 um a side 2.0077 V and 49.1 deg, 7.5 um 1.9698 V and 55.6 deg, 8.5 um 1.9423 V and 52.0 deg, 9.5 um 46.5 deg, 11 um 1.8783 V and 40.5 deg; the sense mirror at twice its area with 7.5 um, 1.9550 V; eight times with 11 um, 1.9111 V and 45.5 deg.
+
+**On the first drawing the peak row missed on the extraction (1.9547 V at 3 sigma)** while the schematic held it (1.9268 V). Cause: Magic extracts each finger as its own device, which lowers the knee by about 11 mV, and the layout adds about 22 fF on COMPARE (about 1.2 mV of peak a femtofarad) and 70 fF on GATE. The same 16-sample figure moved from 1.9466 to 1.9594 V between two extractions with the devices numbered differently, so its noise is some millivolts. With the shunt in 75 fingers and its gate diode in one (below) the extraction gave 1.9378 V in a scratch run and in run CI-9, limiter_onset_mismatch 1.5238 V and limiter_loop 48.45 deg.
+
+**The shunt in fewer fingers broke the loop.** MSHUNT mirrors MGATEDIODE, whose fingers were 1 um: 15 um fingers fall in another model bin, the ratio moves and the loop's margin fell to 25.7..31.0 deg (nf = 10). With the gate diode at nf = 2 the margin at ss_cold against MSHUNT's finger count: 150 fingers 49.3 deg, 125 45.6, 100 44.2, 75 40.9, 50 39.4, 30 41.8, 10 25.7. Fix: the gate diode as one 2 um finger and the shunt as 75 fingers of 2 um, the same width: 48.1 deg at ss_cold on the schematic.
 
 ## Model
 
