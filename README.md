@@ -102,7 +102,7 @@ The LDO's untrimmed error (design review R16) adds to the envelope of its nine o
 
 Four of the five blocks are drawn, each by one short Magic script with the kit's device generators (`make layout`; `make layout-png` redraws the PNGs in doc/), and each is signed off on its own: DRC in KLayout and Magic, LVS by netgen, and one row on its extracted netlist at every corner (signoff/rectifier.toml, limiter.toml, bias.toml, por.toml). The harvester's benches simulate all four extracted (capacitance only); the LDO is still its schematic, and the wire loads between the blocks stay in spice/power_core.spice until the top is drawn.
 
-| block | script | size (um) | area (um2) | matching |
+| block | script | size (um) | area (um2), signoff's figure in run CI-10 | matching |
 |---|---|---|---|---|
 | rectifier | layout/rectifier.tcl | 212.65 x 94.45 | 20085 | ten devices in a row, one p-well each over one deep n-well; RF trunk symmetric to the five coupling MIMs |
 | limiter | layout/limiter.tcl | 96.05 x 117.65 | 11300 | each mirror's output split either side of its input device; the sense pair in two stacked rows; the shunt in five groups of 15 fingers with substrate taps between them |

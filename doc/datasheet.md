@@ -152,7 +152,7 @@ The harvester needs three parts off chip and a reference.
 
 Four blocks are drawn with the kit's device generators, each by one Magic script, and each is clean in KLayout's and Magic's DRC and matches its schematic in netgen (signoff/rectifier.toml, limiter.toml, bias.toml, por.toml; run CI-10). The LDO is not drawn yet. Pads and ESD are the chip's, not this IP's.
 
-| block | size (um) | area (um2) | drawn |
+| block | size (um) | area (um2), signoff's figure in run CI-10 | drawn |
 |---|---|---|---|
 | rectifier | 212.65 x 94.45 | 20085 | ten nfet_01v8 of one 10 um finger at 0.15 um, each in its own isolated p-well (2.11 x 12.10 um) over one deep n-well tied to VSTORE; five 28 x 28 um coupling MIMs (about 1.6 pF) above on a metal5 RF trunk, four 40 x 40 um hold MIMs (about 3.2 pF) below; a grounded substrate ring |
 | limiter | 96.05 x 117.65 | 11300 | the sense pair in two stacked rows, each mirror split either side of its input device, the shunt in five groups of 15 fingers with substrate taps between them, VSTORE and GND straps in metal2 and metal3 for 2 mA |
