@@ -28,12 +28,19 @@ cready  READY 0      20f
 
 .control
 set num_threads=1
-save v(vout) v(ready)
+save v(vout) v(ready) v(vstore)
 run
 let tsettled = tstop - 10e-6
 meas tran vout_end avg v(vout) from=$&tsettled to=$&tstop
 meas tran ready_end min v(ready) from=$&tsettled to=$&tstop
+meas tran vstore_end avg v(vstore) from=$&tsettled to=$&tstop
 echo ready_v = $&ready_end
-echo vout_v = $&vout_end
+* a VOUT is only the regulating LDO's with READY high: in the latch's other
+* state the start keep-alive loads the mirror and offsets VOUT
+if ready_end > 0.5*vstore_end
+  echo vout_v = $&vout_end
+else
+  echo vout_v = nan
+end
 .endc
 .end
