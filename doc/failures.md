@@ -157,6 +157,8 @@ Runs here: `signoff sim` of ldo_rise, ldo_load_step, ready_window, ldo_offset an
 
 **READY stayed high with VOUT out of its window.** Cause: a set-once latch that only EN cleared. Fix: the latch stays as the start's own flag (DONE, which still turns the keep-alive and the pass replica off), and READY is DONE and two window comparators on FB whose input pairs are ratioed in width. At 7:4 both ways a probe deck that sweeps FB at 0.1 mV/us (outside CI, not committed) read the thresholds at VOUT = 1.146..1.158 V and 1.248..1.259 V over the three corners: the high one almost at 1.26 V at ff_hot. At 6:4 (low) and 6.2:4 (high) the same deck reads 1.155..1.167 V and 1.236..1.248 V (ff_hot lowest and highest): inside 1.14..1.26 V by 15 and 12 mV at the worst corner, against the LDO's own 1.174..1.230 V (3 sigma of 16 samples at tt). The margins leave about one comparator's 3-sigma offset each way (about 15 mV at VOUT by the kit's coefficients), so a part at the tails of both could raise READY a few millivolts outside the window or hold it low just inside; rows ready_window and ready_mismatch check the nominal corners and 16 samples.
 
+**VOUT overshoots after a short is removed (listed, no row).** In ready_window, when the 100 ohm overload comes off, VOUT rises to 1.313 V at tt, 1.301 V at ss_cold and 1.584 V at ff_hot and stays above its window for 16..23 us (run CI-11, from the bench's own waveforms); READY is low throughout. Cause: during the short the loop drives the pass gate to ground, and the gate's pull-up paths answer the store's and VOUT's slopes, not a gate that starts far too low. Not mended; a load that must never see more than 1.26 V needs READY as its gate.
+
 **The LDO benches' operating points went false with the new devices.** ldo_loop with signoff's ngspice settings overflowed inside res_xhigh_po during gmin stepping at fast, 0 C, 1.9 V; ldo_offset landed on false states (READY low, VOUT at 2.13 V and -19.9 V) in 3 of 16 samples at tt. Cause: the direct iteration wandered, and gmin stepping went through states the circuit never reaches. Fix: ldo_loop starts Newton from the regulating state with the latch set (`.nodeset` of Q, QB, DONE, READY, Y, QO, U and the gate), allows 1 pA a volt from every node to ground (`rshunt`), and gives no margin unless READY is high; ldo_offset takes VOUT settled 98 us after EN in a transient instead of an operating point, and gives no figure unless READY is high at the end (it was in every sample and model point of runs CI-10 and CI-11) (a pseudo-transient operating point of 400 us left VOUT about 20 mV high, still settling). On the 16 samples where Newton found the regulating state the two agree within 3 mV.
 
 ## Run time
