@@ -48,8 +48,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+let source_stepping = 0
+
+* second try by source stepping
+* At ss, 70 C, 1.9 V and 20 uA gmin stepping landed on VOUT at -219 V with READY
+* low. Source stepping from zero finds the state that a 1 ms transient from EN
+* settles to there (VOUT 1.1971 V, READY high); the AC analysis below takes the
+* same path, since the option stays set.
+if (v(vout) < 1.14) | (v(vout) > 1.26) | (v(ready) < 0.5*v(vstore))
+  option gminsteps=0
+  op
+  let source_stepping = 1
+end
+echo source_stepping = $&source_stepping
 echo vout_dc_v = $&v(vout)
 echo ready_v = $&v(ready)
+
 * a margin is only the LDO's where the operating point regulates, READY high
 set regulates = 0
 if (v(vout) > 1.14) & (v(vout) < 1.26) & (v(ready) > 0.5*v(vstore))
@@ -74,6 +88,10 @@ let ugf_khz = ugf_hz/1e3
 echo dc_gain_db = $&dc_gain_db
 echo phase_low_deg = $&phase_low_deg
 echo ugf_khz = $&ugf_khz
+* the AC analysis solves its own operating point: a false one shows no gain
+if dc_gain_db < 40
+  set regulates = 0
+end
 if $regulates
   echo pm_deg = $&pm
 else

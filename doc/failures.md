@@ -175,7 +175,7 @@ What is left would cut the circuit, not the bench: the LDO's start (25 us) is mo
 
 **The start's last 50 mV came slower (harvest_typical 1.1488..1.1541 V at tt in run CI-10, against 1.191..1.199 V in run CI-8).** The startup bench's VOUT reached 1.149 V 27 us after release and climbed about 1 mV/us to 1.154 V at the end of the run; cold_start, which runs 300 us, settles at 1.19..1.23 V. Cause, read from the waveform: the start sink MN9A stops when XS trips at FB = VREF - 36 mV (VOUT 1.128 V), and from there the OTA alone moves the gate into Cc and CV together, about half the rate it had into Cc alone, while the store is still rising. The row holds with 9 mV to spare; not mended in the time (a start detector nearer VREF, or a boost that stays on to X's threshold, are the candidates).
 
-**ldo_loop still lands on a false state at one combination outside its rows.** At ss_cold, 70 C, 1.9 V and 20 uA (a combination that signoff sim runs when the crossing row's settings meet the other corners, as `make datasheet` does; no row names it) the operating point had VOUT at -219 V and READY low, so the bench gave no margin. The rows' own corners and crossings gave their margins in run CI-10. Listed, not mended: the bench's nodesets and shunt do not reach that point; `make datasheet` stops there and its plotting steps were run by hand.
+**ldo_loop still landed on a false state at one combination outside its rows.** At ss_cold, 70 C, 1.9 V and 20 uA (a combination that signoff sim runs when the crossing row's settings meet the other corners, as `make datasheet` does; no row names it) the operating point had VOUT at -219 V and READY low, so the bench gave no margin and `make datasheet` stopped there (design review R33). The rows' own corners and crossings gave their margins in run CI-10. Cause: the direct iteration from the nodesets gave up, and dynamic gmin stepping then went to a false state. A transient of the same deck with the loop closed, EN stepped at 2 us and 10 ns steps settled at VOUT 1.1971 V with READY high after 300 us (build/dev/tr, outside CI). A pseudo-transient operating point was tried and not taken: with the loop break's 1 GH inductor and 1 F capacitor the loop is open during its transient, and with a series injection source instead it landed on VOUT 1.17..1.25 V at 50 ns steps (READY low after 400 us) and took 18..38 s a run at 10 ns, still 4 mV from the settled VOUT after 300 us. Fix: where the first operating point does not regulate, the bench solves it again with gmin stepping off, so that source stepping follows the direct iteration, and the AC analysis takes the same path; the bench prints source_stepping, and gives no margin unless the loop's gain at 1 Hz is above 40 dB as well. That point then gives VOUT 1.1970 V, READY high and 89.42 deg; no other point of the sweep takes the second try, and each of their margins and VOUT is the same as before to the printed digit (`signoff sim signoff/harvester.toml ldo_loop --corner tt,ss_cold,ff_hot --samples 0` before and after, on commit e68d31e and its working tree, schematic LDO, outside CI).
 
 ## Limiter in mismatch (design review R21)
 
