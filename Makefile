@@ -5,10 +5,12 @@ LEAVES   := rectifier rectifier_conv limiter bias por ldo
 CONFIG   := signoff/harvester.toml
 BENCH    ?= rect_eff
 CORNER   ?= tt
+# signoff sim runs side by side in the sweeps below
+JOBS     ?= 2
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics layout extract layout-png sim model datasheet crossings harvest match test clean
+.PHONY: all netlist schematics layout extract layout-png sim model datasheet crossings harvest match match-tolerance test clean
 
 all: netlist
 
@@ -100,6 +102,11 @@ harvest: netlist layout
 
 match: netlist layout
 	python3 -m kitharv.match
+
+# rect_eff at every design corner at the series inductor's nominal value and
+# both ends of its tolerance, outside CI
+match-tolerance: netlist layout
+	python3 -m kitharv.match --tolerance -j $(JOBS)
 
 # ---- tests -----------------------------------------------------------------
 test:

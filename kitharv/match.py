@@ -13,18 +13,26 @@ into RFIN), and chooses the two elements for the largest lowest product of
 the power the match passes on and that conversion. Each element has a Q of
 40, as a series resistance.
 
-    python3 -m kitharv.match            design, write the include, print |Gamma|
-    python3 -m kitharv.match --report   only print |Gamma| and losses at each corner
+The series inductor is a bought part: its value is taken from the E24 series
+and chosen for the largest lowest efficiency over the corners and both ends of
+its tolerance (2 %, the tightest grade commonly sold for wire-wound parts of
+this size). The include scales it by inductor_scale, 1 unless a bench run sets
+it (`signoff sim ... --at inductor_scale=0.98,1,1.02`).
+
+    python3 -m kitharv.match              design, write the include, print |Gamma|
+    python3 -m kitharv.match --report     only print |Gamma| and losses at each corner
+    python3 -m kitharv.match --tolerance  rect_eff at every corner at the tolerance's ends
 """
 import argparse
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import skrf
-from scipy.optimize import minimize
+from scipy.optimize import minimize, minimize_scalar
 
 from kitharv import rectifier_figures
 
@@ -42,6 +50,11 @@ AVAILABLE_W = 1e-4
 # a shunt element under 0.1 mS (a 17 fF capacitor or a 1.7 uH inductor at
 # 915 MHz) is no board part: the design is then redone with none
 SMALLEST_SHUNT_S = 1e-4
+
+# the series inductor as sold
+E24 = (1.0, 1.1, 1.2, 1.3, 1.5, 1.6, 1.8, 2.0, 2.2, 2.4, 2.7, 3.0,
+       3.3, 3.6, 3.9, 4.3, 4.7, 5.1, 5.6, 6.2, 6.8, 7.5, 8.2, 9.1)
+INDUCTOR_TOLERANCE = 0.02
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = ROOT / "benches" / "include" / "rf_port.spice"
@@ -142,6 +155,79 @@ def design_worst_case(corners):
     return math.exp(series_only.x[0]), 0.0
 
 
+# ---- tolerance -------------------------------------------------------------
+
+def tolerance_scales(tolerance):
+    """The part's value over its nominal: low end, nominal, high end."""
+    return (1 - tolerance, 1.0, 1 + tolerance)
+
+
+def worst_case(efficiencies):
+    """Lowest efficiency of {(corner, scale): efficiency} and where it falls.
+
+    Returns (efficiency, corner, scale). A missing or non-finite figure is
+    refused: a run that gave none is no pass.
+    """
+    if not efficiencies:
+        raise ValueError("no efficiency to take the worst of")
+    for (corner, scale), efficiency in efficiencies.items():
+        if not isinstance(efficiency, (int, float)) or not math.isfinite(efficiency):
+            raise ValueError(f"no efficiency at {corner}, inductor x{scale}: {efficiency!r}")
+    (corner, scale), efficiency = min(efficiencies.items(), key=lambda item: item[1])
+    return efficiency, corner, scale
+
+
+def predicted_efficiencies(series_h, shunt_siemens, corners, tolerance):
+    """{(corner, scale): efficiency} from named (corner, Zrect, conversion) at each end."""
+    return {(name, scale): port_figures(series_h * scale, shunt_siemens, z)["to_rectifier_pct"]
+            / 100 * conversion
+            for name, z, conversion in corners for scale in tolerance_scales(tolerance)}
+
+
+def series_values(low_h, high_h, series=E24):
+    """Values of a standard series from low_h to high_h, both included."""
+    values = []
+    for decade in range(math.floor(math.log10(low_h)) - 1, math.ceil(math.log10(high_h)) + 1):
+        for mantissa in series:
+            value = float(f"{mantissa}e{decade}")
+            if low_h * (1 - 1e-9) <= value <= high_h * (1 + 1e-9):
+                values.append(value)
+    return sorted(values)
+
+
+def neighbours(value_h, series=E24):
+    """The standard values on either side of value_h (one, if it is one)."""
+    below = max(series_values(value_h / 2, value_h, series))
+    above = min(series_values(value_h, value_h * 2, series))
+    return sorted({below, above})
+
+
+def choose_standard_inductor(corners, tolerance=INDUCTOR_TOLERANCE, series=E24):
+    """Standard series inductor and shunt for the largest lowest efficiency.
+
+    corners are named (corner, Zrect, conversion); the lowest is taken over the
+    corners and both ends of the inductor's tolerance. The continuous design
+    gives the shunt and where to look; the two standard values either side of
+    its inductor are compared. Returns (series_h, shunt_siemens, worst).
+    """
+    pairs = [(z, conversion) for _, z, conversion in corners]
+    series_start, shunt_siemens = design_worst_case(pairs)
+
+    def cost(log_series):
+        return -worst_case(predicted_efficiencies(math.exp(log_series), shunt_siemens,
+                                                  corners, tolerance))[0]
+
+    centre = math.log(series_start)
+    series_h = math.exp(minimize_scalar(cost, bounds=(centre - 0.3, centre + 0.3),
+                                        method="bounded", options={"xatol": 1e-5}).x)
+    best = None
+    for value in neighbours(series_h, series):
+        worst = worst_case(predicted_efficiencies(value, shunt_siemens, corners, tolerance))
+        if best is None or worst[0] > best[2][0]:
+            best = (value, shunt_siemens, worst)
+    return best
+
+
 # ---- include ---------------------------------------------------------------
 
 def include_text(series_h, shunt_siemens, how):
@@ -162,11 +248,15 @@ def include_text(series_h, shunt_siemens, how):
 * rf_port.spice   50-ohm source, off-chip L-match and pad
 * ---------------------------------------------------------------------------
 * Generated by `python3 -m kitharv.match` ({how}); do not edit by hand.
-* Chosen for the largest lowest efficiency of rect_eff over {', '.join(c for c, _ in DESIGN_CORNERS)}:
-* series L {series_h * 1e9:.3f} nH, {kind}, each with Q = {ELEMENT_Q:.0f}.
+* Chosen for the largest lowest efficiency of rect_eff over {', '.join(c for c, _ in DESIGN_CORNERS)}
+* and both ends of the series inductor's {100 * INDUCTOR_TOLERANCE:g} % tolerance:
+* series L {series_h * 1e9:.3f} nH (E24), {kind}, each with Q = {ELEMENT_Q:.0f}.
 
 .param f_rf = {F_RF_HZ:.6g}
 .param rs_port = {SOURCE_OHM:g}
+
+* the inductor's value over its nominal (make match-tolerance sets it)
+.param inductor_scale = 1
 
 .subckt rf_port RFIN GND params: prf_dbm=-10
 .param vpk_open = {{sqrt(8 * rs_port * 1e-3 * pwr(10, prf_dbm / 10))}}
@@ -175,8 +265,8 @@ def include_text(series_h, shunt_siemens, how):
 bsource open GND v = {{vpk_open}} * min(time * {{f_rf}} / 10, 1) * sin(2 * pi * {{f_rf}} * time)
 rsource open series {{rs_port}}
 
-* series inductor and its loss
-lseries series loss {series_h:.4e}
+* series inductor and its loss at the nominal value
+lseries series loss {{{series_h:.4e} * inductor_scale}}
 rseries loss RFIN {OMEGA * series_h / ELEMENT_Q:.4g}
 
 * shunt element and its loss
@@ -211,17 +301,73 @@ def rectifier_input(corner, config):
     return z_rect, bench["pce_pct"] / 100, bench["eff_pct"]
 
 
+def tolerance_runs(tolerance, jobs):
+    """rect_eff at every design corner and both ends of the tolerance.
+
+    Returns {(corner, scale): efficiency in %} from the runs' waveforms, and
+    raises when a run left none.
+    """
+    scales = tolerance_scales(tolerance)
+    by_config = {}
+    for corner, config in DESIGN_CORNERS:
+        by_config.setdefault(config, []).append(corner)
+    efficiencies = {}
+    for config, corners in by_config.items():
+        out = RUNS / "tolerance" / Path(config).stem
+        command = ["signoff", "sim", config, "rect_eff", "--corner", ",".join(corners),
+                   "--samples", "0", "--at", "inductor_scale=" + ",".join(f"{s:g}" for s in scales),
+                   "--out", str(out), "-j", str(jobs)]
+        # a row missed at a tolerance end makes signoff exit non-zero, so each
+        # run is judged by its waveforms
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        for run in sorted((out / "spec" / "rect_eff").glob("*")):
+            found = re.match(r"(.+?)_inductor_scale_([0-9.]+)_", run.name)
+            if not found or not (run / "rect.txt").is_file():
+                continue
+            key = (found.group(1), float(found.group(2)))
+            efficiencies[key] = rectifier_figures.figures(run)["eff_pct"]
+        for corner in corners:
+            for scale in scales:
+                if not any(c == corner and math.isclose(s, scale) for c, s in efficiencies):
+                    raise RuntimeError(f"{' '.join(command)}: no run at {corner}, inductor x{scale:g}:"
+                                       f"\n{result.stdout}\n{result.stderr}")
+    return efficiencies
+
+
+def tolerance_report(tolerance, jobs):
+    series_h, _ = current_elements()
+    scales = tolerance_scales(tolerance)
+    efficiencies = tolerance_runs(tolerance, jobs)
+    print(f"rect_eff eff_pct, series {series_h * 1e9:.1f} nH at {100 * tolerance:g} %")
+    print(f"{'corner':8} " + " ".join(f"{series_h * s * 1e9:9.2f}nH" for s in scales))
+    for corner, _ in DESIGN_CORNERS:
+        row = [efficiencies[next(k for k in efficiencies if k[0] == corner and math.isclose(k[1], s))]
+               for s in scales]
+        print(f"{corner:8} " + " ".join(f"{value:11.2f}" for value in row))
+    efficiency, corner, scale = worst_case(efficiencies)
+    nominal = {k: v for k, v in efficiencies.items() if math.isclose(k[1], 1.0)}
+    nominal_efficiency, nominal_corner, _ = worst_case(nominal)
+    print(f"lowest at the nominal value: {nominal_efficiency:.2f} % at {nominal_corner}")
+    print(f"lowest over the tolerance: {efficiency:.2f} % at {corner}, inductor x{scale:g}")
+
+
 def mean_admittance_impedance(impedances):
     return 1 / np.mean([1 / z for z in impedances])
 
 
-def current_elements():
-    """Series L and shunt susceptance as the include has them now."""
+def current_elements(text=None):
+    """Series L (nominal) and shunt susceptance as the include has them now."""
+    text = INCLUDE.read_text() if text is None else text
     values = {}
-    for line in INCLUDE.read_text().splitlines():
+    for line in text.splitlines():
         fields = line.split()
         if fields and fields[0] in ("lseries", "cshunt", "lshunt"):
-            values[fields[0]] = float(fields[3])
+            number = re.match(r"\{?([-+0-9.eE]+)", fields[3])
+            if not number:
+                raise ValueError(f"{INCLUDE}: no value in '{line}'")
+            values[fields[0]] = float(number.group(1))
+    if "lseries" not in values:
+        raise ValueError(f"{INCLUDE}: no series inductor")
     if "cshunt" in values:
         return values["lseries"], OMEGA * values["cshunt"]
     if "lshunt" in values:
@@ -244,15 +390,21 @@ def report():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--report", action="store_true", help="only report the present match")
+    parser.add_argument("--tolerance", action="store_true",
+                        help="rect_eff at every corner at both ends of the inductor's tolerance")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="signoff sim runs at once")
     args = parser.parse_args(argv)
 
+    if args.tolerance:
+        tolerance_report(INDUCTOR_TOLERANCE, args.jobs)
+        return 0
     if not args.report:
         for number in range(1, PASSES + 1):
-            corners = [rectifier_input(c, config)[:2] for c, config in DESIGN_CORNERS]
-            series_h, shunt_siemens = design_worst_case(corners)
+            corners = [(c, *rectifier_input(c, config)[:2]) for c, config in DESIGN_CORNERS]
+            series_h, shunt_siemens, (worst, corner, scale) = choose_standard_inductor(corners)
             write_include(series_h, shunt_siemens, f"pass {number} of {PASSES}")
-            print(f"pass {number}: series {series_h * 1e9:.3f} nH, shunt {shunt_siemens * 1e3:+.4f} mS, "
-                  f"lowest efficiency expected {100 * worst_efficiency(series_h, shunt_siemens, corners):.2f} %")
+            print(f"pass {number}: series {series_h * 1e9:.1f} nH, shunt {shunt_siemens * 1e3:+.4f} mS, "
+                  f"lowest efficiency expected {100 * worst:.2f} % at {corner}, inductor x{scale:g}")
         write_include(series_h, shunt_siemens, f"{PASSES} passes")
     report()
     return 0
