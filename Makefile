@@ -10,7 +10,7 @@ JOBS     ?= 2
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics layout extract layout-png sim model datasheet crossings harvest match match-tolerance test clean
+.PHONY: all netlist schematics layout extract layout-png sim model datasheet crossings harvest match match-tolerance rise-slopes test clean
 
 all: netlist
 
@@ -96,6 +96,13 @@ datasheet: netlist layout
 	python3 -m kitharv.plots limiter_iv $(CURVES)/limiter_dc
 	python3 -m kitharv.plots ldo_loop $(CURVES)/ldo_loop
 	python3 -m kitharv.plots startup $(CURVES)/cold_start
+
+# ldo_rise at every corner and load with the store's fast rise from 1.45 V to
+# 1.75 V over each of these times (10, 30, 45, 60, 75, 90 and 100 mV/us; the
+# row's own run is 3 us), outside CI
+RISE_TIMES ?= 30e-6,10e-6,6.6667e-6,5e-6,4e-6,3.3333e-6,3e-6
+rise-slopes: netlist layout
+	python3 -m kitharv.rise_slopes --times $(RISE_TIMES) -j $(JOBS)
 
 harvest: netlist layout
 	signoff run $(CONFIG)

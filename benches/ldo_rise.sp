@@ -52,6 +52,9 @@ cready  READY 0      20f
 .csparam tf2 = {tf2}
 .csparam ts0 = {ts0}
 .csparam tstop = {tstop}
+.csparam vlow = {vlow}
+.csparam vhigh = {vhigh}
+.csparam dfast = {dfast}
 
 .control
 set num_threads=1
@@ -70,5 +73,8 @@ echo vout_v = $&vout_max_v
 echo fast_max_v = $&fast_max_v
 echo slow_max_v = $&slow_max_v
 echo ready_min_v = $&ready_min_v
+* the fast rise's slope, which make rise-slopes sets through dfast
+let fast_slope_mv_us = 1e-3 * (vhigh - vlow) / dfast
+echo fast_slope_mv_us = $&fast_slope_mv_us
 .endc
 .end
