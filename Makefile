@@ -84,13 +84,15 @@ model: netlist layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 # The datasheet's curves, committed in doc/: each bench at the corners it
-# plots, then kitharv/plots.py on those run folders.
+# plots, then kitharv/plots.py on those run folders. At most $(JOBS) ngspice
+# runs at once: the model bench runs one corner at a time, with $(JOBS) of its
+# own runs side by side.
 CURVES := build/datasheet
 datasheet: netlist layout
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out $(CURVES)/model
-	signoff sim $(CONFIG) limiter_dc --corner tt,ss_cold,ff_hot --samples 0 --out $(CURVES)/limiter_dc
-	signoff sim $(CONFIG) ldo_loop --corner tt,ss_cold,ff_hot --samples 0 --out $(CURVES)/ldo_loop
-	signoff sim $(CONFIG) cold_start --corner tt --samples 0 --out $(CURVES)/cold_start
+	MODEL_WORKERS=$(JOBS) signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out $(CURVES)/model
+	signoff sim $(CONFIG) limiter_dc --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(CURVES)/limiter_dc
+	signoff sim $(CONFIG) ldo_loop --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(CURVES)/ldo_loop
+	signoff sim $(CONFIG) cold_start --corner tt --samples 0 -j $(JOBS) --out $(CURVES)/cold_start
 	python3 -m kitharv.plots efficiency $(CURVES)/model
 	python3 -m kitharv.plots rect_current $(CURVES)/model
 	python3 -m kitharv.plots limiter_iv $(CURVES)/limiter_dc

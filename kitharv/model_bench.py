@@ -28,8 +28,9 @@ HELD_OUT = (-10, 1.6)
 CIN_DBM = (-12, -8)
 AVERAGE_CYCLES = rectifier_figures.AVERAGE_CYCLES
 # The runs go side by side, one ngspice thread each: the planted fault on
-# the settling row reruns this bench while nothing else runs.
-WORKERS = min(4, os.cpu_count() or 1)
+# the settling row reruns this bench while nothing else runs. MODEL_WORKERS
+# caps them where the bench shares the machine (make datasheet).
+WORKERS = int(os.environ.get("MODEL_WORKERS", min(4, os.cpu_count() or 1)))
 
 RUN_DBM = -10
 CLAMP_DBM = 3

@@ -128,7 +128,7 @@ make harvest        # netlists, then signoff run on signoff/harvester.toml
 make test           # the pytest suite of the measurement, match and figure code
 ```
 
-`make check` is the project's test command: netlists, the drawn blocks' layouts and the rectifier's extraction, the pytest suite, then `signoff run` on every configuration in signoff/ (the harvester and the four drawn blocks), and it prints signoff/pending. `.ci/run` installs the Python packages of requirements.txt and runs it. `make sim BENCH=rect_eff CORNER=tt` runs one bench at one corner, and `make match` redesigns the off-chip match (it writes benches/include/rf_port.spice). `make crossings BENCH=rect_eff` runs one bench at each crossing corner of signoff/crossings/crossings.toml, outside CI; doc/crossings.md holds the table of every block's shortest bench there.
+`make check` is the project's test command: netlists, the drawn blocks' layouts and the rectifier's extraction, the pytest suite, then `signoff run` on every configuration in signoff/ (the harvester and the four drawn blocks), and it prints signoff/pending. `.ci/run` installs the Python packages of requirements.txt and runs it. `make sim BENCH=rect_eff CORNER=tt` runs one bench at one corner. `make match` redesigns the off-chip match (it writes benches/include/rf_port.spice), and `make match-tolerance` gives the efficiency at both ends of the inductor's tolerance. `make rise-slopes` runs ldo_rise over a range of the store's slopes (see the datasheet's input range). These three run outside CI, with at most `JOBS` (2) simulations at once. `make crossings BENCH=rect_eff` runs one bench at each crossing corner of signoff/crossings/crossings.toml, outside CI; doc/crossings.md holds the table of every block's shortest bench there.
 
 `make model CORNER=tt` runs the model bench at one corner. `make datasheet` runs the model, limiter_dc, ldo_loop and cold_start at the corners the datasheet plots and writes its curves (doc/*.png) with kitharv/plots.py. The leaves are xschem sheets, edited in xschem, each device with the reason for its size beside it; only the rectifier's regular array is typed out, by xschem/gen_rectifier.py with net labels (`make schematics`). `make netlist` writes their SPICE with xschem.
 
@@ -136,17 +136,31 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 
 ## Match
 
-The off-chip L-match is a series 67.6 nH inductor from the port with no shunt part at RFIN (the 0.1 pF pad stays), each part with a Q of 40. `python3 -m kitharv.match` designed it on the extracted rectifier: each pass runs rect_eff through the present match at tt, ss_cold, ff_hot and the temperature crossings ss at 70 C and ff at 0 C, takes the rectifier's large-signal input impedance and conversion at each, and chooses the parts that maximise the lowest end-to-end efficiency; a shunt part under 0.1 mS (17 fF or 1.7 uH) is left off. Its report (extracted rectifier, commit b0cc957, outside CI) gives the table below; "to rectifier" is the share of the available power that reaches RFIN, after mismatch and the parts' loss, and "conversion" is the rectifier's DC output over what reaches it.
+The off-chip L-match is a series 68 nH inductor from the port with no shunt part at RFIN (the 0.1 pF pad stays), each part with a Q of 40. The inductor is a bought wire-wound part, so its value is an E24 value and its grade is 2 %, the tightest commonly sold at this size. `python3 -m kitharv.match` designed it on the extracted rectifier: each pass runs rect_eff through the present match at tt, ss_cold, ff_hot and the temperature crossings ss at 70 C and ff at 0 C, takes the rectifier's large-signal input impedance and conversion at each, finds the parts that maximise the lowest end-to-end efficiency over those corners and both ends of the inductor's tolerance, and then takes whichever of the two E24 values on either side of that inductor gives the higher lowest efficiency; a shunt part under 0.1 mS (17 fF or 1.7 uH) is left off. Its report (extracted rectifier, on the tree of commit c8d34df, outside CI) gives the table below at the nominal value; "to rectifier" is the share of the available power that reaches RFIN, after mismatch and the parts' loss, and "conversion" is the rectifier's DC output over what reaches it.
 
 | corner | Zrect (ohm) | abs(Gamma) | mismatch loss (dB) | to rectifier (%) | conversion (%) | efficiency (%) |
 |---|---|---|---|---|---|---|
-| tt | 68.2 - 512.4j | 0.084 | 0.03 | 80.1 | 21.7 | 17.38 |
-| ss_cold | 52.5 - 483.1j | 0.138 | 0.08 | 75.3 | 20.9 | 15.53 |
-| ff_hot | 82.8 - 549.3j | 0.282 | 0.36 | 76.5 | 22.8 | 17.59 |
-| ss, 70 C | 53.4 - 473.2j | 0.185 | 0.15 | 74.6 | 21.7 | 15.98 |
-| ff, 0 C | 75.4 - 561.5j | 0.342 | 0.54 | 72.1 | 21.8 | 15.90 |
+| tt | 68.3 - 512.4j | 0.061 | 0.02 | 80.3 | 21.7 | 17.40 |
+| ss_cold | 52.0 - 483.3j | 0.158 | 0.11 | 74.6 | 20.9 | 15.38 |
+| ff_hot | 83.5 - 548.9j | 0.261 | 0.31 | 77.5 | 22.8 | 17.79 |
+| ss, 70 C | 52.8 - 473.5j | 0.208 | 0.19 | 73.6 | 21.8 | 15.78 |
+| ff, 0 C | 76.4 - 560.9j | 0.319 | 0.47 | 73.4 | 21.8 | 16.16 |
 
-The rectifier was resized for one match (R14 in the design review), from sizing runs of rect_zin through `signoff sim` whose script was not committed; the figures beside the devices come from those runs. The lowest efficiency, 15.5% at ss_cold, meets the row but not the 17% that the review aimed at: ss_cold's conversion (20.9%) is the lowest of the corners, and the match cannot add to it.
+`make match-tolerance` runs rect_eff through `signoff sim` at each of those corners with the inductor at its nominal value and at both ends of its tolerance (the include's inductor_scale at 0.98, 1 and 1.02), and prints the efficiency of each run. The table below is its result on commit c8d34df (extracted rectifier, outside CI). The specification's efficiency limit of 15 % holds at the nominal value at every corner (15.38 % at ss_cold). At the tolerance's high end it does not hold at ss_cold (14.76 %) or at ss, 70 C (14.99 %), and that is reported here, not judged by a row.
+
+| corner | 66.64 nH (-2 %) | 68.00 nH | 69.36 nH (+2 %) |
+|---|---|---|---|
+| tt | 17.17 | 17.40 | 17.40 |
+| ss_cold | 15.75 | 15.38 | 14.76 |
+| ff_hot | 16.99 | 17.79 | 18.34 |
+| ss, 70 C | 16.35 | 15.78 | 14.99 |
+| ff, 0 C | 15.12 | 16.16 | 16.93 |
+
+The previous match, 67.6 nH (not a sold value), gave 15.52 % at ss_cold at its nominal value and 14.63 % at worst over the same tolerance, at ff, 0 C and its low end (the same runs with inductor_scale at 0.9722, 0.9941 and 1.016, on commit c8d34df, outside CI). 68 nH thus raises the lowest efficiency over the tolerance by 0.13 points and lowers the nominal one at ss_cold by 0.14 points. No other value does better. The slow corners lose efficiency as the inductor grows and ff at 0 C loses it as the inductor shrinks, so a 4 % window of inductance cannot sit on the best point of both. Interpolated from the table's slopes (not run), the best that any nominal value could give over a 2 % tolerance is about 14.9 %, near 67.7 nH. The design's own estimate of the lowest figure, 15.09 %, holds the rectifier's impedance and conversion fixed at each corner as the drive changes, so it reads the loss at the ends about 0.3 points low. The design also searches a shunt part at RFIN and finds none above 0.1 mS: the rectifier's input, about 4.5 kohm in parallel with 0.36 pF at ss_cold, sets the match's loaded Q near 9, and a shunt part would add its own loss without lowering it.
+
+The new value changes every figure of the 915 MHz benches and of the model bench. The Results table and the datasheet's characteristics come from run CI-10, on the 67.6 nH match, and need a new CI run.
+
+The rectifier was resized for one match (R14 in the design review), from sizing runs of rect_zin through `signoff sim` whose script was not committed; the figures beside the devices come from those runs. The lowest efficiency, 15.4 % at ss_cold, meets the row but not the 17 % that the review aimed at: ss_cold's conversion (20.9 %) is the lowest of the corners, and the match cannot add to it.
 
 ## Time step and method
 

@@ -136,12 +136,14 @@ The harvester needs three parts off chip and a reference.
 
 | part | value | note |
 |---|---|---|
-| series inductor, port to RFIN | 67.6 nH, Q 40 at 915 MHz (9.72 ohm) | chosen by `python3 -m kitharv.match` for the largest lowest efficiency over tt, ss_cold, ff_hot, ss at 70 C and ff at 0 C; no shunt part is needed |
+| series inductor, port to RFIN | 68 nH (E24), 2 %, wire-wound, Q 40 at 915 MHz (9.77 ohm) | chosen by `python3 -m kitharv.match` for the largest lowest efficiency over tt, ss_cold, ff_hot, ss at 70 C and ff at 0 C and both ends of its tolerance; no shunt part is needed |
 | storage capacitor, VSTORE to GND | 1 nF, ESR 0.1 ohm, ESL 1 nH | sets the start time: about 1.4 nC before the POR releases |
 | VREF | 0.6 V through 10 kohm | the same at every corner |
 
+At the inductor's nominal value the end-to-end efficiency at -10 dBm into a 1.6 V store is 15.38 % at worst (ss_cold) and 17.40 % at tt. Over its 2 % tolerance it spans 14.76 % (ss_cold, 69.36 nH) to 18.34 % (ff_hot, 69.36 nH), so the specification's 15 % is met at the nominal value and missed by up to 0.24 points at the slow corners' high end. These figures come from `make match-tolerance` on commit c8d34df (extracted rectifier, outside CI), whose table is in the README (Match); the characteristics in section 5 were run on the earlier 67.6 nH match.
+
 ```
- antenna 50 ohm ---[ 67.6 nH ]---+--- RFIN    Kitharv    VOUT ----- load (5 uA)
+ antenna 50 ohm ---[ 68 nH 2% ]--+--- RFIN    Kitharv    VOUT ----- load (5 uA)
                                  |                       READY ---- load's reset
                               (pad 0.1 pF)               VSTORE --+
                                                                   = 1 nF
