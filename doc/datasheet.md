@@ -9,7 +9,7 @@ Every figure in this datasheet names its source: the Python model (kitharv/model
 - Input -10 dBm at 915 MHz through an off-chip series inductor; efficiency into a 1.6 V store 15.54 % end to end at the worst corner (extracted rectifier), 17.38 % at tt.
 - From cold to a regulated VOUT in 137.8 us at tt (model), 162.6 us at worst over the corners.
 - VOUT 1.2 V at 5 uA, 1.1680..1.2408 V over the corners and the store's range (extracted rectifier, bias and POR).
-- VOUT held through a store rising at 10 mV/us and falling at 300 mV/us, at 0..20 uA (schematic LDO).
+- VOUT held through a store rising at up to 60 mV/us (about +1 dBm) and falling at 300 mV/us, at 0..20 uA (schematic LDO).
 - Quiescent current 2.96 uA at VSTORE = 1.6 V.
 - Storage node held at 1.752 V at most at +3 dBm (model), below the 1.8 V rating of the core's devices.
 - READY low within 2 us of VOUT leaving 1.14..1.26 V either way, and as the store falls (schematic LDO).
@@ -104,7 +104,17 @@ The store rises whenever the rectifier gives more than the core and the load dra
 | -3 | 41.6..45.5 | 34..38 |
 | +3 | 103.3..110.3 | 95..102 |
 
-The LDO follows a rising store through a feed-forward of the store's slope onto the pass gate (design review R19). VOUT stays within 1.14..1.26 V as the store rises at 10 mV/us from 1.45 V to 1.75 V at every corner and at 0, 5 and 20 uA (at most 1.2246 V), so it holds its window from the sensitivity (-11.50 dBm at tt, model) up to about -8 dBm. At 0.1 V/us, the slope of +3 dBm, it holds with no load but peaks at 1.2620..1.2762 V at 5 and 20 uA (row ldo_rise, pending); between -8 and +3 dBm the peak grows with the slope. Load steps of 0 -> 5 -> 20 -> 5 -> 0 uA with 1 us edges keep VOUT within 1.1575..1.2588 V at tt and ff_hot; at ss_cold it reaches 1.2836 V as the load leaves (row ldo_load_step, pending). READY stays high through these transients while VOUT is inside its thresholds.
+The LDO follows a rising store through a feed-forward of the store's slope onto the pass gate (design review R19). VOUT stays within 1.14..1.26 V as the store rises from 1.45 V to 1.75 V at up to 60 mV/us at every corner and at 0, 5 and 20 uA (at most 1.2580 V, at ss_cold and 20 uA). With no load it holds at 100 mV/us at every corner, and at 5 uA up to 75 mV/us. At 0.1 V/us, the slope of +3 dBm, it peaks at 1.2620..1.2762 V at 5 and 20 uA (row ldo_rise, pending). The table below gives the largest slope held at each corner and load, from `make rise-slopes` on commit 3a6c3ea (ldo_rise at 10, 30, 45, 60, 75, 90 and 100 mV/us; schematic LDO, extracted bias, outside CI); a slope counts as held when it and every gentler one kept VOUT in its window.
+
+| load | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 uA | 100 mV/us or more | 100 mV/us or more | 100 mV/us or more |
+| 5 uA | 90 mV/us | 75 mV/us (1.25997 V, 0.03 mV inside) | 100 mV/us or more |
+| 20 uA | 75 mV/us | 60 mV/us (1.2580 V) | 100 mV/us or more |
+
+The store rises at the rectifier's current less the core's draw (about 3 uA) and the load, over 1 nF. At 5 uA, 75 mV/us takes about 83 uA from the rectifier, and at 20 uA, 60 mV/us takes the same. By the model bench's rectifier currents into 1.45 V (run CI-10, the table above), the rectifier gives 83 uA at about +1 dBm at its strongest corner, interpolated between its -3 and +3 dBm runs, and the store's higher voltage later in a rise only lowers that current. VOUT therefore holds its window from the sensitivity (-11.50 dBm at tt, model) up to about +1 dBm at every corner and load; above that, up to +3 dBm, it can reach 1.2762 V at 20 uA.
+
+Load steps of 0 -> 5 -> 20 -> 5 -> 0 uA with 1 us edges keep VOUT within 1.1575..1.2588 V at tt and ff_hot; at ss_cold it reaches 1.2836 V as the load leaves (row ldo_load_step, pending). READY stays high through these transients while VOUT is inside its thresholds.
 
 ## 7. Typical characteristics
 
