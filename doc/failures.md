@@ -12,6 +12,8 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 
 **No power reaches the rectifier through the first match.** With the match designed for a guessed 3 kohm in parallel with 0.7 pF, only 0.3 uW reached RFIN and the rectifier never conducted. Cause: the real input is about 0.47 pF; a Q of 8 network detuned by 40% passes almost nothing, and the small-signal input then points the design further off. Fix: `kitharv.match` first drives RFIN directly (rect_zin) at the amplitude that takes in the expected power, then refines the design with rect_eff through the match.
 
+**The match lost up to 0.9 points of efficiency over its inductor's tolerance, below the specification's 15 % (design review R34).** The match had been designed for 67.6 nH exactly, which is no sold value, and wire-wound parts of that size are sold at 2 % at best. At 67.6 nH and 2 % the lowest efficiency over tt, ss_cold, ff_hot, ss at 70 C and ff at 0 C was 14.63 % (ff at 0 C, low end), against 15.52 % at ss_cold at the nominal value (rect_eff with inductor_scale 0.9722, 0.9941 and 1.016 on commit c8d34df, extracted rectifier, outside CI). Cause: the rectifier's input capacitance moves by about 15 % over the corners (318..365 fF), the match's loaded Q is near 9, and the slow corners lose efficiency as the inductor grows while ff at 0 C loses it as the inductor shrinks, so a 4 % window of inductance cannot sit on the best point of both. Fix: kitharv/match.py now takes the lowest efficiency over the corners and both tolerance ends and chooses between the E24 values either side of the best continuous value: 68 nH, 2 %. `make match-tolerance` on commit c8d34df gives 14.76 % at worst (ss_cold, high end) and 15.38 % at worst at the nominal value (ss_cold), so the row holds at the nominal value and the high end misses by up to 0.24 points at the slow corners. Interpolated from the same table (not run), no nominal value would do better than about 14.9 %; the 15 % over the tolerance needs more conversion at the slow corners, not another match.
+
 ## LDO
 
 **The loop bench did not break the loop.** A 1 H inductor from FBDIV to FB left the loop closed: no 0 dB crossing at tt. Cause: 1 H is about 6 kohm at 1 kHz against a 200 kohm divider tap. Fix: 1 GH, with the reason in the deck.
