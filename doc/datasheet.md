@@ -118,7 +118,7 @@ Load steps of 0 -> 5 -> 20 -> 5 -> 0 uA with 1 us edges keep VOUT within 1.1575.
 
 ## 7. Typical characteristics
 
-The curves below were drawn on the circuits of run CI-10, outside CI, by the steps of `make datasheet` (run folders under build/datasheet, named in each PNG's comment). The target itself stopped after its ldo_loop runs: signoff sim also ran the crossing row's combinations at tt and ss_cold, corners that row does not name, and at ss_cold, 70 C, 1.9 V and 20 uA the operating point landed on a false state (VOUT at -219 V, READY low, so no margin). The remaining steps were run by hand on the finished runs; the false state is in the failure log.
+The curves below were drawn by `make datasheet` on commit b82cd48, outside CI (run folders under build/datasheet, named in each PNG's comment), which ran to its end in 6 minutes with two simulations at once and every run giving its figures. The efficiency and rectifier-current curves are on the 68 nH match of section 8; the start-up, loop and limiter curves came out the same as those drawn on the circuits of run CI-10. The loop bench's operating point at ss_cold, 70 C, 1.9 V and 20 uA, where the target had stopped on a false state, is now solved again by source stepping (failure log).
 
 The efficiency of the rectifier through the match, with the store held at 1.45 V, against available power; points are transistor runs of the model bench on the extracted rectifier, lines are the fitted model of the same corner.
 
