@@ -8,7 +8,7 @@ CORNER   ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics layout extract layout-png sim model datasheet crossings harvest match test clean
+.PHONY: all netlist schematics layout extract merged merge-check layout-png sim model datasheet crossings harvest match test clean
 
 all: netlist
 
@@ -52,10 +52,26 @@ layout:
 			     rm -f build/layout/$$block/$$block.gds; exit 1; }; \
 	done
 
-# build/extracted/rectifier.spice: signoff's extraction of the drawn rectifier,
-# which the well wrapper's tests read
+# build/extracted/CELL.spice: Magic's extraction of each drawn block through
+# signoff (flat, the schematic's port order, a device for each finger), which
+# the well wrapper's tests read. signoff extract hands back the project's own
+# netlist where a configuration sets one, so it reads a copy of the
+# configuration without its extracted keys (build/fingers/, not committed).
+FINGERS := build/fingers
 extract: layout netlist
-	signoff extract signoff/rectifier.toml
+	@mkdir -p $(FINGERS)
+	sed '/^extracted = /d' $(CONFIG) > $(FINGERS)/harvester.toml
+	signoff extract $(FINGERS)/harvester.toml
+
+# build/merged/CELL.spice: that extraction with the parallel fingers of each
+# device as one instance of summed width and nf, the netlist that every
+# configuration simulates (the extracted keys in signoff/*.toml). A fault
+# that redraws a layout builds this target too, or it is judged on the old one.
+MERGED := rectifier $(DRAWN)
+merged: extract
+	@for cell in $(MERGED); do \
+		python3 -m kitharv.merge_fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # doc/BLOCK_layout.png, committed, from a Python with the klayout module
 PYTHON_EXE ?= python3
@@ -66,25 +82,25 @@ layout-png: layout
 	done
 
 # ---- simulation ------------------------------------------------------------
-sim: netlist layout
+sim: netlist merged
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one bench at every crossing corner, outside CI
 CROSSINGS := ss_cold_1v9 ff_hot_1v45 ss_hot ff_cold ss_rc_low ff_rc_high
-crossings: netlist layout
+crossings: netlist merged
 	@status=0; for corner in $(CROSSINGS); do \
 		signoff sim signoff/crossings/crossings.toml $(BENCH) --corner $$corner --samples 0 \
 			--out build/crossings/$(BENCH)/$$corner -j 1 || status=1; \
 	done; exit $$status
 
 # the model bench at one corner: fit, settle time, sensitivity, untrimmed error
-model: netlist layout
+model: netlist merged
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 # The datasheet's curves, committed in doc/: each bench at the corners it
 # plots, then kitharv/plots.py on those run folders.
 CURVES := build/datasheet
-datasheet: netlist layout
+datasheet: netlist merged
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 --out $(CURVES)/model
 	signoff sim $(CONFIG) limiter_dc --corner tt,ss_cold,ff_hot --samples 0 --out $(CURVES)/limiter_dc
 	signoff sim $(CONFIG) ldo_loop --corner tt,ss_cold,ff_hot --samples 0 --out $(CURVES)/ldo_loop
@@ -95,10 +111,10 @@ datasheet: netlist layout
 	python3 -m kitharv.plots ldo_loop $(CURVES)/ldo_loop
 	python3 -m kitharv.plots startup $(CURVES)/cold_start
 
-harvest: netlist layout
+harvest: netlist merged
 	signoff run $(CONFIG)
 
-match: netlist layout
+match: netlist merged
 	python3 -m kitharv.match
 
 # ---- tests -----------------------------------------------------------------
@@ -109,11 +125,11 @@ clean:
 	rm -rf build
 
 # ---- the whole check, as CI runs it -----------------------------------------
-# Netlists, the layout and its extraction, the pytest suite, then signoff run
+# Netlists, the layouts and their merged extractions, the pytest suite, then signoff run
 # on every configuration. signoff exits non-zero on SIGNOFF FAIL; the pending
 # list is printed either way.
 .PHONY: check
-check: netlist layout extract test
+check: netlist merged test
 	@status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
