@@ -10,7 +10,9 @@ other parameter. They become one instance of summed width with their finger
 count as nf and their junction areas and perimeters summed on the net they
 touch. Not m=: copies made with m share one mismatch draw, while the kit's
 mismatch scales with the whole width of one instance of nf fingers.
-Capacitors, resistors and every other line pass through unchanged.
+A shorted dummy, a transistor or resistor whose terminals all sit on one
+net, carries no current and holds no charge, and is left out (netgen drops
+it too). Capacitors, resistors and every other line pass through unchanged.
 
     python3 -m kitharv.merge_fingers build/extracted/limiter.spice build/merged/limiter.spice
 """
@@ -52,6 +54,12 @@ def instance_parts(words):
     if len(positional) < 2:
         return words[0], [], ""
     return positional[0], positional[1:-1], positional[-1]
+
+
+def is_shorted(words):
+    """An instance whose terminals all sit on one net: a dummy."""
+    name, nets, model = instance_parts(words)
+    return name[0] in "Xx" and len(nets) >= 2 and len(set(nets)) == 1
 
 
 def is_transistor(words):
@@ -142,6 +150,8 @@ def merge_netlist(text_lines, path="netlist"):
         elif not inside:
             raise NetlistError(f"{path}:{number}: '{words[0]}' outside a subcircuit")
         elif head[0].isalpha() and len(words) >= 3:
+            if is_shorted(words):
+                continue
             if is_transistor(words):
                 transistor = parse_transistor(path, number, words)
                 key = parallel_key(transistor)
@@ -166,9 +176,11 @@ def merge_file(source, target):
     output = merge_netlist(lines, source)
     before = sum(1 for _, text in lines if text.split() and is_transistor(text.split()))
     after = sum(1 for text in output if text.split() and is_transistor(text.split()))
+    dropped = sum(1 for _, text in lines if text.split() and is_shorted(text.split()))
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)
-    header = f"* merged by kitharv/merge_fingers.py from {source}: {before} transistors as {after}"
+    header = (f"* merged by kitharv/merge_fingers.py from {source}: {before} transistors as {after},"
+              f" {dropped} shorted dummies left out")
     target.write_text(header + "\n" + "\n".join(output) + "\n")
     return before, after
 
@@ -182,7 +194,7 @@ def main(arguments):
     except NetlistError as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
-    print(f"{arguments[1]}: {before} transistors merged into {after}")
+    print(f"{arguments[1]}: {before} transistors as {after}, shorted dummies left out")
     return 0
 
 

@@ -66,7 +66,15 @@ def test_capacitors_and_resistors_pass_unchanged(merged):
 
 def test_transistor_count_before_and_after(tmp_path):
     before, after = merge_fingers.merge_file(CASES / "fingers.spice", tmp_path / "out.spice")
-    assert (before, after) == (9, 6)
+    # X11 and X13 are shorted dummies, left out
+    assert (before, after) == (11, 6)
+
+
+def test_shorted_dummies_are_left_out(merged):
+    instances, lines = merged
+    for name in ("X11", "X12", "X13"):
+        assert name not in instances, name
+    assert "3 shorted dummies left out" in lines[0]
 
 
 def test_existing_nf_adds_up():
