@@ -144,19 +144,20 @@ check: netlist merged test
 # finger-by-finger ones (the same configurations without their extracted
 # keys, in build/fingers/). Run folders in build/merge-check/.
 CHECKED := rectifier:rect_eff limiter:limiter_dc bias:bias_start por:por_ramp
+JOBS    ?= 3
 merge-check: netlist merged
 	@mkdir -p $(FINGERS) build/merge-check
 	@status=0; for pair in $(CHECKED); do \
 		config=$${pair%%:*}; bench=$${pair#*:}; \
 		sed '/^extracted = /d' signoff/$$config.toml > $(FINGERS)/$$config.toml; \
-		signoff sim signoff/$$config.toml $$bench --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+		signoff sim signoff/$$config.toml $$bench --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) \
 			--out build/merge-check/merged/$$config > build/merge-check/$$config.merged.log 2>&1 || status=1; \
-		signoff sim $(FINGERS)/$$config.toml $$bench --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+		signoff sim $(FINGERS)/$$config.toml $$bench --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) \
 			--out build/merge-check/fingers/$$config > build/merge-check/$$config.fingers.log 2>&1 || status=1; \
 	done; \
-	signoff sim $(CONFIG) limiter_dc --corner ff_hot --samples 16 -j 3 \
+	signoff sim $(CONFIG) limiter_dc --corner ff_hot --samples 16 -j $(JOBS) \
 		--out build/merge-check/merged/mismatch > build/merge-check/mismatch.merged.log 2>&1 || status=1; \
-	signoff sim $(FINGERS)/harvester.toml limiter_dc --corner ff_hot --samples 16 -j 3 \
+	signoff sim $(FINGERS)/harvester.toml limiter_dc --corner ff_hot --samples 16 -j $(JOBS) \
 		--out build/merge-check/fingers/mismatch > build/merge-check/mismatch.fingers.log 2>&1 || status=1; \
 	python3 -m kitharv.merge_check build/merge-check || status=1; \
 	exit $$status

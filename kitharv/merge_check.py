@@ -23,7 +23,11 @@ class CheckError(ValueError):
 # ---- reading ---------------------------------------------------------------
 
 def read_values(path):
-    """{(row, where): (value, unit)} from a signoff sim values.csv."""
+    """{(row, where): (value, unit)} from a signoff sim values.csv.
+
+    A row may give more than one value at one place (a 3-sigma row gives its
+    low and its high end): the second is keyed 'WHERE, value 2', and so on.
+    """
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such values file")
@@ -37,7 +41,11 @@ def read_values(path):
                 value = float(record["value"])
             except (TypeError, ValueError):
                 raise CheckError(f"{path}:{number}: value '{record['value']}' is not a number") from None
-            values[(record["row"], record["where"])] = (value, record["unit"])
+            key, count = (record["row"], record["where"]), 1
+            while key in values:
+                count += 1
+                key = (record["row"], f"{record['where']}, value {count}")
+            values[key] = (value, record["unit"])
     if not values:
         raise CheckError(f"{path}: no figures")
     return values

@@ -38,6 +38,15 @@ def test_every_block_is_compared(tmp_path):
     assert lines[1][4] == pytest.approx(0.0014)
 
 
+def test_both_ends_of_a_3sigma_row_are_kept(tmp_path):
+    where = '"ff_hot, 3sigma of 16 samples"'
+    path = write_run(tmp_path, "merged", "mismatch",
+                     f"limiter_onset_mismatch,{where},1.5381,V,configured\nlimiter_onset_mismatch,{where},1.5896,V,configured\n")
+    values = merge_check.read_values(path)
+    assert values[("limiter_onset_mismatch", "ff_hot, 3sigma of 16 samples")][0] == pytest.approx(1.5381)
+    assert values[("limiter_onset_mismatch", "ff_hot, 3sigma of 16 samples, value 2")][0] == pytest.approx(1.5896)
+
+
 # ---- refused inputs --------------------------------------------------------
 
 def test_missing_fingers_run_is_named(tmp_path):
