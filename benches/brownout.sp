@@ -20,8 +20,9 @@ bstore xstore.top 0 i = (time <= 0) ? (v(xstore.top) - {vdd}) : 0
 set num_threads=1
 
 * operating point by pseudo-transient only, as surplus and regulation: at ss and
-* 70 C gmin stepping overflowed inside res_xhigh_po (crossing table)
-optran 0 0 0 10n 150u 40u
+* 70 C gmin stepping overflowed inside res_xhigh_po (crossing table); 50 ns
+* steps, as surplus
+optran 0 0 0 50n 150u 40u
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vstore) v(en) v(ready)

@@ -22,8 +22,8 @@ set num_threads=1
 
 * operating point by pseudo-transient only: the supplies ramp up over 40 us and
 * the core starts as it would on the chip; direct and gmin-stepped solutions
-* land on false states of res_xhigh_po
-optran 0 0 0 10n 150u 40u
+* land on false states of res_xhigh_po; 50 ns steps, as surplus
+optran 0 0 0 50n 150u 40u
 save i(vhold) v(vout) v(xh.en) v(vstore)
 tran 10n 40u 0 20n
 meas tran idraw avg i(vhold) from=20u to=40u

@@ -42,8 +42,8 @@ bstore xstore.top 0 i = (time <= 0) ? (v(xstore.top) - {vstart}) : 0
 set num_threads=1
 
 * operating point by pseudo-transient only: direct and gmin-stepped solutions
-* overflow inside res_xhigh_po at ss_cold from 1.9 V
-optran 0 0 0 10n 150u 40u
+* overflow inside res_xhigh_po at ss_cold from 1.9 V; 50 ns steps, as surplus
+optran 0 0 0 50n 150u 40u
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vstore) v(ready) v(xh.en)

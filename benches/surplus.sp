@@ -44,8 +44,9 @@ set num_threads=1
 
 * operating point by pseudo-transient only: the supplies ramp up over 40 us and
 * the core starts as it would on the chip; direct and gmin-stepped solutions
-* land on false states of res_xhigh_po in mismatch samples
-optran 0 0 0 10n 150u 40u
+* land on false states of res_xhigh_po in mismatch samples. 50 ns steps: at
+* 10 ns it took a quarter of the run for the same figures (failure log, Run time)
+optran 0 0 0 50n 150u 40u
 set wr_singlescale
 set wr_vecnames
 let f = f_rf
