@@ -139,13 +139,14 @@ check: netlist merged test
 	exit $$status
 
 # ---- the merge against Magic's fingers, outside CI ---------------------------
-# Each drawn block's own row at every corner, and limiter_onset_mismatch with
-# its 16 samples, on the merged netlists (signoff/*.toml) and on Magic's
+# Each drawn block's own row at every corner, and the limiter's mismatch rows
+# with their 16 samples, on the merged netlists (signoff/*.toml) and on Magic's
 # finger-by-finger ones (the same configurations without their extracted
 # keys, in build/fingers/). Run folders in build/merge-check/.
 CHECKED := rectifier:rect_eff limiter:limiter_dc bias:bias_start por:por_ramp
 JOBS    ?= 3
 merge-check: netlist merged
+	@rm -rf build/merge-check
 	@mkdir -p $(FINGERS) build/merge-check
 	@status=0; for pair in $(CHECKED); do \
 		config=$${pair%%:*}; bench=$${pair#*:}; \
@@ -155,9 +156,11 @@ merge-check: netlist merged
 		signoff sim $(FINGERS)/$$config.toml $$bench --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) \
 			--out build/merge-check/fingers/$$config > build/merge-check/$$config.fingers.log 2>&1 || status=1; \
 	done; \
-	signoff sim $(CONFIG) limiter_dc --corner ff_hot --samples 16 -j $(JOBS) \
-		--out build/merge-check/merged/mismatch > build/merge-check/mismatch.merged.log 2>&1 || status=1; \
-	signoff sim $(FINGERS)/harvester.toml limiter_dc --corner ff_hot --samples 16 -j $(JOBS) \
-		--out build/merge-check/fingers/mismatch > build/merge-check/mismatch.fingers.log 2>&1 || status=1; \
+	for bench in limiter_dc limiter_step; do \
+		signoff sim $(CONFIG) $$bench --corner ff_hot --samples 16 -j $(JOBS) \
+			--out build/merge-check/merged/$$bench > build/merge-check/$$bench.merged.log 2>&1 || status=1; \
+		signoff sim $(FINGERS)/harvester.toml $$bench --corner ff_hot --samples 16 -j $(JOBS) \
+			--out build/merge-check/fingers/$$bench > build/merge-check/$$bench.fingers.log 2>&1 || status=1; \
+	done; \
 	python3 -m kitharv.merge_check build/merge-check || status=1; \
 	exit $$status
