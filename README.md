@@ -14,7 +14,7 @@ Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wirele
 
 ## Results
 
-The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-10: `.ci/run` on a clean clone of commit 9ed9c87 on 2026-12-25, which exited 0 with SIGNOFF PASS for signoff/rectifier.toml, limiter.toml, bias.toml and por.toml and SIGNOFF OPEN for signoff/harvester.toml, where only the two rows on the pending list fail (ldo_rise and ldo_load_step). The rectifier, bias and POR are simulated extracted (Magic, capacitance only) in every harvester bench, the rectifier inside the well wrapper of R15; the limiter is drawn and signed off on its own, but the harvester's benches simulate its schematic (pending row limiter_extracted); the LDO is a schematic. The model's rows come from the model bench (see Model), which fits the Python model at each corner to runs of the extracted rectifier and the core.
+The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-10: `.ci/run` on a clean clone of commit 9ed9c87 on 2026-12-25, which exited 0 with SIGNOFF PASS for signoff/rectifier.toml, limiter.toml, bias.toml and por.toml and SIGNOFF OPEN for signoff/harvester.toml, where only the two rows on the pending list fail (ldo_rise and ldo_load_step). In run CI-10 the rectifier, bias and POR were simulated extracted (Magic, capacitance only) in every harvester bench, the rectifier inside the well wrapper of R15, and the limiter as its schematic; the LDO is a schematic. Since commit 3e7525d every configuration simulates all four drawn blocks as their merged extractions (see Layout), the limiter included, and the table's limiter rows on that netlist are given under Layout until the next CI run. The model's rows come from the model bench (see Model), which fits the Python model at each corner to runs of the extracted rectifier and the core.
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The LDO's untrimmed error (design review R16) adds to the envelope of its nine o
 
 ## Layout
 
-Four of the five blocks are drawn, each by one short Magic script with the kit's device generators (`make layout`; `make layout-png` redraws the PNGs in doc/), and each is signed off on its own: DRC in KLayout and Magic, LVS by netgen, and one row on its extracted netlist at every corner (signoff/rectifier.toml, limiter.toml, bias.toml, por.toml). The harvester's benches simulate all four extracted (capacitance only); the LDO is still its schematic, and the wire loads between the blocks stay in spice/power_core.spice until the top is drawn.
+Four of the five blocks are drawn, each by one short Magic script with the kit's device generators (`make layout`; `make layout-png` redraws the PNGs in doc/), and each is signed off on its own: DRC in KLayout and Magic, LVS by netgen, and one row on its extracted netlist at every corner (signoff/rectifier.toml, limiter.toml, bias.toml, por.toml). The harvester's benches and the blocks' own configurations simulate all four extracted (capacitance only) and merged, as below; the LDO is still its schematic, and the wire loads between the blocks stay in spice/power_core.spice until the top is drawn.
 
 | block | script | size (um) | area (um2), signoff's figure in run CI-10 | matching |
 |---|---|---|---|---|
@@ -110,6 +110,20 @@ Four of the five blocks are drawn, each by one short Magic script with the kit's
 | POR | layout/por.tcl | 132.76 x 81.19 | 10779 | input pair and mirror load each ABBA between dummies; the three divider legs as side-by-side snakes of one pitch with a grounded dummy at each end |
 
 The resistors are drawn as snakes, which Magic extracts as one device each, and the limiter's shunt as 75 fingers of 2 um: res_xhigh_po is a behavioural subcircuit in ngspice that costs about a second of a cold_start run each, and Magic extracts every finger as its own device. With the POR's divider in 100 straight segments and the shunt in 150 fingers, the three blocks extracted made cold_start nine times slower than on their schematics (290 s against 30 s, design runs outside CI).
+
+Magic's extraction gives each finger its own device, 164 transistors in the limiter for the 15 on its sheet, and a bench's cost follows the count. Every configuration therefore simulates the project's own netlist of each drawn block (the `extracted` keys in signoff/*.toml), build/merged/BLOCK.spice, which `make merged` writes from signoff's extraction with kitharv/merge_fingers.py. The fingers of one device (the same model, L, gate, bulk and pair of drain and source nets) become one instance of their summed width, with nf their count and their junction areas and perimeters summed; every extracted capacitor is kept, and shorted dummies, which carry no current, are left out. It is not m=, whose copies would share one mismatch draw: the kit scales mismatch with the whole width of one instance, so the merged device keeps the fingers' spread. signoff checks the merged netlist against the schematic, sizes included, and its capacitance against Magic's. The limiter goes from 164 transistors to 11, the bias from 25 to 16 and the POR from 22 to 14; the rectifier has one finger a device and is unchanged.
+
+`make merge-check` runs each block's own row at every corner, and limiter_onset_mismatch with its 16 samples, on the merged netlists and on Magic's finger-by-finger ones, and prints both (run folders in build/merge-check). Its result on commit 33caf0d, outside CI, gives each corner in the order tt, ss_cold, ff_hot:
+
+| block | row | merged | fingers | merged less fingers |
+|---|---|---|---|---|
+| rectifier | efficiency | 17.384, 15.541, 17.598 % | the same | 0 |
+| limiter | limiter_onset | 1.6903, 1.7424, 1.5640 V | 1.6903, 1.7542, 1.5528 V | 0, -11.8, +11.3 mV |
+| limiter | limiter_onset_mismatch (ff_hot, 3 sigma of 16 samples) | 1.5381 V | 1.5238 V | +14.3 mV |
+| bias | bias_startup | 0.99998, 0.99971, 0.99994 | the same | under 3e-6 |
+| POR | por_release | 1.3918, 1.3928, 1.3898 V | the same | under 0.01 mV |
+
+The rectifier, bias and POR agree to the digits printed, and the limiter at tt. At ss_cold and ff_hot the limiter's knee sits about 12 mV further from each limit on the merged netlist, which is where the schematic puts it too (1.742 and 1.564 V in run CI-10). The cause is the kit's binned model cards at ss and ff, which give one instance of nf fingers a different current from the same fingers as separate instances, while the continuous cards at tt give the same: in a probe deck one nfet_01v8 of W = 6 um, L = 0.5 um and nf = 3 drew 4.6% more than three of W = 2 um at ss and 4.2% less at ff (1.2% with 7.5 um fingers), and the same at tt. Which of the two silicon follows is not known here; the merged netlist reads as the schematic does, and the limiter's rows keep the fingers' 11..14 mV as margin they should not spend.
 
 ![limiter layout](doc/limiter_layout.png) ![bias layout](doc/bias_layout.png) ![POR layout](doc/por_layout.png)
 
@@ -128,7 +142,7 @@ make harvest        # netlists, then signoff run on signoff/harvester.toml
 make test           # the pytest suite of the measurement, match and figure code
 ```
 
-`make check` is the project's test command: netlists, the drawn blocks' layouts and the rectifier's extraction, the pytest suite, then `signoff run` on every configuration in signoff/ (the harvester and the four drawn blocks), and it prints signoff/pending. `.ci/run` installs the Python packages of requirements.txt and runs it. `make sim BENCH=rect_eff CORNER=tt` runs one bench at one corner, and `make match` redesigns the off-chip match (it writes benches/include/rf_port.spice). `make crossings BENCH=rect_eff` runs one bench at each crossing corner of signoff/crossings/crossings.toml, outside CI; doc/crossings.md holds the table of every block's shortest bench there.
+`make check` is the project's test command: netlists, the drawn blocks' layouts and their merged extractions (`make merged`), the pytest suite, then `signoff run` on every configuration in signoff/ (the harvester and the four drawn blocks), and it prints signoff/pending. `.ci/run` installs the Python packages of requirements.txt and runs it. `make sim BENCH=rect_eff CORNER=tt` runs one bench at one corner, and `make match` redesigns the off-chip match (it writes benches/include/rf_port.spice). `make crossings BENCH=rect_eff` runs one bench at each crossing corner of signoff/crossings/crossings.toml, outside CI; doc/crossings.md holds the table of every block's shortest bench there. `make merge-check` compares the merged netlists with Magic's finger-by-finger ones, outside CI (see Layout).
 
 `make model CORNER=tt` runs the model bench at one corner. `make datasheet` runs the model, limiter_dc, ldo_loop and cold_start at the corners the datasheet plots and writes its curves (doc/*.png) with kitharv/plots.py. The leaves are xschem sheets, edited in xschem, each device with the reason for its size beside it; only the rectifier's regular array is typed out, by xschem/gen_rectifier.py with net labels (`make schematics`). `make netlist` writes their SPICE with xschem.
 
@@ -172,6 +186,8 @@ The power core sets the cost of a step. A 100-cycle run of the surplus deck at t
 
 Trap at T/20 gives the same figures but is slower, so the bench runs at gear T/20. Gear's damping reads the rectifier current about 17% low at that step, which only makes the start harder: VOUT and the start time are the LDO's. At 1236 s in run CI-8 (1342 s in run CI-7, 1294 s in run CI-5) it is still over its 15 minute budget (pending row startup_cpu, three attempts in the failure log).
 
+The power core's step was taken apart with ngspice's own counters (`rusage all`) in copies of the surplus deck at tt on the merged netlists (commit 3e7525d, outside CI). The transient takes 35,011 points at 2.96 Newton iterations each and about 1.2 ms a point, 73% of it loading the devices, and the pseudo-transient operating point before it took 24% of the run in 10 ns steps (8% in the 50 ns steps that the core benches now take; failure log, Run time). With a part left out of a copy, the LDO (107 transistors and four res_xhigh_po) carries about 62% of a step, the bias, POR and limiter (45 transistors and eight res_xhigh_po in those copies) about 34%, and the rectifier alone 0.06 ms a point, 5%. A res_xhigh_po costs about 20 us a point, as much as three or four transistors (about 5.4 us each): with those eight replaced by plain resistors of their nominal value the bias, POR and limiter took 10.6 s of transient instead of 16.2 s. The LDO's transistors therefore dominate a step, then the resistors' behavioural bodies.
+
 ## Bench run times
 
 Each run is one ngspice thread. The times below are the wall time of each run in run CI-10, from its run folders' files, with up to eight runs side by side on eight cores, so they are close to CPU time or above it. Run CI-10 took 1449 s of wall time in all (24.2 minutes, against the 30 minute aim), and its processes added up to 6364 s of CPU (user and system, from /usr/bin/time around `.ci/run`): 106 minutes, over the 90 minute budget (pending row ci_cpu); on two cores that is about an hour, inside the two hours after which CI does not land. Run CI-8 took 1611 s and 4581 s. The startup bench now starts first (the locked rows list harvest_typical first) and set the length of the harvester's simulations (1262 s); the fault reruns took 132 s after them. The CPU grew with the new rows (ready_window with its 16 samples, ldo_rise, hot_start, the limiter's 32 samples: about 800 s), the LDO's 34 new devices (about 20% on every core bench) and the drawn bias and POR (a few percent).
@@ -195,7 +211,7 @@ Each run is one ngspice thread. The times below are the wall time of each run in
 | rect_eff, rect_conv | 3..4 s |
 | limiter_dc, limiter_step, limiter_loop, por_ramp, ldo_noise, bias_start, ldo_loop | 4 s or less |
 
-With the drawn limiter also simulated extracted (run CI-9, stopped before its end), surplus took 122..158 s a run, regulation 427..486 s and the startup bench more than 1600 s; those benches now simulate the limiter's schematic (pending row limiter_extracted).
+With the drawn limiter also simulated extracted finger by finger (run CI-9, stopped before its end), surplus took 122..158 s a run, regulation 427..486 s and the startup bench more than 1600 s. The merged netlists (see Layout) bring the limiter extracted back to its schematic's cost: in one run of each bench at tt (`signoff sim signoff/harvester.toml BENCH --corner tt --samples 0`, up to three runs side by side on a machine shared with other work, outside CI; ngspice's time from each run folder) surplus took 50 s with the limiter's schematic (commit e68d31e), 98 s with its fingers and 43 s merged (commit 3e7525d), regulation 165..166, 297..299 and 155..160 s, and clamp 10, 34 and 9 s, with the same figures on the schematic and the merged netlist to 0.01% (surplus 3.3006 and 3.3000 uA).
 
 ## Noise
 

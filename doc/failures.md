@@ -173,6 +173,15 @@ What is left would cut the circuit, not the bench: the LDO's start (25 us) is mo
 
 **CI's CPU over its budget (run CI-10: 6364 s, against 90 minutes).** The attempts above cut the drawn blocks' share; what is left is the new rows (ready_window with 16 samples, ldo_rise, ldo_load_step, hot_start and the limiter's 32 samples, about 800 s together) and the LDO's 34 new devices, which cost about 20% on every bench that holds the core (surplus 69..89 s a run against 51..62 s in run CI-8, regulation 242..268 s against 199..224 s). On the pending list as ci_cpu; on two cores the run takes about an hour.
 
+**The limiter extracted finger by finger doubled the 915 MHz benches (pending row limiter_extracted until commit 3e7525d).** Seen: with Magic's extraction of the limiter in the harvester's benches, one run at tt of surplus took 98 s against 50 s with the limiter's schematic, regulation 297..299 s against 165..166 s and clamp 34 s against 10 s (`signoff sim signoff/harvester.toml BENCH --corner tt --samples 0`, up to three runs side by side on a shared machine, outside CI; the schematic on commit e68d31e, the fingers on a copy of the configuration without its extracted keys). Cause: Magic gives each finger its own instance, 164 transistors in the limiter for 15 on its sheet, and every instance is loaded at every step. Fix: every configuration simulates the extraction with the fingers of each device merged into one instance of summed width and nf (kitharv/merge_fingers.py, `make merged`): 43 s, 155..160 s and 9 s on commit 3e7525d, the schematic's cost, with the same figures as the schematic to 0.01% at tt.
+
+**CI's CPU after the merge: the attempts, each measured outside CI.**
+1. Shorted dummies left out of the merged netlists (commit 33caf0d): four transistors in the bias and POR and the POR's two dummy res_xhigh_po, which carry no current and hold no charge. The figures cannot move; a res_xhigh_po costs as much as three or four transistors a step (README, Time step and method), so every bench with the core loses about 2% of its run.
+2. Device bypass (`.options bypass=1`) in a copy of the surplus deck at tt: 17% faster, but the core's draw moved from 7.770 to 7.522 uA and VOUT from 1.1992 to 1.2000 V. Not taken: it changes the figure.
+3. The surplus's settling before its 100-cycle window cut from 600 to 400 RF cycles, worked out from the 700-cycle waveforms of its 16 mismatch samples at ss_cold (commit 33caf0d): a window ending at cycle 500 reads up to 0.038 uA lower and up to 0.021 uA higher than the one ending at 700, and the worst sample 0.021 uA higher (2.5499 against 2.5294 uA). Not taken: in the samples the core's draw still drifts over the run, either way, so a shorter run could read a sample too high.
+4. The pseudo-transient operating point in 50 ns steps instead of 10 ns, over the same 150 us with its 40 us ramp, in surplus, regulation, quiescent and brownout (taken). In the surplus deck at tt it took 8% of the run instead of 24%. surplus_mismatch at ss_cold over the 16 samples: 649 s of CPU against 871 s, worst 2.5273 against 2.5294 uA (sample 4 both times), single samples moving by up to 0.05 uA either way, as much as they drift within a run (attempt 3). The nominal runs: surplus 3.2972, 2.6839 and 2.4896 uA at tt, ss_cold and ff_hot (3.3000 and 2.6829 uA in 10 ns steps at tt and ss_cold), quiescent 2.95903 uA (2.95902), regulation the same to 0.07 mV at tt, ss_cold and ff_hot (1.1653..1.2414 V over both start voltages), and ready_brownout 1 at every corner.
+5. The extracted capacitors left out, in copies of the surplus deck at tt. Without the bias's, POR's and limiter's 129 the run took 40.2 s against 41.0 s, within the scatter of a shared machine, and the core's draw moved from 7.7726 to 7.7560 uA. Without the rectifier's too its current fell to nothing, as the well wrapper's negative capacitors (design review R15) were then left alone. Not taken: linear capacitors add no device to load, and they move the figures.
+
 **The start's last 50 mV came slower (harvest_typical 1.1488..1.1541 V at tt in run CI-10, against 1.191..1.199 V in run CI-8).** The startup bench's VOUT reached 1.149 V 27 us after release and climbed about 1 mV/us to 1.154 V at the end of the run; cold_start, which runs 300 us, settles at 1.19..1.23 V. Cause, read from the waveform: the start sink MN9A stops when XS trips at FB = VREF - 36 mV (VOUT 1.128 V), and from there the OTA alone moves the gate into Cc and CV together, about half the rate it had into Cc alone, while the store is still rising. The row holds with 9 mV to spare; not mended in the time (a start detector nearer VREF, or a boost that stays on to X's threshold, are the candidates).
 
 **ldo_loop still lands on a false state at one combination outside its rows.** At ss_cold, 70 C, 1.9 V and 20 uA (a combination that signoff sim runs when the crossing row's settings meet the other corners, as `make datasheet` does; no row names it) the operating point had VOUT at -219 V and READY low, so the bench gave no margin. The rows' own corners and crossings gave their margins in run CI-10. Listed, not mended: the bench's nodesets and shunt do not reach that point; `make datasheet` stops there and its plotting steps were run by hand.
