@@ -65,8 +65,10 @@ extract: layout netlist
 
 # build/merged/CELL.spice: that extraction with the parallel fingers of each
 # device as one instance of summed width and nf, the netlist that every
-# configuration simulates (the extracted keys in signoff/*.toml). A fault
-# that redraws a layout builds this target too, or it is judged on the old one.
+# configuration simulates (the extracted keys in signoff/*.toml). A fault that
+# changes a merged block's layout must build this target too, or it is judged
+# on the old netlist; signoff extract writes no netlist for a layout that does
+# not match its schematic, so only a fault that LVS cannot see gets this far.
 MERGED := rectifier $(DRAWN)
 merged: extract
 	@for cell in $(MERGED); do \

@@ -14,7 +14,7 @@ Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wirele
 
 ## Results
 
-The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-10: `.ci/run` on a clean clone of commit 9ed9c87 on 2026-12-25, which exited 0 with SIGNOFF PASS for signoff/rectifier.toml, limiter.toml, bias.toml and por.toml and SIGNOFF OPEN for signoff/harvester.toml, where only the two rows on the pending list fail (ldo_rise and ldo_load_step). In run CI-10 the rectifier, bias and POR were simulated extracted (Magic, capacitance only) in every harvester bench, the rectifier inside the well wrapper of R15, and the limiter as its schematic; the LDO is a schematic. Since commit 3e7525d every configuration simulates all four drawn blocks as their merged extractions (see Layout), the limiter included, and the table's limiter rows on that netlist are given under Layout until the next CI run. The model's rows come from the model bench (see Model), which fits the Python model at each corner to runs of the extracted rectifier and the core.
+The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-10: `.ci/run` on a clean clone of commit 9ed9c87 on 2026-12-25, which exited 0 with SIGNOFF PASS for signoff/rectifier.toml, limiter.toml, bias.toml and por.toml and SIGNOFF OPEN for signoff/harvester.toml, where only the two rows on the pending list fail (ldo_rise and ldo_load_step). In run CI-10 the rectifier, bias and POR were simulated extracted (Magic, capacitance only) in every harvester bench, the rectifier inside the well wrapper of R15, and the limiter as its schematic; the LDO is a schematic. Since commit 3e7525d the harvester's benches simulate the limiter, bias and POR as their merged extractions (see Layout) and the rectifier as before, and the table's limiter rows on that netlist are given under Layout until the next CI run. The model's rows come from the model bench (see Model), which fits the Python model at each corner to runs of the extracted rectifier and the core.
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The LDO's untrimmed error (design review R16) adds to the envelope of its nine o
 
 ## Layout
 
-Four of the five blocks are drawn, each by one short Magic script with the kit's device generators (`make layout`; `make layout-png` redraws the PNGs in doc/), and each is signed off on its own: DRC in KLayout and Magic, LVS by netgen, and one row on its extracted netlist at every corner (signoff/rectifier.toml, limiter.toml, bias.toml, por.toml). The harvester's benches and the blocks' own configurations simulate all four extracted (capacitance only) and merged, as below; the LDO is still its schematic, and the wire loads between the blocks stay in spice/power_core.spice until the top is drawn.
+Four of the five blocks are drawn, each by one short Magic script with the kit's device generators (`make layout`; `make layout-png` redraws the PNGs in doc/), and each is signed off on its own: DRC in KLayout and Magic, LVS by netgen, and one row on its extracted netlist at every corner (signoff/rectifier.toml, limiter.toml, bias.toml, por.toml). The harvester's benches and the blocks' own configurations simulate all four extracted (capacitance only), merged as below; the LDO is still its schematic, and the wire loads between the blocks stay in spice/power_core.spice until the top is drawn.
 
 | block | script | size (um) | area (um2), signoff's figure in run CI-10 | matching |
 |---|---|---|---|---|
@@ -111,7 +111,7 @@ Four of the five blocks are drawn, each by one short Magic script with the kit's
 
 The resistors are drawn as snakes, which Magic extracts as one device each, and the limiter's shunt as 75 fingers of 2 um: res_xhigh_po is a behavioural subcircuit in ngspice that costs about a second of a cold_start run each, and Magic extracts every finger as its own device. With the POR's divider in 100 straight segments and the shunt in 150 fingers, the three blocks extracted made cold_start nine times slower than on their schematics (290 s against 30 s, design runs outside CI).
 
-Magic's extraction gives each finger its own device, 164 transistors in the limiter for the 15 on its sheet, and a bench's cost follows the count. Every configuration therefore simulates the project's own netlist of each drawn block (the `extracted` keys in signoff/*.toml), build/merged/BLOCK.spice, which `make merged` writes from signoff's extraction with kitharv/merge_fingers.py. The fingers of one device (the same model, L, gate, bulk and pair of drain and source nets) become one instance of their summed width, with nf their count and their junction areas and perimeters summed; every extracted capacitor is kept, and shorted dummies, which carry no current, are left out. It is not m=, whose copies would share one mismatch draw: the kit scales mismatch with the whole width of one instance, so the merged device keeps the fingers' spread. signoff checks the merged netlist against the schematic, sizes included, and its capacitance against Magic's. The limiter goes from 164 transistors to 11, the bias from 25 to 16 and the POR from 22 to 14; the rectifier has one finger a device and is unchanged.
+Magic's extraction gives each finger its own device, 164 transistors in the limiter for the 15 on its sheet, and a bench's cost follows the count. Every configuration therefore simulates the project's own netlist of each drawn block (the `extracted` keys in signoff/*.toml), build/merged/BLOCK.spice, which `make merged` writes from signoff's extraction with kitharv/merge_fingers.py. The fingers of one device (the same model, L, gate, bulk and pair of drain and source nets) become one instance of their summed width, with nf their count and their junction areas and perimeters summed; every extracted capacitor is kept, and shorted dummies, which carry no current, are left out. It is not m=, whose copies would share one mismatch draw: the kit scales mismatch with the whole width of one instance, so the merged device keeps the fingers' spread. signoff checks the merged netlist against the schematic, sizes included, and its capacitance against Magic's. The limiter goes from 164 transistors to 11, the bias from 25 to 16 and the POR from 22 to 14. The rectifier has one finger a device, so its merged netlist is Magic's line for line; signoff/rectifier.toml simulates it, but signoff/harvester.toml keeps signoff's own extraction of the rectifier. Its coupling_mim_side fault draws the coupling MIMs at the hold MIMs' size, a slip that LVS sees, and signoff extract writes no netlist for a layout that does not match its schematic: on a merged netlist the fault would stop in its build instead of reaching the settling row that it is planted for (design review R17).
 
 `make merge-check` runs each block's own row at every corner, and limiter_onset_mismatch with its 16 samples, on the merged netlists and on Magic's finger-by-finger ones, and prints both (run folders in build/merge-check). Its result on commit 33caf0d, outside CI, gives each corner in the order tt, ss_cold, ff_hot:
 
