@@ -175,6 +175,8 @@ What is left would cut the circuit, not the bench: the LDO's start (25 us) is mo
 
 **The limiter extracted finger by finger doubled the 915 MHz benches (pending row limiter_extracted until commit 3e7525d).** Seen: with Magic's extraction of the limiter in the harvester's benches, one run at tt of surplus took 98 s against 50 s with the limiter's schematic, regulation 297..299 s against 165..166 s and clamp 34 s against 10 s (`signoff sim signoff/harvester.toml BENCH --corner tt --samples 0`, up to three runs side by side on a shared machine, outside CI; the schematic on commit e68d31e, the fingers on a copy of the configuration without its extracted keys). Cause: Magic gives each finger its own instance, 164 transistors in the limiter for 15 on its sheet, and every instance is loaded at every step. Fix: every configuration simulates the extraction with the fingers of each device merged into one instance of summed width and nf (kitharv/merge_fingers.py, `make merged`): 43 s, 155..160 s and 9 s on commit 3e7525d, the schematic's cost, with the same figures as the schematic to 0.01% at tt.
 
+**The coupling MIM fault stopped in its build on the merged rectifier.** Seen: with the rectifier's extracted key in signoff/harvester.toml and the fault's build as `make layout merged`, the patched layout (coupling MIMs of 40 um) made `signoff extract` fail its match (XCC1..XCC5 area 1600 against 784 in the schematic) and write no netlist, so make stopped; a merged netlist written by hand from that layout is refused by the harvester's runs ("not an extraction of this cell"), and an old one would have been simulated unpatched. Cause: signoff takes a project's netlist only where it matches the schematic, while its own extraction in the harvester's configuration is simulated whatever LVS says, which is how the settling row caught this slip (design review R17). Fix: the rectifier, which has one finger a device and so nothing to merge, keeps signoff's own extraction in signoff/harvester.toml, and the fault builds the layout only; the rectifier's own configuration simulates its merged netlist, and its layout faults (DRC, LVS) build the layout only, as they judge the layout itself (commit bcbb5c5, tried in a copy of the tree with the fault's patch, outside CI).
+
 **CI's CPU after the merge: the attempts, each measured outside CI.**
 1. Shorted dummies left out of the merged netlists (commit 33caf0d): four transistors in the bias and POR and the POR's two dummy res_xhigh_po, which carry no current and hold no charge. The figures cannot move; a res_xhigh_po costs as much as three or four transistors a step (README, Time step and method), so every bench with the core loses about 2% of its run.
 2. Device bypass (`.options bypass=1`) in a copy of the surplus deck at tt: 17% faster, but the core's draw moved from 7.770 to 7.522 uA and VOUT from 1.1992 to 1.2000 V. Not taken: it changes the figure.
