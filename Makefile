@@ -55,13 +55,15 @@ layout:
 # build/extracted/CELL.spice: Magic's extraction of each drawn block through
 # signoff (flat, the schematic's port order, a device for each finger), which
 # the well wrapper's tests read. signoff extract hands back the project's own
-# netlist where a configuration sets one, so it reads a copy of the
-# configuration without its extracted keys (build/fingers/, not committed).
+# netlist where a configuration sets one, so it reads copies of the blocks'
+# configurations without their extracted keys (build/fingers/, not committed).
 FINGERS := build/fingers
 extract: layout netlist
 	@mkdir -p $(FINGERS)
-	sed '/^extracted = /d' $(CONFIG) > $(FINGERS)/harvester.toml
-	signoff extract $(FINGERS)/harvester.toml
+	@for config in $(MERGED); do \
+		sed '/^extracted = /d' signoff/$$config.toml > $(FINGERS)/$$config.toml; \
+		signoff extract $(FINGERS)/$$config.toml || exit 1; \
+	done
 
 # build/merged/CELL.spice: that extraction with the parallel fingers of each
 # device as one instance of summed width and nf, the netlist that every
@@ -141,28 +143,35 @@ check: netlist merged test
 	exit $$status
 
 # ---- the merge against Magic's fingers, outside CI ---------------------------
-# Each drawn block's own row at every corner, and the limiter's mismatch rows
-# with their 16 samples, on the merged netlists (signoff/*.toml) and on Magic's
-# finger-by-finger ones (the same configurations without their extracted
-# keys, in build/fingers/). Run folders in build/merge-check/.
+# Each drawn block's own row at every corner on the merged netlists
+# (signoff/BLOCK.toml) and on Magic's finger-by-finger ones (the same
+# configurations without their extracted keys, in build/fingers/); then the
+# harvester's limiter rows with the drawn limiter added, merged and finger by
+# finger (build/merge-check/*.toml): limiter_loop at every corner and the two
+# mismatch rows with their 16 samples. Run folders in build/merge-check/.
 CHECKED := rectifier:rect_eff limiter:limiter_dc bias:bias_start por:por_ramp
 JOBS    ?= 3
+LIMITER_CELL := [[cell]]\nname = "limiter"\nlayout = "build/layout/limiter/limiter.gds"\nparasitics = "c"
 merge-check: netlist merged
 	@rm -rf build/merge-check
-	@mkdir -p $(FINGERS) build/merge-check
+	@mkdir -p build/merge-check
+	@printf 'include = "$(CONFIG)"\n$(LIMITER_CELL)\nextracted = "build/merged/limiter.spice"\n' \
+		> build/merge-check/harvester_merged.toml
+	@printf 'include = "$(CONFIG)"\n$(LIMITER_CELL)\n' > build/merge-check/harvester_fingers.toml
 	@status=0; for pair in $(CHECKED); do \
 		config=$${pair%%:*}; bench=$${pair#*:}; \
-		sed '/^extracted = /d' signoff/$$config.toml > $(FINGERS)/$$config.toml; \
 		signoff sim signoff/$$config.toml $$bench --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) \
 			--out build/merge-check/merged/$$config > build/merge-check/$$config.merged.log 2>&1 || status=1; \
 		signoff sim $(FINGERS)/$$config.toml $$bench --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) \
 			--out build/merge-check/fingers/$$config > build/merge-check/$$config.fingers.log 2>&1 || status=1; \
 	done; \
-	for bench in limiter_dc limiter_step; do \
-		signoff sim $(CONFIG) $$bench --corner ff_hot --samples 16 -j $(JOBS) \
-			--out build/merge-check/merged/$$bench > build/merge-check/$$bench.merged.log 2>&1 || status=1; \
-		signoff sim $(FINGERS)/harvester.toml $$bench --corner ff_hot --samples 16 -j $(JOBS) \
-			--out build/merge-check/fingers/$$bench > build/merge-check/$$bench.fingers.log 2>&1 || status=1; \
+	for netlist in merged fingers; do \
+		signoff sim build/merge-check/harvester_$$netlist.toml limiter_loop --corner tt,ss_cold,ff_hot --samples 0 \
+			-j $(JOBS) --out build/merge-check/$$netlist/limiter_loop > build/merge-check/limiter_loop.$$netlist.log 2>&1 || status=1; \
+		for bench in limiter_dc limiter_step; do \
+			signoff sim build/merge-check/harvester_$$netlist.toml $$bench --corner ff_hot --samples 16 -j $(JOBS) \
+				--out build/merge-check/$$netlist/$$bench > build/merge-check/$$bench.$$netlist.log 2>&1 || status=1; \
+		done; \
 	done; \
 	python3 -m kitharv.merge_check build/merge-check || status=1; \
 	exit $$status
