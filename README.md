@@ -14,7 +14,7 @@ Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wirele
 
 ## Results
 
-The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-10: `.ci/run` on a clean clone of commit 9ed9c87 on 2026-12-25, which exited 0 with SIGNOFF PASS for signoff/rectifier.toml, limiter.toml, bias.toml and por.toml and SIGNOFF OPEN for signoff/harvester.toml, where only the two rows on the pending list fail (ldo_rise and ldo_load_step). In run CI-10 the rectifier, bias and POR were simulated extracted (Magic, capacitance only) in every harvester bench, the rectifier inside the well wrapper of R15, and the limiter as its schematic; the LDO is a schematic. Since commit 3e7525d the harvester's benches simulate the limiter, bias and POR as their merged extractions (see Layout) and the rectifier as before, and the table's limiter rows on that netlist are given under Layout until the next CI run. The model's rows come from the model bench (see Model), which fits the Python model at each corner to runs of the extracted rectifier and the core.
+The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-10: `.ci/run` on a clean clone of commit 9ed9c87 on 2026-12-25, which exited 0 with SIGNOFF PASS for signoff/rectifier.toml, limiter.toml, bias.toml and por.toml and SIGNOFF OPEN for signoff/harvester.toml, where only the two rows on the pending list fail (ldo_rise and ldo_load_step). In run CI-10 the rectifier, bias and POR were simulated extracted (Magic, capacitance only) in every harvester bench, the rectifier inside the well wrapper of R15, and the limiter as its schematic; the LDO is a schematic. Since commit e015982 the harvester's benches simulate the bias and POR as their merged extractions (see Layout), the rectifier as before and the limiter still as its schematic (pending row limiter_extracted). The model's rows come from the model bench (see Model), which fits the Python model at each corner to runs of the extracted rectifier and the core.
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The LDO's untrimmed error (design review R16) adds to the envelope of its nine o
 
 ## Layout
 
-Four of the five blocks are drawn, each by one short Magic script with the kit's device generators (`make layout`; `make layout-png` redraws the PNGs in doc/), and each is signed off on its own: DRC in KLayout and Magic, LVS by netgen, and one row on its extracted netlist at every corner (signoff/rectifier.toml, limiter.toml, bias.toml, por.toml). The harvester's benches and the blocks' own configurations simulate all four extracted (capacitance only), merged as below; the LDO is still its schematic, and the wire loads between the blocks stay in spice/power_core.spice until the top is drawn.
+Four of the five blocks are drawn, each by one short Magic script with the kit's device generators (`make layout`; `make layout-png` redraws the PNGs in doc/), and each is signed off on its own: DRC in KLayout and Magic, LVS by netgen, and one row on its extracted netlist at every corner (signoff/rectifier.toml, limiter.toml, bias.toml, por.toml). The blocks' own configurations simulate all four extracted (capacitance only) and merged as below, and so do the harvester's benches for the bias and POR, with signoff's own extraction of the rectifier and the limiter's schematic (below); the LDO is still its schematic, and the wire loads between the blocks stay in spice/power_core.spice until the top is drawn.
 
 | block | script | size (um) | area (um2), signoff's figure in run CI-10 | matching |
 |---|---|---|---|---|
@@ -111,19 +111,21 @@ Four of the five blocks are drawn, each by one short Magic script with the kit's
 
 The resistors are drawn as snakes, which Magic extracts as one device each, and the limiter's shunt as 75 fingers of 2 um: res_xhigh_po is a behavioural subcircuit in ngspice that costs about a second of a cold_start run each, and Magic extracts every finger as its own device. With the POR's divider in 100 straight segments and the shunt in 150 fingers, the three blocks extracted made cold_start nine times slower than on their schematics (290 s against 30 s, design runs outside CI).
 
-Magic's extraction gives each finger its own device, 164 transistors in the limiter for the 15 on its sheet, and a bench's cost follows the count. Every configuration therefore simulates the project's own netlist of each drawn block (the `extracted` keys in signoff/*.toml), build/merged/BLOCK.spice, which `make merged` writes from signoff's extraction with kitharv/merge_fingers.py. The fingers of one device (the same model, L, gate, bulk and pair of drain and source nets) become one instance of their summed width, with nf their count and their junction areas and perimeters summed; every extracted capacitor is kept, and shorted dummies, which carry no current, are left out. It is not m=, whose copies would share one mismatch draw: the kit scales mismatch with the whole width of one instance, so the merged device keeps the fingers' spread. signoff checks the merged netlist against the schematic, sizes included, and its capacitance against Magic's. The limiter goes from 164 transistors to 11, the bias from 25 to 16 and the POR from 22 to 14. The rectifier has one finger a device, so its merged netlist is Magic's line for line; signoff/rectifier.toml simulates it, but signoff/harvester.toml keeps signoff's own extraction of the rectifier. Its coupling_mim_side fault draws the coupling MIMs at the hold MIMs' size, a slip that LVS sees, and signoff extract writes no netlist for a layout that does not match its schematic: on a merged netlist the fault would stop in its build instead of reaching the settling row that it is planted for (design review R17).
+Magic's extraction gives each finger its own device, 164 transistors in the limiter for the 15 on its sheet, and a bench's cost follows the count. The blocks' configurations therefore simulate the project's own netlist of each drawn block (the `extracted` keys in signoff/*.toml), build/merged/BLOCK.spice, which `make merged` writes from signoff's extraction with kitharv/merge_fingers.py. The fingers of one device (the same model, L, gate, bulk and pair of drain and source nets) become one instance of their summed width, with nf their count and their junction areas and perimeters summed; every extracted capacitor is kept, and shorted dummies, which carry no current, are left out. It is not m=, whose copies would share one mismatch draw: the kit scales mismatch with the whole width of one instance, so the merged device keeps the fingers' spread. signoff checks the merged netlist against the schematic, sizes included, and its capacitance against Magic's. The limiter goes from 164 transistors to 11, the bias from 25 to 16 and the POR from 22 to 14. The rectifier has one finger a device, so its merged netlist is Magic's line for line; signoff/rectifier.toml simulates it, but signoff/harvester.toml keeps signoff's own extraction of the rectifier. Its coupling_mim_side fault draws the coupling MIMs at the hold MIMs' size, a slip that LVS sees, and signoff extract writes no netlist for a layout that does not match its schematic: on a merged netlist the fault would stop in its build instead of reaching the settling row that it is planted for (design review R17).
 
-`make merge-check` runs each block's own row at every corner, and limiter_onset_mismatch with its 16 samples, on the merged netlists and on Magic's finger-by-finger ones, and prints both (run folders in build/merge-check). Its result on commit 33caf0d, outside CI, gives each corner in the order tt, ss_cold, ff_hot:
+`make merge-check` runs each block's own row at every corner on the merged netlists and on Magic's finger-by-finger ones, then the harvester's limiter rows with the drawn limiter added both ways: limiter_loop at every corner and the two mismatch rows with their 16 samples (run folders in build/merge-check). Its result on commit e015982, outside CI, gives each corner in the order tt, ss_cold, ff_hot:
 
 | block | row | merged | fingers | merged less fingers |
 |---|---|---|---|---|
 | rectifier | efficiency | 17.384, 15.541, 17.598 % | the same | 0 |
-| limiter | limiter_onset | 1.6903, 1.7424, 1.5640 V | 1.6903, 1.7542, 1.5528 V | 0, -11.8, +11.3 mV |
-| limiter | limiter_onset_mismatch (ff_hot, 3 sigma of 16 samples) | 1.5381 V | 1.5238 V | +14.3 mV |
 | bias | bias_startup | 0.99998, 0.99971, 0.99994 | the same | under 3e-6 |
 | POR | por_release | 1.3918, 1.3928, 1.3898 V | the same | under 0.01 mV |
+| limiter | limiter_onset | 1.6903, 1.7424, 1.5640 V | 1.6903, 1.7542, 1.5528 V | 0, -11.8, +11.3 mV |
+| limiter | limiter_loop | 48.62, 39.93, 53.13 deg | 48.64, 48.44, 49.11 deg | 0, -8.5, +4.0 deg |
+| limiter | limiter_onset_mismatch, low end of 3 sigma at ff_hot | 1.5381 V | 1.5285 V | +9.6 mV |
+| limiter | limiter_peak_mismatch, high end of 3 sigma at fast and 0 C | 1.9543 V | 1.9475 V | +6.8 mV |
 
-The rectifier, bias and POR agree to the digits printed, and the limiter at tt. At ss_cold and ff_hot the limiter's knee sits about 12 mV further from each limit on the merged netlist, which is where the schematic puts it too (1.742 and 1.564 V in run CI-10). The cause is the kit's binned model cards at ss and ff, which give one instance of nf fingers a different current from the same fingers as separate instances, while the continuous cards at tt give the same: in a probe deck one nfet_01v8 of W = 6 um, L = 0.5 um and nf = 3 drew 4.6% more than three of W = 2 um at ss and 4.2% less at ff (1.2% with 7.5 um fingers), and the same at tt. Which of the two silicon follows is not known here; the merged netlist reads as the schematic does, and the limiter's rows keep the fingers' 11..14 mV as margin they should not spend.
+The rectifier, bias and POR agree to the digits printed, and the limiter at tt. At ss and ff the kit's binned model cards give one instance of nf fingers a different current from the same fingers drawn apart, while the continuous cards at tt give the same: in a probe deck one nfet_01v8 of W = 6 um, L = 0.5 um and nf = 3 drew 4.6% more than three of W = 2 um at ss and 4.2% less at ff (1.2% with 7.5 um fingers). The merged netlist reads the devices as the schematic does, with the layout's capacitance added, and on it two of the harvester's limiter rows miss: limiter_loop at ss_cold (39.9 deg against 45) and limiter_peak_mismatch (1.9543 V against 1.95). The mismatch rows' samples also draw differently on the two netlists, which moves a 3-sigma figure of 16 samples by some millivolts. The harvester's benches therefore keep the limiter's schematic (pending row limiter_extracted, failure log, Run time); the limiter's own configuration signs it off on its merged netlist, where limiter_onset holds.
 
 ![limiter layout](doc/limiter_layout.png) ![bias layout](doc/bias_layout.png) ![POR layout](doc/por_layout.png)
 
@@ -211,7 +213,7 @@ Each run is one ngspice thread. The times below are the wall time of each run in
 | rect_eff, rect_conv | 3..4 s |
 | limiter_dc, limiter_step, limiter_loop, por_ramp, ldo_noise, bias_start, ldo_loop | 4 s or less |
 
-With the drawn limiter also simulated extracted finger by finger (run CI-9, stopped before its end), surplus took 122..158 s a run, regulation 427..486 s and the startup bench more than 1600 s. The merged netlists (see Layout) bring the limiter extracted back to its schematic's cost: in one run of each bench at tt (`signoff sim signoff/harvester.toml BENCH --corner tt --samples 0`, up to three runs side by side on a machine shared with other work, outside CI; ngspice's time from each run folder) surplus took 50 s with the limiter's schematic (commit e68d31e), 98 s with its fingers and 43 s merged (commit 3e7525d), regulation 165..166, 297..299 and 155..160 s, and clamp 10, 34 and 9 s, with the same figures on the schematic and the merged netlist to 0.01% (surplus 3.3006 and 3.3000 uA).
+With the drawn limiter also simulated extracted finger by finger (run CI-9, stopped before its end), surplus took 122..158 s a run, regulation 427..486 s and the startup bench more than 1600 s. Merged (see Layout), the limiter extracted costs what its schematic costs, though the harvester's benches keep the schematic for its rows: in one run of each bench at tt (`signoff sim signoff/harvester.toml BENCH --corner tt --samples 0`, up to three runs side by side on a machine shared with other work, outside CI; ngspice's time from each run folder) surplus took 50 s with the limiter's schematic (commit e68d31e), 98 s with its fingers and 43 s merged (commit 3e7525d), regulation 165..166, 297..299 and 155..160 s, and clamp 10, 34 and 9 s, with the same figures on the schematic and the merged netlist to 0.01% (surplus 3.3006 and 3.3000 uA).
 
 ## Noise
 
