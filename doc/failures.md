@@ -175,7 +175,7 @@ What is left would cut the circuit, not the bench: the LDO's start (25 us) is mo
 
 **The limiter extracted finger by finger doubled the 915 MHz benches (pending row limiter_extracted).** Seen: with Magic's extraction of the limiter in the harvester's benches, one run at tt of surplus took 98 s against 50 s with the limiter's schematic, regulation 297..299 s against 165..166 s and clamp 34 s against 10 s (`signoff sim signoff/harvester.toml BENCH --corner tt --samples 0`, up to three runs side by side on a shared machine, outside CI; the schematic on commit e68d31e, the fingers on a copy of the configuration without its extracted keys). Cause: Magic gives each finger its own instance, 164 transistors in the limiter for 15 on its sheet, and every instance is loaded at every step. Fix: the drawn blocks' configurations simulate the extraction with the fingers of each device merged into one instance of summed width and nf (kitharv/merge_fingers.py, `make merged`): 43 s, 155..160 s and 9 s on commit 3e7525d, the schematic's cost, with the same figures as the schematic to 0.01% at tt. The harvester's benches take the bias and POR merged; the limiter merged misses two rows (next entry).
 
-**The limiter's loop and peak rows miss on its merged extraction.** Seen: with the merged limiter in the harvester's benches (commits 3e7525d..3563f3a; `make merge-check` and single `signoff sim` runs, outside CI), limiter_loop gave 48.62, 39.93 and 53.13 deg at tt, ss_cold and ff_hot, and limiter_peak_mismatch 1.9543 V at 3 sigma of 16 samples at fast and 0 C. Finger by finger the same layout gives 48.44 deg at ss_cold and 1.9475 V (`make merge-check` on commit e015982, with the bias merged in both; 1.9378 V with the bias finger by finger too, whose samples draw differently), and the schematic gave 48.5 deg and 1.9237 V in run CI-10. Cause: at ss and ff the kit's binned model cards give one instance of nf fingers a different current from the same fingers drawn apart, while the continuous cards at tt give the same (a probe deck of one nfet_01v8 of W = 6 um, L = 0.5 um and nf = 3 against three of W = 2 um drew 4.6% more at ss and 4.2% less at ff). The merged netlist thus puts the layout's capacitance on the schematic's device model, a combination that no earlier run had seen, and the loop at ss_cold, whose margin was won by degrees (Limiter, above), loses about 8.6 deg to that capacitance. Tried, each on the merged netlist with sheet and layout changed together (Magic DRC clean; `signoff sim` of limiter_loop, limiter_dc and limiter_step with the limiter added to a copy of the harvester's configuration, on commit e84ba8f's tree, outside CI) and taken back: the sense feed-forward capacitor from 9 to 9.5 um a side, peak 1.9376 V but limiter_loop 46.3, 38.78 and 50.6 deg; RPULLDOWN from 80 to 60 um (0.45 Mohm), limiter_loop 49.10, 41.98 and 53.02 deg, travel 53.96 mV at ff_hot and the peak 1.9548 V. The pull-down would have to fall further, which takes the travel past its 60 mV (Limiter, above). Kept: the harvester's benches simulate the limiter's schematic (pending row limiter_extracted), and signoff/limiter.toml signs the limiter off on its merged netlist, where its row, limiter_onset, holds (1.5640 V at ff_hot). Which reading silicon follows is not known here; a fix that holds both would raise the loop's margin at ss_cold with the layout's capacitance in place.
+**The limiter's loop and peak rows miss on its merged extraction.** Seen: with the merged limiter in the harvester's benches (commits 3e7525d..3563f3a; `make merge-check` and single `signoff sim` runs, outside CI), limiter_loop gave 48.62, 39.93 and 53.13 deg at tt, ss_cold and ff_hot, and limiter_peak_mismatch 1.9543 V at 3 sigma of 16 samples at fast and 0 C. Finger by finger the same layout gives 48.44 deg at ss_cold and 1.9475 V (`make merge-check` on commit e015982, with the bias merged in both; 1.9378 V with the bias finger by finger too, whose samples draw differently), and the schematic gave 48.5 deg and 1.9237 V in run CI-10. Cause: at ss and ff the kit's binned model cards give one instance of nf fingers a different current from the same fingers drawn apart, while the continuous cards at tt give the same (a probe deck of one nfet_01v8 of W = 6 um, L = 0.5 um and nf = 3 against three of W = 2 um drew 4.6% more at ss and 4.2% less at ff). The merged netlist thus puts the layout's capacitance on the schematic's device model, a combination that no earlier run had seen, and the loop at ss_cold, whose margin was won by degrees (Limiter, above), loses about 8.6 deg to that capacitance. Tried, each on the merged netlist with sheet and layout changed together (Magic DRC clean; `signoff sim` of limiter_loop, limiter_dc and limiter_step with the limiter merged in the harvester's configuration, on the trees of commits 3563f3a and e84ba8f, outside CI) and taken back: the sense feed-forward capacitor from 9 to 9.5 um a side, peak 1.9376 V but limiter_loop 46.3, 38.78 and 50.6 deg; RPULLDOWN from 80 to 60 um (0.45 Mohm), limiter_loop 49.10, 41.98 and 53.02 deg, travel 53.96 mV at ff_hot and the peak 1.9548 V. The pull-down would have to fall further, which takes the travel past its 60 mV (Limiter, above). Kept: the harvester's benches simulate the limiter's schematic (pending row limiter_extracted), and signoff/limiter.toml signs the limiter off on its merged netlist, where its row, limiter_onset, holds (1.5640 V at ff_hot). Which reading silicon follows is not known here; a fix that holds both would raise the loop's margin at ss_cold with the layout's capacitance in place.
 
 **The coupling MIM fault stopped in its build on the merged rectifier.** Seen: with the rectifier's extracted key in signoff/harvester.toml and the fault's build as `make layout merged`, the patched layout (coupling MIMs of 40 um) made `signoff extract` fail its match (XCC1..XCC5 area 1600 against 784 in the schematic) and write no netlist, so make stopped; a merged netlist written by hand from that layout is refused by the harvester's runs ("not an extraction of this cell"), and an old one would have been simulated unpatched. Cause: signoff takes a project's netlist only where it matches the schematic, while its own extraction in the harvester's configuration is simulated whatever LVS says, which is how the settling row caught this slip (design review R17). Fix: the rectifier, which has one finger a device and so nothing to merge, keeps signoff's own extraction in signoff/harvester.toml, and the fault builds the layout only; the rectifier's own configuration simulates its merged netlist, and its layout faults (DRC, LVS) build the layout only, as they judge the layout itself (commit bcbb5c5, tried in a copy of the tree with the fault's patch, outside CI).
 
