@@ -10,7 +10,7 @@ JOBS     ?= 2
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics layout extract layout-png sim model datasheet crossings harvest match match-tolerance rise-slopes test clean
+.PHONY: all netlist schematics layout extract merged merge-check layout-png sim model datasheet crossings harvest match match-tolerance rise-slopes test clean
 
 all: netlist
 
@@ -54,10 +54,30 @@ layout:
 			     rm -f build/layout/$$block/$$block.gds; exit 1; }; \
 	done
 
-# build/extracted/rectifier.spice: signoff's extraction of the drawn rectifier,
-# which the well wrapper's tests read
+# build/extracted/CELL.spice: Magic's extraction of each drawn block through
+# signoff (flat, the schematic's port order, a device for each finger), which
+# the well wrapper's tests read. signoff extract hands back the project's own
+# netlist where a configuration sets one, so it reads copies of the blocks'
+# configurations without their extracted keys (build/fingers/, not committed).
+FINGERS := build/fingers
 extract: layout netlist
-	signoff extract signoff/rectifier.toml
+	@mkdir -p $(FINGERS)
+	@for config in $(MERGED); do \
+		sed '/^extracted = /d' signoff/$$config.toml > $(FINGERS)/$$config.toml; \
+		signoff extract $(FINGERS)/$$config.toml || exit 1; \
+	done
+
+# build/merged/CELL.spice: that extraction with the parallel fingers of each
+# device as one instance of summed width and nf, the netlist that every
+# configuration simulates (the extracted keys in signoff/*.toml). A fault that
+# changes a merged block's layout must build this target too, or it is judged
+# on the old netlist; signoff extract writes no netlist for a layout that does
+# not match its schematic, so only a fault that LVS cannot see gets this far.
+MERGED := rectifier $(DRAWN)
+merged: extract
+	@for cell in $(MERGED); do \
+		python3 -m kitharv.merge_fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # doc/BLOCK_layout.png, committed, from a Python with the klayout module
 PYTHON_EXE ?= python3
@@ -68,19 +88,19 @@ layout-png: layout
 	done
 
 # ---- simulation ------------------------------------------------------------
-sim: netlist layout
+sim: netlist merged
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one bench at every crossing corner, outside CI
 CROSSINGS := ss_cold_1v9 ff_hot_1v45 ss_hot ff_cold ss_rc_low ff_rc_high
-crossings: netlist layout
+crossings: netlist merged
 	@status=0; for corner in $(CROSSINGS); do \
 		signoff sim signoff/crossings/crossings.toml $(BENCH) --corner $$corner --samples 0 \
 			--out build/crossings/$(BENCH)/$$corner -j 1 || status=1; \
 	done; exit $$status
 
 # the model bench at one corner: fit, settle time, sensitivity, untrimmed error
-model: netlist layout
+model: netlist merged
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 # The datasheet's curves, committed in doc/: each bench at the corners it
@@ -88,7 +108,7 @@ model: netlist layout
 # runs at once: the model bench runs one corner at a time, with $(JOBS) of its
 # own runs side by side.
 CURVES := build/datasheet
-datasheet: netlist layout
+datasheet: netlist merged
 	MODEL_WORKERS=$(JOBS) signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out $(CURVES)/model
 	signoff sim $(CONFIG) limiter_dc --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(CURVES)/limiter_dc
 	signoff sim $(CONFIG) ldo_loop --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(CURVES)/ldo_loop
@@ -103,18 +123,18 @@ datasheet: netlist layout
 # 1.75 V over each of these times (10, 30, 45, 60, 75, 90 and 100 mV/us; the
 # row's own run is 3 us), outside CI
 RISE_TIMES ?= 30e-6,10e-6,6.6667e-6,5e-6,4e-6,3.3333e-6,3e-6
-rise-slopes: netlist layout
+rise-slopes: netlist merged
 	python3 -m kitharv.rise_slopes --times $(RISE_TIMES) -j $(JOBS)
 
-harvest: netlist layout
+harvest: netlist merged
 	signoff run $(CONFIG)
 
-match: netlist layout
+match: netlist merged
 	python3 -m kitharv.match
 
 # rect_eff at every design corner at the series inductor's nominal value and
 # both ends of its tolerance, outside CI
-match-tolerance: netlist layout
+match-tolerance: netlist merged
 	python3 -m kitharv.match --tolerance -j $(JOBS)
 
 # ---- tests -----------------------------------------------------------------
@@ -125,15 +145,48 @@ clean:
 	rm -rf build
 
 # ---- the whole check, as CI runs it -----------------------------------------
-# Netlists, the layout and its extraction, the pytest suite, then signoff run
+# Netlists, the layouts and their merged extractions, the pytest suite, then signoff run
 # on every configuration. signoff exits non-zero on SIGNOFF FAIL; the pending
 # list is printed either way.
 .PHONY: check
-check: netlist layout extract test
+check: netlist merged test
 	@status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || status=1; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
+	exit $$status
+
+# ---- the merge against Magic's fingers, outside CI ---------------------------
+# Each drawn block's own row at every corner on the merged netlists
+# (signoff/BLOCK.toml) and on Magic's finger-by-finger ones (the same
+# configurations without their extracted keys, in build/fingers/); then the
+# harvester's limiter rows with the drawn limiter added, merged and finger by
+# finger (build/merge-check/*.toml): limiter_loop at every corner and the two
+# mismatch rows with their 16 samples. Run folders in build/merge-check/.
+CHECKED := rectifier:rect_eff limiter:limiter_dc bias:bias_start por:por_ramp
+LIMITER_CELL := [[cell]]\nname = "limiter"\nlayout = "build/layout/limiter/limiter.gds"\nparasitics = "c"
+merge-check: netlist merged
+	@rm -rf build/merge-check
+	@mkdir -p build/merge-check
+	@printf 'include = "$(CONFIG)"\n$(LIMITER_CELL)\nextracted = "build/merged/limiter.spice"\n' \
+		> build/merge-check/harvester_merged.toml
+	@printf 'include = "$(CONFIG)"\n$(LIMITER_CELL)\n' > build/merge-check/harvester_fingers.toml
+	@status=0; for pair in $(CHECKED); do \
+		config=$${pair%%:*}; bench=$${pair#*:}; \
+		signoff sim signoff/$$config.toml $$bench --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) \
+			--out build/merge-check/merged/$$config > build/merge-check/$$config.merged.log 2>&1 || status=1; \
+		signoff sim $(FINGERS)/$$config.toml $$bench --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) \
+			--out build/merge-check/fingers/$$config > build/merge-check/$$config.fingers.log 2>&1 || status=1; \
+	done; \
+	for netlist in merged fingers; do \
+		signoff sim build/merge-check/harvester_$$netlist.toml limiter_loop --corner tt,ss_cold,ff_hot --samples 0 \
+			-j $(JOBS) --out build/merge-check/$$netlist/limiter_loop > build/merge-check/limiter_loop.$$netlist.log 2>&1 || status=1; \
+		for bench in limiter_dc limiter_step; do \
+			signoff sim build/merge-check/harvester_$$netlist.toml $$bench --corner ff_hot --samples 16 -j $(JOBS) \
+				--out build/merge-check/$$netlist/$$bench > build/merge-check/$$bench.$$netlist.log 2>&1 || status=1; \
+		done; \
+	done; \
+	python3 -m kitharv.merge_check build/merge-check || status=1; \
 	exit $$status

@@ -175,6 +175,19 @@ What is left would cut the circuit, not the bench: the LDO's start (25 us) is mo
 
 **CI's CPU over its budget (run CI-10: 6364 s, against 90 minutes).** The attempts above cut the drawn blocks' share; what is left is the new rows (ready_window with 16 samples, ldo_rise, ldo_load_step, hot_start and the limiter's 32 samples, about 800 s together) and the LDO's 34 new devices, which cost about 20% on every bench that holds the core (surplus 69..89 s a run against 51..62 s in run CI-8, regulation 242..268 s against 199..224 s). On the pending list as ci_cpu; on two cores the run takes about an hour.
 
+**The limiter extracted finger by finger doubled the 915 MHz benches (pending row limiter_extracted).** Seen: with Magic's extraction of the limiter in the harvester's benches, one run at tt of surplus took 98 s against 50 s with the limiter's schematic, regulation 297..299 s against 165..166 s and clamp 34 s against 10 s (`signoff sim signoff/harvester.toml BENCH --corner tt --samples 0`, up to three runs side by side on a shared machine, outside CI; the schematic on commit e68d31e, the fingers on a copy of the configuration without its extracted keys). Cause: Magic gives each finger its own instance, 164 transistors in the limiter for 15 on its sheet, and every instance is loaded at every step. Fix: the drawn blocks' configurations simulate the extraction with the fingers of each device merged into one instance of summed width and nf (kitharv/merge_fingers.py, `make merged`): 43 s, 155..160 s and 9 s on commit 3e7525d, the schematic's cost, with the same figures as the schematic to 0.01% at tt. The harvester's benches take the bias and POR merged; the limiter merged misses two rows (next entry).
+
+**The limiter's loop and peak rows miss on its merged extraction.** Seen: with the merged limiter in the harvester's benches (commits 3e7525d..3563f3a; `make merge-check` and single `signoff sim` runs, outside CI), limiter_loop gave 48.62, 39.93 and 53.13 deg at tt, ss_cold and ff_hot, and limiter_peak_mismatch 1.9543 V at 3 sigma of 16 samples at fast and 0 C. Finger by finger the same layout gives 48.44 deg at ss_cold and 1.9475 V (`make merge-check` on commit e015982, with the bias merged in both; 1.9378 V with the bias finger by finger too, whose samples draw differently), and the schematic gave 48.5 deg and 1.9237 V in run CI-10. Cause: at ss and ff the kit's binned model cards give one instance of nf fingers a different current from the same fingers drawn apart, while the continuous cards at tt give the same (a probe deck of one nfet_01v8 of W = 6 um, L = 0.5 um and nf = 3 against three of W = 2 um drew 4.6% more at ss and 4.2% less at ff). The merged netlist thus puts the layout's capacitance on the schematic's device model, a combination that no earlier run had seen, and the loop at ss_cold, whose margin was won by degrees (Limiter, above), loses about 8.6 deg to that capacitance. Tried, each on the merged netlist with sheet and layout changed together (Magic DRC clean; `signoff sim` of limiter_loop, limiter_dc and limiter_step with the limiter merged in the harvester's configuration, on the trees of commits 3563f3a and e84ba8f, outside CI) and taken back: the sense feed-forward capacitor from 9 to 9.5 um a side, peak 1.9376 V but limiter_loop 46.3, 38.78 and 50.6 deg; RPULLDOWN from 80 to 60 um (0.45 Mohm), limiter_loop 49.10, 41.98 and 53.02 deg, travel 53.96 mV at ff_hot and the peak 1.9548 V. The pull-down would have to fall further, which takes the travel past its 60 mV (Limiter, above). Kept: the harvester's benches simulate the limiter's schematic (pending row limiter_extracted), and signoff/limiter.toml signs the limiter off on its merged netlist, where its row, limiter_onset, holds (1.5640 V at ff_hot). Which reading silicon follows is not known here; a fix that holds both would raise the loop's margin at ss_cold with the layout's capacitance in place.
+
+**The coupling MIM fault stopped in its build on the merged rectifier.** Seen: with the rectifier's extracted key in signoff/harvester.toml and the fault's build as `make layout merged`, the patched layout (coupling MIMs of 40 um) made `signoff extract` fail its match (XCC1..XCC5 area 1600 against 784 in the schematic) and write no netlist, so make stopped; a merged netlist written by hand from that layout is refused by the harvester's runs ("not an extraction of this cell"), and an old one would have been simulated unpatched. Cause: signoff takes a project's netlist only where it matches the schematic, while its own extraction in the harvester's configuration is simulated whatever LVS says, which is how the settling row caught this slip (design review R17). Fix: the rectifier, which has one finger a device and so nothing to merge, keeps signoff's own extraction in signoff/harvester.toml, and the fault builds the layout only; the rectifier's own configuration simulates its merged netlist, and its layout faults (DRC, LVS) build the layout only, as they judge the layout itself (commit bcbb5c5, tried in a copy of the tree with the fault's patch, outside CI).
+
+**CI's CPU after the merge: the attempts, each measured outside CI.**
+1. Shorted dummies left out of the merged netlists (commit 33caf0d): four transistors in the bias and POR and the POR's two dummy res_xhigh_po, which carry no current and hold no charge. The figures cannot move; a res_xhigh_po costs as much as three or four transistors a step (README, Time step and method), so every bench with the core loses about 2% of its run.
+2. Device bypass (`.options bypass=1`) in a copy of the surplus deck at tt: 17% faster, but the core's draw moved from 7.770 to 7.522 uA and VOUT from 1.1992 to 1.2000 V. Not taken: it changes the figure.
+3. The surplus's settling before its 100-cycle window cut from 600 to 400 RF cycles, worked out from the 700-cycle waveforms of its 16 mismatch samples at ss_cold (commit 33caf0d): a window ending at cycle 500 reads up to 0.038 uA lower and up to 0.021 uA higher than the one ending at 700, and the worst sample 0.021 uA higher (2.5499 against 2.5294 uA). Not taken: in the samples the core's draw still drifts over the run, either way, so a shorter run could read a sample too high.
+4. The pseudo-transient operating point in 50 ns steps instead of 10 ns, over the same 150 us with its 40 us ramp, in surplus, regulation, quiescent and brownout (taken). In the surplus deck at tt it took 8% of the run instead of 24%. surplus_mismatch at ss_cold over the 16 samples: 649 s of CPU against 871 s, worst 2.5273 against 2.5294 uA (sample 4 both times), single samples moving by up to 0.05 uA either way, as much as they drift within a run (attempt 3). The nominal runs: surplus 3.2972, 2.6839 and 2.4896 uA at tt, ss_cold and ff_hot (3.3000 and 2.6829 uA in 10 ns steps at tt and ss_cold), quiescent 2.95903 uA (2.95902), regulation the same to 0.07 mV at tt, ss_cold and ff_hot (1.1653..1.2414 V over both start voltages), and ready_brownout 1 at every corner.
+5. The extracted capacitors left out, in copies of the surplus deck at tt. Without the bias's, POR's and limiter's 129 the run took 40.2 s against 41.0 s, within the scatter of a shared machine, and the core's draw moved from 7.7726 to 7.7560 uA. Without the rectifier's too its current fell to nothing, as the well wrapper's negative capacitors (design review R15) were then left alone. Not taken: linear capacitors add no device to load, and they move the figures.
+
 **The start's last 50 mV came slower (harvest_typical 1.1488..1.1541 V at tt in run CI-10, against 1.191..1.199 V in run CI-8).** The startup bench's VOUT reached 1.149 V 27 us after release and climbed about 1 mV/us to 1.154 V at the end of the run; cold_start, which runs 300 us, settles at 1.19..1.23 V. Cause, read from the waveform: the start sink MN9A stops when XS trips at FB = VREF - 36 mV (VOUT 1.128 V), and from there the OTA alone moves the gate into Cc and CV together, about half the rate it had into Cc alone, while the store is still rising. The row holds with 9 mV to spare; not mended in the time (a start detector nearer VREF, or a boost that stays on to X's threshold, are the candidates).
 
 **ldo_loop still landed on a false state at one combination outside its rows.** At ss_cold, 70 C, 1.9 V and 20 uA (a combination that signoff sim runs when the crossing row's settings meet the other corners, as `make datasheet` does; no row names it) the operating point had VOUT at -219 V and READY low, so the bench gave no margin and `make datasheet` stopped there (design review R33). The rows' own corners and crossings gave their margins in run CI-10. Cause: the direct iteration from the nodesets gave up, and dynamic gmin stepping then went to a false state. A transient of the same deck with the loop closed, EN stepped at 2 us and 10 ns steps settled at VOUT 1.1971 V with READY high after 300 us (build/dev/tr, outside CI). A pseudo-transient operating point was tried and not taken: with the loop break's 1 GH inductor and 1 F capacitor the loop is open during its transient, and with a series injection source instead it landed on VOUT 1.17..1.25 V at 50 ns steps (READY low after 400 us) and took 18..38 s a run at 10 ns, still 4 mV from the settled VOUT after 300 us. Fix: where the first operating point does not regulate, the bench solves it again with gmin stepping off, so that source stepping follows the direct iteration, and the AC analysis takes the same path; the bench prints source_stepping, and gives no margin unless the loop's gain at 1 Hz is above 40 dB as well. That point then gives VOUT 1.1970 V, READY high and 89.42 deg; no other point of the sweep takes the second try, and each of their margins and VOUT is the same as before to the printed digit (`signoff sim signoff/harvester.toml ldo_loop --corner tt,ss_cold,ff_hot --samples 0` before and after, on commit e68d31e and its working tree, schematic LDO, outside CI).
