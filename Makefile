@@ -22,9 +22,14 @@ netlist: $(NETLISTS)
 schematics:
 	cd xschem && python3 gen_rectifier.py
 
+# The LDO's sheet places its sub-sheets (xschem/ldo_*.sch with their symbols),
+# which xschem finds through the library path and netlists into ldo.spice.
+build/netlist/ldo.spice: $(wildcard xschem/ldo_*.sch xschem/ldo_*.sym)
+
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 		-o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist written for $*"; exit 1; }
 

@@ -335,7 +335,8 @@ def sensitivity(rect_current_at, core, start, storage, limit_s, low_dbm, high_db
 
 # ---- LDO untrimmed error (design review R16) -------------------------------------
 
-# devices of the LDO sheet that set its offset and divider ratio
+# devices of the LDO's regulation core (sub-sheet ldo_core) that set its offset
+# and divider ratio
 INPUT_FB = ("XM1A", "XM1B", "XM1C", "XM1D")
 INPUT_REF = ("XM2A", "XM2B")
 MIRROR_IN = ("XM3A", "XM3B", "XM3C", "XM3D")

@@ -136,7 +136,7 @@ def main():
     clamp_v = model.resting_voltage(rectifier_curve(rectifier, match_port, CLAMP_DBM), core)
 
     # LDO untrimmed error
-    devices = model.subckt_devices(corner.netlist.read_text(), "ldo")
+    devices = model.subckt_devices(corner.netlist.read_text(), "ldo_core")
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous/models_global.spice"
     coefficients = model.kit_mismatch(kit.read_text())
     vref_v = corner.vref

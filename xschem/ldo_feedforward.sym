@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -80 80 80 {}
+T {@symname} -60 -100 0 0 0.2 0.2 {}
+T {@name} -60 85 0 0 0.2 0.2 {}
+L 4 -100 -60 -80 -60 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=VSTORE dir=inout}
+T {VSTORE} -75 -65 0 0 0.15 0.15 {}
+L 4 -100 -40 -80 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=IB dir=inout}
+T {IB} -75 -45 0 0 0.15 0.15 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=ENB dir=in}
+T {ENB} -75 -25 0 0 0.15 0.15 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=PA dir=in}
+T {PA} -75 -5 0 0 0.15 0.15 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=GATE dir=inout}
+T {GATE} -75 15 0 0 0.15 0.15 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=VOUT dir=in}
+T {VOUT} -75 35 0 0 0.15 0.15 {}
+L 4 80 -60 100 -60 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=Y dir=out}
+T {Y} 75 -65 0 1 0.15 0.15 {}
+L 4 80 -40 100 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=QO dir=out}
+T {QO} 75 -45 0 1 0.15 0.15 {}
+L 4 80 -20 100 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=U dir=out}
+T {U} 75 -25 0 1 0.15 0.15 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=GND dir=inout}
+T {GND} -75 55 0 0 0.15 0.15 {}

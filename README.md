@@ -130,7 +130,7 @@ make test           # the pytest suite of the measurement, match and figure code
 
 `make check` is the project's test command: netlists, the drawn blocks' layouts and the rectifier's extraction, the pytest suite, then `signoff run` on every configuration in signoff/ (the harvester and the four drawn blocks), and it prints signoff/pending. `.ci/run` installs the Python packages of requirements.txt and runs it. `make sim BENCH=rect_eff CORNER=tt` runs one bench at one corner, and `make match` redesigns the off-chip match (it writes benches/include/rf_port.spice). `make crossings BENCH=rect_eff` runs one bench at each crossing corner of signoff/crossings/crossings.toml, outside CI; doc/crossings.md holds the table of every block's shortest bench there.
 
-`make model CORNER=tt` runs the model bench at one corner. `make datasheet` runs the model, limiter_dc, ldo_loop and cold_start at the corners the datasheet plots and writes its curves (doc/*.png) with kitharv/plots.py. The leaves are xschem sheets, edited in xschem, each device with the reason for its size beside it; only the rectifier's regular array is typed out, by xschem/gen_rectifier.py with net labels (`make schematics`). `make netlist` writes their SPICE with xschem.
+`make model CORNER=tt` runs the model bench at one corner. `make datasheet` runs the model, limiter_dc, ldo_loop and cold_start at the corners the datasheet plots and writes its curves (doc/*.png) with kitharv/plots.py. The leaves are xschem sheets, edited in xschem, each device with the reason for its size beside it; only the rectifier's regular array is typed out, by xschem/gen_rectifier.py with net labels (`make schematics`). The LDO's sheet places four sub-sheets, each with its symbol: the regulation core (ldo_core), the slope feed-forward (ldo_feedforward), the start with its done latch (ldo_start) and READY's window (ldo_ready). `make netlist` writes their SPICE with xschem, the LDO's sub-sheets into the LDO's own netlist.
 
 The project needs `signoff`, the sign-off command installed on these machines, with ngspice, xschem, Magic, netgen, KLayout's Python module and the sky130A kit under PDK_ROOT. The last line that `signoff run` prints is its verdict; only SIGNOFF PASS is signed off. Rows not met yet and parts not built yet are listed, with their reasons, in signoff/pending.
 
