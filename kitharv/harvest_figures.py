@@ -18,6 +18,10 @@ from kitharv import measure
 # the specification's VOUT window at -10 dBm and 5 uA
 VOUT_LOW_V = 1.14
 VOUT_HIGH_V = 1.26
+
+# READY drives the load's 1.2 V domain from VOUT, so it reads high above that
+# domain's mid-point whatever the store's voltage
+READY_HIGH_V = 0.6
 AVERAGE_CYCLES = 100
 
 
@@ -88,17 +92,21 @@ def enable_edges(time, enable, vstore, floor_v=0.5):
 
 # ---- brownout --------------------------------------------------------------
 
-def ready_ok(vout, ready, vstore):
-    """1 when READY is low (below half VSTORE) at every sample where VOUT is out of its window.
+def ready_high(ready):
+    return ready > READY_HIGH_V
+
+
+def ready_ok(vout, ready):
+    """1 when READY is low (at most READY_HIGH_V) at every sample where VOUT is out of its window.
 
     READY must also be high somewhere while VOUT is in its window, so that a
     READY stuck low cannot pass.
     """
     out = ~in_window(vout)
-    ready_high = ready > 0.5 * vstore
-    if not np.any(ready_high & ~out):
+    high = ready_high(ready)
+    if not np.any(high & ~out):
         return 0.0
-    return 0.0 if np.any(out & ready_high) else 1.0
+    return 0.0 if np.any(out & high) else 1.0
 
 
 # ---- READY window ------------------------------------------------------------
@@ -120,21 +128,21 @@ def excursions(time, vout):
     return spans
 
 
-def ready_window(time, vout, ready, vstore, start_s=0.0):
+def ready_window(time, vout, ready, start_s=0.0):
     """READY against VOUT driven out of its window both ways, from start_s on.
 
-    ready_late_us is the longest time that READY (high above half VSTORE) stays
+    ready_late_us is the longest time that READY (high above READY_HIGH_V) stays
     high after VOUT has left its window, over every excursion; an excursion in
     which READY never falls counts whole. ready_before is 1 when READY is high
     on the last sample before the first excursion, so that a READY stuck low
     cannot pass. Both a low and a high excursion must be in the run.
     """
     after = time >= start_s
-    time, vout, ready, vstore = time[after], vout[after], ready[after], vstore[after]
+    time, vout, ready = time[after], vout[after], ready[after]
     spans = excursions(time, vout)
     if not {side for _, _, side in spans} >= {-1, 1}:
         raise measure.MeasureError("ready_window: VOUT did not leave its window both ways")
-    high = ready > 0.5 * vstore
+    high = ready_high(ready)
     late = 0.0
     for start, end, _ in spans:
         inside = (time >= start) & (time <= end)
@@ -153,7 +161,7 @@ def ready_window_run(run_dir):
     path = Path(run_dir) / "ready_window.txt"
     wave = measure.read_wrdata(path)
     return ready_window(wave["time"], need(wave, "v(vout)", path), need(wave, "v(ready)", path),
-                        need(wave, "v(vstore)", path), READY_WINDOW_START_S)
+                        READY_WINDOW_START_S)
 
 
 # ---- regulation ------------------------------------------------------------
@@ -173,13 +181,26 @@ def regulation_run(run_dir):
 END_SPAN_S = 10e-6
 
 
-def startup_end(time, vout, vstore, enable, span_s=END_SPAN_S):
+def ready_rise(time, ready, t_release):
+    """Time from release until READY goes high for good, in s; NaN if it is low at the end."""
+    high = ready_high(ready) & (time >= t_release)
+    if not high[-1]:
+        return math.nan
+    low_times = time[~high]
+    first_high = time[np.searchsorted(time, low_times[-1], side="right")] if low_times.size else time[0]
+    return float(first_high - t_release)
+
+
+def startup_end(time, vout, vstore, enable, ready, span_s=END_SPAN_S):
     """Start figures with VOUT judged where the run ends, not where it enters its window.
 
     The lowest VOUT is taken over the last span_s of the run and the highest
     over everything after release, so an overshoot during the start still
     counts. The LDO's start time runs from release to the moment after which
     VOUT stays in its window to the end; that must leave at least span_s.
+    READY's rise runs from release to the moment after which READY stays high
+    to the end; ready_end and vout_end_v are READY's state and VOUT on the
+    last sample.
     """
     releases, falls = enable_edges(time, enable, vstore)
     if not releases.size or time[-1] - time[0] < span_s:
@@ -201,6 +222,9 @@ def startup_end(time, vout, vstore, enable, span_s=END_SPAN_S):
         ("t_ldo_us", 1e6 * (t_entry - t_release)),
         ("v_sag_v", v_at_release - float(vstore[after].min()) if after.any() else math.nan),
         ("en_drops", float(falls.size) if releases.size else math.nan),
+        ("t_ready_us", 1e6 * ready_rise(time, ready, t_release) if not math.isnan(t_release) else math.nan),
+        ("ready_end", 1.0 if ready_high(ready[-1:])[0] else 0.0),
+        ("vout_end_v", float(vout[-1])),
     ]
 
 
@@ -208,14 +232,14 @@ def startup_run(run_dir, name="startup.txt"):
     path = Path(run_dir) / name
     wave = measure.read_wrdata(path)
     enable = wave["v(xh.en)"] if "v(xh.en)" in wave else need(wave, "v(en)", path)
-    return startup_end(wave["time"], need(wave, "v(vout)", path), need(wave, "v(vstore)", path), enable)
+    return startup_end(wave["time"], need(wave, "v(vout)", path), need(wave, "v(vstore)", path), enable,
+                       need(wave, "v(ready)", path))
 
 
 def brownout_run(run_dir):
     path = Path(run_dir) / "brownout.txt"
     wave = measure.read_wrdata(path)
-    return [("ready_ok", ready_ok(need(wave, "v(vout)", path), need(wave, "v(ready)", path),
-                                  need(wave, "v(vstore)", path)))]
+    return [("ready_ok", ready_ok(need(wave, "v(vout)", path), need(wave, "v(ready)", path)))]
 
 
 # ---- clamp -----------------------------------------------------------------

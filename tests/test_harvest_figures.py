@@ -52,7 +52,8 @@ def test_startup_release_and_sag():
     enable = np.where(time >= 10e-6, 1.4, 0.0)
     vstore = np.where(time < 10e-6, 1.38, 1.38 - 0.05 * (1 - np.exp(-(time - 10e-6) / 5e-6)))
     vout = np.where(time < 30e-6, 0.3, 1.2)
-    figures = dict(hf.startup_end(time, vout, vstore, enable))
+    ready = np.where(time >= 35e-6, 1.2, 0.0)
+    figures = dict(hf.startup_end(time, vout, vstore, enable, ready))
     assert figures["t_release_us"] == pytest.approx(10.0, abs=0.02)
     assert figures["t_ldo_us"] == pytest.approx(20.0, abs=0.02)
     assert figures["v_sag_v"] == pytest.approx(0.05, abs=1e-3)
@@ -61,14 +62,19 @@ def test_startup_release_and_sag():
 
 def test_ready_ok_fails_on_ready_high_with_vout_low():
     vout = np.array([1.2, 1.2, 1.0, 1.0])
-    vstore = np.full(4, 1.3)
-    assert hf.ready_ok(vout, np.array([1.3, 1.3, 0.0, 0.0]), vstore) == 1.0
-    assert hf.ready_ok(vout, np.array([1.3, 1.3, 1.3, 0.0]), vstore) == 0.0
+    assert hf.ready_ok(vout, np.array([1.2, 1.2, 0.0, 0.0])) == 1.0
+    assert hf.ready_ok(vout, np.array([1.2, 1.2, 1.0, 0.0])) == 0.0
 
 
 def test_ready_ok_fails_on_ready_stuck_low():
     vout = np.array([1.2, 1.2, 1.0, 1.0])
-    assert hf.ready_ok(vout, np.zeros(4), np.full(4, 1.3)) == 0.0
+    assert hf.ready_ok(vout, np.zeros(4)) == 0.0
+
+
+def test_ready_reads_high_at_the_load_domain_level_not_the_store():
+    vout = np.array([1.2, 1.2, 1.0, 1.0])
+    assert hf.ready_ok(vout, np.array([1.2, 1.2, 0.7, 0.0])) == 0.0
+    assert hf.ready_ok(vout, np.array([1.2, 1.2, 0.5, 0.0])) == 1.0
 
 
 def test_largest_diode_voltage_in_either_order():
@@ -93,7 +99,7 @@ def test_startup_end_judges_the_last_span():
     vstore = np.full_like(time, 1.39)
     vout = np.where(time < 25e-6, 0.3, 1.20)
     vout[time >= 45e-6] = 1.15
-    figures = hf.startup_end(time, vout, vstore, enable)
+    figures = hf.startup_end(time, vout, vstore, enable, np.zeros_like(time))
     low, high = [value for name, value in figures if name == "vout_v"]
     assert low == pytest.approx(1.15)
     assert high == pytest.approx(1.20)
@@ -106,7 +112,8 @@ def test_startup_end_counts_an_overshoot_before_the_span():
     vstore = np.full_like(time, 1.39)
     vout = np.where(time < 25e-6, 0.3, 1.20)
     vout[(time > 26e-6) & (time < 27e-6)] = 1.31
-    low, high = [value for name, value in hf.startup_end(time, vout, vstore, enable) if name == "vout_v"]
+    low, high = [value for name, value in hf.startup_end(time, vout, vstore, enable, np.zeros_like(time))
+                 if name == "vout_v"]
     assert low == pytest.approx(1.20)
     assert high == pytest.approx(1.31)
 
@@ -116,9 +123,39 @@ def test_startup_end_is_nan_when_the_window_is_entered_too_late():
     enable = np.where(time >= 2e-6, 1.4, 0.0)
     vstore = np.full_like(time, 1.39)
     vout = np.where(time < 45e-6, 0.3, 1.20)
-    figures = dict(hf.startup_end(time, vout, vstore, enable))
+    figures = dict(hf.startup_end(time, vout, vstore, enable, np.zeros_like(time)))
     assert math.isnan(figures["vout_v"])
     assert math.isnan(figures["t_ldo_us"])
+
+
+def start_with_ready(ready_at_us):
+    """A start released at 2 us whose READY is high over each (rise, fall) span of ready_at_us."""
+    time = np.linspace(0, 50e-6, 5001)
+    enable = np.where(time >= 2e-6, 1.4, 0.0)
+    vstore = np.full_like(time, 1.39)
+    vout = np.where(time < 25e-6, 0.3, 1.20)
+    ready = np.zeros_like(time)
+    for rise, fall in ready_at_us:
+        ready[(time >= rise * 1e-6) & (time < fall * 1e-6)] = 1.2
+    return dict(hf.startup_end(time, vout, vstore, enable, ready))
+
+
+def test_ready_rise_is_the_last_rise_from_release():
+    figures = start_with_ready([(10, 12), (30, 60)])
+    assert figures["t_ready_us"] == pytest.approx(28.0, abs=0.02)
+    assert figures["ready_end"] == 1.0
+    assert figures["vout_end_v"] == pytest.approx(1.20)
+
+
+def test_ready_low_at_the_end_has_no_rise():
+    figures = start_with_ready([(30, 49)])
+    assert math.isnan(figures["t_ready_us"])
+    assert figures["ready_end"] == 0.0
+
+
+def test_ready_end_sees_the_last_sample_only():
+    assert start_with_ready([(49.99, 60)])["ready_end"] == 1.0
+    assert start_with_ready([(0, 49.99)])["ready_end"] == 0.0
 
 
 # ---- READY window ------------------------------------------------------------
@@ -126,21 +163,21 @@ def test_startup_end_is_nan_when_the_window_is_entered_too_late():
 WINDOW_T = np.linspace(0, 100e-6, 10001)
 
 
-def ready_case(low_at_us=(20, 40), high_at_us=(60, 80), ready_delay_us=(2.0, 3.0), vstore=1.6):
+def ready_case(low_at_us=(20, 40), high_at_us=(60, 80), ready_delay_us=(2.0, 3.0), level=1.2):
     """VOUT low over low_at_us and high over high_at_us; READY falls ready_delay_us
     after each excursion starts and rises again when it ends."""
     t_us = WINDOW_T * 1e6
     vout = np.full_like(WINDOW_T, 1.2)
-    ready = np.full_like(WINDOW_T, vstore)
-    for (start, end), level, delay in zip((low_at_us, high_at_us), (1.10, 1.30), ready_delay_us):
+    ready = np.full_like(WINDOW_T, level)
+    for (start, end), vout_level, delay in zip((low_at_us, high_at_us), (1.10, 1.30), ready_delay_us):
         inside = (t_us >= start) & (t_us < end)
-        vout[inside] = level
+        vout[inside] = vout_level
         ready[(t_us >= start + delay) & (t_us < end)] = 0.0
-    return vout, ready, np.full_like(WINDOW_T, vstore)
+    return vout, ready
 
 
-def figures(vout, ready, vstore):
-    return dict(hf.ready_window(WINDOW_T, vout, ready, vstore))
+def figures(vout, ready):
+    return dict(hf.ready_window(WINDOW_T, vout, ready))
 
 
 def test_ready_late_is_the_longer_delay_in_either_order():
@@ -149,28 +186,34 @@ def test_ready_late_is_the_longer_delay_in_either_order():
 
 
 def test_ready_that_never_falls_counts_the_whole_excursion():
-    vout, ready, vstore = ready_case()
-    ready[:] = 1.6
-    assert figures(vout, ready, vstore)["ready_late_us"] == pytest.approx(20.0, abs=0.02)
+    vout, ready = ready_case()
+    ready[:] = 1.2
+    assert figures(vout, ready)["ready_late_us"] == pytest.approx(20.0, abs=0.02)
 
 
 def test_ready_low_before_the_excursion_is_zero_late():
-    vout, ready, vstore = ready_case(ready_delay_us=(0.0, 0.0))
-    assert figures(vout, ready, vstore)["ready_late_us"] == pytest.approx(0.0, abs=1e-9)
-    assert figures(vout, ready, vstore)["ready_before"] == 1.0
+    vout, ready = ready_case(ready_delay_us=(0.0, 0.0))
+    assert figures(vout, ready)["ready_late_us"] == pytest.approx(0.0, abs=1e-9)
+    assert figures(vout, ready)["ready_before"] == 1.0
 
 
 def test_ready_stuck_low_fails_ready_before():
-    vout, ready, vstore = ready_case()
+    vout, ready = ready_case()
     ready[:] = 0.0
-    assert figures(vout, ready, vstore)["ready_before"] == 0.0
+    assert figures(vout, ready)["ready_before"] == 0.0
+
+
+def test_ready_at_the_store_level_reads_high_too():
+    vout, ready = ready_case(level=1.9)
+    assert figures(vout, ready)["ready_late_us"] == pytest.approx(3.0, abs=0.02)
+    assert figures(vout, ready)["ready_before"] == 1.0
 
 
 def test_ready_window_needs_both_excursions():
-    vout, ready, vstore = ready_case()
+    vout, ready = ready_case()
     vout[vout > 1.26] = 1.2
     with pytest.raises(hf.measure.MeasureError):
-        hf.ready_window(WINDOW_T, vout, ready, vstore)
+        hf.ready_window(WINDOW_T, vout, ready)
 
 
 def test_ready_window_run_refuses_a_missing_file(tmp_path):
@@ -179,9 +222,9 @@ def test_ready_window_run_refuses_a_missing_file(tmp_path):
 
 
 def test_ready_window_judges_only_after_its_start():
-    vout, ready, vstore = ready_case()
+    vout, ready = ready_case()
     early = WINDOW_T < 10e-6
-    vout[early], ready[early] = 0.5, 1.6
-    assert figures(vout, ready, vstore)["ready_late_us"] == pytest.approx(10.0, abs=0.02)
-    late = dict(hf.ready_window(WINDOW_T, vout, ready, vstore, start_s=12e-6))
+    vout[early], ready[early] = 0.5, 1.2
+    assert figures(vout, ready)["ready_late_us"] == pytest.approx(10.0, abs=0.02)
+    late = dict(hf.ready_window(WINDOW_T, vout, ready, start_s=12e-6))
     assert late["ready_late_us"] == pytest.approx(3.0, abs=0.02)
