@@ -127,5 +127,7 @@ N 2200 250 2160 250 {lab=GND}
 C {devices/lab_pin.sym} 2160 250 0 0 {name=l46 lab=GND}
 N 2400 150 2440 150 {lab=READY}
 C {devices/lab_pin.sym} 2440 150 0 1 {name=l47 lab=READY}
+N 2400 170 2440 170 {lab=VOUT}
+C {devices/lab_pin.sym} 2440 170 0 1 {name=l48 lab=VOUT}
 T {READY: window comparators on FB and the gate
 READY = DONE and OKL and OKH} 2160 330 0 0 0.2 0.2 {}

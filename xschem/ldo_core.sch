@@ -156,6 +156,13 @@ C {sky130_fd_pr/pfet_01v8.sym} 7050 100 0 0 {name=M4U L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7050 220 0 0 {name=MSU L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7100 220 0 1 {name=l1003 lab=GND}
+C {devices/lab_wire.sym} 7070 160 0 0 {name=l1005 lab=SU}
+C {devices/lab_pin.sym} 7010 220 0 0 {name=l1004 lab=RB}
 C {sky130_fd_pr/pfet_01v8.sym} 9170 100 0 0 {name=MP L=0.35 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -261,13 +268,18 @@ detector X} 5370 492 0 0 0.2 0.2 {}
 T {W=2 L=4  half unit: two in series} 5890 72 0 0 0.2 0.2 {}
 T {W=2 L=4} 5890 212 0 0 0.2 0.2 {}
 T {W=2 L=4  XS source: 3 units
-against 1, XS falls at FB =
-VREF-36 mV} 6400 72 0 0 0.2 0.2 {}
+against 1 after the start, XS
+falls at FB = VREF-36 mV; 2
+units while it runs (MSU open),
+VREF-23 mV, so the start sink
+carries VOUT into READY's window} 6400 72 0 0 0.2 0.2 {}
 T {W=1 L=0.5  the same for XS} 6400 352 0 0 0.2 0.2 {}
 T {W=3 L=2  VREF side, 1 unit to
 start detector XS} 6400 492 0 0 0.2 0.2 {}
 T {W=2 L=4} 6880 72 0 0 0.2 0.2 {}
-T {W=2 L=4} 7190 72 0 0 0.2 0.2 {}
+T {W=2 L=4  third XS unit} 7190 72 0 0 0.2 0.2 {}
+T {W=0.42 L=0.15  switch: open
+while RB is low (the start)} 7190 192 0 0 0.2 0.2 {}
 T {W=2 L=4  2 units against M2A, M2B;
 gate up to VSTORE-0.1 V} 7500 72 0 0 0.2 0.2 {}
 T {W=3 L=2  VREF side, 2 units to the
@@ -503,7 +515,10 @@ N 5200 450 5250 450 {lab=XD}
 N 5190 380 5210 380 {lab=EN}
 N 6280 130 6280 350 {lab=XS}
 N 6760 130 6760 310 {lab=XS}
-N 7070 130 7070 310 {lab=XS}
+N 7070 130 7070 190 {lab=SU}
+N 7070 250 7070 310 {lab=XS}
+N 7070 220 7100 220 {lab=GND}
+N 7010 220 7030 220 {lab=RB}
 N 6280 310 6760 310 {lab=XS}
 N 6760 310 7070 310 {lab=XS}
 N 7070 310 7120 310 {lab=XS}

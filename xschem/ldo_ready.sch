@@ -14,6 +14,7 @@ C {devices/ipin.sym} -400 160 0 0 {name=p_VREF lab=VREF}
 C {devices/ipin.sym} -400 200 0 0 {name=p_FB lab=FB}
 C {devices/ipin.sym} -400 240 0 0 {name=p_NB lab=NB}
 C {devices/ipin.sym} -400 280 0 0 {name=p_DONE lab=DONE}
+C {devices/ipin.sym} -400 320 0 0 {name=p_VOUT lab=VOUT}
 C {devices/opin.sym} 3420 380 0 0 {name=p_READY lab=READY}
 C {sky130_fd_pr/nfet_01v8.sym} 100 660 0 0 {name=MLT L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -152,8 +153,9 @@ T {W=0.42 L=0.5} 2760 72 0 0 0.2 0.2 {}
 T {W=0.84 L=0.5} 2760 492 0 0 0.2 0.2 {}
 T {W=0.42 L=0.5} 3110 72 0 0 0.2 0.2 {}
 T {W=0.84 L=0.5} 3110 632 0 0 0.2 0.2 {}
-T {W=1 L=0.5  READY driver, rail to
-rail} 3460 72 0 0 0.2 0.2 {}
+T {W=1 L=0.5  READY driver from VOUT:
+READY swings in the 1.2 V domain
+that it tells, not up to VSTORE} 3460 72 0 0 0.2 0.2 {}
 T {W=0.5 L=0.5  READY driver} 3460 632 0 0 0.2 0.2 {}
 N 120 100 140 100 {lab=VSTORE}
 N 120 70 120 0 {lab=VSTORE}
@@ -182,7 +184,8 @@ N 2990 70 2990 0 {lab=VSTORE}
 N 2990 660 3010 660 {lab=GND}
 N 2990 690 2990 780 {lab=GND}
 N 3340 100 3360 100 {lab=VSTORE}
-N 3340 70 3340 0 {lab=VSTORE}
+N 3340 70 3340 40 {lab=VOUT}
+C {devices/lab_pin.sym} 3340 40 3 0 {name=l1010 lab=VOUT}
 N 3340 660 3360 660 {lab=GND}
 N 3340 690 3340 780 {lab=GND}
 N 140 100 140 0 {lab=VSTORE}

@@ -28,6 +28,9 @@ T {DONE} -75 25 0 0 0.15 0.15 {}
 L 4 80 -50 100 -50 {}
 B 5 97.5 -52.5 102.5 -47.5 {name=READY dir=out}
 T {READY} 75 -55 0 1 0.15 0.15 {}
+L 4 80 -30 100 -30 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=VOUT dir=in}
+T {VOUT} 75 -35 0 1 0.15 0.15 {}
 L 4 -100 50 -80 50 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=GND dir=inout}
 T {GND} -75 45 0 0 0.15 0.15 {}
