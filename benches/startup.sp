@@ -4,7 +4,9 @@
 * ---------------------------------------------------------------------------
 * Starts just below the POR's release with the latch set to reset (EN low)
 * and the stage nodes near their steady state, so that the 915 MHz run stays
-* short. Gear at T/20 here (README, time step table): trap at T/20 gave the
+* short. ENB is held high too: between the POR's fall and release points both
+* of its states solve the operating point, and with EN alone held it once came
+* up released. Gear at T/20 here (README, time step table): trap at T/20 gave the
 * same VOUT but took 2340 s against 1258 s, and gear at T/30 took 1754 s.
 * Gear's damping at T/20 reads the rectifier current about 17% low, which
 * only makes the start harder: VOUT and the LDO's start time are the LDO's.
@@ -29,6 +31,7 @@ vrefsrc vrefin 0 {vref}
 rref vrefin vref 10k
 
 .ic v(vstore)={vbegin} v(xstore.top)={vbegin} v(xstore.mid)={vbegin} v(vout)=0 v(xh.en)=0
++   v(xh.xcore.enb)={vbegin}
 +   v(xh.n1)={0.1*vbegin} v(xh.n2)={0.2*vbegin} v(xh.n3)={0.3*vbegin} v(xh.n4)={0.4*vbegin}
 +   v(xh.n5)={0.5*vbegin} v(xh.n6)={0.6*vbegin} v(xh.n7)={0.7*vbegin} v(xh.n8)={0.8*vbegin}
 +   v(xh.n9)={0.9*vbegin}

@@ -173,7 +173,11 @@ What is left would cut the circuit, not the bench: the LDO's start (25 us) is mo
 
 **CI's CPU over its budget (run CI-10: 6364 s, against 90 minutes).** The attempts above cut the drawn blocks' share; what is left is the new rows (ready_window with 16 samples, ldo_rise, ldo_load_step, hot_start and the limiter's 32 samples, about 800 s together) and the LDO's 34 new devices, which cost about 20% on every bench that holds the core (surplus 69..89 s a run against 51..62 s in run CI-8, regulation 242..268 s against 199..224 s). On the pending list as ci_cpu; on two cores the run takes about an hour.
 
-**The start's last 50 mV came slower (harvest_typical 1.1488..1.1541 V at tt in run CI-10, against 1.191..1.199 V in run CI-8).** The startup bench's VOUT reached 1.149 V 27 us after release and climbed about 1 mV/us to 1.154 V at the end of the run; cold_start, which runs 300 us, settles at 1.19..1.23 V. Cause, read from the waveform: the start sink MN9A stops when XS trips at FB = VREF - 36 mV (VOUT 1.128 V), and from there the OTA alone moves the gate into Cc and CV together, about half the rate it had into Cc alone, while the store is still rising. The row holds with 9 mV to spare; not mended in the time (a start detector nearer VREF, or a boost that stays on to X's threshold, are the candidates).
+**The start's last 50 mV came slower (harvest_typical 1.1488..1.1541 V at tt in run CI-10, against 1.191..1.199 V in run CI-8).** The startup bench's VOUT reached 1.149 V 27 us after release and climbed about 1 mV/us to 1.154 V at the end of the run; cold_start, which runs 300 us, settles at 1.19..1.23 V. Cause, read from the waveform: the start sink MN9A stops when XS trips at FB = VREF - 36 mV (VOUT 1.128 V), and from there the OTA alone moves the gate into Cc and CV together, about half the rate it had into Cc alone, while the store is still rising. The row held with 9 mV to spare, but READY (lower threshold 1.155..1.167 V) never rose in that bench, and in cold_start it rose only 37..48 us after release, when detector X finally set the start latch and MN9B's pull-down carried VOUT the rest of the way (design review R28).
+
+**Fix of the start's hand-over, taken: XS nearer VREF while the start runs.** XS's third source unit (M4U) now reaches XS through MSU, an nfet switched by RB, which is low only while the start runs (DONE low and the pass gate pulled down). During the start XS compares two units against one and trips at about FB = VREF - 23 mV, so the start sink carries VOUT to about 1.18 V, past X's threshold, and the latch sets within about 1 us; from DONE on XS compares three units against one, as before, so the undershoot detectors are unchanged. Tried first on a scratch copy of the netlist (cold_start at tt, ss_cold and ff_hot, outside CI): RB held high through the start, so that MN9B pulled the gate too, overshot to 1.301..1.326 V; XS at one unit against one for good overshot to 1.238..1.241 V; two units for good gave the same start as the fix but would move the undershoot detector after DONE. `signoff sim` of cold_start on commit dbcd8dc (schematic LDO, extracted bias and POR, outside CI): READY high 27.5 us after release at tt, 33.6 us at ss_cold, 20.4 us at ff_hot (24.5..29.5 us at 0 and 70 C), against 48.0, 41.0 and 36.8 us before; VOUT ends at 1.1931..1.1999 V and never passes 1.2020 V after release. The startup bench at tt (the same commit with the startup bench's ENB held, below): VOUT 1.1764..1.1836 V over the last 10 us (harvest_typical, was 1.1488..1.1541 V), LDO start 26.1 us, READY high 28.3 us after release and at the end.
+
+**The startup bench's POR once came up released.** On the sub-sheet netlist the startup bench released EN 5 ns into the run instead of 2.7 us in: with only EN held by `.ic`, both states of the POR solve the operating point between its fall (1.27 V) and release (1.39 V) points, and the solver took the released one with ENB low. Fix: the bench holds ENB high as well, which puts the POR's divider in its reset setting; the release then comes at 2.70 us as in run CI-10.
 
 **ldo_loop still lands on a false state at one combination outside its rows.** At ss_cold, 70 C, 1.9 V and 20 uA (a combination that signoff sim runs when the crossing row's settings meet the other corners, as `make datasheet` does; no row names it) the operating point had VOUT at -219 V and READY low, so the bench gave no margin. The rows' own corners and crossings gave their margins in run CI-10. Listed, not mended: the bench's nodesets and shunt do not reach that point; `make datasheet` stops there and its plotting steps were run by hand.
 
