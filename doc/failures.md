@@ -175,7 +175,7 @@ What is left would cut the circuit, not the bench: the LDO's start (25 us) is mo
 
 **The start's last 50 mV came slower (harvest_typical 1.1488..1.1541 V at tt in run CI-10, against 1.191..1.199 V in run CI-8).** The startup bench's VOUT reached 1.149 V 27 us after release and climbed about 1 mV/us to 1.154 V at the end of the run; cold_start, which runs 300 us, settles at 1.19..1.23 V. Cause, read from the waveform: the start sink MN9A stops when XS trips at FB = VREF - 36 mV (VOUT 1.128 V), and from there the OTA alone moves the gate into Cc and CV together, about half the rate it had into Cc alone, while the store is still rising. The row held with 9 mV to spare, but READY (lower threshold 1.155..1.167 V) never rose in that bench, and in cold_start it rose only 37..48 us after release, when detector X finally set the start latch and MN9B's pull-down carried VOUT the rest of the way (design review R28).
 
-**Fix of the start's hand-over, taken: XS nearer VREF while the start runs.** XS's third source unit (M4U) now reaches XS through MSU, an nfet switched by RB, which is low only while the start runs (DONE low and the pass gate pulled down). During the start XS compares two units against one and trips at about FB = VREF - 23 mV, so the start sink carries VOUT to about 1.18 V, past X's threshold, and the latch sets within about 1 us; from DONE on XS compares three units against one, as before, so the undershoot detectors are unchanged. Tried first on a scratch copy of the netlist (cold_start at tt, ss_cold and ff_hot, outside CI): RB held high through the start, so that MN9B pulled the gate too, overshot to 1.301..1.326 V; XS at one unit against one for good overshot to 1.238..1.241 V; two units for good gave the same start as the fix but would move the undershoot detector after DONE. `signoff sim` of cold_start on commit dbcd8dc (schematic LDO, extracted bias and POR, outside CI): READY high 27.5 us after release at tt, 33.6 us at ss_cold, 20.4 us at ff_hot (24.5..29.5 us at 0 and 70 C), against 48.0, 41.0 and 36.8 us before; VOUT ends at 1.1931..1.1999 V and never passes 1.2020 V after release. The startup bench at tt (the same commit with the startup bench's ENB held, below): VOUT 1.1764..1.1836 V over the last 10 us (harvest_typical, was 1.1488..1.1541 V), LDO start 26.1 us, READY high 28.3 us after release and at the end.
+**Fix of the start's hand-over, taken: XS nearer VREF while the start runs.** XS's third source unit (M4U) now reaches XS through MSU, an nfet switched by RB, which is low only while the start runs (DONE low and the pass gate pulled down). During the start XS compares two units against one and trips at about FB = VREF - 23 mV, so the start sink carries VOUT to about 1.18 V, past X's threshold, and the latch sets within about 1 us; from DONE on XS compares three units against one, as before, so the undershoot detectors are unchanged. Tried first on a scratch copy of the netlist (cold_start at tt, ss_cold and ff_hot, outside CI): RB held high through the start, so that MN9B pulled the gate too, overshot to 1.301..1.326 V; XS at one unit against one for good overshot to 1.238..1.241 V; two units for good gave the same start as the fix but would move the undershoot detector after DONE. `signoff sim` of cold_start on commit dbcd8dc (schematic LDO, extracted bias and POR, outside CI): READY high 27.5 us after release at tt, 33.6 us at ss_cold, 20.4 us at ff_hot (24.5..29.5 us at 0 and 70 C), against 48.0, 41.0 and 36.8 us before; VOUT ends at 1.1931..1.1999 V and never passes 1.2020 V after release. `signoff sim` of the startup bench at tt on commit 0aa37ed (its ENB held, below; extracted rectifier, bias and POR, schematic limiter and LDO): VOUT 1.1764..1.1836 V over the last 10 us (harvest_typical, was 1.1488..1.1541 V), LDO start 26.1 us, READY high 28.3 us after release and at the end.
 
 **The startup bench's POR once came up released.** On the sub-sheet netlist the startup bench released EN 5 ns into the run instead of 2.7 us in: with only EN held by `.ic`, both states of the POR solve the operating point between its fall (1.27 V) and release (1.39 V) points, and the solver took the released one with ENB low. Fix: the bench holds ENB high as well, which puts the POR's divider in its reset setting; the release then comes at 2.70 us as in run CI-10.
 
