@@ -188,7 +188,11 @@ What is left would cut the circuit, not the bench: the LDO's start (25 us) is mo
 4. The pseudo-transient operating point in 50 ns steps instead of 10 ns, over the same 150 us with its 40 us ramp, in surplus, regulation, quiescent and brownout (taken). In the surplus deck at tt it took 8% of the run instead of 24%. surplus_mismatch at ss_cold over the 16 samples: 649 s of CPU against 871 s, worst 2.5273 against 2.5294 uA (sample 4 both times), single samples moving by up to 0.05 uA either way, as much as they drift within a run (attempt 3). The nominal runs: surplus 3.2972, 2.6839 and 2.4896 uA at tt, ss_cold and ff_hot (3.3000 and 2.6829 uA in 10 ns steps at tt and ss_cold), quiescent 2.95903 uA (2.95902), regulation the same to 0.07 mV at tt, ss_cold and ff_hot (1.1653..1.2414 V over both start voltages), and ready_brownout 1 at every corner.
 5. The extracted capacitors left out, in copies of the surplus deck at tt. Without the bias's, POR's and limiter's 129 the run took 40.2 s against 41.0 s, within the scatter of a shared machine, and the core's draw moved from 7.7726 to 7.7560 uA. Without the rectifier's too its current fell to nothing, as the well wrapper's negative capacitors (design review R15) were then left alone. Not taken: linear capacitors add no device to load, and they move the figures.
 
-**The start's last 50 mV came slower (harvest_typical 1.1488..1.1541 V at tt in run CI-10, against 1.191..1.199 V in run CI-8).** The startup bench's VOUT reached 1.149 V 27 us after release and climbed about 1 mV/us to 1.154 V at the end of the run; cold_start, which runs 300 us, settles at 1.19..1.23 V. Cause, read from the waveform: the start sink MN9A stops when XS trips at FB = VREF - 36 mV (VOUT 1.128 V), and from there the OTA alone moves the gate into Cc and CV together, about half the rate it had into Cc alone, while the store is still rising. The row holds with 9 mV to spare; not mended in the time (a start detector nearer VREF, or a boost that stays on to X's threshold, are the candidates).
+**The start's last 50 mV came slower (harvest_typical 1.1488..1.1541 V at tt in run CI-10, against 1.191..1.199 V in run CI-8).** The startup bench's VOUT reached 1.149 V 27 us after release and climbed about 1 mV/us to 1.154 V at the end of the run; cold_start, which runs 300 us, settles at 1.19..1.23 V. Cause, read from the waveform: the start sink MN9A stops when XS trips at FB = VREF - 36 mV (VOUT 1.128 V), and from there the OTA alone moves the gate into Cc and CV together, about half the rate it had into Cc alone, while the store is still rising. The row held with 9 mV to spare, but READY (lower threshold 1.155..1.167 V) never rose in that bench, and in cold_start it rose only 37..48 us after release, when detector X finally set the start latch and MN9B's pull-down carried VOUT the rest of the way (design review R28).
+
+**Fix of the start's hand-over, taken: XS nearer VREF while the start runs.** XS's third source unit (M4U) now reaches XS through MSU, an nfet switched by RB, which is low only while the start runs (DONE low and the pass gate pulled down). During the start XS compares two units against one and trips at about FB = VREF - 23 mV, so the start sink carries VOUT to about 1.18 V, past X's threshold, and the latch sets within about 1 us; from DONE on XS compares three units against one, as before, so the undershoot detectors are unchanged. Tried first on a scratch copy of the netlist (cold_start at tt, ss_cold and ff_hot, outside CI): RB held high through the start, so that MN9B pulled the gate too, overshot to 1.301..1.326 V; XS at one unit against one for good overshot to 1.238..1.241 V; two units for good gave the same start as the fix but would move the undershoot detector after DONE. `signoff sim` of cold_start on commit dbcd8dc (schematic LDO, extracted bias and POR, outside CI): READY high 27.5 us after release at tt, 33.6 us at ss_cold, 20.4 us at ff_hot (24.5..29.5 us at 0 and 70 C), against 48.0, 41.0 and 36.8 us before; VOUT ends at 1.1931..1.1999 V and never passes 1.2020 V after release. `signoff sim` of the startup bench at tt on commit 0aa37ed (its ENB held, below; extracted rectifier, bias and POR, schematic limiter and LDO): VOUT 1.1764..1.1836 V over the last 10 us (harvest_typical, was 1.1488..1.1541 V), LDO start 26.1 us, READY high 28.3 us after release and at the end.
+
+**The startup bench's POR once came up released.** On the sub-sheet netlist the startup bench released EN 5 ns into the run instead of 2.7 us in: with only EN held by `.ic`, both states of the POR solve the operating point between its fall (1.27 V) and release (1.39 V) points, and the solver took the released one with ENB low. Fix: the bench holds ENB high as well, which puts the POR's divider in its reset setting; the release then comes at 2.70 us as in run CI-10.
 
 **ldo_loop still landed on a false state at one combination outside its rows.** At ss_cold, 70 C, 1.9 V and 20 uA (a combination that signoff sim runs when the crossing row's settings meet the other corners, as `make datasheet` does; no row names it) the operating point had VOUT at -219 V and READY low, so the bench gave no margin and `make datasheet` stopped there (design review R33). The rows' own corners and crossings gave their margins in run CI-10. Cause: the direct iteration from the nodesets gave up, and dynamic gmin stepping then went to a false state. A transient of the same deck with the loop closed, EN stepped at 2 us and 10 ns steps settled at VOUT 1.1971 V with READY high after 300 us (build/dev/tr, outside CI). A pseudo-transient operating point was tried and not taken: with the loop break's 1 GH inductor and 1 F capacitor the loop is open during its transient, and with a series injection source instead it landed on VOUT 1.17..1.25 V at 50 ns steps (READY low after 400 us) and took 18..38 s a run at 10 ns, still 4 mV from the settled VOUT after 300 us. Fix: where the first operating point does not regulate, the bench solves it again with gmin stepping off, so that source stepping follows the direct iteration, and the AC analysis takes the same path; the bench prints source_stepping, and gives no margin unless the loop's gain at 1 Hz is above 40 dB as well. That point then gives VOUT 1.1970 V, READY high and 89.42 deg; no other point of the sweep takes the second try, and each of their margins and VOUT is the same as before to the printed digit (`signoff sim signoff/harvester.toml ldo_loop --corner tt,ss_cold,ff_hot --samples 0` before and after, on commit e68d31e and its working tree, schematic LDO, outside CI).
 
