@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ldo_core.sch   regulation core with OTA, pass device and undershoot pull-down} -400 -320 0 0 0.5 0.5 {}
-L 4 -400 -280 12200 -280 {}
+L 4 -400 -280 17300 -280 {}
 T {Ports} -440 100 0 0 0.3 0.3 {}
 T {Enable and bias} 340 -120 0 0 0.4 0.4 {}
 T {Mirror source, on with EN} 2620 -120 0 0 0.4 0.4 {}
@@ -26,6 +26,8 @@ C {devices/iopin.sym} -400 320 0 0 {name=p_D1 lab=D1}
 C {devices/opin.sym} -400 360 0 0 {name=p_X lab=X}
 C {devices/opin.sym} -400 400 0 0 {name=p_XS lab=XS}
 C {devices/ipin.sym} -400 440 0 0 {name=p_RB lab=RB}
+C {devices/ipin.sym} -400 480 0 0 {name=p_DONE lab=DONE}
+C {devices/ipin.sym} -400 520 0 0 {name=p_SENSE lab=SENSE}
 C {devices/ipin.sym} 7320 520 0 0 {name=p_VREF lab=VREF}
 C {devices/iopin.sym} 780 170 0 0 {name=p_IB lab=IB}
 C {devices/ipin.sym} 270 380 0 0 {name=p_EN lab=EN}
@@ -241,8 +243,10 @@ weak-inversion current is not
 linear in W} 3620 72 0 0 0.2 0.2 {}
 T {W=3 L=2  input unit, 4 a side, 12
 nA each, weak inversion} 3620 492 0 0 0.2 0.2 {}
-T {W=2 L=2  tail 100 nA, 1:1; Vds >=
-0.2 V at ss_cold} 3620 632 0 0 0.2 0.2 {}
+T {W=2 L=2  tail unit, 100 nA, 1:1 of
+NB; with MT2 200 nA, so the loop
+settles in about 15 us; Vds >= 0.2 V
+at ss_cold} 3620 632 0 0 0.2 0.2 {}
 T {W=2 L=4  mirror diode, 4 units} 4130 72 0 0 0.2 0.2 {}
 T {W=3 L=2  FB side} 4130 492 0 0 0.2 0.2 {}
 T {W=2 L=4} 4610 72 0 0 0.2 0.2 {}
@@ -282,17 +286,18 @@ T {W=40 L=0.35  pass; 20 uA at 150 mV
 drop-out, ss_cold; wide keeps the
 gate above Y} 9310 72 0 0 0.2 0.2 {}
 T {W=224 L=224  output 100 pF} 9830 672 0 0 0.2 0.2 {}
-T {W=10 L=1  about 2 uA on FB
-undershoot after READY, and in the
-first gate fall} 10290 492 0 0 0.2 0.2 {}
+T {W=10 L=1  10 times the mirror diode:
+2 uA in the first gate fall, one
+kick of CB after DONE} 10290 492 0 0 0.2 0.2 {}
 T {W=1 L=0.5  strong path off while
 the pass device ramps} 10290 632 0 0 0.2 0.2 {}
 T {W=0.5 L=0.5  pull-down source on
 with EN} 2820 72 0 0 0.2 0.2 {}
-T {W=4 L=4  strong path limit, about
-200 nA} 11110 212 0 0 0.2 0.2 {}
+T {W=4 L=4  first gate fall, about
+200 nA, through MDC} 11110 212 0 0 0.2 0.2 {}
 T {W=0.42 L=0.5  switch, on while X
-low; small load on X} 11110 352 0 0 0.2 0.2 {}
+low: dumps CB into the mirror
+diode; small load on X} 11110 352 0 0 0.2 0.2 {}
 T {W=1 L=1  pull-down mirror diode} 11110 632 0 0 0.2 0.2 {}
 T {L=135.5  200 kohm unit; 1.41 um
 for ratio match} 11920 212 0 0 0.2 0.2 {}
@@ -546,7 +551,9 @@ N 10990 170 11380 170 {lab=PA}
 N 10990 210 10990 170 {lab=PA}
 N 10930 240 10950 240 {lab=IB}
 N 10930 380 10950 380 {lab=X}
-N 10990 270 10990 350 {lab=PC}
+N 10990 270 10990 310 {lab=PC}
+N 10990 350 10990 330 {lab=K}
+C {devices/lab_pin.sym} 10990 330 0 1 {name=l2999 lab=K}
 N 10940 310 10990 310 {lab=PC}
 N 10990 410 10990 630 {lab=NPD}
 N 10930 660 10950 660 {lab=NPD}
@@ -566,5 +573,186 @@ N 11740 380 11760 380 {lab=GND}
 N 11740 520 11760 520 {lab=GND}
 N 11740 660 11760 660 {lab=GND}
 N 11740 240 11740 780 {lab=GND}
-N -100 0 12200 0 {lab=VSTORE}
-N -100 780 12200 780 {lab=GND}
+N -100 0 17300 0 {lab=VSTORE}
+N -100 780 17300 780 {lab=GND}
+T {Undershoot kick} 12560 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 12700 240 0 0 {name=MDC L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 12680 240 12660 240 {lab=DONE}
+C {devices/lab_pin.sym} 12660 240 0 0 {name=l3000 lab=DONE}
+N 12720 210 12720 190 {lab=PC}
+C {devices/lab_pin.sym} 12720 190 0 1 {name=l3001 lab=PC}
+N 12720 270 12720 290 {lab=K}
+C {devices/lab_pin.sym} 12720 290 0 1 {name=l3002 lab=K}
+N 12720 240 12740 240 {lab=VSTORE}
+N 12740 240 12740 0 {lab=VSTORE}
+T {W=0.42 L=0.5  MP5's 200 nA to the
+mirror until DONE: the first gate
+fall keeps its 2 uA} 12840 212 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 13200 240 0 0 {name=MPK L=16 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 13180 240 13160 240 {lab=IB}
+C {devices/lab_pin.sym} 13160 240 0 0 {name=l3003 lab=IB}
+N 13220 210 13220 190 {lab=PA}
+C {devices/lab_pin.sym} 13220 190 0 1 {name=l3004 lab=PA}
+N 13220 270 13220 290 {lab=K}
+C {devices/lab_pin.sym} 13220 290 0 1 {name=l3005 lab=K}
+N 13220 240 13240 240 {lab=VSTORE}
+N 13240 240 13240 0 {lab=VSTORE}
+T {W=1 L=16  refills CB with a few nA
+once DONE: about 10 us for the
+next kick, and only tens of nA
+of boost while X stays low} 13340 212 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 12950 560 0 0 {name=CB model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+N 12950 530 12950 510 {lab=K}
+C {devices/lab_pin.sym} 12950 510 0 1 {name=l3006 lab=K}
+N 12950 590 12950 780 {lab=GND}
+T {W=5 L=5  about 55 fF: one kick of
+CB (VSTORE - 0.5 V), 10 times
+that on the gate, about 0.4 pC:
+40 mV of VOUT through Cc and CV.
+A charge, not a current, so the
+kick ends as VOUT recovers} 12990 540 0 0 0.2 0.2 {}
+T {Current limit} 13860 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 14000 240 0 0 {name=MLS L=0.35 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 13980 240 13960 240 {lab=SENSE}
+C {devices/lab_pin.sym} 13960 240 0 0 {name=l3007 lab=SENSE}
+N 14020 210 14020 0 {lab=VSTORE}
+N 14020 270 14020 290 {lab=CSV}
+C {devices/lab_pin.sym} 14020 290 0 1 {name=l3008 lab=CSV}
+N 14020 240 14040 240 {lab=VSTORE}
+N 14040 240 14040 0 {lab=VSTORE}
+T {W=0.5 L=0.35  pass replica 1:80;
+its drain near VOUT through MLC,
+so that it sees the pass device's
+drop at 1.45 V and 20 uA too} 14140 212 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 14000 660 0 0 {name=MLR L=2 W=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 13980 660 13960 660 {lab=NB}
+C {devices/lab_pin.sym} 13960 660 0 0 {name=l3009 lab=NB}
+N 14020 630 14020 610 {lab=CS}
+C {devices/lab_pin.sym} 14020 610 0 1 {name=l3010 lab=CS}
+N 14020 690 14020 780 {lab=GND}
+N 14020 660 14040 660 {lab=GND}
+N 14040 660 14040 780 {lab=GND}
+T {W=16 L=2  8 units of NB, 0.8 uA:
+the limit is about 80 times this
+and the excess that holds the gate,
+45..75 uA: over the 20 uA load and
+under the rectifier's 100 uA at +3 dBm} 14140 632 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 14500 660 0 0 {name=MCD L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 14480 660 14460 660 {lab=CS}
+C {devices/lab_pin.sym} 14460 660 0 0 {name=l3011 lab=CS}
+N 14520 630 14520 610 {lab=CS}
+C {devices/lab_pin.sym} 14520 610 0 1 {name=l3012 lab=CS}
+N 14520 690 14520 780 {lab=GND}
+N 14520 660 14540 660 {lab=GND}
+N 14540 660 14540 780 {lab=GND}
+T {W=1 L=1  takes the replica's
+excess over MLR} 14640 632 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 15000 660 0 0 {name=MCM L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 14980 660 14960 660 {lab=CS}
+C {devices/lab_pin.sym} 14960 660 0 0 {name=l3013 lab=CS}
+N 15020 630 15020 610 {lab=CM}
+C {devices/lab_pin.sym} 15020 610 0 1 {name=l3014 lab=CM}
+N 15020 690 15020 780 {lab=GND}
+N 15020 660 15040 660 {lab=GND}
+N 15040 660 15040 780 {lab=GND}
+T {W=1 L=1  1:1 of the excess} 15140 632 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 15000 240 0 0 {name=MCPD L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 14980 240 14960 240 {lab=CM}
+C {devices/lab_pin.sym} 14960 240 0 0 {name=l3015 lab=CM}
+N 15020 210 15020 0 {lab=VSTORE}
+N 15020 270 15020 290 {lab=CM}
+C {devices/lab_pin.sym} 15020 290 0 1 {name=l3016 lab=CM}
+N 15020 240 15040 240 {lab=VSTORE}
+N 15040 240 15040 0 {lab=VSTORE}
+T {W=1 L=1  pull-up mirror diode} 15140 212 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 15500 240 0 0 {name=MCPU L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 15480 240 15460 240 {lab=CM}
+C {devices/lab_pin.sym} 15460 240 0 0 {name=l3017 lab=CM}
+N 15520 210 15520 0 {lab=VSTORE}
+N 15520 270 15520 290 {lab=GATE}
+C {devices/lab_pin.sym} 15520 290 0 1 {name=l3018 lab=GATE}
+N 15520 240 15540 240 {lab=VSTORE}
+N 15540 240 15540 0 {lab=VSTORE}
+T {W=4 L=1  1:4 onto the pass gate:
+holds the pass at the limit
+against the sinks on the gate;
+the gain sets the limit loop's
+crossover below its mirror poles} 15640 212 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3990 660 0 0 {name=MT2 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3970 660 3950 660 {lab=NB}
+C {devices/lab_pin.sym} 3950 660 0 0 {name=l6000 lab=NB}
+N 4010 630 4010 610 {lab=TS}
+C {devices/lab_pin.sym} 4010 610 0 1 {name=l6001 lab=TS}
+N 4010 690 4010 780 {lab=GND}
+N 4010 660 4030 660 {lab=GND}
+N 4030 660 4030 780 {lab=GND}
+T {W=2 L=2  second tail unit} 4130 632 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 16200 380 0 0 {name=MLC L=0.5 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 16180 380 16160 380 {lab=VB}
+C {devices/lab_pin.sym} 16160 380 0 0 {name=l7000 lab=VB}
+N 16220 350 16220 330 {lab=CSV}
+C {devices/lab_pin.sym} 16220 330 0 1 {name=l7001 lab=CSV}
+N 16220 410 16220 430 {lab=CS}
+C {devices/lab_pin.sym} 16220 430 0 1 {name=l7002 lab=CS}
+N 16220 380 16240 380 {lab=VSTORE}
+N 16240 380 16240 0 {lab=VSTORE}
+T {W=0.5 L=0.5  holds the replica's
+drain one Vsg above VB, near
+VOUT: a common gate} 16340 352 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 16700 240 0 0 {name=MLB L=0.5 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 16680 240 16660 240 {lab=VB}
+C {devices/lab_pin.sym} 16660 240 0 0 {name=l7003 lab=VB}
+N 16720 210 16720 190 {lab=VOUT}
+C {devices/lab_pin.sym} 16720 190 0 1 {name=l7004 lab=VOUT}
+N 16720 270 16720 290 {lab=VB}
+C {devices/lab_pin.sym} 16720 290 0 1 {name=l7005 lab=VB}
+N 16720 240 16740 240 {lab=VSTORE}
+N 16740 240 16740 0 {lab=VSTORE}
+T {W=0.5 L=0.5  VB one Vsg below
+VOUT, like MLC} 16840 212 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 16700 660 0 0 {name=MLBS L=8 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 16680 660 16660 660 {lab=NB}
+C {devices/lab_pin.sym} 16660 660 0 0 {name=l7006 lab=NB}
+N 16720 630 16720 610 {lab=VB}
+C {devices/lab_pin.sym} 16720 610 0 1 {name=l7007 lab=VB}
+N 16720 690 16720 780 {lab=GND}
+N 16720 660 16740 660 {lab=GND}
+N 16740 660 16740 780 {lab=GND}
+T {W=0.42 L=8  about 9 nA from VOUT
+through MLB} 16840 632 0 0 0.2 0.2 {}
