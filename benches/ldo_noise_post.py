@@ -14,7 +14,7 @@ def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     sheet_ohm = model.XHIGH_PO_SHEET_OHM[os.environ["SIGNOFF_RES"]]
-    devices = model.subckt_devices((run_dir / "cells.spice").read_text(), "ldo")
+    devices = model.subckt_devices((run_dir / "cells.spice").read_text(), "ldo_core")
 
     spectrum = measure.read_wrdata(run_dir / "noise.txt", scale="frequency")
     frequency = spectrum["frequency"]
