@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ldo_core.sch   regulation core with OTA, pass device and undershoot pull-down} -400 -320 0 0 0.5 0.5 {}
-L 4 -400 -280 17300 -280 {}
+L 4 -400 -280 16800 -280 {}
 T {Ports} -440 100 0 0 0.3 0.3 {}
 T {Enable and bias} 340 -120 0 0 0.4 0.4 {}
 T {Mirror source, on with EN} 2620 -120 0 0 0.4 0.4 {}
@@ -573,8 +573,8 @@ N 11740 380 11760 380 {lab=GND}
 N 11740 520 11760 520 {lab=GND}
 N 11740 660 11760 660 {lab=GND}
 N 11740 240 11740 780 {lab=GND}
-N -100 0 17300 0 {lab=VSTORE}
-N -100 780 17300 780 {lab=GND}
+N -100 0 16800 0 {lab=VSTORE}
+N -100 780 16800 780 {lab=GND}
 T {Undershoot kick} 12560 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 12700 240 0 0 {name=MDC L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -718,41 +718,15 @@ C {sky130_fd_pr/pfet_01v8.sym} 16200 380 0 0 {name=MLC L=0.5 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 16180 380 16160 380 {lab=VB}
-C {devices/lab_pin.sym} 16160 380 0 0 {name=l7000 lab=VB}
+N 16180 380 16160 380 {lab=FB}
+C {devices/lab_pin.sym} 16160 380 0 0 {name=l7000 lab=FB}
 N 16220 350 16220 330 {lab=CSV}
 C {devices/lab_pin.sym} 16220 330 0 1 {name=l7001 lab=CSV}
 N 16220 410 16220 430 {lab=CS}
 C {devices/lab_pin.sym} 16220 430 0 1 {name=l7002 lab=CS}
 N 16220 380 16240 380 {lab=VSTORE}
 N 16240 380 16240 0 {lab=VSTORE}
-T {W=0.5 L=0.5  holds the replica's
-drain one Vsg above VB, near
-VOUT: a common gate} 16340 352 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 16700 240 0 0 {name=MLB L=0.5 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 16680 240 16660 240 {lab=VB}
-C {devices/lab_pin.sym} 16660 240 0 0 {name=l7003 lab=VB}
-N 16720 210 16720 190 {lab=VOUT}
-C {devices/lab_pin.sym} 16720 190 0 1 {name=l7004 lab=VOUT}
-N 16720 270 16720 290 {lab=VB}
-C {devices/lab_pin.sym} 16720 290 0 1 {name=l7005 lab=VB}
-N 16720 240 16740 240 {lab=VSTORE}
-N 16740 240 16740 0 {lab=VSTORE}
-T {W=0.5 L=0.5  VB one Vsg below
-VOUT, like MLC} 16840 212 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 16700 660 0 0 {name=MLBS L=8 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 16680 660 16660 660 {lab=NB}
-C {devices/lab_pin.sym} 16660 660 0 0 {name=l7006 lab=NB}
-N 16720 630 16720 610 {lab=VB}
-C {devices/lab_pin.sym} 16720 610 0 1 {name=l7007 lab=VB}
-N 16720 690 16720 780 {lab=GND}
-N 16720 660 16740 660 {lab=GND}
-N 16740 660 16740 780 {lab=GND}
-T {W=0.42 L=8  about 9 nA from VOUT
-through MLB} 16840 632 0 0 0.2 0.2 {}
+T {W=0.5 L=0.5  common gate on FB:
+holds the replica's drain one Vsg
+above VOUT/2, near VOUT, with no
+current from VOUT} 16340 352 0 0 0.2 0.2 {}
