@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ldo_feedforward.sch   slope feed-forward of VSTORE and VOUT onto the gate} -400 -320 0 0 0.5 0.5 {}
-L 4 -400 -280 9170 -280 {}
+L 4 -400 -280 10100 -280 {}
 T {Ports} -440 100 0 0 0.3 0.3 {}
 T {Feed-forward} 40 -120 0 0 0.4 0.4 {}
 T {Rising-store feed-forward} 4830 -120 0 0 0.4 0.4 {}
@@ -203,8 +203,10 @@ T {W=0.42 L=1  lifts YC one Vgs above
 YR: the cascode's gate} 5030 352 0 0 0.2 0.2 {}
 T {W=10 L=0.5  replica of MA: YR is
 Y's working level} 5030 632 0 0 0.2 0.2 {}
-T {W=4 L=4  pair tail about 200 nA:
-QO slews 0.5 V in 0.2 us} 5550 72 0 0 0.2 0.2 {}
+T {W=4 L=4  pair tail unit, 200 nA;
+with MQT2 400 nA, so the pair puts
+Y's excess on QO with half the
+excursion of Y} 5550 72 0 0 0.2 0.2 {}
 T {W=10 L=2  Y side; PMOS pair, since
 Y sits near 0.3 V} 5550 212 0 0 0.2 0.2 {}
 T {W=1 L=1  mirror diode} 5550 632 0 0 0.2 0.2 {}
@@ -373,5 +375,20 @@ N 8430 100 8450 100 {lab=U}
 N 8490 130 8490 150 {lab=GATE}
 N 8990 350 8990 330 {lab=VOUT}
 N 8990 410 8990 430 {lab=Y}
-N -100 0 9170 0 {lab=VSTORE}
-N -100 780 9170 780 {lab=GND}
+N -100 0 10100 0 {lab=VSTORE}
+N -100 780 10100 780 {lab=GND}
+T {Pair tail, second unit} 9260 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9400 240 0 0 {name=MQT2 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 9380 240 9360 240 {lab=IB}
+C {devices/lab_pin.sym} 9360 240 0 0 {name=l5500 lab=IB}
+N 9420 210 9420 190 {lab=PA}
+C {devices/lab_pin.sym} 9420 190 0 1 {name=l5501 lab=PA}
+N 9420 270 9420 290 {lab=QT}
+C {devices/lab_pin.sym} 9420 290 0 1 {name=l5502 lab=QT}
+N 9420 240 9440 240 {lab=VSTORE}
+N 9440 240 9440 0 {lab=VSTORE}
+T {W=4 L=4  second tail unit of the
+pair: 400 nA in all} 9540 212 0 0 0.2 0.2 {}
