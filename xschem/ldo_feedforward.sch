@@ -100,15 +100,15 @@ C {sky130_fd_pr/nfet_01v8.sym} 6960 660 0 0 {name=MQO L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 7460 660 0 0 {name=MSNK L=0.5 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 7460 660 0 0 {name=MSNK L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 7960 660 0 0 {name=MSNK2 L=0.5 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 7960 660 0 0 {name=MSNK2 L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 7960 380 0 0 {name=MCAS L=0.5 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 7960 380 0 0 {name=MCAS L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -219,12 +219,13 @@ pair's difference} 6060 632 0 0 0.2 0.2 {}
 T {W=0.5 L=0.5  QO low-ohmic, so this
 loop round Y has one slow pole} 6580 632 0 0 0.2 0.2 {}
 T {W=0.42 L=0.5  QO low with EN low} 7100 632 0 0 0.2 0.2 {}
-T {W=10 L=0.5  1:20 of MSD: up to 4
-uA out of Y as the store rises} 7600 632 0 0 0.2 0.2 {}
+T {W=5 L=0.5  1:10 of MSD: up to 4
+uA out of Y as the store rises, as
+with 1:20 on the pair's 200 nA} 7600 632 0 0 0.2 0.2 {}
 T {W=4 L=0.5  pull-up mirror diode} 8100 72 0 0 0.2 0.2 {}
-T {W=8 L=0.5  holds MSNK2's drain
+T {W=4 L=0.5  holds MSNK2's drain
 near Y's level: the copy is exact} 8100 352 0 0 0.2 0.2 {}
-T {W=10 L=0.5  copy of MSNK; equal,
+T {W=5 L=0.5  copy of MSNK; equal,
 so a standing sink from Y comes
 back to the gate} 8100 632 0 0 0.2 0.2 {}
 T {W=4 L=0.5  1:1 onto the pass gate:
