@@ -13,6 +13,7 @@ Every figure in this datasheet names its source: the Python model (kitharv/model
 - Quiescent current 2.96 uA at VSTORE = 1.6 V.
 - Storage node held at 1.752 V at most at +3 dBm (model), below the 1.8 V rating of the core's devices.
 - READY low within 2 us of VOUT leaving 1.14..1.26 V either way, and as the store falls (schematic LDO).
+- Output current limited to 45..70 uA into a short, under the rectifier's 100 uA at +3 dBm; VOUT returns to 1.2 V without overshoot once the short is removed (schematic LDO).
 - Drawn rectifier, limiter, bias and POR, 45.7 thousand um2 together, no special devices beyond the isolated p-well and deep n-well.
 
 ## 2. Block diagram
@@ -76,8 +77,11 @@ The table gives each row of the specification and the project's own main rows, w
 | quiescent current | VSTORE = 1.6 V, no load | <= 5 uA | 2.96 uA | tt | extracted rectifier, bias, POR |
 | LDO phase margin | 0 and 20 uA of load | >= 45 deg | 84.7 deg | ff_hot, 0 uA | schematic LDO |
 | VOUT on a fast store fall | 300 mV in 1 us from 1.9 V, 5 uA | >= 1.14 V | 1.179 V | ss_cold | schematic LDO |
-| VOUT on a rising store | 1.45 -> 1.75 V at 0.1 V/us and 10 mV/us, 0, 5, 20 uA | 1.14..1.26 V | 1.1786..1.2762 V, missed at 0.1 V/us with load | ss_cold, 20 uA | schematic LDO |
-| VOUT on load steps | 0 -> 5 -> 20 -> 5 -> 0 uA, 1 us edges | 1.14..1.26 V | 1.1575..1.2836 V, missed at ss_cold | ss_cold | schematic LDO |
+| VOUT on a rising store | 1.45 -> 1.75 V at 0.1 V/us and 10 mV/us, 0, 5, 20 uA | 1.14..1.26 V | 1.1796..1.2521 V (signoff sim on commit 651af1c, outside CI) | ss_cold, 20 uA | schematic LDO |
+| VOUT on load steps | 0 -> 5 -> 20 -> 5 -> 0 uA, 1 us edges | 1.14..1.26 V | 1.1589..1.2547 V (the same run) | ss_cold, ff_hot | schematic LDO |
+| output current limit | 100 ohm short on VOUT, after 40 us | 30..100 uA | 45.0..70.4 uA (the same run) | ss_cold, ff_hot | schematic LDO |
+| VOUT after a short | peak once the 100 ohm short is removed, 5 uA | 1.14..1.26 V | 1.1995..1.2014 V (the same run) | ss_cold, ff_hot | schematic LDO |
+| current limit's loop | phase margin in the short | >= 45 deg | 86.8 deg (the same run) | ff_hot | schematic LDO |
 | VOUT untrimmed, model | LDO at 1.45..1.9 V and 0..20 uA, 3 sigma of mismatch | 1.14..1.26 V | 1.1736..1.2196 V | ss_cold, tt | model |
 | VOUT untrimmed, sampled | 1.6 V, 5 uA, 3 sigma of 16 samples | 1.14..1.26 V | 1.1738..1.2295 V | tt | schematic LDO |
 | output noise (stretch) | 100 Hz to 100 kHz, divider's thermal noise added | <= 150 uVrms | 122.7 uVrms | ff_hot | schematic .noise estimate and the model's divider term |

@@ -157,7 +157,37 @@ Runs here: `signoff sim` of ldo_rise, ldo_load_step, ready_window, ldo_offset an
 
 **READY stayed high with VOUT out of its window.** Cause: a set-once latch that only EN cleared. Fix: the latch stays as the start's own flag (DONE, which still turns the keep-alive and the pass replica off), and READY is DONE and two window comparators on FB whose input pairs are ratioed in width. At 7:4 both ways a probe deck that sweeps FB at 0.1 mV/us (outside CI, not committed) read the thresholds at VOUT = 1.146..1.158 V and 1.248..1.259 V over the three corners: the high one almost at 1.26 V at ff_hot. At 6:4 (low) and 6.2:4 (high) the same deck reads 1.155..1.167 V and 1.236..1.248 V (ff_hot lowest and highest): inside 1.14..1.26 V by 15 and 12 mV at the worst corner, against the LDO's own 1.174..1.230 V (3 sigma of 16 samples at tt). The margins leave about one comparator's 3-sigma offset each way (about 15 mV at VOUT by the kit's coefficients), so a part at the tails of both could raise READY a few millivolts outside the window or hold it low just inside; rows ready_window and ready_mismatch check the nominal corners and 16 samples.
 
-**VOUT overshoots after a short is removed (listed, no row).** In ready_window, when the 100 ohm overload comes off, VOUT rises to 1.313 V at tt, 1.301 V at ss_cold and 1.584 V at ff_hot and stays above its window for 16..23 us (run CI-11, from the bench's own waveforms); READY is low throughout. Cause: during the short the loop drives the pass gate to ground, and the gate's pull-up paths answer the store's and VOUT's slopes, not a gate that starts far too low. Not mended; a load that must never see more than 1.26 V needs READY as its gate.
+**VOUT overshoots after a short is removed.** In ready_window, when the 100 ohm overload comes off, VOUT rises to 1.313 V at tt, 1.301 V at ss_cold and 1.584 V at ff_hot and stays above its window for 16..23 us (run CI-11, from the bench's own waveforms); READY is low throughout. Cause: during the short the loop drives the pass gate to ground, and the gate's pull-up paths answer the store's and VOUT's slopes, not a gate that starts far too low. Mended by the current limit below (design review R29).
+
+## LDO: the load step's overcorrection and an overload (design review R29)
+
+Runs here: `signoff sim signoff/harvester.toml BENCH --corner C --samples 0` on the working tree of each change, outside CI, schematic LDO with the extracted bias; probe copies of ldo_load_step and ldo_rise that also save the LDO's inner nodes (not committed) for the waveforms. Figures are VOUT's lowest and highest over the judged span unless said otherwise.
+
+**The worst load step was an overcorrection, not the load leaving.** At ss_cold the arriving load (0 -> 5 uA) dipped VOUT to 1.1575 V; the detector X, on the OTA's 12 nA units, fell from 1.41 V to 0.55 V over the next 4 us, and only then did MN9B's 2 uA reach the gate. It stayed on until X rose again about 1 us after VOUT had passed 1.2 V, and VOUT went on to 1.2836 V. The gate moves VOUT through Cc and CV at about its current over 10 pF, so a switched 2 uA overshoots by some 0.2 V for each microsecond that the detector is late.
+
+**Fix of the overcorrection, taken: a kick limited in charge.** Once DONE is high, MP5's 200 nA no longer reaches the mirror (MDC); the switch MP6 instead empties a capacitor CB (5 x 5 um, about 55 fF) that a few nA from MPK keep full at the store's voltage, and MN9B puts ten times that charge on the gate, about 0.4 pC, some 40 mV of VOUT. Before DONE, MDC passes MP5's current as before, so the first gate fall of the start is unchanged. The arriving load's peak at ss_cold fell from 1.2836 V to 1.2294 V. The leaving load (5 -> 0 uA) then set the row: 1.2613 V at ss_cold, from a VOUT 13 mV above its level, since the 20 -> 5 uA step's peak (1.24 V) had decayed with the loop's time constant of about 30 us. The three attempts at the leaving load follow.
+
+**Load steps, attempt 1: an overshoot detector with its own kick (rejected).** A detector XO on the OTA (one mirror unit against 1.5 VREF-side units, rising at FB = VREF + 13 mV) emptied a capacitor through a x10 PMOS mirror onto the gate. XO rose 2..3 us after the load left, as VOUT peaked, and the row read 1.2587 V at ss_cold, under 1 mV inside; it also took 1.5 more units from the OTA's tail.
+
+**Load steps, attempt 2: a pull-up kick fired by the feed-forward pair (rejected).** The pair's output QO rises as Y climbs past its dead zone, earlier than XO. Its kick switch, a PMOS on the kick mirror's diode node, needs two PMOS thresholds under the store and did not conduct at 1.45 V: 1.2621 V at ss_cold.
+
+**Load steps, attempt 3, taken: the OTA's tail doubled.** A second tail unit (MT2, 200 nA in all) doubles the loop's bandwidth (10 kHz at tt in ldo_loop, was 5 kHz), so VOUT settles between the steps and the leaving load starts from its level: ldo_load_step 1.1549..1.2569 V over the three corners on commit 934b12b, met. It costs 100 nA of quiescent current and raises VOUT's systematic level by 2..6 mV.
+
+**The current limit first limited VOUT in regulation.** A replica of the pass device (1:80) against a reference from NB, its excess mirrored x4 onto the gate, gave 24 uA into a short at ss_cold with 0.5 uA of reference, and VOUT fell to 0.85 V at 20 uA in ldo_load_step; with 1 uA it gave 46..74 uA into the short, but at tt, 0 C, 1.45 V and 20 uA ldo_loop found VOUT at 1.1754 V and a margin of -0.19 deg. Cause: at 250 mV of drop and 20 uA the pass device is in triode while the replica, its drain near ground, is saturated, so the replica reads about twice the pass device's share. Fix: a common gate MLC holds the replica's drain near VOUT. Biased from VOUT through a diode and a 9 nA sink (MLB, MLBS), it let ldo_loop's operating point land on VOUT = -221 V at ff_hot and 20 uA; with its gate on FB instead it draws nothing from VOUT and holds the replica's drain one Vsg above VOUT/2. With 0.8 uA of reference the limit is 45..70 uA.
+
+**Fix of the overload, taken: the current limit.** During a 100 ohm short the pass device gives 45.0 uA at ss_cold, 53.7 uA at tt and 70.4 uA at ff_hot instead of milliamps, and its gate rests at its limit level instead of ground. When the short comes off, the limit releases as VOUT rises and the start detector and OTA take over: VOUT's peak is 1.1995..1.2014 V (ldo_overload). The limit's own loop, broken at the replica's gate in a short, crosses at 0.6..1.0 MHz with 86.8..88.1 deg of margin (ldo_limit_loop). These figures are from commit 651af1c.
+
+**VOUT still overshot as the store rose at 0.1 V/us.** With the changes above ldo_rise read 1.1680..1.2696 V: over 1.26 V at tt with 5 and 20 uA (1.2610, 1.2696 V) and at ss_cold with 5 uA (1.2687 V). In the first microsecond of the rise Y climbed 72 mV above its replica before the pair's output QO, charged by a 200 nA tail, carried the rising store's current; the charge that Y withheld from the gate lifted VOUT.
+
+**Rising store, attempt 1: a pull-up kick fired by QO (rejected).** A PMOS load against a copy of MSNK made QO's rise a rail-to-rail edge that connected an empty 35 fF capacitor to a x10 kick mirror onto the gate through an NMOS switch. It fired 1.1 us into the rise, as VOUT peaked, and its fast gate step raised the peak to 1.2793 V at tt and 20 uA, then VOUT fell to 1.1514 V.
+
+**Rising store, attempt 2, taken: the pair's tail doubled.** A second tail unit of the feed-forward pair (MQT2, 400 nA in all) halves Y's excursion: ldo_rise 1.1795..1.2597 V over the corners and loads (working tree of commit bdc4d1e). A third unit gave 1.2624 V at tt and was not taken. But in sample 2 of ldo_offset's 16 at tt VOUT settled at 1.2725 V with READY low: at twice the tail MSNK's 1:20 could draw up to 8 uA from Y, and the pair's offset held that sink on while its copy returned it to the gate a few percent off.
+
+**Rising store, attempt 3, taken: the sink 1:10 of its diode.** MSNK, its copy and the copy's cascode halved in width keep the sink's ceiling at 4 uA as before, while the pair still answers twice as fast. On commit 651af1c, outside CI: ldo_offset over 16 samples at tt has READY high in every sample and VOUT 1.1820..1.2160 V at 3 sigma; ldo_rise reads 1.1796..1.2521 V and ldo_load_step 1.1589..1.2547 V over the three corners, both met; ready_window with 16 samples at tt has READY high in every sample.
+
+**The Miller fault no longer fails phase_margin.** With Cc moved to GND (tests/faults/miller_to_gnd.patch) ldo_loop still gives 62.7..70.0 deg of margin over the three corners on commit 651af1c, since CV carries VOUT's slope onto the gate through Y and the faster pair makes that path split the poles too. The loop is small-signal stable but the gate no longer follows VOUT on a load step: ldo_load_step reads 1.0628..1.3109 V at ss_cold and 1.0643..1.3577 V at tt. The fault now names that row.
+
+**ldo_loop's operating point lands on false states at some crossing points.** On commit 651af1c its Newton iteration finds VOUT at -222..-262 V at three of the ten points at ss_cold (0 C and 1.9 V with 0 and 20 uA, 70 C and 1.9 V with 20 uA); phase_margin's points regulate at every corner, and so do phase_margin_crossings' points at ff_hot, the corner that row judges. Which points fail moved with each device added or removed during this work, and a probe copy of the deck that also preset the bias's nodes (as bias_start.sp does) still failed at one point of ss_cold and one of tt. Not mended in the circuit: it is the bench's operating point (design review R33).
 
 **The LDO benches' operating points went false with the new devices.** ldo_loop with signoff's ngspice settings overflowed inside res_xhigh_po during gmin stepping at fast, 0 C, 1.9 V; ldo_offset landed on false states (READY low, VOUT at 2.13 V and -19.9 V) in 3 of 16 samples at tt. Cause: the direct iteration wandered, and gmin stepping went through states the circuit never reaches. Fix: ldo_loop starts Newton from the regulating state with the latch set (`.nodeset` of Q, QB, DONE, READY, Y, QO, U and the gate), allows 1 pA a volt from every node to ground (`rshunt`), and gives no margin unless READY is high; ldo_offset takes VOUT settled 98 us after EN in a transient instead of an operating point, and gives no figure unless READY is high at the end (it was in every sample and model point of runs CI-10 and CI-11) (a pseudo-transient operating point of 400 us left VOUT about 20 mV high, still settling). On the 16 samples where Newton found the regulating state the two agree within 3 mV.
 
