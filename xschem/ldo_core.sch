@@ -647,7 +647,7 @@ N 14040 660 14040 780 {lab=GND}
 T {W=16 L=2  8 units of NB, 0.8 uA:
 the limit is about 80 times this
 and the excess that holds the gate,
-45..75 uA: over the 20 uA load and
+45..70 uA: over the 20 uA load and
 under the rectifier's 100 uA at +3 dBm} 14140 632 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 14500 660 0 0 {name=MCD L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
