@@ -19,7 +19,7 @@ xbias   VSTORE IB VSTORE VSTORE 0 bias
 xcore   VSTORE VREF IB EN VOUT FB FB GATE ENB NB PA D1 X XS RB DONE SENSE 0 ldo_core
 xfeed   VSTORE IB ENB PA GATE VOUT Y QO U 0 ldo_feedforward
 xstart  VSTORE IB ENB NB PA GATE D1 X XS RB DONE Q QB 0 ldo_start
-xready  VSTORE VREF FB NB DONE READY 0 ldo_ready
+xready  VSTORE VREF FB NB DONE READY VOUT 0 ldo_ready
 cready  READY 0      20f
 
 * a 100 ohm short on VOUT holds the pass device at its limit
