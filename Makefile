@@ -109,14 +109,18 @@ model: netlist merged
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 # The datasheet's curves, committed in doc/: each bench at the corners it
-# plots, then kitharv/plots.py on those run folders. At most $(JOBS) ngspice
-# runs at once: the model bench runs one corner at a time, with $(JOBS) of its
-# own runs side by side.
+# plots, then kitharv/plots.py on those run folders. ldo_loop also runs the
+# crossing row's store voltages and temperatures at every corner, where some
+# operating points are false (failure log); such a point is listed and the
+# target goes on, since the plot takes only the phase_margin rows' points.
+# At most $(JOBS) ngspice runs at once: the model bench runs one corner at a
+# time, with $(JOBS) of its own runs side by side.
 CURVES := build/datasheet
 datasheet: netlist merged
 	MODEL_WORKERS=$(JOBS) signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out $(CURVES)/model
 	signoff sim $(CONFIG) limiter_dc --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(CURVES)/limiter_dc
-	signoff sim $(CONFIG) ldo_loop --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(CURVES)/ldo_loop
+	@signoff sim $(CONFIG) ldo_loop --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(CURVES)/ldo_loop \
+		|| echo "ldo_loop: the points listed above as not measured are not plotted; the plot reads only the phase_margin rows' own points and stops if one lacks its margin"
 	signoff sim $(CONFIG) cold_start --corner tt --samples 0 -j $(JOBS) --out $(CURVES)/cold_start
 	python3 -m kitharv.plots efficiency $(CURVES)/model
 	python3 -m kitharv.plots rect_current $(CURVES)/model
