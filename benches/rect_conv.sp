@@ -10,5 +10,6 @@ xwells RF VSTORE GND N1 N2 N3 N4 N5 N6 N7 N8 N9 rectifier_conv_wells
 .ends rectifier_under_test
 
 .param prf_dbm = -10
+.param from_presets = 1
 .include benches/include/rect_drive.spice
 .end

@@ -52,8 +52,17 @@ def port():
 # ---- runs -------------------------------------------------------------------------
 
 def rectifier_point(corner, p_dbm, v_store):
-    folder, _ = corner.run(f"rect_{p_dbm:+d}dbm_{v_store:.2f}v", "benches/rect_eff.sp", {"prf_dbm": p_dbm},
-                           vdd=v_store, outputs=("rect.txt", "port.txt"))
+    name = f"rect_{p_dbm:+d}dbm_{v_store:.2f}v"
+    try:
+        folder, _ = corner.run(name, "benches/rect_eff.sp", {"prf_dbm": p_dbm},
+                               vdd=v_store, outputs=("rect.txt", "port.txt"))
+    except SimulationError as failure:
+        if "timestep too small" not in str(failure).lower():
+            raise
+        # second start, from the operating point instead of the presets
+        print(f"{name}: {failure}; run again from the operating point")
+        folder, _ = corner.run(name + "_op", "benches/rect_eff.sp", {"prf_dbm": p_dbm, "from_presets": 0},
+                               vdd=v_store, outputs=("rect.txt", "port.txt"))
     figures = rectifier_figures.figures(folder)
     _, f_rf_hz = rectifier_figures.port_constants(folder)
     wave = measure.read_wrdata(folder / "rect.txt")

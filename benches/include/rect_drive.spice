@@ -4,6 +4,7 @@
 * The deck that includes this defines rectifier_under_test and prf_dbm.
 .csparam f_rf = {f_rf}
 .csparam rs_port = {rs_port}
+.csparam from_presets = {from_presets}
 
 * port, match and pad
 xport rfin 0 rf_port prf_dbm={prf_dbm}
@@ -32,7 +33,13 @@ let tmax = period / 50
 * uic: at some powers and store voltages (the model's grid) the operating
 * point under these presets sent gear's step to its floor within the first
 * cycles; starting from the presets themselves does not, and rect_eff at tt
-* gives the same figures either way
-tran $&tmax $&tstop 0 $&tmax uic
+* gives the same figures either way. The model bench runs a point again from
+* the operating point (from_presets = 0) where the start from the presets
+* meets the same floor, as one point of a faulty layout's grid did.
+if from_presets
+  tran $&tmax $&tstop 0 $&tmax uic
+else
+  tran $&tmax $&tstop 0 $&tmax
+end
 wrdata rect.txt v(rfin) i(vsense) v(vstore) i(vstore) v(xport.open)
 .endc
