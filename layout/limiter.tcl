@@ -13,7 +13,7 @@
 #   y  95       p mirrors in one VSTORE well: MEXCESSMIRROR | MEXCESS |
 #               MEXCESSMIRROR, then MREFERENCE | MBIAS | MREFERENCE
 #   y  88       n mirror MSENSEMIRROR | MSENSEDIODE | MSENSEMIRROR at the left,
-#               CFEEDFORWARD (9 x 9) at x 36, MGATING (n-well on CASCODE)
+#               CFEEDFORWARD (10 x 10) at x 36.6, MGATING (n-well on CASCODE)
 #               and MGATEDIODE at the right
 #   y  11..82   CDEGEN 70 x 70 MIM; RDEGEN and RPULLDOWN standing at its right
 #   y   0..10   MSHUNT in five groups of 15 fingers, GND strap below, VSTORE above
@@ -334,10 +334,10 @@ via12 0.4 $gnd_n
 set ring_x1 -4.0
 wire metal1 0.4 $ring_x1 $gnd_n 0.4 $gnd_n
 
-# MGATING in its own well on CASCODE; MGATEDIODE one 2 um finger, as wide
-# as each of MSHUNT's
+# MGATING in its own well on CASCODE; MGATEDIODE two 2 um fingers, as wide
+# as each of MSHUNT's, its gate pads in both rows at this length
 set mgating [mos MGATING pfet_01v8 0.5 0.15 1 72.4 $yn {topc 0 botc 1}]
-set mgd_a [mos MGATEDIODE nfet_01v8 2 0.15 1 75.6 $yn]
+set mgd_a [mos MGATEDIODE nfet_01v8 2 0.15 2 75.84 $yn]
 set cas_x 71.0
 set xs [strips_to $mgating 0 [expr {[ring_of $mgating 1] - 0.6}]]
 ring_tie $mgating $xs
@@ -350,13 +350,14 @@ wire metal2 0.26 $xd [expr {[ring_of $mgating 3] + 0.6}] $xd $gate_track
 via23 $xd $gate_track
 set ib_n [gate_bar $mgating gbot 70.0 72.4]
 via12 70.0 $ib_n
-foreach d [list $mgd_a] {
-    set xs [strips_to $d 0 $degen_y]
-    via23 [lindex $xs 0] $degen_y
-    set xd [lindex [dict get $d strips] 1]
-    rect metal1 [expr {$xd - 0.115}] [dict get $d sy2] [expr {$xd + 0.115}] [lindex [dict get $d gtop] 1]
-}
-wire metal3 0.4 75.0 $degen_y [lindex [dict get $mgd_a strips] 0] $degen_y
+# sources down to DEGEN, the drain up to the top gate pads and down to
+# the bottom ones
+set xs [strips_to $mgd_a 0 $degen_y]
+foreach x $xs { via23 $x $degen_y }
+set xd [lindex [dict get $mgd_a strips] 1]
+gate_bar $mgd_a gbot $xd $xd
+rect metal1 [expr {$xd - 0.115}] [lindex [dict get $mgd_a gbot] 0] [expr {$xd + 0.115}] [lindex [dict get $mgd_a gtop] 1]
+wire metal3 0.4 75.0 $degen_y [lindex $xs end] $degen_y
 set gd_y [gate_bar $mgd_a gtop 75.0 79.4]
 via12 79.4 $gd_y
 wire metal2 0.4 79.4 $gd_y 79.4 $gate_track
@@ -465,10 +466,10 @@ rect nwell [expr {[ring_of $ms2a 0] - 0.3}] [expr {[ring_of $ms2b 1] - 0.3}] \
     [expr {[ring_of $ms2a 2] + 0.3}] [expr {[ring_of $ms2a 3] + 0.3}]
 
 # ---- CFEEDFORWARD -------------------------------------------------------------------------
-# 9 x 9 MIM in row N between the sense mirror and the gain stage: bottom
+# 10 x 10 MIM in row N between the sense mirror and the gain stage: bottom
 # plate (VSTORE) joined to CDEGEN's, top plate (SENSE) to the sense mirror's
 # gate bar and up to the SENSE bar on metal4.
-set cff [mim CFEEDFORWARD 9 36.0 88.0]
+set cff [mim CFEEDFORWARD 10 36.6 88.0]
 set cf_m3 [dict get $cff m3]
 set cf_cap [dict get $cff capm]
 rect metal3 [lindex $cf_m3 0] [expr {[lindex $cd_m3 3] - 0.2}] [lindex $cf_m3 2] [expr {[lindex $cf_m3 1] + 0.2}]

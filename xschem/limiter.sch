@@ -8,8 +8,8 @@ T {==================================================================
 limiter.sch  shunt limiter for the storage node
 ==================================================================} -300 -700 0 0 0.3 0.3 {}
 T {Knee set by MSENSE1 + MSENSE2 only: the x8 sense copy meets the 4 x IB reference at COMPARE.
-The excess above the reference is mirrored x25, then x270 (0.1 mA) to x800 (2 mA) into MSHUNT; RDEGEN raises
-that last ratio at high current only, and CDEGEN bypasses it above about 0.45 MHz, so the
+The excess above the reference is mirrored x25, then x150..x180 (0.1 mA) to x560..x740 (2 mA) into MSHUNT; RDEGEN
+raises that last ratio at high current only, and CDEGEN bypasses it above about 0.45 MHz, so the
 loop crosses over on the undegenerated ratio with at least 45 degrees on 1 nF.
 MGATING has its gate on IB, so with the bias off nothing drives GATE and RPULLDOWN holds it low.} -300 -580 0 0 0.2 0.2 {}
 T {sense} -40 -360 0 0 0.25 0.25 {}
@@ -34,14 +34,16 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {same as MSENSE1, own well
 gate at GND: Vsg = MID, so the
 drain may sit on SENSE} -300 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -160 2 1 {name=CFEEDFORWARD model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-T {9 x 9  about 160 fF
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -160 2 1 {name=CFEEDFORWARD model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {10 x 10  about 200 fF
 lead across the L=8 sense
 stack; wakes the loop on a
 fast VSTORE rise. Grown with
 the 4x sense mirror (R21): at
 5.5 the 1 mA step peaked near
-2.0 V (ff 0 C); 11 left 40 deg} 220 -110 0 0 0.2 0.2 {}
+2.0 V (ff 0 C); 10, not 9, takes
+30 mV off the drawn peak that
+the layout's COMPARE load adds} 220 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MSENSEDIODE L=0.5 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -101,24 +103,27 @@ gate on IB: off until the
 bias sinks; not lvt, which
 leaks 10s of nA at ff 70 C.
 0.5 um caps the GATE drive at
-6..17 uA (2 mA needs 3.5..4.4),
+6..17 uA (2 mA needs 3.9..4.8),
 so a shunt held on at 1.9 V lets
 go fast: at 2 um a 1.9 V start
 fell 0.24 V further (ff 70 C).
 Narrow also keeps its Cgs from
 coupling CASCODE into IB} 1330 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1210 150 0 0 {name=MGATEDIODE L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1210 150 0 0 {name=MGATEDIODE L=0.15 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {one 2 um finger, L=0.15, as
-wide as MSHUNT's: 1:75 drawn; 0.37 uA at 0.1 mA,
-2.2..3.0 uA at 2 mA with RDEGEN
-2 um, not 1: lower and faster
-GATE, 45 degrees from 30 uA up} 1370 180 0 0 0.2 0.2 {}
+T {two 2 um fingers, L=0.15, as
+wide as MSHUNT's: 1:37.5 drawn;
+0.55..0.68 uA at 0.1 mA and
+2.7..3.6 uA at 2 mA with RDEGEN.
+Two, not one: lower and faster
+GATE and less loop gain; with
+the layout's 50 fF on GATE one
+finger left 40 deg at ss_cold} 1370 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1230 280 0 0 {name=RDEGEN L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {0.35 x 35  36 kohm (32..39)
-89..95 mV at 2 mA: the ratio
+105..115 mV at 2 mA: the ratio
 rises with current, little below
 0.1 mA; 21 kohm gave 63 mV of
 travel at ff 70 C} 1280 330 0 0 0.2 0.2 {}
@@ -147,8 +152,8 @@ T {75 x 2 um fingers, L=0.15
 shunt extracts one device a
 finger, each a cost in every
 harvester bench; 2 um, as wide
-as MGATEDIODE's finger, keeps
-the 1:75 ratio (10 x 15 um:
+as MGATEDIODE's fingers, keeps
+the 1:37.5 ratio (10 x 15 um:
 loop 25.7 deg at ss_cold)
 2 mA at GATE 0.80 V (ss 0 C)
 min L; narrower than 200 um
