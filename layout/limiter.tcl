@@ -469,7 +469,7 @@ rect nwell [expr {[ring_of $ms2a 0] - 0.3}] [expr {[ring_of $ms2b 1] - 0.3}] \
 # 10 x 10 MIM in row N between the sense mirror and the gain stage: bottom
 # plate (VSTORE) joined to CDEGEN's, top plate (SENSE) to the sense mirror's
 # gate bar and up to the SENSE bar on metal4.
-set cff [mim CFEEDFORWARD 10 36.6 88.0]
+set cff [mim CFEEDFORWARD 10 36.6 88.5]
 set cf_m3 [dict get $cff m3]
 set cf_cap [dict get $cff capm]
 rect metal3 [lindex $cf_m3 0] [expr {[lindex $cd_m3 3] - 0.2}] [lindex $cf_m3 2] [expr {[lindex $cf_m3 1] + 0.2}]
