@@ -146,18 +146,19 @@ check: netlist merged test
 # Each drawn block's own row at every corner on the merged netlists
 # (signoff/BLOCK.toml) and on Magic's finger-by-finger ones (the same
 # configurations without their extracted keys, in build/fingers/); then the
-# harvester's limiter rows with the drawn limiter added, merged and finger by
-# finger (build/merge-check/*.toml): limiter_loop at every corner and the two
+# harvester's limiter rows on its own configuration, where the limiter is
+# merged, and on a copy without the limiter's extracted key, finger by finger
+# (build/merge-check/*.toml): limiter_loop at every corner and the two
 # mismatch rows with their 16 samples. Run folders in build/merge-check/.
 CHECKED := rectifier:rect_eff limiter:limiter_dc bias:bias_start por:por_ramp
 JOBS    ?= 3
-LIMITER_CELL := [[cell]]\nname = "limiter"\nlayout = "build/layout/limiter/limiter.gds"\nparasitics = "c"
 merge-check: netlist merged
 	@rm -rf build/merge-check
 	@mkdir -p build/merge-check
-	@printf 'include = "$(CONFIG)"\n$(LIMITER_CELL)\nextracted = "build/merged/limiter.spice"\n' \
-		> build/merge-check/harvester_merged.toml
-	@printf 'include = "$(CONFIG)"\n$(LIMITER_CELL)\n' > build/merge-check/harvester_fingers.toml
+	@printf 'include = "$(CONFIG)"\n' > build/merge-check/harvester_merged.toml
+	@sed '\|^extracted = "build/merged/limiter.spice"|d' $(CONFIG) > build/merge-check/harvester_fingers.toml
+	@grep -q '^extracted = "build/merged/limiter.spice"' $(CONFIG) \
+		|| { echo "$(CONFIG) does not simulate the limiter merged"; exit 1; }
 	@status=0; for pair in $(CHECKED); do \
 		config=$${pair%%:*}; bench=$${pair#*:}; \
 		signoff sim signoff/$$config.toml $$bench --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) \
