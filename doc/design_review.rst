@@ -157,7 +157,7 @@ Held on commit 07b009e (run CI-8), from the netlists, benches and documents and 
    * - R21. The limiter's knee was never run in mismatch: onset 1.557..1.629 V at ff_hot (sigma 17.6 mV), 1 mA-step peak near 1.95 V at 3 sigma at fast and 0 C.
      - Surplus or device rating lost in some parts.
      - Mirrors grown four times in area with their ratios (MBIAS/MREFERENCE, MSENSEDIODE/MSENSEMIRROR), the sense feed-forward capacitor from 5.5 to 9 um a side to hold the step's peak.
-     - Rows limiter_onset_mismatch (ff_hot, 16 samples, 3 sigma) and limiter_peak_mismatch (ff_hot at 0 C, 16 samples, 3 sigma): 1.5337 V and 1.9237 V on the schematic limiter in run CI-10; 1.5238 V and 1.9378 V with the limiter extracted in run CI-9. The limiter's own configuration holds limiter_onset on its extraction (1.553 V at worst).
+     - Rows limiter_onset_mismatch (ff_hot, 16 samples, 3 sigma) and limiter_peak_mismatch (ff_hot at 0 C, 16 samples, 3 sigma): 1.5337 V and 1.9237 V on the schematic limiter in run CI-10; 1.5238 V and 1.9378 V with the limiter extracted in run CI-9. On the limiter's merged extraction, after its gate diode and feed-forward capacitor were resized (commit b510129, outside CI): 1.5330 V and 1.9297 V. The limiter's own configuration holds limiter_onset on its extraction (1.553 V at worst in run CI-10, 1.5640 V merged).
    * - R22. The bias's middle state was hidden by every limiter bench, and bias_start's step ratio and por_ramp's early EN were held by no row.
      - A start that parks the bias half way would go unseen.
      - A hard start from 0 V with nothing forced; rows on the printed figures.
@@ -176,7 +176,7 @@ Held on commit 07b009e (run CI-8), from the netlists, benches and documents and 
      - Open: pending row onchip_match.
    * - R26. CI time: startup took 1236..1416 s of one core and started about four minutes in.
      - CI over its aim.
-     - The lock lists harvest_typical first; the drawn bias and POR were redrawn so that their extraction simulates at about the schematic's cost (the POR's divider as three snakes instead of 100 segments, the bias's resistor as one snake); the limiter's extraction still doubles every 915 MHz bench and is not simulated in the harvester's benches (pending row limiter_extracted).
+     - The lock lists harvest_typical first; the drawn bias and POR were redrawn so that their extraction simulates at about the schematic's cost (the POR's divider as three snakes instead of 100 segments, the bias's resistor as one snake); the limiter, whose extraction finger by finger doubled every 915 MHz bench, is simulated there as its merged extraction since commit 2e38911, at its schematic's cost (README, Layout).
      - Run times in the README from run CI-10: 1449 s of wall time, under the 30 minute aim, and 6364 s of CPU, over the 90 minutes (pending row ci_cpu); startup 1259 s (pending row startup_cpu).
    * - R27. VOUT leaves its window on load steps: 0 -> 5 -> 0 uA gave 1.126..1.441 V with 1 us edges.
      - VOUT out of its window on ordinary load changes.

@@ -14,7 +14,7 @@ Kitharv is a 915 MHz RF energy-harvesting power unit for passive RFID and wirele
 
 ## Results
 
-The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-10: `.ci/run` on a clean clone of commit 9ed9c87 on 2026-12-25, which exited 0 with SIGNOFF PASS for signoff/rectifier.toml, limiter.toml, bias.toml and por.toml and SIGNOFF OPEN for signoff/harvester.toml, where only the two rows on the pending list fail (ldo_rise and ldo_load_step). In run CI-10 the rectifier, bias and POR were simulated extracted (Magic, capacitance only) in every harvester bench, the rectifier inside the well wrapper of R15, and the limiter as its schematic; the LDO is a schematic. Since commit e015982 the harvester's benches simulate the bias and POR as their merged extractions (see Layout), the rectifier as before and the limiter still as its schematic (pending row limiter_extracted). The model's rows come from the model bench (see Model), which fits the Python model at each corner to runs of the extracted rectifier and the core.
+The table below gives each row of the specification and of the project's own configuration with its limit and its worst figure over the corners that the row names. All figures come from run CI-10: `.ci/run` on a clean clone of commit 9ed9c87 on 2026-12-25, which exited 0 with SIGNOFF PASS for signoff/rectifier.toml, limiter.toml, bias.toml and por.toml and SIGNOFF OPEN for signoff/harvester.toml, where only the two rows on the pending list fail (ldo_rise and ldo_load_step). In run CI-10 the rectifier, bias and POR were simulated extracted (Magic, capacitance only) in every harvester bench, the rectifier inside the well wrapper of R15, and the limiter as its schematic; the LDO is a schematic. Since commit e015982 the harvester's benches simulate the bias and POR as their merged extractions (see Layout), and since commit 2e38911 the limiter too, with its gate diode and feed-forward capacitor resized so that its rows hold on it; the rectifier is simulated as before. The table's limiter rows are run CI-10's, on the limiter's earlier sizes and its schematic; its rows on its present sizes, merged, and the harvester rows that its draw touches were rerun outside CI and are given in Layout. The model's rows come from the model bench (see Model), which fits the Python model at each corner to runs of the extracted rectifier and the core.
 
 | row | limit | worst figure | at | from |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The LDO's untrimmed error (design review R16) adds to the envelope of its nine o
 
 ## Layout
 
-Four of the five blocks are drawn, each by one short Magic script with the kit's device generators (`make layout`; `make layout-png` redraws the PNGs in doc/), and each is signed off on its own: DRC in KLayout and Magic, LVS by netgen, and one row on its extracted netlist at every corner (signoff/rectifier.toml, limiter.toml, bias.toml, por.toml). The blocks' own configurations simulate all four extracted (capacitance only) and merged as below, and so do the harvester's benches for the bias and POR, with signoff's own extraction of the rectifier and the limiter's schematic (below); the LDO is still its schematic, and the wire loads between the blocks stay in spice/power_core.spice until the top is drawn.
+Four of the five blocks are drawn, each by one short Magic script with the kit's device generators (`make layout`; `make layout-png` redraws the PNGs in doc/), and each is signed off on its own: DRC in KLayout and Magic, LVS by netgen, and one row on its extracted netlist at every corner (signoff/rectifier.toml, limiter.toml, bias.toml, por.toml). The blocks' own configurations simulate all four extracted (capacitance only) and merged as below, and so do the harvester's benches for the limiter, bias and POR, with signoff's own extraction of the rectifier (below); the LDO is still its schematic, and the wire loads between the blocks stay in spice/power_core.spice until the top is drawn.
 
 | block | script | size (um) | area (um2), signoff's figure in run CI-10 | matching |
 |---|---|---|---|---|
@@ -111,21 +111,45 @@ Four of the five blocks are drawn, each by one short Magic script with the kit's
 
 The resistors are drawn as snakes, which Magic extracts as one device each, and the limiter's shunt as 75 fingers of 2 um: res_xhigh_po is a behavioural subcircuit in ngspice that costs about a second of a cold_start run each, and Magic extracts every finger as its own device. With the POR's divider in 100 straight segments and the shunt in 150 fingers, the three blocks extracted made cold_start nine times slower than on their schematics (290 s against 30 s, design runs outside CI).
 
-Magic's extraction gives each finger its own device, 164 transistors in the limiter for the 15 on its sheet, and a bench's cost follows the count. The blocks' configurations therefore simulate the project's own netlist of each drawn block (the `extracted` keys in signoff/*.toml), build/merged/BLOCK.spice, which `make merged` writes from signoff's extraction with kitharv/merge_fingers.py. The fingers of one device (the same model, L, gate, bulk and pair of drain and source nets) become one instance of their summed width, with nf their count and their junction areas and perimeters summed; every extracted capacitor is kept, and shorted dummies, which carry no current, are left out. It is not m=, whose copies would share one mismatch draw: the kit scales mismatch with the whole width of one instance, so the merged device keeps the fingers' spread. signoff checks the merged netlist against the schematic, sizes included, and its capacitance against Magic's. The limiter goes from 164 transistors to 11, the bias from 25 to 16 and the POR from 22 to 14. The rectifier has one finger a device, so its merged netlist is Magic's line for line; signoff/rectifier.toml simulates it, but signoff/harvester.toml keeps signoff's own extraction of the rectifier. Its coupling_mim_side fault draws the coupling MIMs at the hold MIMs' size, a slip that LVS sees, and signoff extract writes no netlist for a layout that does not match its schematic: on a merged netlist the fault would stop in its build instead of reaching the settling row that it is planted for (design review R17).
+Magic's extraction gives each finger its own device, 165 transistors in the limiter for the 15 on its sheet (164 before the gate diode's second finger), and a bench's cost follows the count. The blocks' configurations therefore simulate the project's own netlist of each drawn block (the `extracted` keys in signoff/*.toml), build/merged/BLOCK.spice, which `make merged` writes from signoff's extraction with kitharv/merge_fingers.py. The fingers of one device (the same model, L, gate, bulk and pair of drain and source nets) become one instance of their summed width, with nf their count and their junction areas and perimeters summed; every extracted capacitor is kept, and shorted dummies, which carry no current, are left out. It is not m=, whose copies would share one mismatch draw: the kit scales mismatch with the whole width of one instance, so the merged device keeps the fingers' spread. signoff checks the merged netlist against the schematic, sizes included, and its capacitance against Magic's. The limiter goes from 165 transistors to 11, the bias from 25 to 16 and the POR from 22 to 14. The rectifier has one finger a device, so its merged netlist is Magic's line for line; signoff/rectifier.toml simulates it, but signoff/harvester.toml keeps signoff's own extraction of the rectifier. Its coupling_mim_side fault draws the coupling MIMs at the hold MIMs' size, a slip that LVS sees, and signoff extract writes no netlist for a layout that does not match its schematic: on a merged netlist the fault would stop in its build instead of reaching the settling row that it is planted for (design review R17).
 
-`make merge-check` runs each block's own row at every corner on the merged netlists and on Magic's finger-by-finger ones, then the harvester's limiter rows with the drawn limiter added both ways: limiter_loop at every corner and the two mismatch rows with their 16 samples (run folders in build/merge-check). Its result on commit e015982, outside CI, gives each corner in the order tt, ss_cold, ff_hot:
+`make merge-check` runs each block's own row at every corner on the merged netlists and on Magic's finger-by-finger ones, then the harvester's limiter rows on signoff/harvester.toml, where the limiter is merged, and on a copy that takes it finger by finger: limiter_loop at every corner and the two mismatch rows with their 16 samples (run folders in build/merge-check). Its result on commit 48ee4f0, outside CI, gives each corner in the order tt, ss_cold, ff_hot:
 
 | block | row | merged | fingers | merged less fingers |
 |---|---|---|---|---|
 | rectifier | efficiency | 17.384, 15.541, 17.598 % | the same | 0 |
 | bias | bias_startup | 0.99998, 0.99971, 0.99994 | the same | under 3e-6 |
 | POR | por_release | 1.3918, 1.3928, 1.3898 V | the same | under 0.01 mV |
-| limiter | limiter_onset | 1.6903, 1.7424, 1.5640 V | 1.6903, 1.7542, 1.5528 V | 0, -11.8, +11.3 mV |
-| limiter | limiter_loop | 48.62, 39.93, 53.13 deg | 48.64, 48.44, 49.11 deg | 0, -8.5, +4.0 deg |
-| limiter | limiter_onset_mismatch, low end of 3 sigma at ff_hot | 1.5381 V | 1.5285 V | +9.6 mV |
-| limiter | limiter_peak_mismatch, high end of 3 sigma at fast and 0 C | 1.9543 V | 1.9475 V | +6.8 mV |
+| limiter | limiter_onset | 1.6903, 1.7424, 1.5640 V | 1.6903, 1.7542, 1.5527 V | 0, -11.8, +11.3 mV |
+| limiter | limiter_loop | 53.30, 50.73, 56.03 deg | 53.30, 54.06, 53.51 deg | 0, -3.3, +2.5 deg |
+| limiter | limiter_onset_mismatch, low end of 3 sigma at ff_hot | 1.5330 V | 1.5127 V | +20.3 mV |
+| limiter | limiter_peak_mismatch, high end of 3 sigma at fast and 0 C | 1.9297 V | 1.9317 V | -2.0 mV |
 
-The rectifier, bias and POR agree to the digits printed, and the limiter at tt. At ss and ff the kit's binned model cards give one instance of nf fingers a different current from the same fingers drawn apart, while the continuous cards at tt give the same: in a probe deck one nfet_01v8 of W = 6 um, L = 0.5 um and nf = 3 drew 4.6% more than three of W = 2 um at ss and 4.2% less at ff (1.2% with 7.5 um fingers). The merged netlist reads the devices as the schematic does, with the layout's capacitance added, and on it two of the harvester's limiter rows miss: limiter_loop at ss_cold (39.9 deg against 45) and limiter_peak_mismatch (1.9543 V against 1.95). The mismatch rows' samples also draw differently on the two netlists, which moves a 3-sigma figure of 16 samples by some millivolts. The harvester's benches therefore keep the limiter's schematic (pending row limiter_extracted, failure log, Run time); the limiter's own configuration signs it off on its merged netlist, where limiter_onset holds.
+The rectifier, bias and POR agree to the digits printed, and the limiter at tt. At ss and ff the kit's binned model cards give one instance of nf fingers a different current from the same fingers drawn apart, while the continuous cards at tt give the same: in a probe deck one nfet_01v8 of W = 6 um, L = 0.5 um and nf = 3 drew 4.6% more than three of W = 2 um at ss and 4.2% less at ff (1.2% with 7.5 um fingers). The merged netlist reads the devices as the schematic does, with the layout's capacitance added. On the limiter's earlier sizes (commit e015982) two of the harvester's limiter rows missed on it, limiter_loop at ss_cold (39.9 deg) and limiter_peak_mismatch (1.9543 V), while both held finger by finger; the layout's load on GATE, COMPARE and CASCODE cost the loop about 9 deg. The gate diode now has two 2 um fingers (1:37.5 to the shunt) and the sense feed-forward capacitor 10 um a side, and the rows that `make merge-check` compares hold both ways (the table above; failure log, Run time). The mismatch rows' samples draw differently on the two netlists, which moves a 3-sigma figure of 16 samples by some millivolts.
+
+The limiter's rows on its merged extraction come from `signoff sim signoff/harvester.toml limiter_loop limiter_dc limiter_step --corner tt,ss_cold,ff_hot --samples 0` and the same with `--corner ff_hot --samples 16` for the two mismatch rows, on the tree of commit b510129 with the limiter merged in signoff/harvester.toml (the configuration of commit 2e38911), outside CI. The harvester rows that the limiter's draw touches come from `signoff sim signoff/harvester.toml surplus clamp hot_start brownout cold_start --corner tt,ss_cold,ff_hot --samples 0`, quiescent at tt and surplus with its 16 samples at ss_cold, on commit 2e38911, outside CI. The table below gives the worst figure of each with the rows' limits:
+
+| row | limit | worst figure, limiter merged | at |
+|---|---|---|---|
+| limiter_onset | >= 1.5 V | 1.5640 V (1.7424 at ss_cold) | ff_hot |
+| limiter_travel | <= 60 mV | 55.59 mV (48.42 at tt) | ff_hot |
+| limiter_peak | <= 1.95 V | 1.8321 V | ss_cold |
+| limiter_ripple | <= 10 mV | 3.02 mV | ss_cold |
+| limiter_loop | >= 45 deg | 50.73 deg, 1 uA to 2 mA (53.30 at tt, 56.03 at ff_hot) | ss_cold |
+| limiter_peak_crossings | <= 1.95 V | 1.8955 V | fast, 0 C |
+| limiter_travel_crossings | <= 60 mV | 55.59 mV | fast, 70 C |
+| limiter_onset_mismatch | >= 1.5 V, 3 sigma of 16 samples | 1.5330 V | ff_hot |
+| limiter_peak_mismatch | <= 1.95 V, 3 sigma of 16 samples | 1.9297 V | fast, 0 C |
+| surplus | > 0 uA | 2.4895 uA (3.2979 at tt) | ff_hot |
+| surplus_mismatch | > 0 uA | 2.5166 uA, every one of 16 samples a figure | ss_cold, sample 4 |
+| clamp | > 0 uA | 16288 uA | ss_cold |
+| quiescent | <= 5 uA | 2.959 uA | tt |
+| hot_start | <= 1.95 V | 1.8421 V | ss_cold, 1 mA |
+| ready_brownout | 1 | 1 | every corner |
+| cold_start | 1.14..1.26 V | 1.1924..1.2286 V | ss_cold, ff_hot |
+| cold_start_crossings | 1.14..1.26 V | 1.1924..1.2200 V | slow, 0 C and 70 C |
+
+The regulation, startup, ready and LDO benches and the model were not rerun with the limiter merged; CI gives them. The limiter's own configuration signs it off on its merged netlist: `signoff run signoff/limiter.toml --only drc,lvs` on commit b510129 passed KLayout's and Magic's DRC and netgen's LVS, and limiter_onset there is 1.6903, 1.7424 and 1.5640 V (`signoff sim signoff/limiter.toml limiter_dc --corner tt,ss_cold,ff_hot --samples 0`, the same commit).
 
 ![limiter layout](doc/limiter_layout.png) ![bias layout](doc/bias_layout.png) ![POR layout](doc/por_layout.png)
 
@@ -213,7 +237,7 @@ Each run is one ngspice thread. The times below are the wall time of each run in
 | rect_eff, rect_conv | 3..4 s |
 | limiter_dc, limiter_step, limiter_loop, por_ramp, ldo_noise, bias_start, ldo_loop | 4 s or less |
 
-With the drawn limiter also simulated extracted finger by finger (run CI-9, stopped before its end), surplus took 122..158 s a run, regulation 427..486 s and the startup bench more than 1600 s. Merged (see Layout), the limiter extracted costs what its schematic costs, though the harvester's benches keep the schematic for its rows: in one run of each bench at tt (`signoff sim signoff/harvester.toml BENCH --corner tt --samples 0`, up to three runs side by side on a machine shared with other work, outside CI; ngspice's time from each run folder) surplus took 50 s with the limiter's schematic (commit e68d31e), 98 s with its fingers and 43 s merged (commit 3e7525d), regulation 165..166, 297..299 and 155..160 s, and clamp 10, 34 and 9 s, with the same figures on the schematic and the merged netlist to 0.01% (surplus 3.3006 and 3.3000 uA).
+With the drawn limiter also simulated extracted finger by finger (run CI-9, stopped before its end), surplus took 122..158 s a run, regulation 427..486 s and the startup bench more than 1600 s. Merged (see Layout), the limiter extracted costs what its schematic costs, and the harvester's benches simulate it merged since commit 2e38911: in one run of each bench at tt (`signoff sim signoff/harvester.toml BENCH --corner tt --samples 0`, up to three runs side by side on a machine shared with other work, outside CI; ngspice's time from each run folder) surplus took 50 s with the limiter's schematic (commit e68d31e), 98 s with its fingers and 43 s merged (commit 3e7525d), regulation 165..166, 297..299 and 155..160 s, and clamp 10, 34 and 9 s, with the same figures on the schematic and the merged netlist to 0.01% (surplus 3.3006 and 3.3000 uA).
 
 ## Noise
 

@@ -67,12 +67,12 @@ The table gives each row of the specification and the project's own main rows, w
 | settling from cold | -10 dBm, 5 uA, VSTORE from 0 V, VOUT within 5 % | <= 250 us at tt | 137.8 us (162.6 at ss_cold, 126.5 at ff_hot) | tt | model |
 | sensitivity (stretch) | least power that holds VOUT at 5 uA | <= -14 dBm | -11.50 dBm, missed | tt | model |
 | model agreement | rectifier current at -10 dBm into 1.6 V, model against transistors | <= 5 % | 1.45 % | ss_cold | model, extracted rectifier |
-| limiter sink at the clamp | +3 dBm, VSTORE held at 1.95 V: sink less rectifier current | > 0 uA | 16771 uA | ss_cold | extracted rectifier |
-| limiter onset (1 uA) | VSTORE ramped | >= 1.5 V | 1.564 V (1.742 at ss_cold); 1.553 V extracted | ff_hot | schematic limiter; signoff/limiter.toml extracted |
-| limiter onset in mismatch | 16 samples, 3 sigma | >= 1.5 V | 1.5337 V | ff_hot | schematic limiter |
-| limiter travel, 1 uA to 2 mA | VSTORE ramped | <= 60 mV | 49.7 mV | ff_hot | schematic limiter |
-| limiter step peak in mismatch | 1 mA step, 16 samples, 3 sigma | <= 1.95 V | 1.9237 V | ff, 0 C | schematic limiter |
-| store's peak in a hard start | from 0 V at 100 uA and 1 mA | <= 1.95 V | 1.842 V | ss_cold, 1 mA | schematic limiter, extracted bias and POR |
+| limiter sink at the clamp | +3 dBm, VSTORE held at 1.95 V: sink less rectifier current | > 0 uA | 16288 uA | ss_cold | extracted rectifier, merged limiter (commit 2e38911, outside CI) |
+| limiter onset (1 uA) | VSTORE ramped | >= 1.5 V | 1.564 V (1.742 at ss_cold) | ff_hot | merged limiter (commit b510129, outside CI) |
+| limiter onset in mismatch | 16 samples, 3 sigma | >= 1.5 V | 1.5330 V | ff_hot | the same |
+| limiter travel, 1 uA to 2 mA | VSTORE ramped | <= 60 mV | 55.6 mV | ff_hot | the same |
+| limiter step peak in mismatch | 1 mA step, 16 samples, 3 sigma | <= 1.95 V | 1.9297 V | ff, 0 C | the same |
+| store's peak in a hard start | from 0 V at 100 uA and 1 mA | <= 1.95 V | 1.842 V | ss_cold, 1 mA | merged limiter, bias and POR (commit 2e38911, outside CI) |
 | quiescent current | VSTORE = 1.6 V, no load | <= 5 uA | 2.96 uA | tt | extracted rectifier, bias, POR |
 | LDO phase margin | 0 and 20 uA of load | >= 45 deg | 84.7 deg | ff_hot, 0 uA | schematic LDO |
 | VOUT on a fast store fall | 300 mV in 1 us from 1.9 V, 5 uA | >= 1.14 V | 1.179 V | ss_cold | schematic LDO |
@@ -126,7 +126,7 @@ The LDO's loop gain and phase at tt, ss_cold and ff_hot with 0 and 20 uA of exte
 
 ![LDO loop](ldo_loop.png)
 
-The limiter's shunt current against VSTORE at tt, ss_cold and ff_hot (limiter_dc, schematic).
+The limiter's shunt current against VSTORE at tt, ss_cold and ff_hot (limiter_dc, schematic, run CI-10). It was drawn before the gate diode's second finger (commit a148019), which leaves the onset where it was and adds about 6 mV of travel at ff_hot, and has not been redrawn.
 
 ![limiter I-V](limiter_iv.png)
 

@@ -169,13 +169,50 @@ Runs here: `signoff sim` of ldo_rise, ldo_load_step, ready_window, ldo_offset an
 3. Gear at T/20: 1258 s with the same figures (VOUT 1.2171..1.2266 V, start 25.3 us; commit b0cc957, extracted rectifier, LDO before the cold_start fix). Gear's damping reads the rectifier current about 17% low at this step, which only makes the start harder. Kept: the bench now runs at gear T/20, but 1258 s is still over 900 s. In CI the same bench took 1294 s (run CI-5), 1342 s (run CI-7) and 1236 s (run CI-8).
 What is left would cut the circuit, not the bench: the LDO's start (25 us) is most of the run, and it cannot be hurried without sagging the store past the POR's gap (design review R13).
 
-**The drawn blocks' extraction made every harvester bench several times slower.** With the limiter, bias and POR first drawn, cold_start at tt took 290 s against 30 s on their schematics (three runs side by side, design runs outside CI); one block at a time, the POR added about 100 s, the limiter 43 s and the bias 12 s. Cause: res_xhigh_po is a behavioural subcircuit in ngspice, about a second of that run for each instance, and the POR's divider was drawn as 100 segments and the bias's resistor as 16; Magic extracts each finger as its own device, 240 MOSFETs in the limiter against 15 in its schematic. Attempts, each measured on cold_start at tt with one block extracted: the POR's legs as three snakes and two dummies (5 resistors), 129.7 s to 32.0 s; the bias's resistor as one snake, 46.9 s to 35.1 s (34.2 s with no block drawn); the limiter's shunt in 75 fingers of 2 um instead of 150 of 1 um, 73.2 s to 60.7 s (fewer, wider fingers leave the gate diode's finger width and broke the loop's margin: 25.7 deg at ss_cold with 10 fingers; the sweep is in the limiter's section of R21). With the limiter still at 164 fingers the 915 MHz benches of run CI-9 ran 2..2.5 times slower than in run CI-8 (surplus 122..158 s a run against 51..62 s, regulation 427..486 s against 199..224 s, and the startup bench past 1606 s when the run was stopped), which on two cores would not finish in two hours. Kept: the harvester's benches simulate the limiter's schematic (pending row limiter_extracted), and the bias and POR extracted.
+**The drawn blocks' extraction made every harvester bench several times slower.** With the limiter, bias and POR first drawn, cold_start at tt took 290 s against 30 s on their schematics (three runs side by side, design runs outside CI); one block at a time, the POR added about 100 s, the limiter 43 s and the bias 12 s. Cause: res_xhigh_po is a behavioural subcircuit in ngspice, about a second of that run for each instance, and the POR's divider was drawn as 100 segments and the bias's resistor as 16; Magic extracts each finger as its own device, 240 MOSFETs in the limiter against 15 in its schematic. Attempts, each measured on cold_start at tt with one block extracted: the POR's legs as three snakes and two dummies (5 resistors), 129.7 s to 32.0 s; the bias's resistor as one snake, 46.9 s to 35.1 s (34.2 s with no block drawn); the limiter's shunt in 75 fingers of 2 um instead of 150 of 1 um, 73.2 s to 60.7 s (fewer, wider fingers leave the gate diode's finger width and broke the loop's margin: 25.7 deg at ss_cold with 10 fingers; the sweep is in the limiter's section of R21). With the limiter still at 164 fingers the 915 MHz benches of run CI-9 ran 2..2.5 times slower than in run CI-8 (surplus 122..158 s a run against 51..62 s, regulation 427..486 s against 199..224 s, and the startup bench past 1606 s when the run was stopped), which on two cores would not finish in two hours. Kept at the time: the harvester's benches simulated the limiter's schematic and the bias and POR extracted; since commit 2e38911 they simulate the limiter's merged extraction (The limiter's loop and peak rows missed on its merged extraction, below).
 
 **CI's CPU over its budget (run CI-10: 6364 s, against 90 minutes).** The attempts above cut the drawn blocks' share; what is left is the new rows (ready_window with 16 samples, ldo_rise, ldo_load_step, hot_start and the limiter's 32 samples, about 800 s together) and the LDO's 34 new devices, which cost about 20% on every bench that holds the core (surplus 69..89 s a run against 51..62 s in run CI-8, regulation 242..268 s against 199..224 s). On the pending list as ci_cpu; on two cores the run takes about an hour.
 
-**The limiter extracted finger by finger doubled the 915 MHz benches (pending row limiter_extracted).** Seen: with Magic's extraction of the limiter in the harvester's benches, one run at tt of surplus took 98 s against 50 s with the limiter's schematic, regulation 297..299 s against 165..166 s and clamp 34 s against 10 s (`signoff sim signoff/harvester.toml BENCH --corner tt --samples 0`, up to three runs side by side on a shared machine, outside CI; the schematic on commit e68d31e, the fingers on a copy of the configuration without its extracted keys). Cause: Magic gives each finger its own instance, 164 transistors in the limiter for 15 on its sheet, and every instance is loaded at every step. Fix: the drawn blocks' configurations simulate the extraction with the fingers of each device merged into one instance of summed width and nf (kitharv/merge_fingers.py, `make merged`): 43 s, 155..160 s and 9 s on commit 3e7525d, the schematic's cost, with the same figures as the schematic to 0.01% at tt. The harvester's benches take the bias and POR merged; the limiter merged misses two rows (next entry).
+**The limiter extracted finger by finger doubled the 915 MHz benches (the former pending row limiter_extracted).** Seen: with Magic's extraction of the limiter in the harvester's benches, one run at tt of surplus took 98 s against 50 s with the limiter's schematic, regulation 297..299 s against 165..166 s and clamp 34 s against 10 s (`signoff sim signoff/harvester.toml BENCH --corner tt --samples 0`, up to three runs side by side on a shared machine, outside CI; the schematic on commit e68d31e, the fingers on a copy of the configuration without its extracted keys). Cause: Magic gives each finger its own instance, 164 transistors in the limiter for 15 on its sheet, and every instance is loaded at every step. Fix: the drawn blocks' configurations simulate the extraction with the fingers of each device merged into one instance of summed width and nf (kitharv/merge_fingers.py, `make merged`): 43 s, 155..160 s and 9 s on commit 3e7525d, the schematic's cost, with the same figures as the schematic to 0.01% at tt. The harvester's benches took the bias and POR merged; the limiter merged missed two rows until its gain stage was resized (next entry), and it is simulated merged since commit 2e38911.
 
-**The limiter's loop and peak rows miss on its merged extraction.** Seen: with the merged limiter in the harvester's benches (commits 3e7525d..3563f3a; `make merge-check` and single `signoff sim` runs, outside CI), limiter_loop gave 48.62, 39.93 and 53.13 deg at tt, ss_cold and ff_hot, and limiter_peak_mismatch 1.9543 V at 3 sigma of 16 samples at fast and 0 C. Finger by finger the same layout gives 48.44 deg at ss_cold and 1.9475 V (`make merge-check` on commit e015982, with the bias merged in both; 1.9378 V with the bias finger by finger too, whose samples draw differently), and the schematic gave 48.5 deg and 1.9237 V in run CI-10. Cause: at ss and ff the kit's binned model cards give one instance of nf fingers a different current from the same fingers drawn apart, while the continuous cards at tt give the same (a probe deck of one nfet_01v8 of W = 6 um, L = 0.5 um and nf = 3 against three of W = 2 um drew 4.6% more at ss and 4.2% less at ff). The merged netlist thus puts the layout's capacitance on the schematic's device model, a combination that no earlier run had seen, and the loop at ss_cold, whose margin was won by degrees (Limiter, above), loses about 8.6 deg to that capacitance. Tried, each on the merged netlist with sheet and layout changed together (Magic DRC clean; `signoff sim` of limiter_loop, limiter_dc and limiter_step with the limiter merged in the harvester's configuration, on the trees of commits 3563f3a and e84ba8f, outside CI) and taken back: the sense feed-forward capacitor from 9 to 9.5 um a side, peak 1.9376 V but limiter_loop 46.3, 38.78 and 50.6 deg; RPULLDOWN from 80 to 60 um (0.45 Mohm), limiter_loop 49.10, 41.98 and 53.02 deg, travel 53.96 mV at ff_hot and the peak 1.9548 V. The pull-down would have to fall further, which takes the travel past its 60 mV (Limiter, above). Kept: the harvester's benches simulate the limiter's schematic (pending row limiter_extracted), and signoff/limiter.toml signs the limiter off on its merged netlist, where its row, limiter_onset, holds (1.5640 V at ff_hot). Which reading silicon follows is not known here; a fix that holds both would raise the loop's margin at ss_cold with the layout's capacitance in place.
+**The limiter's loop and peak rows missed on its merged extraction.** Seen: with the merged limiter in the harvester's benches (commits 3e7525d..3563f3a; `make merge-check` and single `signoff sim` runs, outside CI), limiter_loop gave 48.62, 39.93 and 53.13 deg at tt, ss_cold and ff_hot, and limiter_peak_mismatch 1.9543 V at 3 sigma of 16 samples at fast and 0 C. Finger by finger the same layout gives 48.44 deg at ss_cold and 1.9475 V (`make merge-check` on commit e015982, with the bias merged in both; 1.9378 V with the bias finger by finger too, whose samples draw differently), and the schematic gave 48.5 deg and 1.9237 V in run CI-10. Cause: at ss and ff the kit's binned model cards give one instance of nf fingers a different current from the same fingers drawn apart, while the continuous cards at tt give the same (a probe deck of one nfet_01v8 of W = 6 um, L = 0.5 um and nf = 3 against three of W = 2 um drew 4.6% more at ss and 4.2% less at ff). The merged netlist thus puts the layout's capacitance on the schematic's device model, a combination that no earlier run had seen, and the loop at ss_cold, whose margin was won by degrees (Limiter, above), loses about 8.6 deg to that capacitance.
+
+The load's share was measured by taking Magic's capacitors of one node at a time out of a copy of the merged netlist (ngspice on the decks that `signoff sim` wrote for limiter_loop at ss_cold, limiter_step at fast and 0 C and limiter_dc at ff_hot, tree of commit f2dc7e7, outside CI; nominal figures, no mismatch). GATE carries 47 fF, COMPARE 22 fF and CASCODE 16 fF:
+
+| capacitors taken out | limiter_loop at ss_cold (deg) | step peak at fast, 0 C (V) |
+|---|---|---|
+| none (the merged netlist) | 39.93 | 1.9272 |
+| GATE's | 43.96 | 1.9239 |
+| COMPARE's | 42.83 | 1.9011 |
+| CASCODE's | 43.34 | 1.9216 |
+| all three nodes' | 48.68 | 1.8971 |
+
+Most of each node's load is its devices' own gate bars and strips, which no route can shorten (MSHUNT's gate bars run through its five groups, MEXCESSMIRROR's 25 fingers carry COMPARE), so the routes alone could win a few degrees at most. The attempts, three in all, each with sheet and layout changed together:
+1. The sense feed-forward capacitor from 9 to 9.5 um a side (Magic DRC clean; `signoff sim` of limiter_loop, limiter_dc and limiter_step with the limiter merged in the harvester's configuration, tree of commit 3563f3a, outside CI): peak 1.9376 V but limiter_loop 46.3, 38.78 and 50.6 deg. Taken back.
+2. RPULLDOWN from 80 to 60 um, 0.45 Mohm (the same runs, tree of commit e84ba8f): limiter_loop 49.10, 41.98 and 53.02 deg, travel 53.96 mV at ff_hot and the peak 1.9548 V. The pull-down would have to fall further, which takes the travel past its 60 mV (Limiter, above). Taken back.
+3. The gain stage's sizes, tried first on copies of the merged netlist (the same ngspice runs as the table above, nominal figures; travel from limiter_dc at ff_hot), then drawn:
+
+| sizing | limiter_loop at ss_cold (deg) | step peak at fast, 0 C (V) | travel at ff_hot (mV) |
+|---|---|---|---|
+| as drawn (MGATEDIODE 2/0.15, RDEGEN 35 um, CFEEDFORWARD 9 um) | 39.93 | 1.9272 | 49.46 |
+| MGATING 1 um instead of 0.5 | 38.86 | 1.9259 | 48.25 |
+| CFEEDFORWARD 8 um | 44.97 | 1.9587 | 49.45 |
+| RDEGEN 30 um | 42.38 | 1.9272 | 52.43 |
+| RDEGEN 42 um | 38.72 | 1.9272 | 46.15 |
+| RPULLDOWN 70 um | 41.95 | 1.9274 | 51.39 |
+| CDEGEN 50 um | 38.53 | 1.9274 | 49.43 |
+| MEXCESSMIRROR x22 | 44.44 | 1.9277 | 54.42 |
+| MEXCESSMIRROR x20 | 48.13 | 1.9283 | 58.39 |
+| MGATEDIODE one 2.5 um finger | 46.68 | 1.9272 | 52.15 |
+| MGATEDIODE two 2 um fingers | 53.01 | 1.9273 | 55.58 |
+| the same, RDEGEN 50 um | 47.60 | 1.9273 | 47.79 |
+| the same, RDEGEN 40 um, CFEEDFORWARD 10 um | 47.76 | 1.8967 | 52.52 |
+| the same, RDEGEN 35 um, CFEEDFORWARD 11 um | 47.93 | 1.8706 | 55.59 |
+| the same, RDEGEN 35 um, CFEEDFORWARD 10 um (taken) | 50.81 | 1.8968 | 55.59 |
+
+A second 2 um finger in the gate diode halves the gate ratio (1:37.5 drawn, x150..x180 at 0.1 mA and x560..x740 at 2 mA), which lowers the loop's crossover and the GATE node's impedance together, so the wire load on GATE and CASCODE costs less phase; the finger keeps MSHUNT's width, so the ratio holds over the corners (The shunt in fewer fingers broke the loop, below). The margin that it leaves pays for the feed-forward capacitor at 10 um a side, which takes 30 mV off the step's peak that COMPARE's load had added. A 2.5 um finger would have broken that width match, and a smaller excess mirror took the travel to 58 mV.
+
+Fix, now on the sheet and drawn (commits a148019 and b510129; KLayout's and Magic's DRC clean and LVS matched in `signoff run signoff/limiter.toml --only drc,lvs`): MGATEDIODE as two 2 um fingers and CFEEDFORWARD 10 um a side. On the merged extraction (`signoff sim signoff/harvester.toml limiter_loop limiter_dc limiter_step --corner tt,ss_cold,ff_hot --samples 0` and `signoff sim signoff/harvester.toml limiter_dc limiter_step --corner ff_hot --samples 16`, tree of commit b510129 with the limiter merged in the harvester's configuration, outside CI): limiter_loop 53.30, 50.73 and 56.03 deg at tt, ss_cold and ff_hot, travel 48.4, 42.7 and 55.6 mV, limiter_peak 1.832 V at ss_cold, limiter_ripple 3.02 mV, limiter_peak_crossings 1.8955 V at fast and 0 C, limiter_onset_mismatch 1.5330 V and limiter_peak_mismatch 1.9297 V. `make merge-check` on commit 48ee4f0 gives the same merged and, finger by finger, limiter_loop 54.06 deg at ss_cold, limiter_onset_mismatch 1.5127 V and limiter_peak_mismatch 1.9317 V, so both readings hold. The harvester's benches now simulate the limiter merged (pending row limiter_extracted removed).
 
 **The coupling MIM fault stopped in its build on the merged rectifier.** Seen: with the rectifier's extracted key in signoff/harvester.toml and the fault's build as `make layout merged`, the patched layout (coupling MIMs of 40 um) made `signoff extract` fail its match (XCC1..XCC5 area 1600 against 784 in the schematic) and write no netlist, so make stopped; a merged netlist written by hand from that layout is refused by the harvester's runs ("not an extraction of this cell"), and an old one would have been simulated unpatched. Cause: signoff takes a project's netlist only where it matches the schematic, while its own extraction in the harvester's configuration is simulated whatever LVS says, which is how the settling row caught this slip (design review R17). Fix: the rectifier, which has one finger a device and so nothing to merge, keeps signoff's own extraction in signoff/harvester.toml, and the fault builds the layout only; the rectifier's own configuration simulates its merged netlist, and its layout faults (DRC, LVS) build the layout only, as they judge the layout itself (commit bcbb5c5, tried in a copy of the tree with the fault's patch, outside CI).
 
