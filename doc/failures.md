@@ -63,7 +63,7 @@ Each entry gives what was seen, its cause and the fix. Runs are schematic simula
 
 A fourth cut met both rows on the small-signal benches and was taken back. A 2 um gate diode (1:75 drawn) lowered the GATE node's impedance, which lowers the crossover and raises the GATE pole together, RDEGEN went to 36 kohm to win the DC ratio back, and the 10 pF sat from DEGEN to GND: at least 53.7 degrees and 38.0..51.2 mV of travel. But the brownout row failed at ff_hot. Cause: with VSTORE started at 1.9 V the shunt begins saturated, DEGEN charged to 0.8 V, and the capacitor held it there while the gate diode could not pull GATE below DEGEN plus a threshold, so the shunt kept sinking tens of mA and VSTORE fell to 0.82 V (brownout) and 0.78 V in a hand-run deck of the limiter, bias and store alone started at 1.9 V (not committed). The cut before it fell only to 1.53 V.
 
-Fix, now on the sheet: the 2 um gate diode and 36 kohm, with the 10 pF CDEGEN from DEGEN to VSTORE, so a falling VSTORE drags DEGEN and GATE down with it, and MGATING cut from 2 um to 0.5 um, which caps the drive into GATE at 6..17 uA (2 mA needs 3.5..4.4 uA) and keeps DEGEN within 0.19..0.46 V when the shunt is held on. From 1.9 V that deck now falls to 1.716 V at tt and 1.578 V at ff_hot (1.565 and 1.335 V with the 2 um MGATING, 1.690 and 1.529 V for the cut before the fourth). Least phase margin 62.4, 56.9 and 64.1 degrees, travel 45.8, 41.0 and 53.4 mV (tt, ss_cold, ff_hot), from limiter_loop and limiter_dc. All figures in this entry are schematic runs with `signoff sim` outside CI.
+Fix, on the sheet until commit a148019 gave the gate diode a second 2 um finger (Run time, below): the 2 um gate diode and 36 kohm, with the 10 pF CDEGEN from DEGEN to VSTORE, so a falling VSTORE drags DEGEN and GATE down with it, and MGATING cut from 2 um to 0.5 um, which caps the drive into GATE at 6..17 uA (2 mA needs 3.5..4.4 uA) and keeps DEGEN within 0.19..0.46 V when the shunt is held on. From 1.9 V that deck now falls to 1.716 V at tt and 1.578 V at ff_hot (1.565 and 1.335 V with the 2 um MGATING, 1.690 and 1.529 V for the cut before the fourth). Least phase margin 62.4, 56.9 and 64.1 degrees, travel 45.8, 41.0 and 53.4 mV (tt, ss_cold, ff_hot), from limiter_loop and limiter_dc. All figures in this entry are schematic runs with `signoff sim` outside CI.
 
 **The loop bench read false operating points.** A plain operating point at a held VSTORE found the bias switched off in one trial (0.8 uA at 1.82 V, ss_cold, where the sweep gives 0.3 mA), and a pseudo-transient one read 14..23 uA at the 1 uA point though every node voltage matched the sweep's. Fix: the bench takes the plain operating point and refuses a point whose current is more than 10% off the sweep's, so a false state fails the run instead of giving a margin.
 
@@ -235,7 +235,7 @@ Runs here: `signoff sim` of limiter_dc, limiter_step, limiter_loop, clamp and qu
 
 **On the first drawing the peak row missed on the extraction (1.9547 V at 3 sigma)** while the schematic held it (1.9268 V). Cause: Magic extracts each finger as its own device, which lowers the knee by about 11 mV, and the layout adds about 22 fF on COMPARE (about 1.2 mV of peak a femtofarad) and 70 fF on GATE. The same 16-sample figure moved from 1.9466 to 1.9594 V between two extractions with the devices numbered differently, so its noise is some millivolts. With the shunt in 75 fingers and its gate diode in one (below) the extraction gave 1.9378 V in a scratch run and in run CI-9, limiter_onset_mismatch 1.5238 V and limiter_loop 48.45 deg.
 
-**The shunt in fewer fingers broke the loop.** MSHUNT mirrors MGATEDIODE, whose fingers were 1 um: 15 um fingers fall in another model bin, the ratio moves and the loop's margin fell to 25.7..31.0 deg (nf = 10). With the gate diode at nf = 2 the margin at ss_cold against MSHUNT's finger count: 150 fingers 49.3 deg, 125 45.6, 100 44.2, 75 40.9, 50 39.4, 30 41.8, 10 25.7. Fix: the gate diode as one 2 um finger and the shunt as 75 fingers of 2 um, the same width: 48.1 deg at ss_cold on the schematic.
+**The shunt in fewer fingers broke the loop.** MSHUNT mirrors MGATEDIODE, whose fingers were 1 um: 15 um fingers fall in another model bin, the ratio moves and the loop's margin fell to 25.7..31.0 deg (nf = 10). With the gate diode at nf = 2 the margin at ss_cold against MSHUNT's finger count: 150 fingers 49.3 deg, 125 45.6, 100 44.2, 75 40.9, 50 39.4, 30 41.8, 10 25.7. Fix: the gate diode as one 2 um finger and the shunt as 75 fingers of 2 um, the same width: 48.1 deg at ss_cold on the schematic. The gate diode has two such fingers since commit a148019, for the merged extraction's load (Run time, above).
 
 ## Model
 
