@@ -153,7 +153,7 @@ The limiter's rows on its merged extraction come from `signoff sim signoff/harve
 | ldo_rise | 1.14..1.26 V | 1.1787..1.2761 V, missed (pending) | ss_cold, 20 uA |
 | ldo_load_step | 1.14..1.26 V | 1.1575..1.2837 V, missed (pending) | ss_cold |
 
-The last four rows come from `signoff sim signoff/harvester.toml regulation ldo_rise ldo_load_step ldo_line --corner tt,ss_cold,ff_hot --samples 0` on commit 6f94c4f, outside CI; ldo_rise and ldo_load_step miss as before, by the figures on the pending list. The startup, ready_window, ldo_offset, ldo_loop and ldo_noise benches, the mismatch samples of ready_mismatch and ldo_untrimmed_mismatch, and the model were not rerun with the limiter merged; CI gives them. The limiter's own configuration signs it off on its merged netlist: `signoff run signoff/limiter.toml --only drc,lvs` on commit b510129 passed KLayout's and Magic's DRC and netgen's LVS, and limiter_onset there is 1.6903, 1.7424 and 1.5640 V (`signoff sim signoff/limiter.toml limiter_dc --corner tt,ss_cold,ff_hot --samples 0`, the same commit).
+The last four rows come from `signoff sim signoff/harvester.toml regulation ldo_rise ldo_load_step ldo_line --corner tt,ss_cold,ff_hot --samples 0` on commit a42b796, outside CI; ldo_rise and ldo_load_step miss as before, by the figures on the pending list. The startup, ready_window, ldo_offset, ldo_loop and ldo_noise benches, the mismatch samples of ready_mismatch and ldo_untrimmed_mismatch, and the model were not rerun with the limiter merged; CI gives them. The limiter's own configuration signs it off on its merged netlist: `signoff run signoff/limiter.toml --only drc,lvs` on commit b510129 passed KLayout's and Magic's DRC and netgen's LVS, and limiter_onset there is 1.6903, 1.7424 and 1.5640 V (`signoff sim signoff/limiter.toml limiter_dc --corner tt,ss_cold,ff_hot --samples 0`, the same commit).
 
 ![limiter layout](doc/limiter_layout.png) ![bias layout](doc/bias_layout.png) ![POR layout](doc/por_layout.png)
 
