@@ -57,7 +57,8 @@ def rectifier_point(corner, p_dbm, v_store):
         folder, _ = corner.run(name, "benches/rect_eff.sp", {"prf_dbm": p_dbm},
                                vdd=v_store, outputs=("rect.txt", "port.txt"))
     except SimulationError as failure:
-        if "timestep too small" not in str(failure).lower():
+        log = corner.folder / name / "run.log"
+        if not log.is_file() or "timestep too small" not in log.read_text().lower():
             raise
         # second start, from the operating point instead of the presets
         print(f"{name}: {failure}; run again from the operating point")
