@@ -120,7 +120,7 @@ def limiter_iv(run_dirs, png, corners=CORNERS):
         axes.text(1.21, level_a * 1.3, text, fontsize=7, color="0.4")
     axes.set_xlabel("VSTORE (V)")
     axes.set_ylabel("shunt current (A)")
-    axes.set_title("Limiter I-V: limiter_dc, schematic", fontsize=10)
+    axes.set_title("Limiter I-V: limiter_dc, extracted limiter", fontsize=10)
     axes.grid(True, which="major", linewidth=0.4)
     axes.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
@@ -171,7 +171,7 @@ def ldo_loop(run_dirs, png, corners=CORNERS, loads_a=LOADS_A):
     low_db, high_db = gain_axes.get_ylim()
     gain_axes.set_ylim(low_db, high_db + 0.6 * (high_db - low_db))
     gain_axes.legend(fontsize=6, loc="upper right", ncol=2)
-    gain_axes.set_title("LDO loop gain: ldo_loop, schematic", fontsize=10)
+    gain_axes.set_title("LDO loop gain: ldo_loop, schematic LDO", fontsize=10)
     figure.tight_layout()
     return save(figure, png, sources)
 
@@ -226,7 +226,7 @@ def startup(run_dirs, png, corner="tt", before_s=1e-6, after_s=6e-6):
     for axes in (whole, zoom):
         axes.grid(True, linewidth=0.4)
         axes.tick_params(labelsize=7)
-    figure.suptitle(f"Start from 0 V: cold_start, {corner}, schematic (DC feed)", fontsize=10)
+    figure.suptitle(f"Start from 0 V: cold_start, {corner}, DC feed, schematic LDO", fontsize=10)
     figure.tight_layout()
     return save(figure, png, [folder])
 
