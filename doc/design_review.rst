@@ -149,7 +149,7 @@ Held on commit 07b009e (run CI-8), from the netlists, benches and documents and 
    * - R19. VOUT cannot follow a rising store: at 0.1 V/us VOUT peaked at 1.42..1.46 V, at 10 mV/us 1.28..1.32 V; the gate rose on the OTA's 66 nA into Cc.
      - VOUT out of its window whenever the input power rises.
      - The feed-forward node Y is held both ways: a PMOS pair against a replica of Y's working level sinks the rising store's current out of Y and copies it, cascoded, 1:1 onto the pass gate (CFF = Cc, so the pull-up is Cc times the slope and does not depend on the loop's gain). The pair carries a dead zone of about 10 mV so that no mismatch sample keeps its sink on; that costs the 0.1 V/us rise with load. Three attempts before it, and the ones that traded the dead zone, are in the failure log.
-     - Row ldo_rise at every corner, 0, 5 and 20 uA: 1.45 -> 1.75 V at 0.1 V/us, back at 10 mV/us and up again at 10 mV/us; 1.1786..1.2762 V, met at 10 mV/us at every corner and load (1.2246 V at most) and at 0.1 V/us with no load, missed at 0.1 V/us with 5 and 20 uA at tt and ss_cold (pending row ldo_rise after the recorded attempts; the datasheet states the slopes that hold). Phase margin rows kept: phase_margin 84.7 deg at worst, phase_margin_crossings 84.7 deg, ldo_line 1.179 V, cold_start 1.1918..1.2287 V, ldo_start 26.2 us. The datasheet's input power range.
+     - Row ldo_rise at every corner, 0, 5 and 20 uA: 1.45 -> 1.75 V at 0.1 V/us, back at 10 mV/us and up again at 10 mV/us. Missed at 0.1 V/us with load in run CI-10 (1.2762 V); met in run CI-12 (1.1796..1.2538 V) after the pair's tail was doubled and its sink halved to 1:10 (R29 and the failure log). Phase margin rows kept: phase_margin 80.5 deg at worst, phase_margin_crossings 80.5 deg, ldo_line 1.183 V, cold_start 1.1966..1.2013 V, ldo_start 24.0 us (run CI-12). The datasheet's input power range (R30). Closed.
    * - R20. READY is a set-once flag: it stayed high with VOUT at 1.43 V, and a flag tied to EN stays high about 2 us with VOUT under 1.14 V at 20 uA and ss_cold.
      - READY lies.
      - The latch is only the start's flag (DONE); READY is DONE and two comparators on FB with width-ratioed input pairs (6:4 and 6.2:4), tripping at VOUT 1.155..1.167 V and 1.236..1.248 V over the corners (a probe deck outside CI); the LDO's own 3-sigma error is 1.174..1.230 V in 16 samples and the comparators' about 15 mV at VOUT by the kit's coefficients, so the budget is met at the nominal corners with about one comparator's 3 sigma to spare each way.
@@ -157,7 +157,7 @@ Held on commit 07b009e (run CI-8), from the netlists, benches and documents and 
    * - R21. The limiter's knee was never run in mismatch: onset 1.557..1.629 V at ff_hot (sigma 17.6 mV), 1 mA-step peak near 1.95 V at 3 sigma at fast and 0 C.
      - Surplus or device rating lost in some parts.
      - Mirrors grown four times in area with their ratios (MBIAS/MREFERENCE, MSENSEDIODE/MSENSEMIRROR), the sense feed-forward capacitor from 5.5 to 9 um a side to hold the step's peak.
-     - Rows limiter_onset_mismatch (ff_hot, 16 samples, 3 sigma) and limiter_peak_mismatch (ff_hot at 0 C, 16 samples, 3 sigma): 1.5337 V and 1.9237 V on the schematic limiter in run CI-10; 1.5238 V and 1.9378 V with the limiter extracted in run CI-9. On the limiter's merged extraction, after its gate diode and feed-forward capacitor were resized (commit b510129, outside CI): 1.5330 V and 1.9297 V. The limiter's own configuration holds limiter_onset on its extraction (1.553 V at worst in run CI-10, 1.5640 V merged).
+     - Rows limiter_onset_mismatch (ff_hot, 16 samples, 3 sigma) and limiter_peak_mismatch (ff_hot at 0 C, 16 samples, 3 sigma): 1.5337 V and 1.9237 V on the schematic limiter in run CI-10; 1.5238 V and 1.9378 V with the limiter extracted in run CI-9. On the limiter's merged extraction in every harvester bench, after its gate diode and feed-forward capacitor were resized: 1.5330 V and 1.9297 V (run CI-12). The limiter's own configuration holds limiter_onset on its merged extraction (1.564 V at worst in run CI-12).
    * - R22. The bias's middle state was hidden by every limiter bench, and bias_start's step ratio and por_ramp's early EN were held by no row.
      - A start that parks the bias half way would go unseen.
      - A hard start from 0 V with nothing forced; rows on the printed figures.
@@ -177,11 +177,53 @@ Held on commit 07b009e (run CI-8), from the netlists, benches and documents and 
    * - R26. CI time: startup took 1236..1416 s of one core and started about four minutes in.
      - CI over its aim.
      - The lock lists harvest_typical first; the drawn bias and POR were redrawn so that their extraction simulates at about the schematic's cost (the POR's divider as three snakes instead of 100 segments, the bias's resistor as one snake); the limiter, whose extraction finger by finger doubled every 915 MHz bench, is simulated there as its merged extraction since commit 2e38911, at its schematic's cost (README, Layout).
-     - Run times in the README from run CI-10: 1449 s of wall time, under the 30 minute aim, and 6364 s of CPU, over the 90 minutes (pending row ci_cpu); startup 1259 s (pending row startup_cpu).
+     - Run times in the README from run CI-12: 1120 s of wall time, under the 30 minute aim, and 4584 s of CPU, inside the 90 minutes (6364 s in run CI-10); startup 946 s, still over its 15 minutes (pending row startup_cpu).
    * - R27. VOUT leaves its window on load steps: 0 -> 5 -> 0 uA gave 1.126..1.441 V with 1 us edges.
      - VOUT out of its window on ordinary load changes.
      - A 5 pF capacitor from VOUT to Y carries VOUT's slope through the same two paths onto the gate, so the gate moves about twice as far as VOUT; the start sink is doubled so that the start ramps as before. Attempts before it are in the failure log. The start's last 50 mV now come slower (harvest_typical 1.1488 V, 9 mV inside its window, against 1.191 V in run CI-8).
-     - Row ldo_load_step at every corner: 0 -> 5 -> 20 -> 5 -> 0 uA with 1 us edges: 1.1575..1.2836 V: met at tt and ff_hot, missed at ss_cold as the load leaves (pending row ldo_load_step after the recorded attempts).
+     - Row ldo_load_step at every corner: 0 -> 5 -> 20 -> 5 -> 0 uA with 1 us edges. 1.1575..1.2836 V in run CI-10, missed at ss_cold; 1.1617..1.2547 V in run CI-12, met at every corner after R29's repair. Closed.
 
 The review's weaker observations: ldo_loop's operating point depended on READY's state, which it neither forced nor reported; it now starts from the latched state and gives no margin unless READY is high. The well wrapper's net capacitance at VSTORE on the schematic (about -0.15 pF) is unchanged and harmless beside 1 nF. The regulation row's 5 us window after a settled start is unchanged; ldo_rise and ldo_load_step judge VOUT over 200 us and more.
 
+5. Review of the rising-store and READY landing
+-----------------------------------------------
+
+Held on commit e68d31e, from the netlists, benches, pending list and documents, from the waveforms of that landing's CI and from probe runs of single benches outside CI. Figures come from run CI-12 (`.ci/run` on a clean clone of commit 91523b9), which simulates the rectifier, limiter, bias and POR extracted (the last three merged) and the LDO as a schematic, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28. READY never rose in the main-function bench: VOUT sat at 1.149..1.154 V after the start sink stopped at FB = VREF - 36 mV, under READY's lower threshold, and harvest_typical fell to 1.1488 V.
+     - The main function never signals its output ready.
+     - XS's third source unit reaches XS through a switch (MSU) that RB opens while the start runs, so the start sink runs to about FB = VREF - 23 mV, past detector X, and the start latch sets as it stops; after the start XS has its three units as before. READY is driven from VOUT, so its high level is the load's supply. The startup bench holds the POR's ENB in reset too, since with EN alone it once came up released. Tried first and not taken are in the failure log.
+     - Row ready_start (READY high at the end of cold_start, every corner; READY high 18.5..31.5 us after release); the startup bench prints READY's rise, its state and VOUT at its end: READY high 26.1 us after release, harvest_typical 1.1768..1.1854 V, ldo_start 24.0 us; tests test_ready_rise_is_the_last_rise_from_release, test_ready_low_at_the_end_has_no_rise, test_ready_end_sees_the_last_sample_only and test_ready_reads_high_at_the_load_domain_level_not_the_store. Closed.
+   * - R29. The load step's worst case is an overcorrection of the undershoot pull-down (1.2811 V at ss_cold), and a short on VOUT has no current limit: it drains the store and VOUT overshoots to 1.30..1.58 V once the short is removed.
+     - VOUT out of its window on load steps; the store drained by a fault on the load.
+     - After the start the undershoot pull-down delivers one limited charge instead of a held current; the OTA's tail and the feed-forward pair's tail are doubled, the feed-forward sink halved to 1:10 of its diode; a replica of the pass device, its drain held near VOUT from FB, pulls the pass gate up once its current passes a reference. Three attempts each are in the failure log.
+     - Rows ldo_load_step (1.1617..1.2547 V), ldo_rise (1.1796..1.2538 V), ldo_current_limit (30..100 uA: 45.2..70.2 uA), ldo_overload_recovery (1.1996..1.2014 V) and ldo_limit_margin (86.8 deg), every corner. The pending rows ldo_rise and ldo_load_step are gone. Closed.
+   * - R30. The datasheet understated the input range (VOUT held up to 60 mV/us at every corner and load, where it said 10 mV/us).
+     - The part's range misstated.
+     - `make rise-slopes`: ldo_rise at 10..100 mV/us at every corner and load.
+     - Its result on commit aaba4fd (outside CI): VOUT held at every slope up to 100 mV/us, at most 1.2538 V, so from the sensitivity up to +3 dBm; the datasheet's input range names that run. Closed.
+   * - R31. Simulating the drawn core cost more than CI could carry (106 CPU minutes in run CI-10), with the limiter simulated as its schematic.
+     - CI would not land on two cores; the limiter's layout untested in the whole.
+     - Each drawn block's extraction with its fingers merged into one instance of summed width and nf (kitharv/merge_fingers.py, `make merged`), named by the `extracted` keys; the limiter extracted in every harvester bench, its gate diode in two fingers and its feed-forward capacitor 10 um a side so that its loop holds with the layout's load; the pseudo-transient operating point in 50 ns steps.
+     - `make merge-check` (README, Layout: each block's row merged and finger by finger); tests test_merge_fingers and test_merge_check; run CI-12: 1120 s of wall time and 4584 s of CPU. Closed; the startup bench alone stays over its own budget (pending row startup_cpu).
+   * - R32. The LDO was one sheet of 107 devices.
+     - A reader cannot find the loop; the layout needs the cut.
+     - Sub-sheets ldo_core, ldo_feedforward, ldo_start and ldo_ready, each with its symbol and its sizes' reasons, placed by xschem/ldo.sch.
+     - The flattened netlists before and after the split list the same 117 devices with the same models, sizes and connections (commit 3f741e2), and ldo_loop gave the same figures. Closed.
+   * - R33. `make datasheet` stopped in ldo_loop on a false operating point (VOUT at -219 V at ss_cold, 70 C, 1.9 V, 20 uA).
+     - A make target that cannot run.
+     - ldo_loop solves a point that does not regulate again by source stepping and gives no margin unless the loop's gain at 1 Hz is above 40 dB; the target lists a point still left without a margin and goes on, since the plot reads only the phase_margin rows' points and stops if one of those lacks its margin.
+     - `make datasheet` ran to its end on commits b82cd48 and aaba4fd (outside CI); on the second, one point that no row and no curve uses (tt, 70 C, 1.9 V, 20 uA) had a false operating point and was listed (failure log). Closed for the target; the bench's operating point at that point stays open.
+   * - R34. The match had no margin for its inductor's tolerance.
+     - Up to 1.8 points of efficiency lost at ss_cold with a 5 % part.
+     - A 68 nH (E24) 2 % wire-wound inductor, chosen by kitharv/match.py for the largest lowest efficiency over the corners and both ends of its tolerance.
+     - `make match-tolerance` on commit c8d34df (README, Match): 15.38 % at the nominal value at worst, and 14.76 % at ss_cold at the top of the tolerance, under the 15 % that the efficiency row asks at the nominal value; no value of the inductor does better than about 14.9 % at both ends (datasheet, Application circuit; failure log). Row efficiency at the nominal value: 15.38 % (run CI-12).
+
+The review's minor points: READY's high level is now VOUT (R28). VOUT's dip below ground as the LDO starts is -23.4 mV in the startup bench of run CI-12, for about 2 us while READY is low (datasheet, Typical characteristics); it is not changed.

@@ -193,6 +193,8 @@ Runs here: `signoff sim signoff/harvester.toml BENCH --corner C --samples 0` on 
 
 **The LDO benches' operating points went false with the new devices.** ldo_loop with signoff's ngspice settings overflowed inside res_xhigh_po during gmin stepping at fast, 0 C, 1.9 V; ldo_offset landed on false states (READY low, VOUT at 2.13 V and -19.9 V) in 3 of 16 samples at tt. Cause: the direct iteration wandered, and gmin stepping went through states the circuit never reaches. Fix: ldo_loop starts Newton from the regulating state with the latch set (`.nodeset` of Q, QB, DONE, READY, Y, QO, U and the gate), allows 1 pA a volt from every node to ground (`rshunt`), and gives no margin unless READY is high; ldo_offset takes VOUT settled 98 us after EN in a transient instead of an operating point, and gives no figure unless READY is high at the end (it was in every sample and model point of runs CI-10 and CI-11) (a pseudo-transient operating point of 400 us left VOUT about 20 mV high, still settling). On the 16 samples where Newton found the regulating state the two agree within 3 mV.
 
+**ldo_loop still has a false operating point at one combination that no row uses.** After the LDO's repair for R29, `make datasheet` on commit aaba4fd (outside CI) gave no margin at tt, 70 C, 1.9 V and 20 uA: the first operating point and the second try by source stepping both ended at VOUT 0.635 V with READY low (dc_gain_db -56.7), and ngspice reported that source stepping failed. That point is the crossing row's store voltage and temperature run at tt, which only `signoff sim --corner tt` reaches; the row judges ff_hot, where every point regulates (80.5 deg at worst, run CI-12), and the datasheet's loop curve reads only the phase_margin rows' points. Which points go false moved with every device added to the LDO. Not mended: the target lists such a point and goes on, and the plot stops if one of its own points lacks a margin.
+
 ## Run time
 
 **The startup bench stays over its 15 minute budget after three attempts (startup_cpu).** The power core costs about 1.1..1.5 ms a step whatever the method, and a 915 MHz run through release, the LDO's start (25 us at tt) and a 10 us judging span needs about 40 us, so the budget asks for fewer steps than the rectifier's current can stand. The attempts, each one run of the startup bench at tt outside CI with other runs beside it:
@@ -280,5 +282,7 @@ Runs here: the model bench (kitharv/model_bench.py) through `signoff sim signoff
 **The first fit missed the held-out point at ss_cold by 5.9% (tt 2.0%, ff_hot 0.4%).** That fit had four parameters (Is, n, k, Cin) and took the RFIN amplitude into its residuals as well as the current. Its residuals at ss_cold ran from +39% at -16 dBm and 0.3 V to -73% at -16 dBm and 1.95 V, and -19% at -12 dBm and 1.95 V: on transistors the current falls more slowly with the store's voltage than the model's single ideality lets it. Cause: the DC share V/N reverse-biases each diode, and with the body tied to the anode this raises its threshold, which the exponential in n alone does not carry; the amplitude term pulled the fit further towards the RF side. Fix: the DC share takes its own ideality m, and the fit compares currents only (relative to the larger of the point's current and 1 uA). The choice was made by leave-one-out over the grid's points at -12 and -8 dBm and 1.0..1.95 V: the worst error left out was 20.3% (ss_cold), 1.9% (tt), 3.6% (ff_hot) with four parameters and currents only, and 4.2%, 1.35% and 1.27% with m. The held-out point's error had been seen for the first fit and for the six weightings tried before the leave-one-out was run, so that point is not one the choice was blind to. With m the held-out error was 0.94% (ss_cold), 0.46% (tt) and 0.18% (ff_hot); m comes out 3.1 at ss_cold against n = 1.7. That fit left Cin at 337.3 fF at all three corners: the currents alone do not fix it, and the fit stops where the series inductor resonates with it, so the match's detuning over the corners was carried by the other parameters. Cin is now taken from the runs themselves, the mean parallel capacitance of the grid's points at -12 and -8 dBm (342, 365 and 318 fF at tt, ss_cold and ff_hot on the runs of commit 4cbf737, build/datasheet/model), and four parameters are fitted. The leave-one-out worst is then 1.37%, 4.17% and 1.53%, about as before, and the held-out error 0.47%, 1.45% and 0.06%; the change was made for the corners' detuning, and it made ss_cold's held-out error larger.
 
 **rect_eff runs of the model's grid stopped on "timestep too small" within the first 40 ns (node xport.loss):** one of 42 points at tt (-13 dBm into 1.6 V; 0.6 and 0.7 V ran) and four of 42 at ss_cold. Tighter reltol, abstol, vntol, gmin or a smaller first step did not help; a tighter chgtol helped at one point only. Cause: the operating point that ngspice takes with the stage nodes held by `.ic`; the points where it happens move with any small change. Fix: the rectifier benches start the transient from the presets themselves (`uic`, rect_drive.spice). Every failing point then ran, and rect_eff at tt gives the same figures as before (17.384%, 10.865 uA). An older entry above records that `uic` stopped a transient at 1.3 ps; that was with the match before R14 and the presets on estimated wire loads, and it has not come back on the extracted rectifier at the three corners.
+
+**The coupling MIM fault stopped the model bench on a grid point instead of moving its settle time.** With the 68 nH match and the fault's patch (`signoff run signoff/harvester.toml --only faults` on commit 8010539, outside CI), the rect_eff run at -16 dBm into 0.3 V stopped 9.4 ns in on gear's step floor at node xport.loss, the bench exited 1 and the settling row had no figure: a crash, not a caught fault (design review R17). A smaller maximum step (T/60, T/40) and a tighter reltol met the same floor; starting from the operating point instead of from the stage presets ran to its end. Fix: the model bench runs such a point once more from its operating point (`from_presets = 0` in rect_drive.spice), chosen from the run's log where ngspice names the step floor, and prints that it did. In the fault's rerun of run CI-12 the bench then gives settle_us = 2000, its limit, and the row fails as planted; no point of the nominal runs needed the second start.
 
 **The sensitivity search read -9.95 dBm at tt, its upper bound, where the settle time at -10 dBm had been found.** Cause: the storage equation was stepped forward at 0.5 us, and near its resting point the limiter's draw rises by milliamperes over tens of millivolts, so the forward step oscillated about that point and the store looked as if it were falling at the end. Fix: each step is a linearised backward Euler step, and VOUT counts as held once the store comes to rest inside the window. Sensitivity is then -11.59 dBm at tt, -11.31 at ss_cold and -11.36 at ff_hot on the same runs, against the stretch aim of -14 dBm.
