@@ -205,7 +205,7 @@ What is left would cut the circuit, not the bench: the LDO's start (25 us) is mo
 
 **The drawn blocks' extraction made every harvester bench several times slower.** With the limiter, bias and POR first drawn, cold_start at tt took 290 s against 30 s on their schematics (three runs side by side, design runs outside CI); one block at a time, the POR added about 100 s, the limiter 43 s and the bias 12 s. Cause: res_xhigh_po is a behavioural subcircuit in ngspice, about a second of that run for each instance, and the POR's divider was drawn as 100 segments and the bias's resistor as 16; Magic extracts each finger as its own device, 240 MOSFETs in the limiter against 15 in its schematic. Attempts, each measured on cold_start at tt with one block extracted: the POR's legs as three snakes and two dummies (5 resistors), 129.7 s to 32.0 s; the bias's resistor as one snake, 46.9 s to 35.1 s (34.2 s with no block drawn); the limiter's shunt in 75 fingers of 2 um instead of 150 of 1 um, 73.2 s to 60.7 s (fewer, wider fingers leave the gate diode's finger width and broke the loop's margin: 25.7 deg at ss_cold with 10 fingers; the sweep is in the limiter's section of R21). With the limiter still at 164 fingers the 915 MHz benches of run CI-9 ran 2..2.5 times slower than in run CI-8 (surplus 122..158 s a run against 51..62 s, regulation 427..486 s against 199..224 s, and the startup bench past 1606 s when the run was stopped), which on two cores would not finish in two hours. Kept at the time: the harvester's benches simulated the limiter's schematic and the bias and POR extracted; since commit 2e38911 they simulate the limiter's merged extraction (The limiter's loop and peak rows missed on its merged extraction, below).
 
-**CI's CPU over its budget (run CI-10: 6364 s, against 90 minutes).** The attempts above cut the drawn blocks' share; what is left is the new rows (ready_window with 16 samples, ldo_rise, ldo_load_step, hot_start and the limiter's 32 samples, about 800 s together) and the LDO's 34 new devices, which cost about 20% on every bench that holds the core (surplus 69..89 s a run against 51..62 s in run CI-8, regulation 242..268 s against 199..224 s). On the pending list as ci_cpu; on two cores the run takes about an hour.
+**CI's CPU over its budget (run CI-10: 6364 s, against 90 minutes).** The attempts above cut the drawn blocks' share; what is left is the new rows (ready_window with 16 samples, ldo_rise, ldo_load_step, hot_start and the limiter's 32 samples, about 800 s together) and the LDO's 34 new devices, which cost about 20% on every bench that holds the core (surplus 69..89 s a run against 51..62 s in run CI-8, regulation 242..268 s against 199..224 s). On the pending list as ci_cpu; on two cores the run takes about an hour. In run CI-12, with the merged extractions, the pseudo-transient operating point in 50 ns steps and the shorted dummies left out (below), CI's processes added up to 4584 s of CPU and 1120 s of wall time, inside both budgets, and ci_cpu left the pending list.
 
 **The limiter extracted finger by finger doubled the 915 MHz benches (the former pending row limiter_extracted).** Seen: with Magic's extraction of the limiter in the harvester's benches, one run at tt of surplus took 98 s against 50 s with the limiter's schematic, regulation 297..299 s against 165..166 s and clamp 34 s against 10 s (`signoff sim signoff/harvester.toml BENCH --corner tt --samples 0`, up to three runs side by side on a shared machine, outside CI; the schematic on commit e68d31e, the fingers on a copy of the configuration without its extracted keys). Cause: Magic gives each finger its own instance, 164 transistors in the limiter for 15 on its sheet, and every instance is loaded at every step. Fix: the drawn blocks' configurations simulate the extraction with the fingers of each device merged into one instance of summed width and nf (kitharv/merge_fingers.py, `make merged`): 43 s, 155..160 s and 9 s on commit 3e7525d, the schematic's cost, with the same figures as the schematic to 0.01% at tt. The harvester's benches took the bias and POR merged; the limiter merged missed two rows until its gain stage was resized (next entry), and it is simulated merged since commit 2e38911.
 
