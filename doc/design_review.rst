@@ -200,7 +200,7 @@ Held on commit e68d31e, from the netlists, benches, pending list and documents, 
    * - R28. READY never rose in the main-function bench: VOUT sat at 1.149..1.154 V after the start sink stopped at FB = VREF - 36 mV, under READY's lower threshold, and harvest_typical fell to 1.1488 V.
      - The main function never signals its output ready.
      - XS's third source unit reaches XS through a switch (MSU) that RB opens while the start runs, so the start sink runs to about FB = VREF - 23 mV, past detector X, and the start latch sets as it stops; after the start XS has its three units as before. READY is driven from VOUT, so its high level is the load's supply. The startup bench holds the POR's ENB in reset too, since with EN alone it once came up released. Tried first and not taken are in the failure log.
-     - Row ready_start (READY high at the end of cold_start, every corner; READY high 18.5..31.5 us after release); the startup bench prints READY's rise, its state and VOUT at its end: READY high 26.1 us after release, harvest_typical 1.1768..1.1854 V, ldo_start 24.0 us; tests test_ready_rise_is_the_last_rise_from_release, test_ready_low_at_the_end_has_no_rise, test_ready_end_sees_the_last_sample_only and test_ready_reads_high_at_the_load_domain_level_not_the_store. Closed.
+     - Row ready_start (READY high at the end of cold_start, every corner; READY high 18.5..31.5 us after release); the startup bench prints READY's rise, its state and VOUT at its end, and row ready_start_time holds READY's rise there to the 30 us of ldo_start (cold_start alone would pass a READY that rose late): READY high 26.1 us after release, harvest_typical 1.1768..1.1854 V, ldo_start 24.0 us; tests test_ready_rise_is_the_last_rise_from_release, test_ready_low_at_the_end_has_no_rise, test_ready_end_sees_the_last_sample_only and test_ready_reads_high_at_the_load_domain_level_not_the_store. Closed.
    * - R29. The load step's worst case is an overcorrection of the undershoot pull-down (1.2811 V at ss_cold), and a short on VOUT has no current limit: it drains the store and VOUT overshoots to 1.30..1.58 V once the short is removed.
      - VOUT out of its window on load steps; the store drained by a fault on the load.
      - After the start the undershoot pull-down delivers one limited charge instead of a held current; the OTA's tail and the feed-forward pair's tail are doubled, the feed-forward sink halved to 1:10 of its diode; a replica of the pass device, its drain held near VOUT from FB, pulls the pass gate up once its current passes a reference. Three attempts each are in the failure log.

@@ -60,6 +60,7 @@ The table below gives each row of the specification and of the project's own con
 | por_release_mismatch | <= 1.45 V | 1.408 V over 16 samples | ss_cold, sample 8 | the same |
 | por_gap | >= 60 mV | 112.8 mV | ff_hot | the same |
 | ldo_start | <= 30 us | 24.0 us | tt | extracted rectifier, limiter, bias, POR; schematic LDO |
+| ready_start_time | <= 30 us | 26.1 us | tt | the same |
 | phase_margin_crossings | >= 45 deg | 80.5 deg | ff, 70 C, 1.9 V, 0 uA | schematic LDO, extracted bias |
 | cold_start_crossings | 1.14..1.26 V | 1.1966..1.2009 V | ss, 0 C | extracted limiter, bias, POR; schematic LDO |
 | ldo_untrimmed_low | >= 1.14 V | 1.1779 V | ss_cold | model: the LDO's runs less 3 sigma of mismatch |
