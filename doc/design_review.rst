@@ -227,3 +227,18 @@ Held on commit e68d31e, from the netlists, benches, pending list and documents, 
      - `make match-tolerance` on commit c8d34df (README, Match): 15.38 % at the nominal value at worst, and 14.76 % at ss_cold at the top of the tolerance, under the 15 % that the efficiency row asks at the nominal value; no value of the inductor does better than about 14.9 % at both ends (datasheet, Application circuit; failure log). Row efficiency at the nominal value: 15.38 % (run CI-12).
 
 The review's minor points: READY's high level is now VOUT (R28). VOUT's dip below ground as the LDO starts is -23.4 mV in the startup bench of run CI-12, for about 2 us while READY is low (datasheet, Typical characteristics); it is not changed.
+
+6. Review of the datasheet
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Issue 21. Datasheet: store above the 1.8 V rating, inductor at 915 MHz, capacitance on VOUT.
+     - A user exceeds the rating or misses a row.
+     - Datasheet and README reworded.
+     - hot_start, rect_eff, ldo_loop probe runs, commit 9a6d567, outside CI.

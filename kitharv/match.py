@@ -13,11 +13,12 @@ into RFIN), and chooses the two elements for the largest lowest product of
 the power the match passes on and that conversion. Each element has a Q of
 40, as a series resistance.
 
-The series inductor is a bought part: its value is taken from the E24 series
-and chosen for the largest lowest efficiency over the corners and both ends of
-its tolerance (2 %, the tightest grade commonly sold for wire-wound parts of
-this size). The include scales it by inductor_scale, 1 unless a bench run sets
-it (`signoff sim ... --at inductor_scale=0.98,1,1.02`).
+The series inductor is a bought part: its value, a lumped inductance and so
+the part's inductance at 915 MHz, is taken from the E24 series and chosen for
+the largest lowest efficiency over the corners and both ends of its tolerance
+(2 %, the tightest grade commonly sold for wire-wound parts of this size).
+The include scales it by inductor_scale, 1 unless a bench run sets it
+(`signoff sim ... --at inductor_scale=0.98,1,1.02`).
 
     python3 -m kitharv.match              design, write the include, print |Gamma|
     python3 -m kitharv.match --report     only print |Gamma| and losses at each corner

@@ -159,7 +159,7 @@ The project needs `signoff`, the sign-off command installed on these machines, w
 
 ## Match
 
-The off-chip L-match is a series 68 nH inductor from the port with no shunt part at RFIN (the 0.1 pF pad stays), each part with a Q of 40. The inductor is a bought wire-wound part, so its value is an E24 value and its grade is 2 %, the tightest commonly sold at this size. `python3 -m kitharv.match` designed it on the extracted rectifier: each pass runs rect_eff through the present match at tt, ss_cold, ff_hot and the temperature crossings ss at 70 C and ff at 0 C, takes the rectifier's large-signal input impedance and conversion at each, finds the parts that maximise the lowest end-to-end efficiency over those corners and both ends of the inductor's tolerance, and then takes whichever of the two E24 values on either side of that inductor gives the higher lowest efficiency; a shunt part under 0.1 mS (17 fF or 1.7 uH) is left off. Its report (extracted rectifier, on the tree of commit c8d34df, outside CI) gives the table below at the nominal value; "to rectifier" is the share of the available power that reaches RFIN, after mismatch and the parts' loss, and "conversion" is the rectifier's DC output over what reaches it.
+The off-chip L-match is a series 68 nH inductor from the port with no shunt part at RFIN (the 0.1 pF pad stays), each part with a Q of 40. The inductor is a bought wire-wound part, so its value is taken from the E24 series and its grade is 2 %, the tightest commonly sold at this size. Every figure here takes it as a lumped 68 nH with its Q-40 loss, so 68 nH is its inductance at 915 MHz. A part's catalogue inductance is given at a lower frequency and rises toward its self-resonance, so the part is chosen by its inductance at 915 MHz: with more there the efficiency falls below 15 % at ss_cold (the tolerance table below) and, beyond about 10 % more, at tt (figures in the datasheet's Application circuit). `python3 -m kitharv.match` designed it on the extracted rectifier: each pass runs rect_eff through the present match at tt, ss_cold, ff_hot and the temperature crossings ss at 70 C and ff at 0 C, takes the rectifier's large-signal input impedance and conversion at each, finds the parts that maximise the lowest end-to-end efficiency over those corners and both ends of the inductor's tolerance, and then takes whichever of the two E24 values on either side of that inductor gives the higher lowest efficiency; a shunt part under 0.1 mS (17 fF or 1.7 uH) is left off. Its report (extracted rectifier, on the tree of commit c8d34df, outside CI) gives the table below at the nominal value; "to rectifier" is the share of the available power that reaches RFIN, after mismatch and the parts' loss, and "conversion" is the rectifier's DC output over what reaches it.
 
 | corner | Zrect (ohm) | abs(Gamma) | mismatch loss (dB) | to rectifier (%) | conversion (%) | efficiency (%) |
 |---|---|---|---|---|---|---|

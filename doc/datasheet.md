@@ -1,17 +1,17 @@
 # Kitharv: 915 MHz RF energy-harvesting power unit, SKY130
 
-Kitharv turns -10 dBm of 915 MHz power at a 50 ohm port into a regulated 1.2 V supply of 5 uA for passive RFID and sensor-node chips. A five-stage Dickson rectifier of diode-connected nfet_01v8, each with its body on its gate-drain node in its own p-well over a deep n-well, charges an off-chip 1 nF store. A shunt limiter holds the store below the devices' rating, a beta-multiplier bias feeds the core, a power-on reset releases the LDO once the store can carry its start, and the LDO gives VOUT with a READY flag.
+Kitharv turns -10 dBm of 915 MHz power at a 50 ohm port into a regulated 1.2 V supply of 5 uA for passive RFID and sensor-node chips. A five-stage Dickson rectifier of diode-connected nfet_01v8, each with its body on its gate-drain node in its own p-well over a deep n-well, charges an off-chip 1 nF store. A shunt limiter clamps the store under the specification's 1.95 V, a beta-multiplier bias feeds the core, a power-on reset releases the LDO once the store can carry its start, and the LDO gives VOUT with a READY flag.
 
 Every figure in this datasheet names its source: the Python model (kitharv/model.py, fitted per corner), a schematic simulation, or a simulation with extracted blocks (Magic, capacitance only). Figures without another run named come from run CI-12: `.ci/run` on a clean clone of commit 91523b9. The rectifier, limiter, bias and POR are drawn; the harvester's benches simulate all four extracted (the limiter, bias and POR with each device's fingers merged into one instance) and the LDO as its schematic.
 
 ## 1. Features
 
-- Input -10 dBm at 915 MHz through an off-chip 68 nH, 2 % series inductor; efficiency into a 1.6 V store 15.38 % end to end at the worst corner (extracted rectifier), 17.40 % at tt.
+- Input -10 dBm at 915 MHz through an off-chip series inductor of 68 nH at 915 MHz, 2 %; efficiency into a 1.6 V store 15.38 % end to end at the worst corner (extracted rectifier), 17.40 % at tt. The part is chosen by its inductance at 915 MHz, not its catalogue value: with more inductance there the efficiency falls below 15 % at ss_cold, and at tt beyond about 10 % more (section 8).
 - From cold to a regulated VOUT in 136.3 us at tt (model), 162.7 us at worst over the corners.
 - VOUT 1.2 V at 5 uA, 1.1669..1.2280 V over the corners and the store's range (extracted rectifier, limiter, bias and POR; schematic LDO).
 - VOUT held through a store rising at up to 100 mV/us (+3 dBm) and falling at 300 mV/us, and through load steps of 0..20 uA (schematic LDO).
 - Quiescent current 3.26 uA at VSTORE = 1.6 V.
-- Storage node held at 1.756 V at most at +3 dBm (model), below the 1.8 V rating of the core's devices.
+- Storage node resting at 1.584..1.756 V at +3 dBm at tt, ss_cold and ff_hot (model). It passes that while it charges and rests higher at fast and 0 C, so at ss_cold and at fast and 0 C it exceeds the 1.8 V rating of the core's devices (section 4); it stays under the specification's 1.95 V.
 - READY at VOUT's level, high by the end of the start and low within 2 us of VOUT leaving 1.14..1.26 V either way, and as the store falls (schematic LDO).
 - Output current limited to 45..70 uA into a short, under the rectifier's 100 uA at +3 dBm; VOUT returns to 1.2 V without overshoot once the short is removed (schematic LDO).
 - Drawn rectifier, limiter, bias and POR, 45.7 thousand um2 together, no special devices beyond the isolated p-well and deep n-well.
@@ -36,7 +36,7 @@ The harvester (spice/harvester.spice) has six pins.
 | RFIN | input | RF input after the off-chip match; 0.1 pF pad |
 | VSTORE | supply | storage node: the rectifier's output and the core's supply; 1 nF to GND off-chip |
 | VREF | input | 0.6 V reference, fed through 10 kohm in every bench |
-| VOUT | output | regulated 1.2 V, 100 pF on chip |
+| VOUT | output | regulated 1.2 V, 100 pF on chip. The phase margin of section 5 is shown with nothing added on VOUT beyond those 100 pF; a load may add at most 500 pF (52.2 deg at worst, ff_hot, 0 uA), and 1 nF added takes it to 41.5 deg at ff_hot, below 45 deg (a copy of ldo_loop with the capacitance added on VOUT, not committed, at every corner and the phase_margin_crossings points, 0 and 20 uA; schematic LDO, extracted bias; commit 9a6d567, outside CI) |
 | READY | output | high once the LDO's start is done while VOUT lies between its two thresholds (1.155..1.167 V and 1.236..1.248 V over the corners); low within 2 us of VOUT leaving 1.14..1.26 V (row ready_window); its high level is VOUT, so it drives the 1.2 V load's logic directly and never exceeds the load's supply |
 | GND | supply | ground and substrate |
 
@@ -46,12 +46,12 @@ The table gives the largest voltage that the harvester puts across its own devic
 
 | quantity | figure | source |
 |---|---|---|
-| VSTORE where the limiter holds the store at +3 dBm | 1.707 V at tt, 1.756 V at ss_cold, 1.584 V at ff_hot | model: the fitted rectifier at +3 dBm against the core's draw on its VSTORE ramp (limiter, bias, POR, LDO with 5 uA), figure clamp_v |
-| largest voltage across any core device | equal to VSTORE: at most 1.756 V | the core's devices sit between VSTORE and GND |
+| VSTORE at rest at +3 dBm, where the limiter takes the surplus | 1.707 V at tt, 1.756 V at ss_cold, 1.584 V at ff_hot | model: the fitted rectifier at +3 dBm against the core's draw on its VSTORE ramp (limiter, bias, POR, LDO with 5 uA), figure clamp_v |
+| largest voltage across any core device | equal to VSTORE, whose peak in a start from 0 V fed at 100 uA (+3 dBm) is 1.801 V at ss_cold (1.749 V at tt, 1.621 V at ff_hot) and 1.857 V at fast and 0 C, where the store then rests at 1.819 V; the limiter's 1 uA onset at fast and 0 C is 1.810 V. The peaks at ss_cold and at fast and 0 C, and that onset, are above the 1.8 V rating | the core's devices sit between VSTORE and GND. Peaks: hot_start at 100 uA (extracted limiter, bias, POR; schematic LDO), `signoff sim` at tt, ss_cold, ff_hot and the crossing ff_cold on commit 9a6d567, outside CI (at 1 mA, a field above +3 dBm, 1.845 V at ss_cold, run CI-12). Onset: the crossing table (limiter_dc at ff_cold, schematic limiter, commit d9e0c78); 1.800 V on the merged limiter (the same bench on commit 9a6d567, outside CI) |
 | largest voltage across a rectifier diode, VSTORE held at 1.95 V, +3 dBm | 1.169 V (ss_cold; 1.137 at tt, 1.110 at ff_hot) | clamp bench (extracted rectifier and limiter, run CI-12), figure vstress_v |
 | kit rating of nfet_01v8, pfet_01v8 and their lvt forms | 1.8 V | sky130 device rating |
 
-The store's voltage is set by the limiter, not by the input power: above the knee its current rises by a decade in about 15 mV, so +3 dBm (about 100 uA of rectifier current) lifts the store only some tens of millivolts above the 1 uA onset. The clamp row of the specification holds the store at 1.95 V and asks the limiter to sink more than the rectifier gives there; it does at every corner (16289 uA to spare at the worst corner, extracted rectifier and limiter, run CI-12). The 1.95 V of that row is a test condition above the rating; in use the store stays at the resting voltage of the table.
+The store's voltage is set by the limiter, not by the input power: above the knee its current rises by a decade in about 15 mV, so +3 dBm (about 100 uA of rectifier current) lifts the store only some tens of millivolts above the 1 uA onset. The clamp row of the specification holds the store at 1.95 V and asks the limiter to sink more than the rectifier gives there; it does at every corner (16289 uA to spare at the worst corner, extracted rectifier and limiter, run CI-12). The 1.95 V of that row is a test condition above the rating. While the store charges at +3 dBm, at about 0.1 V/us into 1 nF, it passes its resting voltage before the limiter takes the current, so its peak, not its resting voltage, is the largest that the core sees.
 
 ## 5. Electrical characteristics
 
@@ -77,7 +77,7 @@ The table gives each row of the specification and the project's own main rows, w
 | limiter step peak in mismatch | 1 mA step, 16 samples, 3 sigma | <= 1.95 V | 1.9297 V | ff, 0 C | the same |
 | store's peak in a hard start | from 0 V at 100 uA and 1 mA | <= 1.95 V | 1.845 V | ss_cold, 1 mA | extracted limiter, bias, POR; schematic LDO |
 | quiescent current | VSTORE = 1.6 V, no load | <= 5 uA | 3.26 uA | tt | extracted rectifier, limiter, bias, POR; schematic LDO |
-| LDO phase margin | 0 and 20 uA of load | >= 45 deg | 80.5 deg | ff_hot, 0 uA | schematic LDO, extracted bias |
+| LDO phase margin | 0 and 20 uA of load, nothing added on VOUT (section 3) | >= 45 deg | 80.5 deg | ff_hot, 0 uA | schematic LDO, extracted bias |
 | VOUT on a fast store fall | 300 mV in 1 us from 1.9 V, 5 uA | >= 1.14 V | 1.183 V | ss_cold | the same |
 | VOUT on a rising store | 1.45 -> 1.75 V at 0.1 V/us and 10 mV/us, 0, 5, 20 uA | 1.14..1.26 V | 1.1796..1.2538 V | ss_cold, 20 uA | the same |
 | VOUT on load steps | 0 -> 5 -> 20 -> 5 -> 0 uA, 1 us edges | 1.14..1.26 V | 1.1617..1.2547 V | ff_hot | the same |
@@ -152,11 +152,11 @@ The harvester needs three parts off chip and a reference.
 
 | part | value | note |
 |---|---|---|
-| series inductor, port to RFIN | 68 nH (E24), 2 %, wire-wound, Q 40 at 915 MHz (9.77 ohm) | chosen by `python3 -m kitharv.match` for the largest lowest efficiency over tt, ss_cold, ff_hot, ss at 70 C and ff at 0 C and both ends of its tolerance; no shunt part is needed |
+| series inductor, port to RFIN | 68 nH at 915 MHz, 2 %, wire-wound, Q 40 at 915 MHz (9.77 ohm) | chosen by `python3 -m kitharv.match` (E24 values as the inductance at 915 MHz) for the largest lowest efficiency over tt, ss_cold, ff_hot, ss at 70 C and ff at 0 C and both ends of its tolerance; no shunt part is needed. A part's catalogue inductance is given at a lower frequency and rises toward its self-resonance, so choose it by its inductance at 915 MHz: with more there the efficiency falls below 15 % at ss_cold, and at tt beyond about 10 % more (below) |
 | storage capacitor, VSTORE to GND | 1 nF, ESR 0.1 ohm, ESL 1 nH | sets the start time: about 1.4 nC before the POR releases |
 | VREF | 0.6 V through 10 kohm | the same at every corner |
 
-At the inductor's nominal value the end-to-end efficiency at -10 dBm into a 1.6 V store is 15.38 % at worst (ss_cold) and 17.40 % at tt. Over its 2 % tolerance it spans 14.76 % (ss_cold, 69.36 nH) to 18.34 % (ff_hot, 69.36 nH), so the specification's 15 % is met at the nominal value and missed by up to 0.24 points at the slow corners' high end. These figures come from `make match-tolerance` on commit c8d34df (extracted rectifier, outside CI), whose table is in the README (Match); the characteristics of section 5 come from run CI-12 on the same 68 nH match.
+At 68 nH the end-to-end efficiency at -10 dBm into a 1.6 V store is 15.38 % at worst (ss_cold) and 17.40 % at tt. Over its 2 % tolerance it spans 14.76 % (ss_cold, 69.36 nH) to 18.34 % (ff_hot, 69.36 nH), so the specification's 15 % is met at 68 nH and missed by up to 0.24 points at the slow corners' high end. These figures come from `make match-tolerance` on commit c8d34df (extracted rectifier, outside CI), whose table is in the README (Match). With 5 % more inductance at 915 MHz the efficiency is 16.96 % at tt and 13.39 % at ss_cold, with 10 % more 15.24 % and 10.11 %, and with 12 % more 14.25 % and 8.49 % (rect_eff at inductor_scale 1.05, 1.10 and 1.12 on commit 9a6d567, extracted rectifier, outside CI); the characteristics of section 5 come from run CI-12 on the same 68 nH match.
 
 ```
  antenna 50 ohm ---[ 68 nH 2% ]--+--- RFIN    Kitharv    VOUT ----- load (5 uA)
@@ -199,10 +199,10 @@ The store works between the POR's fall and the limiter's knee. Below the fall po
 
 Kitharv takes its diode from the 0.18 um CMOS RF energy harvester for wireless sensor networks published in The Scientific World Journal (its section 2: the bulk tied to the gate-drain node lowers the threshold in forward bias and the leakage in reverse) and its system from the same paper (section 5: a matching network, five stages, a limiter near 2 V, 1.1 V and 1.8 V LDOs and a POR). Four things changed on SKY130, each for a reason that a figure of this project supports.
 
-**Device rating.** The 0.18 um design limits its store to about 2 V and feeds regulators from 1.8..2.1 V. SKY130's 1.8 V devices are rated at 1.8 V, so the limiter here starts at 1.564..1.742 V over the corners (limiter_dc, schematic) and holds the store at 1.752 V at most at +3 dBm (model), and the LDO gives 1.2 V from as low as the POR's fall point (1.272..1.276 V).
+**Device rating.** The 0.18 um design limits its store to about 2 V and feeds regulators from 1.8..2.1 V. SKY130's 1.8 V devices are rated at 1.8 V, so the limiter here starts at 1.564..1.742 V over the corners (limiter_dc, merged extraction, run CI-12) and the store rests at 1.584..1.756 V at +3 dBm (model). The store still passes the rating: it peaks at 1.801 V at ss_cold and 1.857 V at fast and 0 C while it charges at +3 dBm, and the limiter's onset at fast and 0 C is 1.810 V (section 4). The LDO gives 1.2 V from as low as the POR's fall point (1.272..1.277 V).
 
 **Well isolation.** The bulk-to-gate-drain diode needs each device's body on its own node. In SKY130 an nfet's body is the p-substrate unless it sits in an isolated p-well over a deep n-well, so each diode has its own p-well and the deep n-well is tied to VSTORE, the highest node, so that every p-well junction stays reverse biased except at the RF peaks near the output. The same array with source-tied bodies converts -21.6 % against 17.38 % at tt (row conventional_diode, schematic of that array with the drawn rectifier's well areas): with the body on the source, each device's body-drain junction conducts on every reverse half cycle and drains the store. The paper reports about 50% more efficiency than conventional diodes once the input amplitude passes 400 mV (its section 3). Both are comparisons, not pass marks.
 
 **Stage capacitance.** The 0.18 um design uses 8.15 pF a stage (its section 3). Here the coupling capacitors are about 1.6 pF and the hold capacitors about 3.2 pF: the input capacitance at RFIN, not the ripple, sets what a fixed off-chip match can pass over the corners (design review R14), and with the rectifier's input capacitance at 318..365 fF over the corners (model bench, -12 and -8 dBm, run CI-12) a single series inductor serves every corner with no shunt part (efficiency 15.38 % at worst). The coupling capacitors still dominate their nodes: the model's fitted coupling ratio k, the share of the RFIN swing that reaches a pumped node, is 0.92..0.98 (run CI-12).
 
-**Clamp level.** The 0.18 um design clamps its store near 2 V; here the store rests at 1.58..1.756 V at +3 dBm (model, run CI-12), under the 1.8 V rating. The limiter is set by two long PMOS against a bias-current sink with a gain stage on the shunt, so its knee sits between the surplus row's need at ff_hot (no current at 1.5 V: onset 1.564 V) and the clamp row's at ss_cold (more than the rectifier's current at 1.95 V). Its travel from 1 uA to 2 mA is 49.7 mV at worst (row limiter_travel).
+**Clamp level.** The 0.18 um design clamps its store near 2 V; here the store rests at 1.584..1.756 V at +3 dBm (model, run CI-12) and peaks at up to 1.857 V while it charges (section 4), above the 1.8 V rating and under the specification's 1.95 V. The limiter is set by two long PMOS against a bias-current sink with a gain stage on the shunt, so its knee sits between the surplus row's need at ff_hot (no current at 1.5 V: onset 1.564 V) and the clamp row's at ss_cold (more than the rectifier's current at 1.95 V). Its travel from 1 uA to 2 mA is 55.6 mV at worst (row limiter_travel, run CI-12).
