@@ -47,7 +47,7 @@ The table gives the largest voltage that the harvester puts across its own devic
 | quantity | figure | source |
 |---|---|---|
 | VSTORE at rest at +3 dBm, where the limiter takes the surplus | 1.707 V at tt, 1.756 V at ss_cold, 1.584 V at ff_hot | model: the fitted rectifier at +3 dBm against the core's draw on its VSTORE ramp (limiter, bias, POR, LDO with 5 uA), figure clamp_v |
-| largest voltage across any core device | equal to VSTORE, whose peak in a start from 0 V fed at 100 uA (+3 dBm) is 1.801 V at ss_cold (1.749 V at tt, 1.621 V at ff_hot) and 1.857 V at fast and 0 C, where the store then rests at 1.819 V; the limiter's 1 uA onset at fast and 0 C is 1.810 V. The peaks at ss_cold and at fast and 0 C, and that onset, are above the 1.8 V rating | the core's devices sit between VSTORE and GND. Peaks: hot_start at 100 uA (extracted limiter, bias, POR; schematic LDO), `signoff sim` at tt, ss_cold, ff_hot and the crossing ff_cold on commit 9a6d567, outside CI (at 1 mA, a field above +3 dBm, 1.845 V at ss_cold, run CI-12). Onset: the crossing table (limiter_dc at ff_cold, schematic limiter, commit d9e0c78); 1.800 V on the merged limiter (the same bench on commit 9a6d567, outside CI) |
+| largest voltage across any core device | equal to VSTORE, whose peak in a start from 0 V fed at 100 uA (+3 dBm) is 1.801 V at ss_cold (1.749 V at tt, 1.621 V at ff_hot) and 1.857 V at fast and 0 C (res and cap low), where the store then rests at 1.819 V. The limiter's 1 uA onset at fast and 0 C is 1.800 V, at the rating (1.810 V in the crossing table, on the schematic limiter of commit d9e0c78), so the store rests above it there. The peaks at ss_cold and at fast and 0 C and that resting voltage are above the 1.8 V rating | the core's devices sit between VSTORE and GND. Peaks: hot_start at 100 uA (extracted limiter, bias, POR; schematic LDO), `signoff sim` at tt, ss_cold, ff_hot and the crossing ff_cold on commit 9a6d567, outside CI (at 1 mA, a field above +3 dBm, 1.845 V at ss_cold, run CI-12). Onset: limiter_dc at the crossing ff_cold on the merged limiter, commit 9a6d567, outside CI |
 | largest voltage across a rectifier diode, VSTORE held at 1.95 V, +3 dBm | 1.169 V (ss_cold; 1.137 at tt, 1.110 at ff_hot) | clamp bench (extracted rectifier and limiter, run CI-12), figure vstress_v |
 | kit rating of nfet_01v8, pfet_01v8 and their lvt forms | 1.8 V | sky130 device rating |
 
@@ -199,10 +199,10 @@ The store works between the POR's fall and the limiter's knee. Below the fall po
 
 Kitharv takes its diode from the 0.18 um CMOS RF energy harvester for wireless sensor networks published in The Scientific World Journal (its section 2: the bulk tied to the gate-drain node lowers the threshold in forward bias and the leakage in reverse) and its system from the same paper (section 5: a matching network, five stages, a limiter near 2 V, 1.1 V and 1.8 V LDOs and a POR). Four things changed on SKY130, each for a reason that a figure of this project supports.
 
-**Device rating.** The 0.18 um design limits its store to about 2 V and feeds regulators from 1.8..2.1 V. SKY130's 1.8 V devices are rated at 1.8 V, so the limiter here starts at 1.564..1.742 V over the corners (limiter_dc, merged extraction, run CI-12) and the store rests at 1.584..1.756 V at +3 dBm (model). The store still passes the rating: it peaks at 1.801 V at ss_cold and 1.857 V at fast and 0 C while it charges at +3 dBm, and the limiter's onset at fast and 0 C is 1.810 V (section 4). The LDO gives 1.2 V from as low as the POR's fall point (1.272..1.277 V).
+**Device rating.** The 0.18 um design limits its store to about 2 V and feeds regulators from 1.8..2.1 V. SKY130's 1.8 V devices are rated at 1.8 V, so the limiter here starts at 1.564..1.742 V over the corners (limiter_dc, merged extraction, run CI-12) and the store rests at 1.584..1.756 V at +3 dBm (model). The store still passes the rating: it peaks at 1.801 V at ss_cold and 1.857 V at fast and 0 C while it charges at +3 dBm, and at fast and 0 C the limiter's onset is 1.800 V and the store rests at 1.819 V (hot_start at 100 uA and limiter_dc, commit 9a6d567, outside CI; section 4). The LDO gives 1.2 V from as low as the POR's fall point (1.272..1.277 V).
 
 **Well isolation.** The bulk-to-gate-drain diode needs each device's body on its own node. In SKY130 an nfet's body is the p-substrate unless it sits in an isolated p-well over a deep n-well, so each diode has its own p-well and the deep n-well is tied to VSTORE, the highest node, so that every p-well junction stays reverse biased except at the RF peaks near the output. The same array with source-tied bodies converts -21.6 % against 17.38 % at tt (row conventional_diode, schematic of that array with the drawn rectifier's well areas): with the body on the source, each device's body-drain junction conducts on every reverse half cycle and drains the store. The paper reports about 50% more efficiency than conventional diodes once the input amplitude passes 400 mV (its section 3). Both are comparisons, not pass marks.
 
 **Stage capacitance.** The 0.18 um design uses 8.15 pF a stage (its section 3). Here the coupling capacitors are about 1.6 pF and the hold capacitors about 3.2 pF: the input capacitance at RFIN, not the ripple, sets what a fixed off-chip match can pass over the corners (design review R14), and with the rectifier's input capacitance at 318..365 fF over the corners (model bench, -12 and -8 dBm, run CI-12) a single series inductor serves every corner with no shunt part (efficiency 15.38 % at worst). The coupling capacitors still dominate their nodes: the model's fitted coupling ratio k, the share of the RFIN swing that reaches a pumped node, is 0.92..0.98 (run CI-12).
 
-**Clamp level.** The 0.18 um design clamps its store near 2 V; here the store rests at 1.584..1.756 V at +3 dBm (model, run CI-12) and peaks at up to 1.857 V while it charges (section 4), above the 1.8 V rating and under the specification's 1.95 V. The limiter is set by two long PMOS against a bias-current sink with a gain stage on the shunt, so its knee sits between the surplus row's need at ff_hot (no current at 1.5 V: onset 1.564 V) and the clamp row's at ss_cold (more than the rectifier's current at 1.95 V). Its travel from 1 uA to 2 mA is 55.6 mV at worst (row limiter_travel, run CI-12).
+**Clamp level.** The 0.18 um design clamps its store near 2 V; here the store rests at 1.584..1.756 V at +3 dBm (model, run CI-12) and peaks at up to 1.857 V while it charges (hot_start at 100 uA at fast and 0 C, commit 9a6d567, outside CI; section 4), above the 1.8 V rating and under the specification's 1.95 V. The limiter is set by two long PMOS against a bias-current sink with a gain stage on the shunt, so its knee sits between the surplus row's need at ff_hot (no current at 1.5 V: onset 1.564 V) and the clamp row's at ss_cold (more than the rectifier's current at 1.95 V). Its travel from 1 uA to 2 mA is 55.6 mV at worst (row limiter_travel, run CI-12).
